@@ -1,0 +1,134 @@
+# Phase spectrum of edge times
+
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+
+from fnpll.measure import MeasureError
+
+Spur = namedtuple("Spur", "offset_hz level_dbc")
+
+# Half-width in bins of the 4-term Blackman-Harris main lobe, with margin
+LOBE_BINS = 5
+
+MINIMUM_EDGES = 64
+
+
+def read_edges(path):
+    """Read edge times, one number a line, into an increasing array."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text()
+    if not text.strip():
+        raise MeasureError(f"{path}: empty file")
+
+    # A cut write leaves the last number without its newline.
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: last line has no newline, file truncated")
+
+    # Parse lines
+    times = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        try:
+            times.append(float(line))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+    times = np.array(times)
+
+    # Check values
+    if not np.all(np.isfinite(times)):
+        raise MeasureError(f"{path}: NaN or infinite edge time")
+    if np.any(np.diff(times) <= 0):
+        row = int(np.nonzero(np.diff(times) <= 0)[0][0]) + 2
+        raise MeasureError(f"{path}:{row}: edge times do not increase")
+    return times
+
+
+def excess_phase(edges, f_nominal):
+    """Excess phase in radians at each edge against an oscillator at f_nominal.
+
+    A positive value is an early edge. The best-fit line is removed, so a
+    constant frequency error and the start phase do not appear.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < MINIMUM_EDGES:
+        raise MeasureError(f"{len(edges)} edges, need at least {MINIMUM_EDGES}")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times do not increase")
+
+    # Subtract ideal phase, relative to the first edge to keep precision
+    elapsed = edges - edges[0]
+    cycles = np.arange(len(edges), dtype=float) - f_nominal * elapsed
+
+    # Remove best-fit line
+    slope, offset = np.polyfit(elapsed, cycles, 1)
+    return 2 * np.pi * (cycles - slope * elapsed - offset)
+
+
+def _blackman_harris(count):
+    n = np.arange(count)
+    x = 2 * np.pi * n / (count - 1)
+    return 0.35875 - 0.48829 * np.cos(x) + 0.14128 * np.cos(2 * x) - 0.01168 * np.cos(3 * x)
+
+
+def phase_spectrum(edges, f_nominal):
+    """Windowed spectrum of the excess phase.
+
+    Returns the offset frequencies, the complex bins and the window's sum of
+    squares for the lobe power sums.
+    """
+    edges = np.asarray(edges, dtype=float)
+    phase = excess_phase(edges, f_nominal)
+
+    # Resample uniformly
+    count = len(edges)
+    grid = np.linspace(edges[0], edges[-1], count)
+    uniform = np.interp(grid, edges, phase)
+    rate = (count - 1) / (edges[-1] - edges[0])
+
+    # Window and transform
+    window = _blackman_harris(count)
+    bins = np.fft.rfft(uniform * window)
+    return np.fft.rfftfreq(count, 1.0 / rate), bins, float(np.sum(window**2))
+
+
+def spur_level_dbc(edges, f_nominal, f_low, f_high):
+    """Largest phase-modulation tone with its peak between f_low and f_high.
+
+    A tone of peak phase deviation beta gives a spur of 20 log10(beta / 2)
+    dBc. The level comes from the power summed over the tone's main lobe,
+    not from the peak bin, so it does not depend on where the tone falls
+    between bins. Two tones closer than about ten bins are taken as one.
+    """
+    frequency, bins, window_power = phase_spectrum(edges, f_nominal)
+    count = len(edges)
+    power = np.abs(bins) ** 2
+    if not f_high > f_low:
+        raise MeasureError("band top must be above its bottom")
+    if f_high > frequency[-1]:
+        raise MeasureError(f"band top {f_high:g} Hz is above the Nyquist frequency {frequency[-1]:g} Hz")
+
+    # Find local maxima, clear of DC
+    middle = power[1:-1]
+    peaks = np.nonzero((middle >= power[:-2]) & (middle >= power[2:]))[0] + 1
+    peaks = peaks[peaks > LOBE_BINS]
+    peaks = peaks[(frequency[peaks] >= f_low) & (frequency[peaks] <= f_high)]
+    if len(peaks) == 0:
+        resolution = frequency[1]
+        raise MeasureError(f"no spectral peak between {f_low:g} Hz and {f_high:g} Hz "
+                           f"clear of DC ({LOBE_BINS} bins of {resolution:g} Hz)")
+
+    # Sum each main lobe
+    offsets = []
+    levels = []
+    for k in peaks:
+        lobe = slice(k - LOBE_BINS, k + LOBE_BINS + 1)
+        total = np.sum(power[lobe])
+        offsets.append(np.sum(frequency[lobe] * power[lobe]) / total)
+        beta = 2 * np.sqrt(total / (count * window_power))
+        levels.append(20 * np.log10(max(beta, 1e-30) / 2))
+
+    worst = int(np.argmax(levels))
+    return Spur(float(offsets[worst]), float(levels[worst]))

@@ -1,0 +1,62 @@
+# Logic datapath testbench
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "pll_logic.sv"]
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def bench_log(tmp_path_factory):
+    # Fail rather than skip when the simulator is missing
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not found"
+
+    # Compile the testbench and the logic
+    build = tmp_path_factory.mktemp("rtl") / "datapath_tb.vvp"
+    compile_run = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(build), str(ROOT / "tb" / "datapath_tb.sv")]
+        + [str(ROOT / "rtl" / name) for name in SOURCES],
+        capture_output=True, text=True,
+    )
+    assert compile_run.returncode == 0, compile_run.stderr
+
+    # Run it, echoing progress
+    lines = []
+    with subprocess.Popen(["vvp", "-n", str(build)], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            print(line, end="", flush=True)
+            lines.append(line)
+    assert process.returncode == 0, "vvp exited with an error"
+    return "".join(lines)
+
+
+def test_summary_present(bench_log):
+    assert SUMMARY.search(bench_log), "no summary line from the testbench"
+
+
+def test_no_failed_check(bench_log):
+    match = SUMMARY.search(bench_log)
+    assert match, "no summary line from the testbench"
+    failures = [line for line in bench_log.splitlines() if line.startswith("FAIL")]
+    assert int(match.group(2)) == 0 and not failures, "\n".join(failures)
+    assert int(match.group(1)) > 0
+
+
+def test_no_unknown_output(bench_log):
+    match = re.search(r"^unknown outputs: (\d+)$", bench_log, re.MULTILINE)
+    assert match, "no unknown-output count from the testbench"
+    assert int(match.group(1)) == 0
+
+
+def test_upset_runs_present(bench_log):
+    # Require both upset runs
+    upsets = re.findall(r"^  upset at cycle (\d+),", bench_log, re.MULTILINE)
+    assert len(upsets) == 2, f"expected 2 upset runs, found {len(upsets)}"

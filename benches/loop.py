@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import measure, tuning  # noqa: E402
+from fnpll import loopcheck, measure, tuning  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -37,6 +37,10 @@ TRANSISTOR_PROBE_REF = 2e-9
 TRANSISTOR_PROBE_STOP = 27e-9
 TRANSISTOR_CYCLES = 10
 SIGN_THRESHOLD = 50e-12
+C1_NOMINAL = 120e-12
+C2_NOMINAL = 2.5e-12
+SIGN_MARGIN = 0.5e-9
+SIGN_SPAN = 12e-9
 
 
 def log(message):
@@ -159,12 +163,12 @@ def logic_lines(vdd, vvp):
     return lines
 
 
-def common_lines(env, band, vctrl, t_ref0, t_release):
+def common_lines(env, band, vctrl, t_ref0, t_release, top):
     vdd = env["vdd"]
     return [
         f".include {env['header']}",
         f".include {env['netlist']}",
-        ".option method=trap klu bypass=1",
+        ".option method=trap klu",
         "",
         "* supplies: the IP apart from the bench's drivers",
         "Vip vdd 0 {vdd}",
@@ -175,7 +179,7 @@ def common_lines(env, band, vctrl, t_ref0, t_release):
         "Rref ref_src ref_drv 50",
         "Xref_buf ref_drv 0 0 vbench vbench ref_in sky130_fd_sc_hd__buf_2",
         "",
-        "* tie cells and bench-timed enables",
+        "* tie cells and bench-timed controls",
         "Xtie_hi vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2",
         "Xtie_lo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2",
         f"Vring ring_src 0 pwl(0 0 1n 0 1.1n {vdd})",
@@ -185,7 +189,22 @@ def common_lines(env, band, vctrl, t_ref0, t_release):
         f"Vclear clear_src 0 pwl(0 {vdd} {t_release!r} {vdd} {t_release + 100e-12!r} 0)",
         "Xclear_buf clear_src 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2",
         "",
-        "* pump side on transistors",
+        "* band bits",
+    ] + [
+        f"Xlb_band{i} {'on' if (band >> i) & 1 else 'off'} 0 0 vdd vdd band{i} sky130_fd_sc_hd__buf_2"
+        for i in range(4)
+    ] + [
+        "",
+        "* preset control voltage",
+        f".ic v({top}out)={vctrl:.4f} v({top}vctrl)={vctrl:.4f} v({top}xfilter.c1top)={vctrl:.4f} "
+        f"v({top}xfilter.zero)={vctrl:.4f}",
+        "",
+    ]
+
+
+def pump_side_lines():
+    # Pump side on transistors, for the settling run
+    return [
         "Xbias vdd 0 on ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias",
         "Xrefdelay vdd 0 ref_in ib_dly ref_pfd win refdelay",
         "Xpfd vdd 0 ref_pfd div clear up upb dn dnb pfd",
@@ -194,34 +213,27 @@ def common_lines(env, band, vctrl, t_ref0, t_release):
         + " ib_dac psrc nsrc dump out dac_array",
         "Xfilter vdd 0 out vctrl off on off vmid filter",
         "",
-        "* band bits",
-    ] + [
-        f"Xlb_band{i} {'on' if (band >> i) & 1 else 'off'} 0 0 vdd vdd band{i} sky130_fd_sc_hd__buf_2"
-        for i in range(4)
-    ] + [
-        "",
-        "* wire loads on the long nets",
+        "* wire loads on the long nets, as in the analog top",
         "Cw_div div 0 10f",
         "Cw_out out 0 20f",
         "Cw_win win 0 20f",
+        "Cw_ref ref_pfd 0 10f",
         "",
-        "* preset control voltage",
-        f".ic v(out)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xfilter.c1top)={vctrl:.4f} v(xfilter.zero)={vctrl:.4f}",
     ]
 
 
-def transistor_deck(env, vvp, band, vctrl, t_ref0, t_release, t_stop):
+def transistor_deck(env, vvp, band, vctrl, t_ref0, t_release, t_stop, output):
     vdd = env["vdd"]
     lines = ["* closed loop on transistors"]
-    lines += common_lines(env, band, vctrl, t_ref0, t_release)
+    lines += common_lines(env, band, vctrl, t_ref0, t_release, "xpll.")
     lines += [
+        f".include {ROOT / 'spice' / 'pll_analog.sp'}",
         "",
-        "* oscillator, divider and output buffer on transistors",
-        "Xvco vdd 0 vctrl band0 band1 band2 band3 ring_on ib_vco outp outn vco",
-        "Xdiv vdd 0 outp outn p0 p1 p2 p3 p4 rstb div divider",
-        "Xoutbuf vdd 0 outp outn on clk_out outbuf",
+        "* every analog block on transistors",
+        "Xpll vdd 0 ref_in clk_out div band0 band1 band2 band3 code0 code1 code2 code3 p0 p1 p2 p3 p4",
+        "+ " + " ".join(f"en{i}" for i in range(32)),
+        "+ on on ring_on on rstb clear off on off pll_analog",
         "Ctree clk_out 0 0.5p",
-        "XPbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16",
         "",
     ]
     lines += logic_lines(vdd, vvp)
@@ -234,7 +246,8 @@ def transistor_deck(env, vvp, band, vctrl, t_ref0, t_release, t_stop):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "wrdata loop.txt v(outp) v(div) v(ref_pfd) v(ref_in) v(xfilter.c1top) i(vip)",
+        f"wrdata {output} v(xpll.outp) v(div) v(xpll.ref_pfd) v(ref_in) v(xpll.out) v(xpll.xfilter.c1top) "
+        "v(xpll.up) v(xpll.dn) v(clear) i(vip)",
         ".endc",
         ".end",
     ]
@@ -261,54 +274,62 @@ def behavioural_blocks(curve, vdd):
         ".model div_nor d_nor(rise_delay=2p fall_delay=2p input_load=1e-15)",
         ".model div_xor d_xor(rise_delay=2p fall_delay=2p input_load=1e-15)",
         ".model div_xnor d_xnor(rise_delay=2p fall_delay=2p input_load=1e-15)",
-        "Aword [p0 p1 p2 p3 p4 rstb] [w0 w1 w2 w3 w4 run] div_in",
-        "Areset run clear div_not",
-        "Anot0 c0 inc0 div_not",
-        "Axor1 [c1 c0] inc1 div_xor",
-        "Acarry2 [c1 c0] k2 div_and",
-        "Axor2 [c2 k2] inc2 div_xor",
-        "Acarry3 [c2 k2] k3 div_and",
-        "Axor3 [c3 k3] inc3 div_xor",
-        "Acarry4 [c3 k3] k4 div_and",
-        "Axor4 [c4 k4] inc4 div_xor",
-        "Aeq0 [c0 l0] e0 div_xnor",
-        "Aeq1 [c1 l1] e1 div_xnor",
-        "Aeq2 [c2 l2] e2 div_xnor",
-        "Aeq3 [c3 l3] e3 div_xnor",
-        "Aeq4 [c4 l4] e4 div_xnor",
-        "Aterm [e0 e1 e2 e3 e4] term div_and",
-        "Ahold term hold div_not",
-        "Anext0 [term inc0] n0 div_or",
-        "Anext1 [hold inc1] n1 div_and",
-        "Anext2 [hold inc2] n2 div_and",
-        "Anext3 [hold inc3] n3 div_and",
-        "Anext4 [hold inc4] n4 div_and",
-        "Ahigh [n4 n3 n2] low3 div_nor",
-        "Alow [n1 n0] some div_or",
-        "Aset [low3 some] high div_and",
-    ] + [f"Acount{i} n{i} vco_clk NULL clear c{i} NULL div_ff" for i in range(5)] + [
-        "Aoutff high vco_clk NULL clear q NULL div_ff",
-    ] + [f"Alatch{i} w{i} q NULL clear l{i} NULL div_ff" for i in range(5)] + [
-        "Adiv_out [q] [div] div_out",
+        "Aword [p0 p1 p2 p3 p4 rstb] [bd_w0 bd_w1 bd_w2 bd_w3 bd_w4 bd_run] div_in",
+        "Areset bd_run bd_clear div_not",
+        "Anot0 bd_c0 bd_inc0 div_not",
+        "Axor1 [bd_c1 bd_c0] bd_inc1 div_xor",
+        "Acarry2 [bd_c1 bd_c0] bd_k2 div_and",
+        "Axor2 [bd_c2 bd_k2] bd_inc2 div_xor",
+        "Acarry3 [bd_c2 bd_k2] bd_k3 div_and",
+        "Axor3 [bd_c3 bd_k3] bd_inc3 div_xor",
+        "Acarry4 [bd_c3 bd_k3] bd_k4 div_and",
+        "Axor4 [bd_c4 bd_k4] bd_inc4 div_xor",
+        "Aeq0 [bd_c0 bd_l0] bd_e0 div_xnor",
+        "Aeq1 [bd_c1 bd_l1] bd_e1 div_xnor",
+        "Aeq2 [bd_c2 bd_l2] bd_e2 div_xnor",
+        "Aeq3 [bd_c3 bd_l3] bd_e3 div_xnor",
+        "Aeq4 [bd_c4 bd_l4] bd_e4 div_xnor",
+        "Aterm [bd_e0 bd_e1 bd_e2 bd_e3 bd_e4] bd_term div_and",
+        "Ahold bd_term bd_hold div_not",
+        "Anext0 [bd_term bd_inc0] bd_n0 div_or",
+        "Anext1 [bd_hold bd_inc1] bd_n1 div_and",
+        "Anext2 [bd_hold bd_inc2] bd_n2 div_and",
+        "Anext3 [bd_hold bd_inc3] bd_n3 div_and",
+        "Anext4 [bd_hold bd_inc4] bd_n4 div_and",
+        "Ahigh [bd_n4 bd_n3 bd_n2] bd_low3 div_nor",
+        "Alow [bd_n1 bd_n0] bd_some div_or",
+        "Aset [bd_low3 bd_some] bd_high div_and",
+    ] + [f"Acount{i} bd_n{i} vco_clk NULL bd_clear bd_c{i} NULL div_ff" for i in range(5)] + [
+        "Aoutff bd_high vco_clk NULL bd_clear bd_q NULL div_ff",
+    ] + [f"Alatch{i} bd_w{i} bd_q NULL bd_clear bd_l{i} NULL div_ff" for i in range(5)] + [
+        "Adiv_out [bd_q] [div] div_out",
         "",
         "* divide the oscillator by 16 for the frequency measurement",
         ".model div_toggle d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)",
-        "Aone one_d div_high",
+        "Aone bd_one_d div_high",
         ".model div_high d_pullup(load=1e-15)",
-        "Atoggle1 one_d vco_clk NULL NULL half1 NULL div_toggle",
-        "Atoggle2 one_d half1 NULL NULL half2 NULL div_toggle",
-        "Atoggle3 one_d half2 NULL NULL half3 NULL div_toggle",
-        "Atoggle4 one_d half3 NULL NULL half4 NULL div_toggle",
-        "Avco16 [half4] [vco16] div_out",
+        "Atoggle1 bd_one_d vco_clk NULL NULL bd_half1 NULL div_toggle",
+        "Atoggle2 bd_one_d bd_half1 NULL NULL bd_half2 NULL div_toggle",
+        "Atoggle3 bd_one_d bd_half2 NULL NULL bd_half3 NULL div_toggle",
+        "Atoggle4 bd_one_d bd_half3 NULL NULL bd_half4 NULL div_toggle",
+        "Avco16 [bd_half4] [vco16] div_out",
         "Rvco16 vco16 0 100k",
     ]
 
 
-def settling_deck(env, vvp, band, vctrl, curve, t_ref0, t_release, t_step, t_stop):
+def settling_deck(env, vvp, band, vctrl, curve, t_ref0, t_release, t_step, t_stop, output):
     vdd = env["vdd"]
     lines = ["* settling run: behavioural oscillator and divider, pump side on transistors"]
-    lines += common_lines(env, band, vctrl, t_ref0, t_release)
-    lines += ["", "* behavioural oscillator and divider fitted at this corner"]
+    lines += common_lines(env, band, vctrl, t_ref0, t_release, "")
+    lines += pump_side_lines()
+    lines += [
+        "",
+        "* Device bypass triples the speed here. It is left out of the decks with the ring,",
+        "* where it kept the fastest bands from starting at ff_cold.",
+        ".option bypass=1",
+        "",
+        "* behavioural oscillator and divider fitted at this corner",
+    ]
     lines += behavioural_blocks(curve, vdd)
     lines += [
         "",
@@ -327,7 +348,7 @@ def settling_deck(env, vvp, band, vctrl, curve, t_ref0, t_release, t_step, t_sto
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "wrdata loop.txt v(vco16) v(div) v(ref_pfd) v(ref_in) v(vctrl)",
+        f"wrdata {output} v(vco16) v(div) v(ref_pfd) v(ref_in) v(vctrl)",
         ".endc",
         ".end",
     ]
@@ -345,11 +366,12 @@ def transistor_run(env, vvp, table):
     log(f"transistor run: band {band}, vctrl {vctrl:.3f} V for {WORD_TRANSISTOR * F_REF / 1e6:.1f} MHz")
 
     # Find the divider edges and the reference path delay with the detector held clear
-    probe = transistor_deck(env, vvp, band, vctrl, TRANSISTOR_PROBE_REF, 1.0, TRANSISTOR_PROBE_STOP)
+    probe = transistor_deck(env, vvp, band, vctrl, TRANSISTOR_PROBE_REF, 1.0, TRANSISTOR_PROBE_STOP,
+                            "transistor_probe.txt")
     cpu = run_ngspice(env, "transistor_probe", probe)
-    data = measure.read_wrdata(env["dir"] / "loop.txt", ["v(div)", "v(ref_pfd)"])
+    data = measure.read_wrdata(env["dir"] / "transistor_probe.txt", ["v(div)", "v(xpll.ref_pfd)"])
     div_edges = edges_of(data, "v(div)", vdd)
-    pfd_edges = edges_of(data, "v(ref_pfd)", vdd)
+    pfd_edges = edges_of(data, "v(xpll.ref_pfd)", vdd)
     pfd_edges = pfd_edges[pfd_edges > TRANSISTOR_PROBE_REF + T_REF]
     if len(div_edges) < 2 or len(pfd_edges) < 1:
         sys.exit("loop: the transistor probe shows too few divider or ref_pfd edges")
@@ -357,47 +379,40 @@ def transistor_run(env, vvp, table):
     log(f"divider edges {div_edges[0] * 1e9:.3f} and {div_edges[1] * 1e9:.3f} ns, "
         f"reference to ref_pfd {delay * 1e9:.3f} ns")
 
-    # Compare from the second divider edge on, with the reference 0.5 ns late
+    # Compare from the second divider edge on, with the reference 0.5 ns late, and release the
+    # detector while both of its inputs are low
     t_ref0 = float(div_edges[1] + REF_LATE - delay - T_REF)
-    t_release = float(div_edges[0] + 2e-9)
+    t_release = t_ref0 + delay + 0.5 * T_REF + 2e-9
     t_stop = t_ref0 + (TRANSISTOR_CYCLES + 1.5) * T_REF
-    cpu += run_ngspice(env, "transistor", transistor_deck(env, vvp, band, vctrl, t_ref0, t_release, t_stop))
-    data = measure.read_wrdata(env["dir"] / "loop.txt",
-                               ["v(outp)", "v(div)", "v(ref_pfd)", "v(xfilter.c1top)", "i(vip)"])
-    vco_edges = edges_of(data, "v(outp)", vdd)
+    cpu += run_ngspice(env, "transistor", transistor_deck(env, vvp, band, vctrl, t_ref0, t_release, t_stop,
+                                                          "transistor.txt"))
+    data = measure.read_wrdata(env["dir"] / "transistor.txt",
+                               ["v(xpll.outp)", "v(div)", "v(xpll.ref_pfd)", "v(xpll.out)",
+                                "v(xpll.xfilter.c1top)", "i(vip)"])
+    vco_edges = edges_of(data, "v(xpll.outp)", vdd)
     div_edges = edges_of(data, "v(div)", vdd)
-    pfd_edges = edges_of(data, "v(ref_pfd)", vdd)
+    pfd_edges = edges_of(data, "v(xpll.ref_pfd)", vdd)
 
     # Count oscillator cycles in every divider cycle after the release
-    compared = div_edges[div_edges > t_release]
-    counts = [np.count_nonzero((vco_edges >= start) & (vco_edges < stop))
-              for start, stop in zip(compared[:-1], compared[1:])]
-    count_errors = sum(1 for count in counts if count != int(WORD_TRANSISTOR))
-    if len(counts) < TRANSISTOR_CYCLES - 1:
-        count_errors += TRANSISTOR_CYCLES - 1 - len(counts)
-    log(f"oscillator cycles per divider cycle: {counts}")
+    counts = loopcheck.cycle_counts(vco_edges, div_edges, t_release)
+    count_errors = loopcheck.count_errors(counts, int(WORD_TRANSISTOR), TRANSISTOR_CYCLES)
+    log(f"oscillator cycles per divider cycle: {' '.join(str(count) for count in counts)}")
 
-    # Check the sign of each correction on C1
-    wrong_sign = 0
-    checked = 0
-    for reference in pfd_edges:
-        nearest = div_edges[np.argmin(np.abs(div_edges - reference))]
-        error = nearest - reference
-        if abs(error) < SIGN_THRESHOLD or reference + 7e-9 > data["time"][-1]:
-            continue
-        first = min(reference, nearest) - 1e-9
-        before = np.interp(first, data["time"], data["v(xfilter.c1top)"])
-        after = np.interp(first + 8e-9, data["time"], data["v(xfilter.c1top)"])
-        checked += 1
-        if np.sign(after - before) != np.sign(error):
-            wrong_sign += 1
+    # Check the sign of the charge that each comparison leaves on C2 and C1
+    charge = C2_NOMINAL * data["v(xpll.out)"] + C1_NOMINAL * data["v(xpll.xfilter.c1top)"]
+    compared = div_edges[div_edges > t_release]
+    results = loopcheck.correction_signs(pfd_edges, compared, data["time"], charge, t_release, SIGN_THRESHOLD,
+                                         span=SIGN_SPAN, lead=delay + SIGN_MARGIN)
+    for reference, error, moved in results:
         log(f"comparison at {reference * 1e9:.2f} ns: divider {error * 1e12:+.0f} ps, "
-            f"C1 moved {(after - before) * 1e3:+.3f} mV")
-    if checked == 0:
+            f"filter charge {moved * 1e15:+.1f} fC")
+    if not results:
         sys.exit("loop: no comparison in the transistor run was large enough to show its sign")
+    wrong_sign = loopcheck.wrong_signs(results)
 
     # Power over the last five reference cycles
-    power = measure.mean_power_mw(data["time"], data["i(vip)"], vdd, t_stop - 5 * T_REF, t_stop)
+    t_end = float(data["time"][-1])
+    power = measure.mean_power_mw(data["time"], data["i(vip)"], vdd, t_end - 5 * T_REF, t_end)
 
     # Reference path delay in the running loop, for the settling run
     starts = t_ref0 + T_REF * np.round((pfd_edges - t_ref0) / T_REF - 0.25)
@@ -415,25 +430,25 @@ def settling_run(env, vvp, table, delay):
     log(f"settling run: band {band}, vctrl {vctrl:.3f} V for {WORD_START * F_REF / 1e6:.1f} MHz")
 
     # Find a divider edge after the logic's start-up, with no reference yet
-    probe = settling_deck(env, vvp, band, vctrl, curve, 1.0, 1.0, 1.0, SETTLE_PROBE_STOP)
+    probe = settling_deck(env, vvp, band, vctrl, curve, 1.0, 1.0, 1.0, SETTLE_PROBE_STOP, "settling_probe.txt")
     cpu = run_ngspice(env, "settling_probe", probe)
-    data = measure.read_wrdata(env["dir"] / "loop.txt", ["v(div)"])
+    data = measure.read_wrdata(env["dir"] / "settling_probe.txt", ["v(div)"])
     div_edges = edges_of(data, "v(div)", vdd)
     later = div_edges[div_edges > SETTLE_ALIGN_AFTER]
     if len(later) < 1:
         sys.exit("loop: the settling probe shows no divider edge to align to")
 
-    # The detector is released after the first ref_pfd edge; the next one comes 0.5 ns late
+    # The detector is released while both inputs are low; the next ref_pfd edge comes 0.5 ns late
     t_ref0 = float(later[0] + REF_LATE - delay - T_REF)
-    t_release = t_ref0 + delay + 1e-9
+    t_release = t_ref0 + delay + 0.5 * T_REF + 2e-9
     t_step = t_ref0 + (SETTLE_STEP_CYCLES + 0.5) * T_REF
     t_stop = t_step + SETTLE_AFTER_STEP
     log(f"aligned to the divider edge at {later[0] * 1e9:.3f} ns, word step at {t_step * 1e6:.3f} us")
     cpu += run_ngspice(env, "settling", settling_deck(env, vvp, band, vctrl, curve,
-                                                      t_ref0, t_release, t_step, t_stop))
+                                                      t_ref0, t_release, t_step, t_stop, "settling.txt"))
 
     # Mean frequency over the last microsecond from the divided-by-16 oscillator
-    data = measure.read_wrdata(env["dir"] / "loop.txt", ["v(vco16)"])
+    data = measure.read_wrdata(env["dir"] / "settling.txt", ["v(vco16)"])
     edges = edges_of(data, "v(vco16)", vdd)
     error = measure.fitted_frequency_error_ppm(edges, WORD_STEP * F_REF, t_stop - 1e-6, t_stop,
                                                cycles_per_edge=16)

@@ -3,7 +3,7 @@
 .include spice/vco.sp
 .include spice/outbuf.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option method=trap klu bypass=1
+.option method=trap klu
 .csparam vsup = {vdd}
 
 * sense the ring supply apart

@@ -1,0 +1,18 @@
+# Operating modes
+
+The synthesizer has four modes. Only locked operation is built so far. The sequencing logic of the other modes (band search, trim, standby and wake) is listed in `signoff/pending`, and the rules below are what it must follow.
+
+| Mode | What runs |
+|---|---|
+| Cold start | bias, band search with the filter preset to vmid, lock, trim of the cancellation gain in integer mode, then fractional mode with cancellation |
+| Locked | modulator, cancellation and lock detection; cancellation can be turned off by a register bit |
+| Standby | pump, DAC and ring stopped, divider held in reset, C1 isolated; the band, the modulator state, the phase error, the rotation pointer and the trim gain are kept |
+| Wake | C1 reconnected, ring and divider released on one ref_pfd edge, no band search |
+
+## Rules for the sequencer
+
+- **Detector and DAC idle.** Whenever the divider is held in reset (band search, standby, start-up), the phase detector's `clear` input is high and the DAC window is gated off, so that no lone reference edge can leave the pump on. The detector is released just after the ref_pfd edge that starts the ring. The detector input exists; the window gate in `dac_array` does not yet.
+- **Band for the trim.** The integer-mode trim runs at N × 50 MHz, which the band chosen for N.f may not reach (N.f = 10.98 needs 549 MHz, the trim 500 MHz). The band is searched for N × 50 MHz before the trim and searched again for N.f before fractional mode.
+- **Band rounding.** After the last bit of the binary search, the counts of the two bands on either side of the target are compared and the nearer band is kept, because a plain binary search can end one band short of a band that holds the target.
+- **Wake remainder.** The first ratio after release carries the whole part of the kept phase error. The fraction that remains (up to half a VCO period) is taken out of the DAC code at wake and restored slowly enough that the frequency moves by well under 100 ppm. The relock run covers remainders near +0.5 and −0.5 as well as the largest |Δφ|.
+- **Phase error.** The phase error that drives the DAC is formed each cycle from the modulator's third residue, not kept as a running sum, so a wrong value stored during a short divider cycle clears within three cycles. This rule is built (`rtl/cancel.sv`).

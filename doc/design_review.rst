@@ -49,7 +49,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The transistor loop of several microseconds at a 25 ps step could take 35 to 70 minutes a corner, and the benches added up to about 240 CPU minutes.
      - serious
      - Time a 100 ns slice first, shorten the run, and use the specification's two-run replacement where a corner exceeds 30 minutes.
-     - Slice timings in doc/notes/loop-timing.md. A 20 ns slice at tt took 120 s of CPU with default options and the loop projects to about 2.5 hours a corner even with KLU, so the loop bench runs the two-run replacement (doc/loop.md, which gives each corner's CPU time from the bench log).
+     - Slice timings in doc/notes/loop-timing.md. A 20 ns slice at tt took 120 s of CPU with default options and the loop projects to 3 to 3.7 hours a corner even with KLU, so the loop bench runs the two-run replacement (doc/loop.md, which gives each corner's CPU time from the bench log).
    * - R8
      - The static phase error is set by the DAC's standing charge (16 units each way at code 0), not by the pump, so 2 % imbalance is 100 ps at N = 10.
      - minor

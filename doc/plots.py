@@ -37,7 +37,7 @@ def tuning_curves(folders, target):
 
 def lock_transient(folder, target, word_before, word_after):
     # Plot the mean frequency over each 100 ns and the control voltage
-    data = measure.read_wrdata(Path(folder) / "loop.txt", ["v(vco16)", "v(vctrl)"])
+    data = measure.read_wrdata(Path(folder) / "settling.txt", ["v(vco16)", "v(vctrl)"])
     edges = measure.rising_edges(data["time"], data["v(vco16)"], 0.9)
     starts = np.arange(0.1e-6, data["time"][-1] - 0.1e-6, 0.05e-6)
     frequency = [np.polyfit(edges[(edges >= t) & (edges < t + 0.1e-6)],
@@ -52,7 +52,7 @@ def lock_transient(folder, target, word_before, word_after):
     bottom.plot(data["time"] * 1e6, data["v(vctrl)"])
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title("settling run at tt: behavioural oscillator and divider, other blocks schematic")
+    top.set_title("settling run at tt (schematic, behavioural ring and divider)", fontsize=10)
     figure.text(0.01, 0.01, NOTE.format("the loop bench's settling run"), fontsize=6)
     figure.tight_layout()
     figure.savefig(target, dpi=90)

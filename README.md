@@ -15,7 +15,25 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Result | Run | Source |
+|---|---|---|---|---|
+| Oscillator range, low end | ≤ 500 MHz | 303 / 289 / 345 MHz (tt / ss_hot / ff_cold) | vco bench | schematic |
+| Oscillator range, high end | ≥ 800 MHz | 1221 / 1081 / 1454 MHz | vco bench | schematic |
+| Overlap of adjacent bands | ≥ 10 % | 64 / 42 / 75 % | vco bench | schematic |
+| Divider ratio sequence, miscounted cycles | 0 | 0 / 0 / 0 | divider bench | schematic |
+| Lock, frequency error over the last microsecond | ≤ 100 ppm | 10.9 / 12.8 / 0.4 ppm | loop bench, settling run | schematic, ring and divider behavioural |
+| Power at 800 MHz, typical | ≤ 22 mW | 6.60 mW (6.61 at ss_hot, 7.19 at ff_cold) | loop bench, transistor run | schematic |
+| Oscillator cycles per divider cycle, ten cycles in lock | all 16 | 0 errors at every corner | loop bench, transistor run | schematic |
+| Charge of each comparison has the right sign | 0 wrong | 1 wrong at tt (the first comparison), listed as open | loop bench, transistor run | schematic |
+| Reference spur, static phase error, jitter, fractional spur, relock, peaking, model agreement | see `signoff/pending` | not measured yet | | |
+
+The oscillator and divider figures come from `signoff sim signoff/pll.toml vco --corner tt,ss_hot,ff_cold` and the divider bench at the same corners. The loop figures come from `signoff sim signoff/pll.toml loop --corner tt,ss_hot,ff_cold`, which took 31 to 40 minutes of CPU a corner (doc/loop.md). CI runs every bench again through `signoff run`.
+
+The oscillator's gain near 800 MHz is 325 MHz/V at tt (0.41 f per volt), about twice the gain that the loop filter was sized for, so the peaking row must be checked with the measured gain before the filter is final.
+
+![Tuning curves](doc/img/tuning.png)
+
+![Lock transient](doc/img/lock.png)
 
 A figure marked *schematic* comes from the transistor netlists with junction areas and estimated wire loads, and a figure marked *model* from the behavioural loop. No block has been laid out yet, so no figure comes from an extracted layout. The open rows and every part that is not built yet are listed in `signoff/pending`, which CI prints.
 

@@ -2,7 +2,7 @@
 
 The closed-loop bench (`benches/loop.py`, bench `loop` of `signoff/pll.toml`) shows that the synthesizer reaches and holds lock at each corner, and it measures the power of the analog blocks near 800 MHz. It is a command bench: signoff starts it once for each corner with the corner's model header and the netlists of every listed block, and the script writes and runs its own decks in the run folder.
 
-The whole loop on transistors costs about 300 s of CPU for every 100 ns at tt (see the note on loop timing), so a run through a phase step, a word step and a measured last microsecond would take about 2.5 hours a corner. The bench therefore runs the two runs that the specification allows in its place, and every figure names the run that made it.
+The whole loop on transistors costs about 360 s of CPU for every 100 ns at tt and 440 s at ff_cold (see the note on loop timing), so a run through a phase step, a word step and a measured last microsecond (about 3 µs) would take 3 to 3.7 hours a corner. The bench therefore runs the two runs that the specification allows in its place, and every figure names the run that made it.
 
 ## Sequence
 
@@ -29,7 +29,17 @@ In the settling run the oscillator is an XSPICE controlled oscillator whose freq
 
 ## Results
 
-LOOP_RESULTS
+These figures come from `signoff sim signoff/pll.toml loop --corner tt,ss_hot,ff_cold`, one corner a thread, on the schematic netlists. The transistor run at tt was repeated once after the detector release was moved to a time when both of its inputs are low, and gave the same counts and figures.
+
+| Corner | lock_ppm (settling) | power_mw (transistor) | Count errors | Wrong signs | CPU: preset, transistor run, settling run |
+|---|---|---|---|---|---|
+| tt | 10.9 | 6.60 | 0 | 1 | 89 s, 941 s, 1187 s |
+| ss_hot | 12.8 | 6.61 | 0 | 0 | 83 s, 746 s, 1124 s |
+| ff_cold | 0.4 | 7.19 | 0 | 1 | 118 s, 1157 s, 1126 s |
+
+The wrong sign at tt and ff_cold is the first comparison after the detector's release. That first dn pulse delivers about −4 fC where the later pulses deliver about −50 to −70 fC for the same error, so the DAC window's own standing charge (about +13 fC) decides the sign. Every later comparison has the right sign and the phase error settles as expected. The cause is not traced yet, and the row stays open in `signoff/pending`.
+
+The transistor run (a 27 ns probe and about 235 ns of loop) took 941 s of CPU at tt and 1157 s at ff_cold, so 100 ns of the whole loop costs about 360 s at tt and 440 s at ff_cold.
 
 ## Limits of the method
 

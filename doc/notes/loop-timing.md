@@ -5,11 +5,11 @@ The whole loop on transistors (every analog block, 41 kit buffers between the lo
 | Slice | Options | Time points | Newton iterations | CPU |
 |---|---|---|---|---|
 | 20 ns at tt, ring running from a preset control voltage | trap, default tolerances | 2382 | 8884 | 120 s (76 s in device evaluation) |
-| 225 ns at tt, ten reference cycles in lock | trap, KLU, device bypass | not logged | not logged | 666 s |
-| 25 ns at tt, ring start and first divider edges | trap, KLU, device bypass | not logged | not logged | 121 s |
+| 27 ns probe and 235 ns in lock at tt | trap, KLU | not logged | not logged | 941 s |
+| 27 ns probe and 235 ns in lock at ff_cold | trap, KLU | not logged | not logged | 1157 s |
 
-Device evaluation dominates, at about 8 ms for each Newton iteration of the roughly 1,300 transistors. KLU with device bypass cut the evaluation time of a 200 ns slice of the settling run from 45 s to 13 s, so every loop deck uses them.
+Device evaluation dominates, at about 8 ms for each Newton iteration of the roughly 1,300 transistors. KLU with device bypass cut the analysis time of a 200 ns slice of the settling run from 45 s to 13 s. Bypass kept the ring from starting in some bands (see the note on device bypass), so only the settling run, whose ring is behavioural, keeps it, and every loop deck uses KLU.
 
 ## Projection
 
-With KLU and bypass, 100 ns of the whole loop at tt costs about 300 s of CPU, so the plain closed-loop sequence (phase step, word step and a measured last microsecond, about 3 µs) would take about 2.5 hours a corner. That is far beyond the 30 minutes that the specification allows a corner, so the loop bench runs the specification's two runs in its place (see the closed-loop bench guide). The ff_cold figures are in the same guide, from the bench's own log.
+With KLU, 100 ns of the whole loop costs about 360 s of CPU at tt and 440 s at ff_cold, so the plain closed-loop sequence (phase step, word step and a measured last microsecond, about 3 µs) would take 3 to 3.7 hours a corner. That is far beyond the 30 minutes that the specification allows a corner, so the loop bench runs the specification's two runs in its place (see the closed-loop bench guide).

@@ -9,6 +9,21 @@ class MeasureError(ValueError):
     pass
 
 
+def read_whole_text(path):
+    """Text of a file that must exist, hold something and end with a newline."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text()
+    if not text.strip():
+        raise MeasureError(f"{path}: empty file")
+
+    # A cut write leaves the last line without its newline.
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: last line has no newline, file truncated")
+    return text
+
+
 def read_wrdata(path, names=None):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -17,16 +32,7 @@ def read_wrdata(path, names=None):
     lowers them.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    text = path.read_text()
-    if not text.strip():
-        raise MeasureError(f"{path}: empty file")
-
-    # A cut write leaves the last row without its newline.
-    if not text.endswith("\n"):
-        raise MeasureError(f"{path}: last line has no newline, file truncated")
-
+    text = read_whole_text(path)
     lines = text.splitlines()
     header = lines[0].split()
     if not header or header[0].lower() != "time":

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fnpll.measure import MeasureError
+from fnpll.measure import MeasureError, read_whole_text
 
 Spur = namedtuple("Spur", "offset_hz level_dbc")
 
@@ -18,15 +18,7 @@ MINIMUM_EDGES = 64
 def read_edges(path):
     """Read edge times, one number a line, into an increasing array."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    text = path.read_text()
-    if not text.strip():
-        raise MeasureError(f"{path}: empty file")
-
-    # A cut write leaves the last number without its newline.
-    if not text.endswith("\n"):
-        raise MeasureError(f"{path}: last line has no newline, file truncated")
+    text = read_whole_text(path)
 
     # Parse lines
     times = []

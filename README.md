@@ -55,6 +55,7 @@ CI runs `.ci/run`, which installs the packages, builds from source, runs `make c
 |---|---|
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
 | `doc/loop.md` | the closed-loop bench, its two runs and their timing |
+| `doc/modes.md` | operating modes and the rules that the mode sequencer must follow |
 | `doc/notes/` | one note for each block's design and for each design failure met, with its cause and fix |
 
 The design follows the cancellation scheme of *A 700-kHz Bandwidth ΣΔ Fractional Synthesizer With Spurs Compensation and Linearization Techniques for WCDMA Applications* (E. Temporiti et al., IEEE Journal of Solid-State Circuits, 2004), Section V.

@@ -21,13 +21,13 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 | Oscillator range, high end | ≥ 800 MHz | 1221 / 1081 / 1454 MHz | vco bench | schematic |
 | Overlap of adjacent bands | ≥ 10 % | 64 / 42 / 75 % | vco bench | schematic |
 | Divider ratio sequence, miscounted cycles | 0 | 0 / 0 / 0 | divider bench | schematic |
-| Lock, frequency error over the last microsecond | ≤ 100 ppm | 10.9 / 12.8 / 0.4 ppm | loop bench, settling run | schematic, ring and divider behavioural |
-| Power at 800 MHz, typical | ≤ 22 mW | 6.60 mW (6.61 at ss_hot, 7.19 at ff_cold) | loop bench, transistor run | schematic |
+| Lock, frequency error over the last microsecond | ≤ 100 ppm | 3.8 / 18.9 / 9.5 ppm | loop bench, settling run | schematic, ring and divider behavioural |
+| Power at 800 MHz, typical | ≤ 22 mW | 6.60 mW (6.61 at ss_hot, 7.20 at ff_cold) | loop bench, transistor run | schematic |
 | Oscillator cycles per divider cycle, ten cycles in lock | all 16 | 0 errors at every corner | loop bench, transistor run | schematic |
-| Charge of each comparison has the right sign | 0 wrong | 1 wrong at tt (the first comparison), listed as open | loop bench, transistor run | schematic |
+| Charge of each comparison has the right sign | 0 wrong | 1 wrong at every corner (the first comparison after release), listed as open | loop bench, transistor run | schematic |
 | Reference spur, static phase error, jitter, fractional spur, relock, peaking, model agreement | see `signoff/pending` | not measured yet | | |
 
-The oscillator and divider figures come from `signoff sim signoff/pll.toml vco --corner tt,ss_hot,ff_cold` and the divider bench at the same corners. The loop figures come from `signoff sim signoff/pll.toml loop --corner tt,ss_hot,ff_cold`, which took 31 to 40 minutes of CPU a corner (doc/loop.md). CI runs every bench again through `signoff run`.
+Every figure in the table comes from `signoff run signoff/pll.toml` in CI (`.ci/run` on a clean clone, 41 minutes of wall time on 8 cores). The loop bench took 29 to 38 minutes of CPU a corner (doc/loop.md). The plots are made by `doc/plots.py` from the run folders of that CI run.
 
 The oscillator's gain near 800 MHz is 325 MHz/V at tt (0.41 f per volt), about twice the gain that the loop filter was sized for, so the peaking row must be checked with the measured gain before the filter is final.
 

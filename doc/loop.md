@@ -29,17 +29,17 @@ In the settling run the oscillator is an XSPICE controlled oscillator whose freq
 
 ## Results
 
-These figures come from `signoff sim signoff/pll.toml loop --corner tt,ss_hot,ff_cold`, one corner a thread, on the schematic netlists. The transistor run at tt was repeated once after the detector release was moved to a time when both of its inputs are low, and gave the same counts and figures.
+These figures come from `signoff run signoff/pll.toml` in CI (`.ci/run` on a clean clone), one corner a thread, on the schematic netlists.
 
 | Corner | lock_ppm (settling) | power_mw (transistor) | Count errors | Wrong signs | CPU: preset, transistor run, settling run |
 |---|---|---|---|---|---|
-| tt | 10.9 | 6.60 | 0 | 1 | 89 s, 941 s, 1187 s |
-| ss_hot | 12.8 | 6.61 | 0 | 0 | 83 s, 746 s, 1124 s |
-| ff_cold | 0.4 | 7.19 | 0 | 1 | 118 s, 1157 s, 1126 s |
+| tt | 3.8 | 6.60 | 0 | 1 | 94 s, 874 s, 1026 s |
+| ss_hot | 18.9 | 6.61 | 0 | 1 | 85 s, 726 s, 945 s |
+| ff_cold | 9.5 | 7.20 | 0 | 1 | 127 s, 1008 s, 1103 s |
 
-The wrong sign at tt and ff_cold is the first comparison after the detector's release. That first dn pulse delivers about −4 fC where the later pulses deliver about −50 to −70 fC for the same error, so the DAC window's own standing charge (about +13 fC) decides the sign. Every later comparison has the right sign and the phase error settles as expected. The cause is not traced yet, and the row stays open in `signoff/pending`.
+The wrong sign at every corner is the first comparison after the detector's release. That first dn pulse delivers about −4 fC at tt where the later pulses deliver about −50 to −70 fC for the same error, so the DAC window's own standing charge (about +13 fC) decides the sign. Every later comparison has the right sign and the phase error settles as expected. The cause is not traced yet, and the row stays open in `signoff/pending`.
 
-The transistor run (a 27 ns probe and about 235 ns of loop) took 941 s of CPU at tt and 1157 s at ff_cold, so 100 ns of the whole loop costs about 360 s at tt and 440 s at ff_cold.
+In an earlier `signoff sim signoff/pll.toml loop --corner tt,ss_hot,ff_cold` with the same decks the transistor run (a 27 ns probe and about 235 ns of loop) took 941 s of CPU at tt and 1157 s at ff_cold, so 100 ns of the whole loop costs about 360 s at tt and 440 s at ff_cold.
 
 ## Limits of the method
 

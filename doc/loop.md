@@ -10,9 +10,9 @@ The whole loop on transistors costs about 360 s of CPU for every 100 ns at tt an
 |---|---|---|
 | 1 | `preset` | Runs the oscillator bench's own deck at the corner and reads its tuning table. The band and control voltage for each wanted frequency come from `fnpll.tuning.choose_band`. |
 | 2 | `transistor_probe` | Every analog block on transistors, integer ratio 16, detector held clear. Finds the first two divider edges and the delay from the reference source to ref_pfd. |
-| 3 | `transistor` | The same loop started in lock at 800 MHz. The reference is placed so that the second divider edge is compared with the reference 0.5 ns late, and the detector is released between the first and the second divider edge. It runs ten reference cycles and more. |
+| 3 | `transistor` | The same loop started in lock at 800 MHz. The reference is placed so that the second divider edge is compared with the reference 0.5 ns late, and the detector is released between the first and the second comparison, 12 ns after a ref_pfd edge, when both of its inputs are low. It runs ten reference cycles and more. |
 | 4 | `settling_probe` | Oscillator and divider behavioural, everything else on transistors, no reference and the detector held clear. Finds a divider edge after the logic's pipeline has filled (140 ns). |
-| 5 | `settling` | The same deck with the reference 0.5 ns late at that divider edge and the detector released 1 ns after the ref_pfd edge before it. The word is 15.99 for 55 reference cycles, then 15.97 for 1.9 µs. |
+| 5 | `settling` | The same deck with the reference 0.5 ns late at that divider edge and the detector released 12 ns after the ref_pfd edge before it, when both of its inputs are low. The word is 15.99 for 55 reference cycles, then 15.97 for 1.9 µs. |
 
 In both runs the logic runs through d_cosim in Icarus (`rtl/pll_logic_ivl.sv`), and its outputs reach the analog inputs through kit buffers. The reference comes from a pulse source with 100 ps edges through 50 Ω and a kit buffer, the output buffer drives a 0.5 pF tree load, and the control voltage starts from the preset value.
 

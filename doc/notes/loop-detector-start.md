@@ -10,4 +10,4 @@ Nothing in the design could put the detector into a known state. Any edge of one
 
 ## Fix
 
-The detector has a clear input (`pfd` port `clear`, high holds up and dn low) that enters its reset gate. The pump stays biased from power-up, and the bench releases the detector 1 ns after a ref_pfd edge, so the first comparison is a real one. Standby and band search will assert the same input, and the window gate of the DAC that goes with it is listed in `signoff/pending`.
+The detector has a clear input (`pfd` port `clear`, high holds up and dn low) that enters its reset gate. The pump stays biased from power-up, and the bench releases the detector 12 ns after a ref_pfd edge, when both of its inputs are low, so the first comparison is a real one. Standby and band search will assert the same input, and the window gate of the DAC that goes with it is listed in `signoff/pending`.

@@ -4,7 +4,7 @@
 module cancel (
   input  wire                clk,
   input  wire                rst_n,
-  input  wire         [19:0] residue,
+  input  wire signed  [22:0] phase,
   input  wire         [4:0]  n_int,
   input  wire         [19:0] frac,
   input  wire         [3:0]  pump_code,
@@ -13,23 +13,15 @@ module cancel (
   output wire         [9:0]  code_frac
 );
 
-  // Phase error from the residue
-  // Q3.20 in VCO periods, equal to the running sum of y - f up to the last cycle's y. It is minus the second difference of the third stage's residue, so it stays within (-2, 2), and a wrong value stored by a late path is gone after three cycles instead of staying in a sum.
-  logic        [19:0] residue_delay1, residue_delay2;
+  // Register the phase error
+  // Q3.20 in VCO periods, the sum of y - f up to the last cycle's y as the modulator forms it from its present state. No sum is kept here, so a wrong value stored by a late path is replaced at the next edge.
   logic signed [22:0] dphi;
-  wire  signed [22:0] residue_second = $signed({3'b000, residue}) - $signed({2'b00, residue_delay1, 1'b0})
-                                     + $signed({3'b000, residue_delay2});
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      residue_delay1 <= '0;
-      residue_delay2 <= '0;
+    if (!rst_n)
       dphi <= '0;
-    end else begin
-      residue_delay1 <= residue;
-      residue_delay2 <= residue_delay1;
-      dphi <= -residue_second;
-    end
+    else
+      dphi <= phase;
   end
 
   // Channel factor by serial division

@@ -38,33 +38,44 @@ module pll_logic (
 
   // Modulator
   logic signed [3:0]  mash_y;
-  logic        [19:0] mash_residue;
+  logic        [4:0]  mash_ratio;
+  logic               mash_ratio_valid;
+  logic signed [22:0] mash_phase;
 
   mash111 u_mash (
-    .clk          (clk_div),
-    .rst_n        (rst_div_n),
-    .frac         (frac),
-    .y            (mash_y),
-    .residue      (mash_residue)
+    .clk         (clk_div),
+    .rst_n       (rst_div_n),
+    .n_int       (n_int),
+    .frac        (frac),
+    .y           (mash_y),
+    .ratio       (mash_ratio),
+    .ratio_valid (mash_ratio_valid),
+    .phase       (mash_phase)
   );
 
   // Ratio pipeline
   // dphi runs three cycles ahead of the presented ratio (product, code, enables), so the enables registered after divider edge k carry dphi[k+1].
-  logic signed [3:0] ratio_delay [3];
+  // The whole ratio travels here, integer part included, so a new word never meets an old fraction's modulator output.
+  logic [4:0] ratio_delay [3];
+  logic [2:0] ratio_valid_delay;
 
   always_ff @(posedge clk_div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       ratio_delay[0] <= '0;
       ratio_delay[1] <= '0;
       ratio_delay[2] <= '0;
+      ratio_valid_delay <= '0;
     end else begin
-      ratio_delay[0] <= mash_y;
+      ratio_delay[0] <= mash_ratio;
       ratio_delay[1] <= ratio_delay[0];
       ratio_delay[2] <= ratio_delay[1];
+      ratio_valid_delay <= {ratio_valid_delay[1:0], mash_ratio_valid};
     end
   end
 
-  wire [4:0] ratio = n_int + 5'($signed(ratio_delay[2]));
+  // Present n_int until the pipeline has filled
+  // This keeps p = n_int in reset and in the first cycles after release, where the modulator's output is still 0.
+  wire [4:0] ratio = ratio_valid_delay[2] ? ratio_delay[2] : n_int;
 
   // Cancellation datapath
   wire [3:0] pump_code = 4'(n_int - 5'd1);
@@ -75,7 +86,7 @@ module pll_logic (
   cancel u_cancel (
     .clk       (clk_div),
     .rst_n     (rst_div_n),
-    .residue   (mash_residue),
+    .phase     (mash_phase),
     .n_int     (n_int),
     .frac      (frac),
     .pump_code (pump_code),

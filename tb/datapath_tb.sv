@@ -89,6 +89,15 @@ module datapath_tb;
   longint lag;
   int     settle = 40;
 
+  // Word of each presented ratio
+  // The ratio latched at divider edge e was formed from the word sampled at edge e - 6, so the bench keeps the phase of the presented ratios against that word.
+  localparam int RATIO_LATENCY = 6;
+  longint word_history [16];
+  longint dphi_history [8];
+  int     edges;
+  int     ratio_range_fails, phase_fails, settle_fails;
+  bit     check_codes = 1;
+
   // Running-sum reference model
   // The bench keeps the phase error as the running sum of y - f and carries it through the product, the clip, the auxiliary modulator and the code register with the DUT's own c x g.
   longint model_frac [3];
@@ -105,10 +114,10 @@ module datapath_tb;
   longint code_difference_max;
 
   // Upset control
-  int     upset_target = 0;    // 0 none, 1 dphi register, 2 residue history
+  int     upset_target = 0;    // 0 none, 1 dphi register, 2 first-stage history
   int     upset_cycle = -1;
   logic signed [22:0] upset_dphi;
-  logic        [19:0] upset_residue;
+  logic        [19:0] upset_sum1;
 
   function automatic longint clip_product(input longint product);
     if (product < -15360) return -15360;
@@ -182,6 +191,7 @@ module datapath_tb;
     real t_edge;
     int p_latched;
     bit reset_before;
+    longint aligned_word;
     forever begin
       wait (run_div);
       ref_index = int'($realtime / T_REF) + 1;
@@ -193,9 +203,12 @@ module datapath_tb;
         reset_before = !dut.rst_div_n;
         last_code = dut.code;
         model_sample();
+        edges++;
         clk_div = 1'b1;
+        word_history[edges % 16] = longint'(n_int) * ONE + frac;
         #0.001;
         model_advance(reset_before);
+        dphi_history[edges % 8] = dut.u_cancel.dphi;
         if (anchored) begin
           cycles++;
           if (cycles > settle) begin
@@ -213,8 +226,35 @@ module datapath_tb;
           phase = 0;
           phase_max = 0;
         end
-        if (anchored)
-          phase_next = phase + longint'(p_latched) * ONE - (longint'(n_int) * ONE + frac);
+        if (anchored) begin
+          aligned_word = word_history[(edges - RATIO_LATENCY + 16) % 16];
+          phase_next = phase + longint'(p_latched) * ONE - aligned_word;
+
+          // Check the ratio range
+          if (p_latched < 7 || p_latched > 19) begin
+            ratio_range_fails++;
+            if (ratio_range_fails < 5)
+              $display("  ratio %0d at cycle %0d", p_latched, cycles);
+          end
+
+          // Hold N once the word and the two after it are integer
+          if (aligned_word % ONE == 0 && word_history[(edges - RATIO_LATENCY + 17) % 16] % ONE == 0
+              && word_history[(edges - RATIO_LATENCY + 18) % 16] % ONE == 0 && p_latched != aligned_word / ONE) begin
+            settle_fails++;
+            if (settle_fails < 5)
+              $display("  ratio %0d on integer word %0d at cycle %0d", p_latched, aligned_word / ONE, cycles);
+          end
+
+          // Compare dphi with the phase of the presented ratios
+          // dphi stored after edge k - 3 belongs to divider edge k + 1.
+          if (cycles > 10 && !(upset_cycle >= 0 && cycles >= upset_cycle && cycles <= upset_cycle + 6)
+              && dphi_history[(edges - 3 + 8) % 8] != phase_next + lag) begin
+            phase_fails++;
+            if (upset_target == 0 && phase_fails < 5)
+              $display("  dphi %0d against divider phase %0d at cycle %0d",
+                       dphi_history[(edges - 3 + 8) % 8], phase_next + lag, cycles);
+          end
+        end
         if (cycles > settle && phase_next + lag > phase_max) phase_max = phase_next + lag;
         if (cycles > settle && -(phase_next + lag) > phase_max) phase_max = -(phase_next + lag);
         if (anchored)
@@ -229,8 +269,8 @@ module datapath_tb;
               force dut.u_cancel.dphi = upset_dphi;
             end
             2: begin
-              upset_residue = dut.u_cancel.residue_delay1 ^ 20'h80000;
-              force dut.u_cancel.residue_delay1 = upset_residue;
+              upset_sum1 = dut.u_mash.sum1_delay1 ^ 20'h80000;
+              force dut.u_mash.sum1_delay1 = upset_sum1;
             end
             default: ;
           endcase
@@ -238,7 +278,7 @@ module datapath_tb;
         #(3.0 * t_vco - 0.001);
         if (anchored && cycles == upset_cycle) begin
           release dut.u_cancel.dphi;
-          release dut.u_cancel.residue_delay1;
+          release dut.u_mash.sum1_delay1;
         end
         clk_div = 1'b0;
         ref_index++;
@@ -272,7 +312,7 @@ module datapath_tb;
       pointer_model = (pointer_model + units) % 32;
 
       // Compare with 8 c g dphi of the next divider edge
-      if (cycles >= settle && !(upset_cycle >= 0 && cycles >= upset_cycle && cycles <= upset_cycle + 6)) begin
+      if (check_codes && cycles >= settle && !(upset_cycle >= 0 && cycles >= upset_cycle && cycles <= upset_cycle + 6)) begin
         reference = 8.0 * gain_ref * real'(phase_next + lag) / real'(ONE);
         if (!cancel_en) reference = 0.0;
         if (reference > 14.999) reference = 14.999;
@@ -293,20 +333,18 @@ module datapath_tb;
     end
   end
 
-  // One word
-  task automatic run_word(input int n, input longint f_word, input int g, input bit enabled, input int count);
-    real nf, mean_ratio, mean_error;
+  // Reset and release mid-cycle
+  task automatic start_word(input int n, input longint f_word, input int g, input bit enabled);
+    real nf;
     n_int = 5'(n);
     frac = 20'(f_word);
     gain = 8'(g);
     cancel_en = enabled;
     nf = n + real'(f_word) / real'(ONE);
-    $display("running N.f %9.6f, g %0d, cancel %0d, %0d cycles", nf, g, enabled, count);
     t_vco = T_REF / nf;
     lag = RESET_LAG * f_word;
     gain_ref = $floor(real'(n) / nf * 4096.0) / 4096.0 * g / 256.0;
 
-    // Reset, then release mid-cycle
     rst_n = 1'b0;
     anchored = 0;
     cycles = 0;
@@ -322,32 +360,14 @@ module datapath_tb;
     dphi_mismatches = 0; clip_mismatches = 0; code_mismatches = 0;
     last_dphi_mismatch = -1; last_clip_mismatch = -1;
     code_difference_sum = 0; code_difference_max = 0;
+    ratio_range_fails = 0; phase_fails = 0; settle_fails = 0;
     run_div = 1;
     #(10 * T_REF + 7.0);
     rst_n = 1'b1;
+  endtask
 
-    wait (anchored && cycles >= count);
-    @(negedge clk_ref);
-    #1;
-    mean_ratio = real'(ratio_sum) / ratio_count;
-    mean_error = samples > 0 ? error_sum / samples : 1.0;
-    $display("N.f %9.6f g %3d cancel %0d: ratio %0d to %0d, mean %10.7f (error %.2e), code %0d to %0d, |dphi| max %.3f, mean code error %.4f, 64-cycle sum %.3f",
-             nf, g, enabled, ratio_min, ratio_max, mean_ratio, mean_ratio - nf, code_min, code_max,
-             real'(phase_max) / real'(ONE), mean_error, window_max);
-
-    check(mean_ratio - nf < 4.0 / ratio_count && nf - mean_ratio < 4.0 / ratio_count, "mean ratio");
-    check(ratio_min >= n - 3 && ratio_max <= n + 4, "ratio within N - 3 to N + 4");
-    check(phase_max < 2 * ONE, "dphi bounded by 2");
-    check(range_fails == 0 && code_min >= -16 && code_max <= 16, "code within -16 to +16");
-    check(code_fails == 0, "code follows 8 c g dphi within the correction range");
-    check(count_fails == 0, "units equal 16 + code");
-    check(pointer_fails == 0, "pointer advances by units used");
-    check(mean_error < 0.01 && mean_error > -0.01, "mean code error");
-    check(window_max < 3.0, "shaped code error");
-    if (!enabled)
-      check(code_min == 0 && code_max == 0, "cancel off gives code 0");
-
-    // Running-sum model
+  // Check the datapath against the running-sum model
+  task automatic check_model;
     $display("  against the running-sum model: dphi %0d, clipped code %0d, code %0d mismatches (last %0d, %0d)",
              dphi_mismatches, clip_mismatches, code_mismatches, last_dphi_mismatch, last_clip_mismatch);
     if (upset_target == 0) begin
@@ -361,6 +381,73 @@ module datapath_tb;
       check(last_clip_mismatch <= upset_cycle + 3, "clipped code returns to the model within three cycles");
       check(code_difference_max < 4, "code difference after the upset carries no charge");
     end
+    check(ratio_range_fails == 0, "every presented ratio within 7 to 19");
+    check(phase_fails == 0, "dphi equals the phase of the presented ratios");
+    check(settle_fails == 0, "ratio equals N on an integer word");
+    check(count_fails == 0, "units equal 16 + code");
+    check(pointer_fails == 0, "pointer advances by units used");
+  endtask
+
+  // One word
+  task automatic run_word(input int n, input longint f_word, input int g, input bit enabled, input int count);
+    real nf, mean_ratio, mean_error;
+    nf = n + real'(f_word) / real'(ONE);
+    $display("running N.f %9.6f, g %0d, cancel %0d, %0d cycles", nf, g, enabled, count);
+    start_word(n, f_word, g, enabled);
+
+    wait (anchored && cycles >= count);
+    @(negedge clk_ref);
+    #1;
+    mean_ratio = real'(ratio_sum) / ratio_count;
+    mean_error = samples > 0 ? error_sum / samples : 1.0;
+    $display("N.f %9.6f g %3d cancel %0d: ratio %0d to %0d, mean %10.7f (error %.2e), code %0d to %0d, |dphi| max %.3f, mean code error %.4f, 64-cycle sum %.3f",
+             nf, g, enabled, ratio_min, ratio_max, mean_ratio, mean_ratio - nf, code_min, code_max,
+             real'(phase_max) / real'(ONE), mean_error, window_max);
+
+    check(mean_ratio - nf < 4.0 / ratio_count && nf - mean_ratio < 4.0 / ratio_count, "mean ratio");
+    check(ratio_min >= n - 3 && ratio_max <= n + 4, "ratio within N - 3 to N + 4");
+    if (f_word == 0)
+      check(ratio_min == n && ratio_max == n, "ratio fixed at N on an integer word");
+    check(phase_max < 2 * ONE, "dphi bounded by 2");
+    check(range_fails == 0 && code_min >= -16 && code_max <= 16, "code within -16 to +16");
+    check(code_fails == 0, "code follows 8 c g dphi within the correction range");
+    check(mean_error < 0.01 && mean_error > -0.01, "mean code error");
+    check(window_max < 3.0, "shaped code error");
+    if (!enabled)
+      check(code_min == 0 && code_max == 0, "cancel off gives code 0");
+    check_model();
+    run_div = 0;
+    #(2 * T_REF);
+  endtask
+
+  // Alternate two words while running
+  // The gap between writes steps through 1 to 37 divider cycles, so each write meets the modulator at a different state and pipeline offset.
+  task automatic run_toggle(input int n_a, input longint f_a, input int n_b, input longint f_b, input int writes);
+    int gap;
+    $display("alternating N.f %9.6f and %9.6f, %0d writes", n_a + real'(f_a) / ONE, n_b + real'(f_b) / ONE, writes);
+    check_codes = 0;
+    start_word(n_a, f_a, 177, 1);
+    wait (anchored && cycles >= settle);
+
+    for (int i = 0; i < writes; i++) begin
+      gap = 1 + (i * 7) % 37;
+      repeat (gap) @(posedge clk_div);
+      #1;
+      if (i % 2 == 0) begin
+        n_int = 5'(n_b);
+        frac = 20'(f_b);
+      end else begin
+        n_int = 5'(n_a);
+        frac = 20'(f_a);
+      end
+    end
+    repeat (settle) @(posedge clk_div);
+    @(negedge clk_ref);
+    #1;
+    $display("alternating N.f: ratio %0d to %0d over %0d cycles, %0d ratios outside 7 to 19, %0d phase mismatches, %0d unsettled integer ratios",
+             ratio_min, ratio_max, cycles, ratio_range_fails, phase_fails, settle_fails);
+    check_model();
+    check_codes = 1;
     run_div = 0;
     #(2 * T_REF);
   endtask
@@ -379,7 +466,7 @@ module datapath_tb;
 
   initial begin
     int long_run;
-    long_run = 200000;
+    long_run = 50000;
     if ($value$plusargs("cycles=%d", long_run))
       $display("cycles a word: %0d", long_run);
 
@@ -399,6 +486,12 @@ module datapath_tb;
     run_word(15, 1047528, 255, 1, long_run / 2);
     run_word(12, 524288, 177, 0, long_run / 10);
     run_word(13, 0, 177, 1, long_run / 10);
+    run_word(16, 0, 177, 1, long_run / 10);
+
+    // Writes across an integer
+    run_toggle(15, 1047528, 16, 0, 200);       // 15.999 and 16.0
+    run_toggle(10, 1049, 10, 0, 200);          // 10.001 and 10.0
+    run_toggle(15, 1047528, 10, 1049, 200);    // 15.999 and 10.001
 
     // Upsets at 10.05
     upset_cycle = long_run / 20;

@@ -60,3 +60,13 @@ def test_upset_runs_present(bench_log):
     # Require both upset runs
     upsets = re.findall(r"^  upset at cycle (\d+),", bench_log, re.MULTILINE)
     assert len(upsets) == 2, f"expected 2 upset runs, found {len(upsets)}"
+
+
+def test_alternating_writes_present(bench_log):
+    # Require the three runs of writes across an integer
+    runs = re.findall(r"^alternating N\.f: ratio (\d+) to (\d+) over (\d+) cycles, (\d+) ratios outside",
+                      bench_log, re.MULTILINE)
+    assert len(runs) == 3, f"expected 3 alternating-write runs, found {len(runs)}"
+    for low, high, cycles, outside in runs:
+        assert 7 <= int(low) and int(high) <= 19 and int(outside) == 0
+        assert int(cycles) > 3000

@@ -1,14 +1,18 @@
 # Logic datapath
 
-The datapath turns the 20-bit frequency word into a ratio for the divider and a DAC code for the cancellation units. Everything except the last register runs on the rising edge of clk_div. A MASH 1-1-1 (`rtl/mash111.sv`) produces the ratio offset y from −3 to +4. The cancellation block (`rtl/cancel.sv`) forms the phase error dphi = Σ(y − f) in VCO periods, scales it by 8 c g and clips it to −15 to +14 with ten fraction bits kept. A second-order error-feedback modulator (`rtl/aux_sdm2.sv`) turns that fraction into a correction of −1 to +2, so the DAC code (integer part plus correction) stays within −16 to +16 in a six-bit field. The rotator (`rtl/dwa.sv`) enables 16 + code units out of 32, starting at a pointer that advances by the number of units used. `rtl/pll_logic.sv` joins them and registers the enables again on the falling edge of clk_ref.
+The datapath turns the 20-bit frequency word into a ratio for the divider and a DAC code for the cancellation units. Everything except the last register runs on the rising edge of clk_div. A MASH 1-1-1 (`rtl/mash111.sv`) produces the ratio offset y from −3 to +4 and adds it to the integer part of the word that produced it. The cancellation block (`rtl/cancel.sv`) forms the phase error dphi = Σ(y − f) in VCO periods, scales it by 8 c g and clips it to −15 to +14 with ten fraction bits kept. A second-order error-feedback modulator (`rtl/aux_sdm2.sv`) turns that fraction into a correction of −1 to +2, so the DAC code (integer part plus correction) stays within −16 to +16 in a six-bit field. The rotator (`rtl/dwa.sv`) enables 16 + code units out of 32, starting at a pointer that advances by the number of units used. `rtl/pll_logic.sv` joins them and registers the enables again on the falling edge of clk_ref.
 
 ## Phase error
 
-dphi is not kept as a running sum. In the MASH 1-1-1, y[n] − f = −(e3[n] − 3 e3[n−1] + 3 e3[n−2] − e3[n−3]) exactly, where e3 is the third accumulator's residue (`sum3`, a fraction of 2^20) indexed like y, and f is the word that produced the first stage's carry in y[n]. The sum of y − f is therefore minus the second difference of e3, and `rtl/cancel.sv` computes it afresh each cycle from `sum3` and two delayed copies:
+dphi is not kept as a running sum. With s1 the first stage's sum (a fraction of 2^20) and c2, c3 the carries of the second and third stages indexed like y, the sum of y[n] − f[n−2] telescopes to
 
-dphi[n] = −(e3[n] − 2 e3[n−1] + e3[n−2])
+dphi[n] = c2[n−1] + c3[n] − c3[n−1] − s1[n−2]
 
-The result equals the running sum bit for bit, also while the word changes, and lies within (−2, 2) by construction. A wrong value stored in `dphi` or in a delayed copy, for example by a late path while the ring is still fast after a word change, is gone from dphi after at most two cycles and from the clipped product one cycle later (see rtl-dphi-upset.md). An upset in one of the modulator's own accumulators changes the ratio sequence as well and leaves dphi a fixed fraction of a VCO period away from the divider's phase, which the loop takes up as a phase step.
+where f[n−2] is the word that produced the first stage's carry in y[n]. `rtl/mash111.sv` forms this value from two delayed copies of `sum1` and its carry registers, and `rtl/cancel.sv` registers it. The result equals the running sum bit for bit, also while the word changes and while the later stages are idled on an integer word, and lies within (−2, 2]. A wrong value stored in `dphi` or in a delayed copy of `sum1`, for example by a late path while the ring is still fast after a word change, is gone from dphi after at most two cycles and from the clipped product one cycle later (see rtl-dphi-upset.md). An upset in the first stage's sum or carries changes the ratio sequence as well and leaves dphi a fixed part of a VCO period away from the divider's phase, which the loop takes up as a phase step. One in the later stages changes the ratios and dphi alike, because the expression holds for any carries of those stages.
+
+## Integer words
+
+When the fraction is 0, the second and third stages are cleared and stop carrying, so y is 0 from the second cycle on and the ratio settles on N. The first stage keeps its sum, so dphi stays at −s1, the part of a VCO period that the divider is behind after the last fractional word, and the DAC keeps cancelling it. A later fractional word restarts the two stages from zero. The integer part is delayed with the fraction inside the modulator, so a word change reaches the ratio in one piece (see rtl-ratio-range.md).
 
 ## Channel factor
 
@@ -20,9 +24,9 @@ The modulator is feed-forward, so dphi is computed three cycles ahead of the rat
 
 | Register | Holds after edge k |
 |---|---|
-| `ratio_delay[2]` (presented as p) | y[k+2], latched by the divider at edge k+1 |
-| `u_mash.sum3` | e3[k+5] |
-| `u_cancel.residue_delay1`, `residue_delay2` | e3[k+4], e3[k+3] |
+| `ratio_delay[2]` (presented as p) | N + y[k+2], latched by the divider at edge k+1 |
+| `u_mash.sum1` | s1[k+5] |
+| `u_mash.sum1_delay1`, `sum1_delay2` | s1[k+4], s1[k+3] |
 | `u_cancel.dphi` | dphi[k+4] |
 | `u_cancel.product` | 8 c g dphi[k+3], before clipping |
 | `code` | code for dphi[k+2] |
@@ -31,7 +35,7 @@ The modulator is feed-forward, so dphi is computed three cycles ahead of the rat
 
 The divider edge k+1 therefore meets the enables computed from its own phase error. In lock the divider edge is within 4 ns of ref_pfd, so `enable_div` has been stable for at least 3.5 ns when clk_ref falls, and the next clk_div edge comes no earlier than 13.9 ns after the last.
 
-The ratio pipeline and the modulator start from zero, so the divider runs 7 f VCO periods behind dphi after each reset (see rtl-reset-phase.md). A locked loop takes this up as a fixed phase step.
+The ratio word sampled at divider edge k is latched by the divider at edge k + 6. The ratio pipeline and the modulator start from zero and present n_int until they have filled, so the divider runs 7 f VCO periods behind dphi after each reset (see rtl-reset-phase.md). A locked loop takes this up as a fixed phase step.
 
 ## Number formats
 
@@ -60,28 +64,34 @@ While rst_n is low, p = n_int and 16 units are enabled. cancel_en low forces cod
 
 ## Testbench
 
-`tests/test_rtl.py` compiles `tb/datapath_tb.sv` with the five modules (`iverilog -g2012`), runs it with vvp and fails on any failed check or a missing summary line. The testbench places each divider edge p x Tvco after the last one, so the ratio loop is closed in the testbench, and keeps the edges on the reference grid plus the divider phase. It checks the mean ratio against N.f within 4 / cycles, the ratio range, the bound on dphi, the code range, the code against 8 c g dphi of the next divider edge within ±2.02, the mean and 64-cycle sums of that error, the number of enabled units against 16 + code, the full enable word against the rotation model, and that no output is x or z after reset.
+`tests/test_rtl.py` compiles `tb/datapath_tb.sv` with the five modules (`iverilog -g2012`), runs it with vvp and fails on any failed check or a missing summary line. The testbench places each divider edge p x Tvco after the last one, so the ratio loop is closed in the testbench, and keeps the edges on the reference grid plus the divider phase. It keeps that phase against the word from which each ratio was formed. For each constant word it checks the mean ratio against N.f within 4 / cycles, the ratio range, the bound on dphi, the code range, the code against 8 c g dphi of the next divider edge within ±2.02, the mean and 64-cycle sums of that error, the number of enabled units against 16 + code, the full enable word against the rotation model, and that no output is x or z after reset. In every cycle of every run it checks that the presented ratio is within 7 to 19, that dphi equals the divider's phase, and that the ratio equals N once the word and the two words after it are integer.
 
-The testbench also keeps its own model of dphi as the running sum of y − f and carries it through the product, the clip, the auxiliary modulator and the code register, using the design's c x g. In every normal run, dphi, the clipped product and the DAC code must equal the model in every cycle. Two further runs at N.f = 10.05 force a wrong value for one clk_div cycle, first into `dphi` (one VCO period added) and then into `residue_delay1` (top bit inverted). In these runs dphi and the clipped product must equal the model again within three cycles and stay equal, the phase checks skip the six cycles after the upset, and the running sum of the difference between the DAC code and the model's code must stay within ±4 (see rtl-dphi-upset.md for why the code itself keeps a bounded difference).
+The testbench also keeps its own model of dphi as the running sum of y − f and carries it through the product, the clip, the auxiliary modulator and the code register, using the design's c x g. In every normal run, dphi, the clipped product and the DAC code must equal the model in every cycle. Three runs alternate two words with 200 writes each, at gaps that step through 1 to 37 divider cycles (15.999 and 16.0, 10.001 and 10.0, 15.999 and 10.001); they skip the code checks against the divider's phase, because c changes with the word, but keep every other check. Two further runs at N.f = 10.05 force a wrong value for one clk_div cycle, first into `dphi` (one VCO period added) and then into `u_mash.sum1_delay1` (top bit inverted). In these runs dphi and the clipped product must equal the model again within three cycles and stay equal, the phase checks skip the six cycles after the upset, and the running sum of the difference between the DAC code and the model's code must stay within ±4 (see rtl-dphi-upset.md for why the code itself keeps a bounded difference).
 
-Run it with pytest from the repository root. It takes about 3.5 minutes.
+Run it with pytest from the repository root. It takes about 50 s. The figures below come from that Icarus run with the present RTL.
 
 | N.f | g | Cycles | Ratio | Mean ratio error | Code | Max abs dphi |
 |---|---|---|---|---|---|---|
-| 10.001 | 177 | 200,000 | 7 to 13 | 4.8e−6 | −12 to 12 | 1.965 |
-| 10.25 | 177 | 200,000 | 8 to 13 | 0 | −8 to 9 | 1.500 |
-| 12.5 | 177 | 200,000 | 11 to 14 | 0 | −3 to 6 | 1.000 |
-| 15.97 | 177 | 200,000 | 13 to 19 | −6.3e−6 | −11 to 12 | 1.984 |
-| 15.99 | 177 | 200,000 | 13 to 19 | −6.8e−6 | −11 to 11 | 1.994 |
-| 15.999 | 177 | 200,000 | 13 to 19 | −5.8e−6 | −11 to 11 | 1.988 |
-| 10.001 | 255 | 100,000 | 7 to 13 | 1.0e−5 | −16 to 16 | 1.953 |
-| 15.999 | 255 | 100,000 | 13 to 19 | 9.1e−6 | −16 to 15 | 1.988 |
-| 10.05, `dphi` upset | 177 | 20,000 | 7 to 13 | −1.9e−7 | −11 to 12 | 1.947 |
-| 10.05, residue upset | 177 | 20,000 | 7 to 13 | −1.9e−7 | −12 to 11 | 1.947 |
+| 10.001 | 177 | 50,000 | 7 to 13 | 2.0e−5 | −11 to 11 | 1.947 |
+| 10.25 | 177 | 50,000 | 8 to 13 | 0 | −8 to 9 | 1.500 |
+| 12.5 | 177 | 50,000 | 11 to 14 | 0 | −3 to 6 | 1.000 |
+| 15.97 | 177 | 50,000 | 13 to 19 | 1.6e−5 | −11 to 11 | 1.984 |
+| 15.99 | 177 | 50,000 | 13 to 19 | −2.8e−5 | −11 to 11 | 1.994 |
+| 15.999 | 177 | 50,000 | 13 to 19 | −1.4e−6 | −11 to 11 | 1.961 |
+| 10.001 | 255 | 25,000 | 7 to 13 | 4.1e−5 | −15 to 16 | 1.945 |
+| 15.999 | 255 | 25,000 | 13 to 19 | −2.2e−6 | −15 to 15 | 1.953 |
+| 12.5, cancellation off | 177 | 5,000 | 11 to 14 | 0 | 0 | 1.000 |
+| 13.0 | 177 | 5,000 | 13 | 0 | 0 | 0 |
+| 16.0 | 177 | 5,000 | 16 | 0 | 0 | 0 |
+| 15.999 and 16.0, alternating | 177 | 3,864 | 13 to 19 | | | |
+| 10.001 and 10.0, alternating | 177 | 3,864 | 7 to 13 | | | |
+| 15.999 and 10.001, alternating | 177 | 3,864 | 7 to 18 | | | |
+| 10.05, `dphi` upset | 177 | 5,000 | 7 to 13 | −1.9e−7 | −11 to 10 | 1.900 |
+| 10.05, `sum1_delay1` upset | 177 | 5,000 | 7 to 13 | −1.9e−7 | −11 to 11 | 1.900 |
 
-All 160 checks pass, and no cycle of a normal run differs from the running-sum model. The mean code error is at most 0.0015 in magnitude, which is the truncation of dphi to 12 fraction bits. The testbench fails when the pointer is held or when the sign of dphi is reversed.
+All 237 checks pass, and no cycle of a normal run differs from the running-sum model or from the divider's phase. The mean code error is at most 0.0015 in magnitude, which is the truncation of dphi to 12 fraction bits. The earlier length of 200,000 cycles a word widened some code ranges by one code (−12 to 12 at 10.001) and changed no check. The testbench fails when the pointer is held or when the sign of dphi is reversed, and it fails the first version of the ratio pipeline on the alternating writes (see rtl-ratio-range.md). Pass `+cycles=N` to vvp to run each constant word for N cycles instead of 50,000.
 
-Synthesis with `yosys -p "read_slang rtl/mash111.sv rtl/cancel.sv rtl/aux_sdm2.sv rtl/dwa.sv rtl/pll_logic.sv; synth -top pll_logic"` gives 3584 generic cells, 362 of them flip-flops.
+Synthesis with `yosys -p "read_slang rtl/mash111.sv rtl/cancel.sv rtl/aux_sdm2.sv rtl/dwa.sv rtl/pll_logic.sv; synth -top pll_logic"` gives 3499 generic cells, 387 of them flip-flops.
 
 ## Co-simulation
 

@@ -6,7 +6,7 @@ The first version of the testbench placed each divider edge at the reference edg
 
 ## Cause
 
-For seven divider cycles after the reset is released, the divider counts ratios that carry no fraction. Four of them are the reset values of the ratio pipeline, and three are the modulator's own pipeline filling with zero. The phase error `dphi` counts only modulator samples, so the divider ends up exactly 7 f VCO periods behind `dphi`. An attempt to fold the 7 f into `dphi` made things worse, because `dphi` then left its range of (−2, 2) and the code clipped.
+For seven divider cycles after the reset is released, the divider counts ratios that carry no fraction. The first are n_int, presented until the ratio pipeline has filled, and the rest are the modulator's first outputs, which stay 0 while its own pipeline fills. The phase error `dphi` counts only modulator samples, so the divider ends up exactly 7 f VCO periods behind `dphi`. An attempt to fold the 7 f into `dphi` made things worse, because `dphi` then left its range of (−2, 2) and the code clipped.
 
 ## Fix
 

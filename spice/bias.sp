@@ -6,17 +6,22 @@
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 ad=0.1218 as=0.1218 pd=2 ps=2 l=0.15 $ logic only
 XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 l=0.15 $ logic only
 
-* Constant-gm core
-XP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=2 $ low Vt for headroom at 1.71 V cold, long for rejection
-XP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=2 $ matches XP1
-XN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=2 $ moderate inversion at 10 uA
-XN2 vbp vbn vsrc vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=2 m=4 $ four times XN1 sets gm
-XR1 vsrc vss vss sky130_fd_pr__res_high_po_0p35 l=6.2 $ sets 10 uA with gm = 1/R scale
+* Reference core
+XP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=4 m=4 mult=4 $ wide low Vt for headroom at 1.71 V cold
+XP2 pb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=4 m=4 mult=4 $ matches XP1, 5 uA a leg
+XPB vbp ea pb pb sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=1 m=6 mult=6 $ holds pb near vbn, so XP1 and XP2 see the same drain voltage
+XN1 vbn vbn ea vss sky130_fd_pr__nfet_01v8_lvt w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=4 m=6 mult=6 $ equal pair holds ea and eb together
+XN2 vbp vbn eb vss sky130_fd_pr__nfet_01v8_lvt w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=4 m=6 mult=6 $ matches XN1
+XQ1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40 m=2 mult=2
+XQ2 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40 m=16 mult=16 $ eight times XQ1
+XRP eb eq vss sky130_fd_pr__res_generic_nd w=2 l=250 $ n+ diffusion, about 15 kOhm, sets the rising part
+XRA ea vss vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ about 730 kOhm, sets the falling part
+XRB eb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=85 $ 0.85 of XRA, keeps the loop gain above one until the PNPs conduct
 
 * Start-up leg
 XS1 kick enb kickp vdd sky130_fd_pr__pfet_01v8 w=0.42 ad=0.1218 as=0.1218 pd=2 ps=2 l=8 $ weak pull-up, stacked
 XS5 kickp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 ad=0.1218 as=0.1218 pd=2 ps=2 l=8 $ second half of the weak pull-up
-XS2 kick vbn vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 l=0.5 $ overpowers XS1 once the core runs
+XS2 kick ea vss vss sky130_fd_pr__nfet_01v8_lvt w=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 l=0.5 $ releases the kick only once the PNPs conduct
 XS3 vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.5 $ kicks current into the core
 XS4 kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 ad=0.1218 as=0.1218 pd=2 ps=2 l=0.15 $ logic only
 
@@ -27,13 +32,25 @@ XD3 nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 ad=0.1218 as=0.1218 pd=2 ps=
 XD4 vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 ad=0.1218 as=0.1218 pd=2 ps=2 l=0.15 $ logic only
 
 * Cascode gate
-XP4 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 l=2 $ half of XP1, 5 uA
+XP4 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=4 m=4 mult=4 $ matches XP1, 5 uA
 XV1 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 l=4 $ weak diode, sets bottom drains near 0.2 V
 
 * Mirror reference
-XP3 nref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=2 $ matches XP1
+XP3 ncp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=4 m=8 mult=8 $ twice XP1, 10 uA
+XPC nd vcp ncp vdd sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=1 m=8 mult=8 $ cascode holds XP3 drain still against vdd
+XPG vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=4 $ narrow diode, gate of XPC
+XNG vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 l=4 $ copy of XV1, fed from vcn so that nd can't hold XPC off
 XC0 nref vcn ncas0 vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=1 $ matches output cascodes
 XB0 ncas0 nref vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=2 $ matches output mirrors
+
+* Resistor ratio stage
+XM1 nd nd sx vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=4 m=2 mult=2 $ degenerated diode
+XRX sx vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5.5 $ about 40 kOhm, 0.4 V at 10 uA
+XM2 pm nd sd vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=4 m=2 mult=2 $ matches XM1
+XRD sd vss vss sky130_fd_pr__res_generic_nd w=2 l=667 $ n+ diffusion, equal to XRX at tt, scales the current by XRX over XRD
+XPM pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=4 m=8 mult=8
+XPN nref pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=4 m=8 mult=8 $ matches XPM, 10 uA into the mirror reference
+XD8 nd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 ad=0.1218 as=0.1218 pd=2 ps=2 l=0.15 $ logic only
 
 * Output mirrors
 Cw1 nref vss 20f $ wire to the output mirrors
@@ -55,7 +72,7 @@ XR3 vref vrbot vss sky130_fd_pr__res_xhigh_po_0p35 l=40 $ matches XR2
 XD5 vrbot en vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.15 $ drop under 1 mV
 
 * Mid-rail buffer
-XP5 nup vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 l=2 $ 5 uA
+XP5 nup vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=4 m=4 mult=4 $ 5 uA
 XF1 vss vref nup nup sky130_fd_pr__pfet_01v8_lvt w=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 l=0.5 $ low Vt keeps XP5 saturated
 XN5 ndn nref vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 l=2 $ 5 uA
 XF2 vdd vref ndn vss sky130_fd_pr__nfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=0.5 $ level shift down

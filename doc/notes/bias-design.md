@@ -1,12 +1,21 @@
 # Bias generator
 
-The bias block (`spice/bias.sp`) is a constant-gm reference. XN2 is four times XN1 and carries a high-resistance poly resistor (XR1, `res_high_po_0p35`, l = 6.2 µm) in its source, so the loop settles where the gm of XN1 is set by that resistor and the branch current is about 10 µA. The PMOS mirrors of the core are low-Vt devices with l = 2 µm, because standard-Vt PMOS need more than 1.3 V of gate drive at 10 µA at the slow corner and -40 °C.
+The bias block (`spice/bias.sp`) is a self-biased bandgap current reference followed by a stage that scales its current by the ratio of two kinds of resistor. Each of the two core legs carries about 5 µA, the sum of a current that rises with temperature and one that falls:
 
-The reference current is copied once more into a cascoded diode (XC0, XB0) whose drain voltages match those of the five outputs. Each output is an NMOS mirror (l = 2 µm) under a cascode (l = 1 µm). The cascode gate comes from a weak diode (XV1) fed with 5 µA, which keeps the mirror drains near 0.15 V and leaves room for the pin to go down to 0.4 V.
+- The rising part is set by XRP, an n+ diffusion resistor of about 15 kΩ (`res_generic_nd`, w = 2 µm, l = 250 µm). It carries the difference of the base-emitter voltages of XQ1 and of XQ2, which has eight times the emitter area.
+- The falling part is set by XRA and XRB, two xhigh poly resistors of about 730 kΩ (`res_xhigh_po_0p35`), which carry the base-emitter voltage itself.
 
-vmid is half the supply. It is taken from an xhigh poly divider of about 580 kΩ and buffered by a push-pull source follower (XF1 to XF4), so the filter's out node can be charged or discharged through the preset switch in a few microseconds.
+The PNPs are the kit's vertical devices (`pnp_05v5_W3p40L3p40`, XQ1 two of them, XQ2 sixteen).
 
-A weak stacked PMOS (XS1, XS5) pulls the kick node high at power-up, and XS3 then pushes current from the PMOS diode into the NMOS diode. Once the core runs, XS2 holds the kick node near ground.
+No separate amplifier is used. The equal NMOS pair XN1 and XN2 holds ea and eb together, and the PMOS mirror XP1 and XP2 forces equal leg currents. XRB is 0.85 of XRA, which keeps the loop gain above one while the PNPs are still off (see *Bias reference resting with the PNPs off*). XPB is a cascode under XP2 whose gate sits on ea, so the drain of XP2 sits near vbn, which is where the drain of XP1 is. Both mirror halves then see the same drain voltage (see *Bias current moving with the supply*).
+
+XP3 copies twice the leg current (10 µA) through the cascode XPC into XM1, a diode with the xhigh poly resistor XRX (about 40 kΩ) in its source. XM2 repeats the gate voltage over XRD, an n+ diffusion resistor of the same value at tt, so its current is the input scaled by XRX over XRD. Both drops are about 0.4 V at tt, well above the difference of the two gate voltages, so the current ratio follows the resistor ratio to within 0.2 % there. The core current falls as one over a mix of the two resistors, and the ratio stage multiplies it by the poly and divides it by the diffusion, so most of the resistor spread cancels (see *Bias current over temperature and process*). Because the stage divides by the diffusion, whose resistance rises by 0.14 %/K while the xhigh poly is flat in the kit's models, the core carries a larger rising share than a plain reference would.
+
+XPM and XPN pass the scaled current to the diode XB0 under the cascode XC0, whose drain voltages match those of the five output mirrors (l = 2 µm) and their cascodes (l = 1 µm). The gate of XPC comes from the narrow diode XPG fed by XNG, a copy of the cascode-gate diode XV1 (see *Bias output off at the cold corners*). The output cascode gate vcn comes from XV1 fed with 5 µA, which keeps the mirror drains near 0.2 V and leaves room for the pin to go down to 0.4 V.
+
+vmid is half the supply, taken from an xhigh poly divider of about 580 kΩ and buffered by a push-pull source follower (XF1 to XF4), so the filter's out node can be charged or discharged through the preset switch in a few microseconds.
+
+A weak stacked PMOS (XS1, XS5) pulls the kick node high at power-up, and XS3 then pushes current from the PMOS side of the core into the gate of the NMOS pair. XS2 holds the kick node low once ea has risen to where the PNPs conduct, so the kick stays on through the slow part of the start (see *Bias slow to start*).
 
 ## Ports
 
@@ -25,20 +34,48 @@ Xbias vdd vss bias_en ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias
 
 Terminate each ib pin in a diode-connected PMOS to vdd. The pin must stay at 0.4 V or above. Note that a standard-Vt PMOS diode with w = 2 µm and l = 1 µm sits at 0.33 V at the slow corner with 1.71 V and -40 °C, so use a low-Vt or a wider diode there.
 
+## Testbench
+
+The bias bench (`benches/bias.sp`) ramps vdd from 0 V over 1 µs with en driven through a kit buffer, loads each output with a low-Vt PMOS diode (w = 2 µm, l = 1 µm) and 20 fF of wire, and loads vmid with 2.5 pF. It takes the currents at 25 µs, pulls en low from 30 to 40 µs, and reads the current again at 60 µs. A second copy of the block on a steady supply, with ib_vco held at 0.9 V, gives the .noise of that output current.
+
+| Figure | Meaning |
+|---|---|
+| ib_cp_ua ... ib_buf_ua | output currents at 25 µs |
+| supply_ua | supply current of the block and its five outputs |
+| vmid_v | vmid at 25 µs |
+| ramp_start_us | time from the start of the ramp until ib_vco reaches 8 µA |
+| off_na | ib_vco with en low |
+| en_start_us, restart_ua | time from en high until ib_vco reaches 8 µA, and the current at 60 µs |
+| noise_10k_pa, noise_100k_pa, noise_1m_pa | output current noise of ib_vco in pA/√Hz |
+
+Run it at a corner with `signoff sim signoff/pll.toml bias --corner tt`, and at a crossing with, for example, `--corner ss_hot --at temp=-40 --at vdd=1.71`. For the passive crossings (ss_hot with res and cap low, ff_cold with res and cap high), use a scratch configuration with its own corners that does not include the locked limits file.
+
 ## Results
 
-The figures come from transient and DC testbenches of the schematic (scratch decks, not part of the repository). Each run ramps vdd from 0 V over 1 µs with en tied to vdd, loads the outputs with PMOS diodes and vmid with the filter's preset load (2.5 pF, and 7 kΩ in series with 120 pF).
+Every figure below comes from the bias bench on the schematic (junction areas and estimated wire loads, no layout).
 
-| Corner | Output current (µA) | Spread over pin 0.4 V to vdd - 0.3 V | vmid (V) | Supply current without outputs (µA) |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 9.96 | 0.76 % | 0.895 | 51.6 |
-| ss, 1.71 V, 125 °C | 10.67 | 0.80 % | 0.848 | 54.1 |
-| ff, 1.89 V, -40 °C | 9.98 | 0.84 % | 0.924 | 52.9 |
-| ss, 1.71 V, -40 °C | 7.05 | 0.66 % | 0.946 | 36.0 |
-| ff, 1.71 V, 125 °C | 14.60 | 0.91 % | 0.754 | 74.7 |
+| Condition | Output current (µA) | Change from 10 µA | Supply current (µA) | vmid (V) | Ramp start (µs) | en start (µs) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 10.12 | +1.2 % | 116.5 | 0.894 | 3.75 | 4.09 |
+| ss_hot (ss, 1.71 V, 125 °C, res and cap high) | 9.48 | -5.2 % | 111.2 | 0.848 | 2.27 | 2.29 |
+| ff_cold (ff, 1.89 V, -40 °C, res and cap low) | 10.54 | +5.4 % | 121.3 | 0.922 | 4.75 | 4.05 |
+| ss, 1.71 V, -40 °C, res and cap high | 9.52 | -4.8 % | 103.8 | 0.953 | 4.42 | 3.86 |
+| ff, 1.71 V, 125 °C, res and cap low | 10.49 | +4.9 % | 129.1 | 0.745 | 2.28 | 1.10 |
+| ss_hot with res and cap low | 10.76 | +7.6 % | 129.9 | 0.866 | 2.00 | 1.79 |
+| ff_cold with res and cap high | 9.18 | -8.2 % | 102.8 | 0.908 | 6.02 | 5.36 |
 
-At tt the block draws 93 µW from its own supply and 183 µW including the five output currents. Every output carries 5 µA within 1.0 µs of the start of the ramp at all five conditions, so the reference starts while vdd is still rising. With en low (driven through a kit buffer), the block and the filter draw less than 20 nA together and each output carries about 1 nA or less. After en returns high, the currents come back to the same values. With a 100 µs supply ramp the reference also starts (checked at ss and ff with -40 °C). At tt the output current changes by about 2 % per 100 mV of supply.
+The five outputs agree to within the printed digits at every condition. At tt the block draws 210 µW including the five output currents. With en low each output carries 0.2 nA or less, and after en returns high the current comes back to within 0.1 % of its value before. The DC operating point also lands on the running state at every corner, which the benches that start from an operating point rely on. With the new block in place, the vco bench at tt gives 306 to 1222 MHz with 63 % overlap, close to the figures under Results in *Fractional-N clock synthesizer for SKY130* (303 to 1221 MHz, 64 %).
 
-Through the filter's preset switch, the out node reaches 0.8 V 2.4 µs after the start of the ramp at tt (4.8 µs at ss, 1.71 V, 125 °C).
+Two combinations that the specification does not list fall just outside ±10 % in a scratch testbench on the schematic with the same models and loads: ff with res high at 1.71 V and -40 °C gives 8.93 µA (-10.7 %), and ss with res low at 1.89 V and -40 °C gives 11.16 µA (+11.5 %). Over -40 to 125 °C the current moves by less than 2 % at tt, and between 1.71 and 1.89 V by up to 3 % (most at ss with res high and 125 °C).
 
-The output current rises with temperature, which is inherent to a constant-gm reference. At the three corners of the specification it stays within -1 % and +7 % of 10 µA. At the two crossings it moves by -30 % and +46 %, outside the ±25 % that the consumers were given (see bias-temperature.md).
+## Noise
+
+Output current noise of ib_vco, from the .noise run of the bias bench (schematic, pA/√Hz):
+
+| Condition | 10 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|
+| tt | 14.1 | 7.95 | 5.10 |
+| ss_hot | 12.4 | 7.61 | 4.59 |
+| ff_cold | 15.9 | 8.29 | 5.38 |
+
+The constant-gm reference that this block replaces gave 20.0, 9.02 and 5.94 pA/√Hz at tt in the same bench (22.2, 9.55 and 5.77 at ff_cold), so the noise that the ring's current floor and the pump copy is lower by 1 to 3 dB at tt.

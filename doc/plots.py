@@ -59,17 +59,54 @@ def lock_transient(folder, target, word_before, word_after):
     print(f"plots: wrote {target}")
 
 
+def phase_noise(folder, target):
+    # Plot each source's share of the output phase noise at both words
+    files = sorted(Path(folder).glob("phase_noise_*.csv"))
+    if not files:
+        raise FileNotFoundError(f"{folder}: no phase_noise_*.csv from the model_jitter bench")
+    figure, axes = plt.subplots(1, len(files), figsize=(4.2 * len(files), 3.6), sharey=True)
+    for axis, path in zip(np.atleast_1d(axes), files):
+        word = path.stem.split("_")[-1]
+        lines = path.read_text().splitlines()
+        names = lines[1].split(",")
+        data = np.loadtxt(lines[2:], delimiter=",", ndmin=2)
+        if data.shape[1] != len(names) or len(data) < 2:
+            raise ValueError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+        total = 10 * np.log10(np.sum(10 ** (data[:, 1:] / 10), axis=1))
+        for index, name in enumerate(names[1:], start=1):
+            axis.semilogx(data[:, 0], data[:, index], linewidth=1, label=name.replace("_dbc_hz", ""))
+        axis.semilogx(data[:, 0], total, color="k", linewidth=1.5, label="sum")
+        axis.set_title(f"N.f = {word}, {float(word) * 50:.0f} MHz", fontsize=10)
+        axis.set_xlabel("offset (Hz)")
+        axis.grid(True, which="both", linewidth=0.3)
+    np.atleast_1d(axes)[0].set_ylabel("L(f) (dBc/Hz)")
+    np.atleast_1d(axes)[-1].legend(fontsize=7, loc="lower left")
+    figure.suptitle("Phase noise by source at tt, estimate from simulated sensitivities and device noise",
+                    fontsize=9)
+    figure.text(0.01, 0.01, NOTE.format("the model_jitter bench's phase_noise_*.csv"), fontsize=6)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    print(f"plots: wrote {target}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Make the datasheet plots from bench run folders.")
-    parser.add_argument("--vco", nargs="+", metavar="CORNER=FOLDER", required=True)
-    parser.add_argument("--loop", metavar="FOLDER", required=True)
+    parser.add_argument("--vco", nargs="+", metavar="CORNER=FOLDER")
+    parser.add_argument("--loop", metavar="FOLDER")
+    parser.add_argument("--jitter", metavar="FOLDER", help="run folder of the model_jitter bench at tt")
     parser.add_argument("--out", default="doc/img")
     arguments = parser.parse_args()
+    if not (arguments.vco or arguments.loop or arguments.jitter):
+        parser.error("give --vco, --loop or --jitter")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    folders = dict(item.split("=", 1) for item in arguments.vco)
-    tuning_curves(folders, out / "tuning.png")
-    lock_transient(arguments.loop, out / "lock.png", 15.99, 15.97)
+    if arguments.vco:
+        folders = dict(item.split("=", 1) for item in arguments.vco)
+        tuning_curves(folders, out / "tuning.png")
+    if arguments.loop:
+        lock_transient(arguments.loop, out / "lock.png", 15.99, 15.97)
+    if arguments.jitter:
+        phase_noise(arguments.jitter, out / "phase_noise.png")
 
 
 if __name__ == "__main__":

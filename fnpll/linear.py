@@ -1,0 +1,536 @@
+# Linear phase-domain loop
+
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import brentq, least_squares, minimize_scalar
+
+from fnpll.measure import read_whole_text
+
+F_REF = 50e6
+GRID_POINTS = 4000
+
+
+class LinearError(ValueError):
+    pass
+
+
+def _positive(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise LinearError(f"{name} = {value!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise LinearError(f"{name} = {value!r} must be positive and finite")
+    return value
+
+
+def _omega(f):
+    f = np.asarray(f, dtype=float)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise LinearError("frequencies must be positive and finite")
+    return 2 * np.pi * f
+
+
+@dataclass(frozen=True)
+class Filter:
+    """Third-order passive filter: C2 on out, R1 in series with C1, R3 to C3 at vctrl.
+
+    Resistances in ohm, capacitances in farad.
+    """
+
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+
+    def __post_init__(self):
+        for name in ("r1", "c1", "c2", "r3", "c3"):
+            object.__setattr__(self, name, _positive(name, getattr(self, name)))
+
+    def zero_branch(self, s):
+        """Impedance of R1 in series with C1, in ohm, at complex frequency s (rad/s)."""
+        return self.r1 + 1 / (s * self.c1)
+
+    def pole_branch(self, s):
+        """Impedance of R3 in series with C3, in ohm."""
+        return self.r3 + 1 / (s * self.c3)
+
+    def admittance(self, s):
+        """Admittance at out with vctrl unloaded, in siemens."""
+        return s * self.c2 + 1 / self.zero_branch(s) + 1 / self.pole_branch(s)
+
+    def impedance(self, s):
+        """Impedance seen by the pump at out, in ohm."""
+        return 1 / self.admittance(s)
+
+    def transimpedance(self, s):
+        """Voltage at vctrl per ampere into out, in ohm."""
+        return self.impedance(s) / (1 + s * self.r3 * self.c3)
+
+    def zero_hz(self):
+        """Frequency of the zero R1 C1, in Hz."""
+        return 1 / (2 * np.pi * self.r1 * self.c1)
+
+    def poles_hz(self):
+        """The two non-zero poles of the transimpedance, in Hz, lower first."""
+        r1, c1, c2, r3, c3 = self.r1, self.c1, self.c2, self.r3, self.c3
+        quadratic = [r1 * c1 * r3 * c3 * c2, r1 * c1 * (c2 + c3) + r3 * c3 * (c1 + c2), c1 + c2 + c3]
+        return sorted(abs(root) / (2 * np.pi) for root in np.roots(quadratic))
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Type-II charge-pump loop.
+
+    icp in A (the charge per second of phase error, so a pulsed fit goes here),
+    kvco in Hz/V at the operating point, ratio the division N.f,
+    f_ref in Hz, delay in s from the comparison to the pump's charge.
+    """
+
+    filter: Filter
+    icp: float
+    kvco: float
+    ratio: float
+    f_ref: float = F_REF
+    delay: float = 0.0
+
+    def __post_init__(self):
+        if not isinstance(self.filter, Filter):
+            raise LinearError(f"filter must be a Filter, not {type(self.filter).__name__}")
+        for name in ("icp", "kvco", "ratio", "f_ref"):
+            object.__setattr__(self, name, _positive(name, getattr(self, name)))
+        delay = float(self.delay)
+        if not math.isfinite(delay) or delay < 0:
+            raise LinearError(f"delay = {self.delay!r} must be zero or positive")
+        object.__setattr__(self, "delay", delay)
+
+    @property
+    def period(self):
+        return 1 / self.f_ref
+
+    def scaled(self, **changes):
+        """The same loop with some fields replaced."""
+        fields = dict(filter=self.filter, icp=self.icp, kvco=self.kvco, ratio=self.ratio,
+                      f_ref=self.f_ref, delay=self.delay)
+        fields.update(changes)
+        return Loop(**fields)
+
+
+# Continuous loop
+
+def open_loop(loop, f, delay=None):
+    """Continuous open-loop gain Icp F(s) KVCO / (N s) e^(-s delay), dimensionless.
+
+    f in Hz. delay in s defaults to the loop's own.
+    """
+    s = 1j * _omega(f)
+    delay = loop.delay if delay is None else delay
+    gain = loop.icp * loop.filter.transimpedance(s) * loop.kvco / (loop.ratio * s)
+    return gain * np.exp(-s * delay)
+
+
+def continuous_closed_loop(loop, f, delay=None):
+    """Continuous closed loop from reference phase to divided phase, dimensionless."""
+    gain = open_loop(loop, f, delay)
+    return gain / (1 + gain)
+
+
+def crossover_hz(loop, delay=None):
+    """Frequency in Hz where the continuous open-loop gain falls through 1."""
+    def excess(log_f):
+        return np.log(abs(open_loop(loop, np.exp(log_f), delay)))
+
+    grid = np.linspace(np.log(1e2), np.log(100 * loop.f_ref), GRID_POINTS)
+    values = np.log(np.abs(open_loop(loop, np.exp(grid), delay)))
+    falls = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    if len(falls) == 0:
+        raise LinearError("open-loop gain never crosses 1")
+    index = falls[0]
+    return float(np.exp(brentq(excess, grid[index], grid[index + 1], xtol=1e-12)))
+
+
+def phase_margin_deg(loop, delay=None):
+    """Phase margin in degrees at the continuous crossover."""
+    gain = open_loop(loop, crossover_hz(loop, delay), delay)
+    return float(180 + np.degrees(np.angle(gain)))
+
+
+# Sampled loop
+
+def _state_space(loop):
+    # States: top of C1, out, vctrl (V) and divided phase (rad); input a charge at out (C)
+    r1, c1, c2, r3, c3 = (loop.filter.r1, loop.filter.c1, loop.filter.c2,
+                          loop.filter.r3, loop.filter.c3)
+    gain = 2 * np.pi * loop.kvco / loop.ratio
+    a = np.array([
+        [-1 / (r1 * c1), 1 / (r1 * c1), 0, 0],
+        [1 / (r1 * c2), -1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r3 * c2), 0],
+        [0, 1 / (r3 * c3), -1 / (r3 * c3), 0],
+        [0, 0, gain, 0],
+    ])
+    charge = np.array([0, 1 / c2, 0, 0])
+    phase = np.array([0, 0, 0, 1.0])
+    return a, charge, phase
+
+
+@lru_cache(maxsize=256)
+def _sampled_matrices(loop):
+    # One period of free evolution, and the charge's state one period after its comparison
+    a, charge, phase = _state_space(loop)
+    period = loop.period
+    whole, part = divmod(loop.delay, period)
+    step = expm(a * period)
+    kick = expm(a * (period - part)) @ charge
+    return step, kick, phase, int(whole)
+
+
+def sampled_open_loop(loop, f):
+    """Open-loop gain of the sampled loop at z = exp(j 2 pi f / f_ref), dimensionless.
+
+    Impulse-invariant: the pump delivers Icp Tref / (2 pi) of charge per radian
+    of reference phase error at each comparison, and the divided phase is read
+    at the next ones. f in Hz, below f_ref / 2 for a meaningful answer.
+    """
+    omega = _omega(f)
+    step, kick, phase, whole = _sampled_matrices(loop)
+    charge_per_radian = loop.icp * loop.period / (2 * np.pi)
+    z = np.exp(1j * omega * loop.period)
+    points = np.atleast_1d(z)
+    systems = points[:, None, None] * np.eye(len(step)) - step
+    right = np.broadcast_to(kick.astype(complex)[:, None], (len(points), len(kick), 1))
+    response = np.linalg.solve(systems, right)[:, :, 0] @ phase
+    response = response * charge_per_radian * points ** (-whole)
+    return response.reshape(np.shape(z))
+
+
+def closed_loop(loop, f):
+    """Sampled closed loop L / (1 + L) from reference phase to divided phase, dimensionless."""
+    gain = sampled_open_loop(loop, f)
+    return gain / (1 + gain)
+
+
+def _frequency_grid(loop):
+    return np.geomspace(1e3, 0.5 * loop.f_ref * (1 - 1e-6), GRID_POINTS)
+
+
+def _worst_magnitude(response, loop):
+    grid = _frequency_grid(loop)
+    magnitude = np.abs(response(grid))
+    index = int(np.argmax(magnitude))
+    if index in (0, len(grid) - 1):
+        return float(magnitude[index]), float(grid[index])
+    low, high = np.log(grid[index - 1]), np.log(grid[index + 1])
+    best = minimize_scalar(lambda log_f: -abs(response(np.exp(log_f))), bounds=(low, high),
+                           method="bounded", options={"xatol": 1e-9})
+    return float(-best.fun), float(np.exp(best.x))
+
+
+def peaking_db(loop):
+    """Closed-loop peaking of the sampled loop in dB over 0 to f_ref / 2, and its frequency in Hz."""
+    magnitude, frequency = _worst_magnitude(lambda f: closed_loop(loop, f), loop)
+    return 20 * np.log10(magnitude), frequency
+
+
+def continuous_peaking_db(loop, delay=None):
+    """Closed-loop peaking in dB of the continuous loop with a delay, and its frequency in Hz.
+
+    The search runs to f_ref / 2. delay in s defaults to half a reference period.
+    """
+    delay = 0.5 * loop.period if delay is None else delay
+    magnitude, frequency = _worst_magnitude(lambda f: continuous_closed_loop(loop, f, delay), loop)
+    return 20 * np.log10(magnitude), frequency
+
+
+def _bandwidth(response, loop):
+    # Half power, so 3.01 dB
+    def excess(log_f):
+        return 2 * np.log(abs(response(np.exp(log_f)))) + np.log(2)
+
+    grid = _frequency_grid(loop)
+    values = 2 * np.log(np.abs(response(grid))) + np.log(2)
+    falls = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    if len(falls) == 0:
+        raise LinearError("closed loop does not fall 3 dB below f_ref / 2")
+    index = falls[0]
+    return float(np.exp(brentq(excess, np.log(grid[index]), np.log(grid[index + 1]), xtol=1e-12)))
+
+
+def bandwidth_hz(loop):
+    """3 dB bandwidth of the sampled closed loop in Hz."""
+    return _bandwidth(lambda f: closed_loop(loop, f), loop)
+
+
+def continuous_bandwidth_hz(loop, delay=None):
+    """3 dB bandwidth in Hz of the continuous closed loop, delay in s defaulting to half a period."""
+    delay = 0.5 * loop.period if delay is None else delay
+    return _bandwidth(lambda f: continuous_closed_loop(loop, f, delay), loop)
+
+
+# Time response of the sampled loop
+
+def _simulate(loop, reference):
+    step, kick, phase, whole = _sampled_matrices(loop)
+    charge_per_radian = loop.icp * loop.period / (2 * np.pi)
+    state = np.zeros(len(step))
+    pending = [0.0] * whole
+    divided = np.empty(len(reference))
+    for index, target in enumerate(reference):
+        divided[index] = phase @ state
+        pending.append(charge_per_radian * (target - divided[index]))
+        state = step @ state + kick * pending.pop(0)
+    return divided
+
+
+def frequency_step(loop, cycles):
+    """Divided frequency per reference cycle after a unit step of the wanted frequency.
+
+    Returns cycles values, the mean divided frequency of each reference period
+    as a fraction of the step (1 when settled). A ratio step from N to N + dN
+    leaves a relative frequency error of (dN / N) (1 - value).
+    """
+    cycles = int(cycles)
+    if cycles < 2:
+        raise LinearError("frequency_step needs two or more cycles")
+    divided = _simulate(loop, np.arange(cycles + 1, dtype=float))
+    return np.diff(divided)
+
+
+def phase_step(loop, cycles):
+    """Phase error at each comparison after a unit step of reference phase, in units of the step."""
+    cycles = int(cycles)
+    if cycles < 2:
+        raise LinearError("phase_step needs two or more cycles")
+    return 1 - _simulate(loop, np.ones(cycles))
+
+
+def settling_time(loop, ratio_step, tolerance, cycles=2000):
+    """Time in s after a ratio step until the frequency error stays within tolerance.
+
+    ratio_step is dN (signed) and tolerance a fraction of the output frequency
+    (100e-6 for 100 ppm), both on the frequency per reference period.
+    """
+    tolerance = _positive("tolerance", tolerance)
+    error = np.abs(ratio_step / loop.ratio * (1 - frequency_step(loop, cycles)))
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == cycles - 1:
+        raise LinearError(f"not settled to {tolerance:g} in {cycles} cycles")
+    return float((outside[-1] + 1) * loop.period)
+
+
+# Transfers to the output phase
+
+# The sampled loop corrects what it reads at each comparison, and the noise
+# injected between comparisons is not folded here, because the noise that
+# matters lies well below f_ref / 2.
+
+def _hybrid(loop, f):
+    return open_loop(loop, f, delay=loop.delay) / (1 + sampled_open_loop(loop, f))
+
+
+def reference_transfer(loop, f):
+    """Output phase per reference phase, rad/rad (N at low offsets)."""
+    return loop.ratio * _hybrid(loop, f)
+
+
+def oscillator_transfer(loop, f):
+    """Output phase per free-running oscillator phase, rad/rad (high-pass)."""
+    return 1 - _hybrid(loop, f)
+
+
+def pump_transfer(loop, f):
+    """Output phase per ampere of current noise into out, rad/A."""
+    s = 1j * _omega(f)
+    free_running = 2 * np.pi * loop.kvco * loop.filter.transimpedance(s) / s
+    return free_running * oscillator_transfer(loop, f)
+
+
+def r1_transfer(loop, f):
+    """Output phase per volt of noise in series with R1, rad/V."""
+    s = 1j * _omega(f)
+    return pump_transfer(loop, f) / loop.filter.zero_branch(s)
+
+
+def r3_transfer(loop, f):
+    """Output phase per volt of noise in series with R3, rad/V."""
+    s = 1j * _omega(f)
+    return pump_transfer(loop, f) * (s * loop.filter.c2 + 1 / loop.filter.zero_branch(s))
+
+
+def worst_peaking(loops):
+    """Highest sampled peaking in dB over several loops, and the index of that loop."""
+    loops = list(loops)
+    if not loops:
+        raise LinearError("no loop to judge")
+    peaks = [peaking_db(loop)[0] for loop in loops]
+    index = int(np.argmax(peaks))
+    return float(peaks[index]), index
+
+
+# Fits from block benches
+
+FILTER_SWEEP_COLUMNS = ["frequency", "admittance_re", "admittance_im", "transfer_re", "transfer_im"]
+
+
+def read_filter_sweep(path):
+    """Read the filter's AC sweep written by wrdata with wr_singlescale and wr_vecnames.
+
+    Returns frequency in Hz, the admittance at out in S and the transfer from
+    out to vctrl, both complex.
+    """
+    text = read_whole_text(path)
+    lines = text.splitlines()
+    header = [name.lower() for name in lines[0].split()]
+    if header != FILTER_SWEEP_COLUMNS:
+        raise LinearError(f"{path}: header {lines[0]!r}, expected {' '.join(FILTER_SWEEP_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise LinearError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise LinearError(f"{path}:{number}: non-numeric field in {line.strip()!r}") from None
+    if len(rows) < 20:
+        raise LinearError(f"{path}: {len(rows)} points, a fit needs 20 or more")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise LinearError(f"{path}: non-finite value or frequency not rising")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+
+
+def _filter_residual(flt, frequency, admittance, transfer):
+    s = 2j * np.pi * frequency
+    model_transfer = 1 / (1 + s * flt.r3 * flt.c3)
+    return np.concatenate([
+        (flt.admittance(s) - admittance) / np.abs(admittance),
+        (model_transfer - transfer) / np.abs(transfer),
+    ])
+
+
+def fit_filter(frequency, admittance, transfer):
+    """Fit R1, C1, C2, R3 and C3 to the admittance at out (S) and the transfer to vctrl.
+
+    Returns the Filter and the largest relative error of the fit over the sweep.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    transfer = np.asarray(transfer, dtype=complex)
+    if not (len(frequency) == len(admittance) == len(transfer)) or len(frequency) < 20:
+        raise LinearError("the filter fit needs 20 or more points of equal length")
+    if np.any(np.abs(admittance) == 0) or np.any(np.abs(transfer) == 0):
+        raise LinearError("the filter sweep holds a zero admittance or transfer")
+    omega = 2 * np.pi * frequency
+
+    # Start from the sweep's ends: total capacitance low, C2 and the two resistors high
+    total = admittance[0].imag / omega[0]
+    shunt = admittance[-1].imag / omega[-1]
+    conductance = admittance[-1].real
+    middle = (np.abs(transfer) > 0.2) & (np.abs(transfer) < 0.95)
+    if total <= 0 or shunt <= 0 or conductance <= 0 or not np.any(middle):
+        raise LinearError("the filter sweep does not look like a third-order filter")
+    tau3 = float(np.median((1 / transfer[middle] - 1).imag / omega[middle]))
+    if tau3 <= 0:
+        raise LinearError("the transfer to vctrl does not fall with frequency")
+    r = 2 / conductance
+    start = np.log([r, max(total - shunt - tau3 / r, 1e-3 * total), shunt, r, tau3 / r])
+
+    def residual(log_values):
+        values = np.exp(log_values)
+        flt = Filter(*values)
+        error = _filter_residual(flt, frequency, admittance, transfer)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, start, x_scale=1.0, xtol=1e-12, ftol=1e-12, max_nfev=2000)
+    flt = Filter(*np.exp(result.x))
+    worst = float(np.max(np.abs(_filter_residual(flt, frequency, admittance, transfer))))
+    return flt, worst
+
+
+def comparison_charges(time, current, ref_edges, div_edges, before=6e-9, after=14e-9):
+    """Phase error (s) and charge into out (C) of each comparison.
+
+    The error is the divider edge less the nearest ref_pfd edge, so a late
+    divider is positive. The charge is the integral of current into out over
+    one reference period, from before ahead of the ref_pfd edge to after it.
+    Comparisons whose window runs past the record are left out.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if len(time) < 2 or time.shape != current.shape:
+        raise LinearError("time and current must be equal arrays of two or more points")
+    if len(ref_edges) == 0 or len(div_edges) == 0:
+        raise LinearError("no ref_pfd or divider edge")
+    cumulative = np.concatenate([[0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    results = []
+    for reference in ref_edges:
+        if reference - before < time[0] or reference + after > time[-1]:
+            continue
+        nearest = div_edges[np.argmin(np.abs(div_edges - reference))]
+        charge = np.interp(reference + after, time, cumulative) - np.interp(reference - before, time, cumulative)
+        results.append((float(nearest - reference), float(charge)))
+    return results
+
+
+@dataclass(frozen=True)
+class PumpFit:
+    """Charge per comparison against phase error: current in A, offset in C, residual in C."""
+
+    current: float
+    up: float
+    down: float
+    offset: float
+    residual: float
+
+
+def fit_pump(errors, charges, least=100e-12):
+    """Fit the charge per comparison against phase error, up and down slopes apart.
+
+    errors in s, charges in C. Each slope is a line through the comparisons of
+    its sign and those near zero. current is the mean of the two slopes in A,
+    offset the mean charge near zero in C. Every sign needs errors of least
+    or more.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)):
+        raise LinearError("errors and charges must be finite arrays of equal length")
+    late, early = errors >= least, errors <= -least
+    near = np.abs(errors) < 0.25 * least
+    if np.count_nonzero(late) < 2 or np.count_nonzero(early) < 2 or not np.any(near):
+        raise LinearError(f"the pump fit needs two errors of each sign beyond {least * 1e12:.0f} ps "
+                          "and one near zero")
+
+    # Fit each side through the comparisons near zero
+    up, up_offset = np.polyfit(errors[late | near], charges[late | near], 1)
+    down, down_offset = np.polyfit(errors[early | near], charges[early | near], 1)
+    if up <= 0 or down <= 0:
+        raise LinearError(f"pump charge falls with a late divider (up {up * 1e6:.1f} uA, "
+                          f"down {down * 1e6:.1f} uA): wrong sign")
+    offset = float(np.mean(charges[near]))
+    model = np.where(errors >= 0, up_offset + up * errors, down_offset + down * errors)
+    used = late | early | near
+    residual = float(np.max(np.abs(charges[used] - model[used])))
+    return PumpFit(float(0.5 * (up + down)), float(up), float(down), offset, residual)
+
+
+def pump_current_for_code(fits, code):
+    """Pump current in A at code, on the line through (code + 1) of the fitted codes.
+
+    fits maps two or more codes to their PumpFit.
+    """
+    if len(fits) < 2:
+        raise LinearError("pump current needs fits at two or more codes")
+    steps = np.array([key + 1 for key in fits], dtype=float)
+    currents = np.array([fits[key].current for key in fits])
+    slope, offset = np.polyfit(steps, currents, 1)
+    return float(slope * (code + 1) + offset)

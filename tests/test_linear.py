@@ -1,0 +1,388 @@
+# Linear loop tests
+
+import math
+
+import numpy as np
+import pytest
+
+from fnpll.linear import (
+    Filter,
+    LinearError,
+    Loop,
+    bandwidth_hz,
+    PumpFit,
+    closed_loop,
+    comparison_charges,
+    continuous_bandwidth_hz,
+    continuous_peaking_db,
+    crossover_hz,
+    fit_filter,
+    fit_pump,
+    frequency_step,
+    open_loop,
+    oscillator_transfer,
+    peaking_db,
+    phase_margin_deg,
+    phase_step,
+    pump_current_for_code,
+    pump_transfer,
+    r1_transfer,
+    r3_transfer,
+    read_filter_sweep,
+    reference_transfer,
+    sampled_open_loop,
+    settling_time,
+    worst_peaking,
+)
+
+R1, C1 = 7e3, 120e-12
+TAU = R1 * C1
+# C2 and C3 small enough that the loop is second order to 1 part in 10^4
+TINY = 1e-18
+
+
+def second_order(icp=130e-6, kvco=143e6, ratio=13, f_ref=50e6):
+    return Loop(Filter(R1, C1, TINY, 1.0, TINY), icp=icp, kvco=kvco, ratio=ratio, f_ref=f_ref)
+
+
+def gain_constant(loop):
+    # K of K (1 + s tau) / s^2
+    return loop.icp * loop.kvco / (loop.ratio * C1)
+
+
+def third_order(**changes):
+    fields = dict(filter=Filter(7e3, 120e-12, 2.5e-12, 6e3, 1e-12), icp=130e-6, kvco=143e6, ratio=13)
+    fields.update(changes)
+    return Loop(**fields)
+
+
+# Known answers
+
+def test_second_order_crossover_and_margin():
+    loop = second_order()
+    k = gain_constant(loop)
+    omega_squared = 0.5 * (k ** 2 * TAU ** 2 + math.sqrt(k ** 4 * TAU ** 4 + 4 * k ** 2))
+    crossover = math.sqrt(omega_squared) / (2 * math.pi)
+    margin = math.degrees(math.atan(math.sqrt(omega_squared) * TAU))
+    print(f"crossover {crossover_hz(loop) / 1e6:.4f} MHz against {crossover / 1e6:.4f}, "
+          f"margin {phase_margin_deg(loop):.3f} against {margin:.3f} deg")
+    assert crossover_hz(loop) == pytest.approx(crossover, rel=1e-4)
+    assert phase_margin_deg(loop) == pytest.approx(margin, abs=0.02)
+
+
+def test_second_order_bandwidth():
+    loop = second_order()
+    omega_n = math.sqrt(gain_constant(loop))
+    zeta = TAU * omega_n / 2
+    a = 2 * zeta ** 2 + 1
+    expected = omega_n * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * math.pi)
+    print(f"continuous bandwidth {continuous_bandwidth_hz(loop, delay=0) / 1e6:.4f} MHz "
+          f"against {expected / 1e6:.4f}")
+    assert continuous_bandwidth_hz(loop, delay=0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_sampled_loop_at_half_rate_matches_gardner():
+    # At z = -1 the sampled second-order loop is -K T (T + 2 tau) / 4, the edge of Gardner's limit
+    loop = second_order()
+    k, period = gain_constant(loop), loop.period
+    expected = -k * period * (period + 2 * TAU) / 4
+    value = sampled_open_loop(loop, 0.5 * loop.f_ref)
+    print(f"L(-1) = {value.real:.5f}{value.imag:+.1e}j against {expected:.5f}")
+    assert value.real == pytest.approx(expected, rel=1e-3)
+    assert abs(value.imag) < 1e-3 * abs(expected)
+
+
+def test_sampled_loop_unstable_past_gardner_limit():
+    base = second_order()
+    limit = 4 / (base.period * (base.period + 2 * TAU))
+    scale = limit / gain_constant(base)
+    print(f"Gardner limit at {scale:.2f} times the pump current")
+    below = base.scaled(icp=base.icp * scale * 0.95)
+    above = base.scaled(icp=base.icp * scale * 1.05)
+    assert abs(1 + sampled_open_loop(below, 0.5 * below.f_ref)) > 0
+    assert (1 + sampled_open_loop(below, 0.5 * below.f_ref)).real > 0
+    assert (1 + sampled_open_loop(above, 0.5 * above.f_ref)).real < 0
+    # Below the limit the phase error must die out, above it must grow
+    assert np.max(np.abs(phase_step(below, 3000)[-100:])) < 1e-3
+    assert np.max(np.abs(phase_step(above, 3000)[-100:])) > 1
+
+
+def test_sampled_tends_to_continuous():
+    differences = []
+    for f_ref in (50e6, 500e6, 5e9):
+        loop = third_order(f_ref=f_ref)
+        sampled = peaking_db(loop)[0]
+        continuous = continuous_peaking_db(loop, delay=0)[0]
+        differences.append(abs(sampled - continuous))
+        print(f"f_ref {f_ref / 1e6:g} MHz: sampled {sampled:.4f} dB, continuous {continuous:.4f} dB, "
+              f"bandwidth {bandwidth_hz(loop) / 1e6:.4f} against {continuous_bandwidth_hz(loop, 0) / 1e6:.4f} MHz")
+    assert differences[0] > differences[1] > differences[2]
+    assert differences[2] < 1e-3
+    loop = third_order(f_ref=5e9)
+    assert bandwidth_hz(loop) == pytest.approx(continuous_bandwidth_hz(loop, 0), rel=1e-3)
+
+
+def test_delay_adds_phase_lag():
+    loop = third_order()
+    f = 1.5e6
+    lag = np.angle(open_loop(loop, f)) - np.angle(open_loop(loop, f, delay=10e-9))
+    print(f"10 ns at 1.5 MHz lags {np.degrees(lag):.3f} deg")
+    assert np.degrees(lag) == pytest.approx(5.4, abs=1e-9)
+
+
+def test_charge_delay_in_sampled_loop():
+    # A charge one whole period late multiplies the sampled loop by 1/z
+    loop = third_order()
+    late = loop.scaled(delay=loop.period)
+    f = 2e6
+    z = np.exp(2j * np.pi * f * loop.period)
+    assert sampled_open_loop(late, f) == pytest.approx(sampled_open_loop(loop, f) / z, rel=1e-9)
+
+
+def test_closed_loop_unity_at_low_frequency():
+    loop = third_order()
+    value = closed_loop(loop, 100.0)
+    print(f"closed loop at 100 Hz {abs(value):.9f}")
+    assert abs(value) == pytest.approx(1, abs=1e-6)
+
+
+def test_frequency_step_settles_to_one():
+    loop = third_order()
+    response = frequency_step(loop, 1000)
+    print(f"frequency step: {response[0]:.4f} after one cycle, {response[-1]:.6f} after 1000")
+    assert response[0] == pytest.approx(0, abs=1e-12)
+    assert response[-1] == pytest.approx(1, abs=1e-4)
+    time = settling_time(loop, -0.02, 100e-6)
+    print(f"settling of a -0.02 ratio step to 100 ppm: {time * 1e6:.3f} us")
+    assert 0 < time < 2e-6
+
+
+# Noise transfers
+
+def test_low_offset_limits():
+    loop = third_order()
+    f = 100.0
+    print(f"at 100 Hz: reference {abs(reference_transfer(loop, f)):.6f}, "
+          f"pump {abs(pump_transfer(loop, f)):.1f} rad/A, oscillator {abs(oscillator_transfer(loop, f)):.2e}")
+    assert abs(reference_transfer(loop, f)) == pytest.approx(loop.ratio, rel=1e-5)
+    # Within 1 %, because the sampled loop's images shift the low-offset gain slightly
+    assert abs(pump_transfer(loop, f)) == pytest.approx(2 * np.pi * loop.ratio / loop.icp, rel=0.01)
+    assert abs(oscillator_transfer(loop, f)) < 1e-6
+    assert abs(r1_transfer(loop, f)) < 1e-3 * abs(pump_transfer(loop, f)) * 1e-3
+
+
+def test_high_offset_limits():
+    loop = third_order()
+    f = 20e6
+    assert abs(oscillator_transfer(loop, f)) == pytest.approx(1, abs=0.05)
+    assert abs(reference_transfer(loop, f)) < 0.1 * loop.ratio
+
+
+def test_resistor_transfers_match_node_analysis():
+    # Each source alone, with the loop open, moves vctrl as the node equations say
+    loop = third_order()
+    flt = loop.filter
+    for f in (1e5, 2e6, 15e6):
+        s = 2j * np.pi * f
+        free_running = 2 * np.pi * loop.kvco / s
+        admittance = flt.admittance(s)
+        through_r1 = 1 / (flt.zero_branch(s) * admittance * (1 + s * flt.r3 * flt.c3))
+        through_r3 = (1 - 1 / (flt.pole_branch(s) * admittance)) / (1 + s * flt.r3 * flt.c3)
+        closed = oscillator_transfer(loop, f)
+        assert r1_transfer(loop, f) == pytest.approx(free_running * through_r1 * closed, rel=1e-9)
+        assert r3_transfer(loop, f) == pytest.approx(free_running * through_r3 * closed, rel=1e-9)
+    print("R1 and R3 transfers agree with the node equations")
+
+
+def test_factor_of_two_in_pump_current():
+    loop = third_order()
+    double = loop.scaled(icp=2 * loop.icp)
+    f = 100.0
+    ratio = abs(pump_transfer(loop, f)) / abs(pump_transfer(double, f))
+    print(f"doubling the pump halves its low-offset transfer: ratio {ratio:.6f}")
+    assert ratio == pytest.approx(2, rel=0.01)
+    assert crossover_hz(double) > 1.5 * crossover_hz(loop)
+
+
+# Worst case in both orders
+
+@pytest.mark.parametrize("order", [(0.5, 2.0), (2.0, 0.5)])
+def test_worst_peaking_in_both_orders(order):
+    loops = [third_order(icp=130e-6 * scale) for scale in order]
+    peaks = [peaking_db(loop)[0] for loop in loops]
+    worst, index = worst_peaking(loops)
+    print(f"peaking {peaks[0]:.3f} and {peaks[1]:.3f} dB, worst {worst:.3f} at {index}")
+    assert peaks[0] != pytest.approx(peaks[1], abs=0.1)
+    assert worst == max(peaks)
+    assert index == int(np.argmax(peaks))
+
+
+# Garbled inputs
+
+@pytest.mark.parametrize("values", [
+    (7e3, -120e-12, 2.5e-12, 6e3, 1e-12),
+    (0, 120e-12, 2.5e-12, 6e3, 1e-12),
+    (7e3, 120e-12, float("nan"), 6e3, 1e-12),
+    (7e3, 120e-12, 2.5e-12, float("inf"), 1e-12),
+    (7e3, 120e-12, 2.5e-12, 6e3, "1p"),
+])
+def test_bad_filter_fails(values):
+    with pytest.raises(LinearError):
+        Filter(*values)
+
+
+@pytest.mark.parametrize("changes", [
+    {"ratio": 0},
+    {"icp": -10e-6},
+    {"kvco": float("nan")},
+    {"f_ref": 0},
+    {"delay": -1e-9},
+    {"filter": (7e3, 120e-12, 2.5e-12, 6e3, 1e-12)},
+])
+def test_bad_loop_fails(changes):
+    with pytest.raises(LinearError):
+        third_order(**changes)
+
+
+def test_bad_frequency_and_empty_lists_fail():
+    loop = third_order()
+    with pytest.raises(LinearError):
+        open_loop(loop, 0.0)
+    with pytest.raises(LinearError):
+        closed_loop(loop, [1e6, -1e6])
+    with pytest.raises(LinearError):
+        worst_peaking([])
+    with pytest.raises(LinearError):
+        frequency_step(loop, 1)
+
+
+# Filter fit
+
+def sweep_of(flt, frequency):
+    s = 2j * np.pi * frequency
+    return flt.admittance(s), 1 / (1 + s * flt.r3 * flt.c3)
+
+
+def write_sweep(path, frequency, admittance, transfer):
+    lines = [" frequency       admittance_re   admittance_im   transfer_re     transfer_im"]
+    for row in zip(frequency, admittance.real, admittance.imag, transfer.real, transfer.imag):
+        lines.append(" " + " ".join(f"{value:.12e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("values", [
+    (7e3, 120e-12, 2.5e-12, 6e3, 1e-12),
+    (14e3, 60e-12, 5e-12, 3e3, 2e-12),
+])
+def test_filter_fit_recovers_elements(tmp_path, values):
+    frequency = np.geomspace(1e3, 1e9, 121)
+    truth = Filter(*values)
+    path = write_sweep(tmp_path / "filter_ac.txt", frequency, *sweep_of(truth, frequency))
+    flt, worst = fit_filter(*read_filter_sweep(path))
+    print(f"fitted {flt}, worst error {worst:.1e}")
+    for name in ("r1", "c1", "c2", "r3", "c3"):
+        assert getattr(flt, name) == pytest.approx(getattr(truth, name), rel=1e-4)
+    assert worst < 1e-6
+
+
+def test_filter_fit_reports_a_poor_fit():
+    # A 50 ohm series resistance in C2 is outside the model and must show in the error
+    frequency = np.geomspace(1e3, 1e9, 121)
+    truth = Filter(7e3, 120e-12, 2.5e-12, 6e3, 1e-12)
+    s = 2j * np.pi * frequency
+    admittance, transfer = sweep_of(truth, frequency)
+    admittance = admittance - s * truth.c2 + 1 / (200 + 1 / (s * truth.c2))
+    _, worst = fit_filter(frequency, admittance, transfer)
+    print(f"worst error with a lossy C2 {worst:.3f}")
+    assert worst > 0.01
+
+
+def test_filter_sweep_garbled(tmp_path):
+    frequency = np.geomspace(1e3, 1e9, 121)
+    admittance, transfer = sweep_of(Filter(7e3, 120e-12, 2.5e-12, 6e3, 1e-12), frequency)
+    good = write_sweep(tmp_path / "good.txt", frequency, admittance, transfer).read_text()
+    cases = {
+        "missing.txt": None,
+        "empty.txt": "",
+        "cut.txt": good[:-20],
+        "header.txt": good.replace("transfer_im", "transfer_xx"),
+        "text.txt": good.replace("1.000000000000e+03", "1.0e+03x", 1),
+        "short.txt": "\n".join(good.splitlines()[:10]) + "\n",
+    }
+    for name, text in cases.items():
+        if text is not None:
+            (tmp_path / name).write_text(text)
+        with pytest.raises(ValueError):
+            read_filter_sweep(tmp_path / name)
+    with pytest.raises(LinearError):
+        fit_filter(frequency[:-1], admittance, transfer)
+    with pytest.raises(LinearError):
+        fit_filter(frequency, np.zeros_like(admittance), transfer)
+    print("garbled sweeps fail")
+
+
+# Pump fit
+
+ICP_UP, ICP_DOWN, STANDING = 104e-6, 96e-6, 3e-15
+
+
+def pulsed_record(errors, window=5e-9):
+    # One comparison every 20 ns: the pump's pulse after the later edge, and a standing charge over the window
+    period = 20e-9
+    ref_edges = 10e-9 + period * np.arange(len(errors))
+    div_edges = ref_edges + np.array(errors)
+    time = np.arange(0, ref_edges[-1] + 20e-9, 1e-12)
+    current = np.zeros_like(time)
+    for reference, error in zip(ref_edges, errors):
+        start, stop = reference + min(error, 0), reference + max(error, 0)
+        sign = ICP_UP if error > 0 else -ICP_DOWN
+        current += sign * ((time >= start) & (time < stop))
+        current += STANDING / window * ((time >= reference - window / 2) & (time < reference + window / 2))
+    return time, current, ref_edges, div_edges
+
+
+def test_charges_and_fit_known():
+    errors = [0, 0, 200e-12, 200e-12, -200e-12, -200e-12, 400e-12, -400e-12]
+    results = comparison_charges(*pulsed_record(errors))
+    print("comparisons: " + ", ".join(f"{e * 1e12:+.0f} ps {q * 1e15:+.2f} fC" for e, q in results))
+    assert [round(error * 1e12) for error, _ in results] == [round(e * 1e12) for e in errors]
+    assert results[6][1] == pytest.approx(STANDING + ICP_UP * 400e-12, rel=1e-3)
+    assert results[7][1] == pytest.approx(STANDING - ICP_DOWN * 400e-12, rel=1e-3)
+    fit = fit_pump(*zip(*results))
+    print(f"fit: {fit.current * 1e6:.2f} uA, up {fit.up * 1e6:.2f}, down {fit.down * 1e6:.2f}, "
+          f"offset {fit.offset * 1e15:.2f} fC")
+    assert fit.up == pytest.approx(ICP_UP, rel=2e-3)
+    assert fit.down == pytest.approx(ICP_DOWN, rel=2e-3)
+    assert fit.current == pytest.approx(0.5 * (ICP_UP + ICP_DOWN), rel=0.01)
+    assert fit.offset == pytest.approx(STANDING, abs=0.5e-15)
+
+
+def test_swapped_sign_fails():
+    errors = [0, 0, 200e-12, 200e-12, -200e-12, -200e-12]
+    time, current, ref_edges, div_edges = pulsed_record(errors)
+    results = comparison_charges(time, -current, ref_edges, div_edges)
+    with pytest.raises(LinearError):
+        fit_pump(*zip(*results))
+    print("a pump that discharges for a late divider fails the fit")
+
+
+def test_pump_fit_needs_both_signs():
+    with pytest.raises(LinearError):
+        fit_pump([0, 200e-12, 300e-12, 400e-12], [0, 20e-15, 30e-15, 40e-15])
+    with pytest.raises(LinearError):
+        fit_pump([0, 200e-12, -200e-12], [0, 20e-15])
+    with pytest.raises(LinearError):
+        comparison_charges([0, 1e-9], [0, 0], [], [0.5e-9])
+    print("one-sided or mismatched pump records fail")
+
+
+@pytest.mark.parametrize("codes", [(9, 15), (15, 9)])
+def test_pump_current_for_code_in_both_orders(codes):
+    currents = {9: 100e-6, 15: 160e-6}
+    fits = {code: PumpFit(currents[code], currents[code], currents[code], 0.0, 0.0) for code in codes}
+    value = pump_current_for_code(fits, 12)
+    print(f"codes {codes}: code 12 gives {value * 1e6:.2f} uA")
+    assert value == pytest.approx(130e-6, rel=1e-9)
+    with pytest.raises(LinearError):
+        pump_current_for_code({9: fits[9]}, 12)

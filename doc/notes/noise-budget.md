@@ -1,0 +1,112 @@
+# Noise budget
+
+The jitter row (model_jitter.jitter_ps, at most 15 ps rms from 10 kHz to 25 MHz at tt) is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the `model_jitter` bench measures how sensitive each part of the loop is and how much noise its devices make, and adds the sources up in the sampled linear loop of `fnpll/linear.py`. Every figure below that is called jitter or phase noise is such an estimate, never the jitter of a noiseless run.
+
+The sensitivities and device noise come from the schematic (transistors with junction areas and estimated wire loads, kit models at the corner). The loop that carries them to the output is the linear model, with its pump current, filter and oscillator gain taken from simulations that the bench runs at its own corner.
+
+## Running the bench
+
+```
+signoff sim signoff/pll.toml model_jitter --corner tt --out build/sim/model_jitter
+```
+
+`benches/model_jitter.py` runs these simulations, at most two ngspice processes at a time:
+
+| Run | Deck | What it gives |
+|---|---|---|
+| tuning | `benches/vco.sp` (the oscillator bench's own deck) | band, vctrl and KVCO for 501 MHz (N.f = 10.02) and 799.5 MHz (N.f = 15.99) |
+| isf_WORD | `benches/ring_isf.sp` with `benches/ring_cell.sp` | impulse sensitivity of node a2, frequency per ring supply current, node voltages over one cycle |
+| ring_noise_WORD | `benches/ring_noise.sp` with `benches/ring_cell.sp` | noise current into a2 at 16 frozen points of the cycle, noise current into the ring supply |
+| loop_noise | `benches/loop_noise.sp` | pump and DAC currents and their noise, filter impedance, starve current noise of the delay line |
+| logic | `benches/logic_codes.sv` in Icarus | divider phase and DAC units at each comparison, 8192 reference cycles a word |
+
+It prints `jitter_ps`, the worse of the two words, and the share of each source at that word (`jitter_ring_ps`, `jitter_bias_ps`, `jitter_pump_ps`, `jitter_resistor_ps`, `jitter_reference_ps`, `jitter_quantization_ps`), the total at each word (`jitter_501mhz_ps`, `jitter_800mhz_ps`) and `worse_word`, and with `--linearity` also `isf_linearity_pct`. The run folder keeps `phase_noise_WORD.csv`, the single-sideband phase noise of each source at the output, from which `doc/plots.py --jitter FOLDER` draws `doc/img/phase_noise.png`.
+
+## Method
+
+### Ring devices
+
+The ring cell is the oscillator with its own bias block, kit buffers on the band bits and enable, and the load of the oscillator bench (output buffer into 0.5 pF, 10 fF of divider input and 5 fF of wire on each output). Two identical copies run in one transient, so they share one time grid and the kicked copy is read against the free one without the simulator's own phase error. The kicked copy takes 20 charge kicks of 2 fC (10 ps wide) on node a2, 4.618 cycles apart, so the kicks fall at spread phases of the cycle whatever the exact period. The phase shift of each kick is the change of the delay of the kicked copy's outp edges against the free copy's, averaged from the third edge after the kick to the next kick. The phase of each kick is counted from the rising mid-swing crossing of a2 in the free copy. The time step is at most 1/120 of the period. With `--linearity` the bench adds a third copy at N.f = 15.99 that takes kicks of 4 fC. That check is run once outside CI, through a copy of `signoff/pll.toml` whose model_jitter command adds the option, because the third copy adds half again to the longest run.
+
+The frozen-point noise run holds the eight ring nodes and the ring supply vtop at their voltages at 16 points of one cycle of the free copy, and takes the short-circuit noise current into a2 at 10 kHz with each device's share. The white part of each device's noise is summed, and the flicker part is kept per device, because each device's flicker is one process whose amplitude follows its bias through the cycle. With h(x) the sensitivity in rad/C at phase x, S_w(x) the white density and S_d(x) device d's flicker density at 10 kHz, the free-running phase noise (one-sided, rad²/Hz) is
+
+S_φ(f) = 8 [ mean(h² S_w) + Σ_d mean(h √(S_d · 10 kHz))² / f ] / (2π f)²
+
+The mean over the cycle of h times the flicker amplitude sets the flicker upconversion, so a sensitivity with a large mean (the ring's rising edges are more sensitive than its falling ones) converts flicker strongly.
+
+The factor 8 assumes that every ring node sees the sensitivity and the noise of a2 shifted by its phase offset, which holds for the pseudo-differential stages 2 to 4. Stage 1 carries the enable gating in series with its a-side pull-up and b-side pull-down and is taken to be like the others. Holding vtop leaves out the noise that the stage devices put into the ring supply.
+
+### Ring supply current
+
+The same frozen run takes the short-circuit noise current into the held vtop over 1 kHz to 100 MHz and keeps the share of the bias block and of every oscillator device outside the stages (the floor mirror, the control stage and the tail). After the kicks, the kicked copy takes a 20 µA step of current into vtop, and the change of its frequency against the free copy gives the ring's frequency per supply current. The phase noise is that gain squared times the current density, over f².
+
+### Pump, DAC and filter
+
+The pump, the DAC array and the bias block run at each word's pump code with out held at vctrl and code 0 (16 units) on the enables, in four states: idle, up, down and window. The DC currents give the pump current (the mean of up and down), and the noise current into out in each state is taken over 1 kHz to 100 MHz. Each state's noise reaches the loop only while it is on. The up and down sources are on for the detector's reset overlap (300 ps nominal) plus the mean late or early divider error from the logic run, and the DAC units for the 5 ns window. The white floor (the density at 100 MHz) passes as the duty times its density and the slower part above it as the duty squared.
+
+The filter is fed an AC test current at out, and R1, C1, C2, R3 and C3 are fitted to its admittance at out and its transfer to vctrl up to 200 MHz by the filter fit of `fnpll/linear.py`. R1 then includes the isolation switch. The resistors' thermal noise is 4kTR at the corner's temperature, through the R1 and R3 transfers.
+
+### Reference path
+
+The delay line's starve devices carry no current at rest, so a copy of one of them on the line's nbias node, held at mid-rail, reads the current that a ramp would draw and its noise. Its own share stands for each stage's own device, and the rest (bias block and the line's mirror) is common to all stages. The delay to ref_pfd (2.5 ns over four stages) is taken to scale inversely with the starve current. The slow part of the noise moves the delay by 2.5 ns times its share of the current. The white floor is averaged over each ramp and sampled once a cycle, which folds it into the band as the ramp time times its density over the ramp time times the reference rate.
+
+### Quantization residual and charge doublet
+
+`benches/logic_codes.sv` runs the logic (`rtl/`) in Icarus with an ideal divider whose edges sit on the reference grid plus the divider's own phase, as in a loop locked at ref_pfd, at trim gain 177. For each comparison it prints the presented ratio, the divider's phase error in VCO periods and the number of DAC units enabled for that comparison's window. The pump then moves 10 µA × N times the timing error, centred half that error after the comparison, and the DAC moves (16 − units) × 7.25 µA × 5 ns centred on the comparison. A constant timing offset makes the mean residual zero, as the locked loop does. The residual charge and its dipole (charge times its distance from the comparison, which is the charge doublet) form one current spectrum, taken through the pump transfer.
+
+These are nominal charges. The pulsed pump and DAC bench that would give the fitted residual (finding R17 of the review of the first loop) is not built yet.
+
+### Sum
+
+The ring and supply phase noise go through the oscillator transfer, the pump, DAC and quantization currents through the pump transfer, R1 and R3 through their own transfers, and the reference timing through the reference transfer. Each source is integrated from 10 kHz to 25 MHz and the sources add in power.
+
+## Results at tt
+
+From `signoff sim signoff/pll.toml model_jitter --corner tt` on the ring with the filtered current floor and the redesigned bias block. Sensitivities, device noise, pump current and filter come from the schematic, and the loop from the linear model. All jitter figures are estimates from simulated sensitivities and device noise.
+
+| Quantity | N.f = 10.02 (501 MHz) | N.f = 15.99 (799.5 MHz) |
+|---|---|---|
+| Band, vctrl, KVCO | 5, 0.970 V, 109 MHz/V | 10, 0.814 V, 173 MHz/V |
+| Pump current (up, down) | 110.6, 110.8 µA | 163.7, 164.0 µA |
+| Filter fit | R1 6.99 kΩ, C1 120.5 pF, C2 2.50 pF, R3 6.04 kΩ, C3 1.00 pF | same run |
+| Loop bandwidth, peaking | 1.91 MHz, 0.96 dB | 2.96 MHz, 0.73 dB |
+| Sensitivity of a2, rms and mean | 1.96e12, 1.16e12 rad/C | 3.07e12, 1.76e12 rad/C |
+| Frequency per ring supply current | 391 kHz/µA | 651 kHz/µA |
+| Ring supply current noise at 100 kHz | 0.100 nA/√Hz (0.007 from the bias block) | 0.098 nA/√Hz |
+| Free-running L(1 MHz), ring devices | −106.3 dBc/Hz | −102.2 dBc/Hz |
+| Free-running L(1 MHz), supply current | −95.7 dBc/Hz | −91.4 dBc/Hz |
+| Locked output L(1 MHz) | −96.9 dBc/Hz | −95.2 dBc/Hz |
+| Residual charge with cancellation | 25.8 fC rms (139 fC without) | 25.5 fC rms (133 fC without) |
+
+| Jitter, 10 kHz to 25 MHz (ps rms) | N.f = 10.02 | N.f = 15.99 | First ring, N.f = 10.02 |
+|---|---|---|---|
+| ring devices | 2.7 | 2.2 | 1.7 |
+| bias (ring supply current) | 9.1 | 7.8 | 37.5 |
+| pump and DAC current | 2.6 | 2.2 | 3.3 |
+| R1 and R3 | 0.6 | 0.5 | 0.8 |
+| reference path | 3.1 | 3.5 | 3.6 |
+| quantization residual and doublet | 9.6 | 8.4 | 18.1 |
+| total | 14.1 | 12.4 | 42.0 |
+
+The row holds with 0.9 ps to spare at N.f = 10.02. The bench took 10.9 minutes of ngspice CPU and 7.6 minutes of wall time at tt on a shared machine. The last column is the bench on the first ring (current floor of 112 times the bias current, gain of 0.41 f per volt) with the redesigned bias block, run with 24 kicks and a step of 1/200 of the period.
+
+The kicks of 4 fC differ from twice the 2 fC ones by 5.0 % of the largest shift (`--linearity`, N.f = 15.99, same ring, 14.4 minutes of ngspice CPU). The time step was checked on the same ring: a rerun of the first seven kicks at N.f = 15.99 with a step of 1/100 of the period moved single sensitivities by up to 8 % of the largest against 1/200, and the whole bench at 1/200 with 24 kicks gave 14.09 ps against the 14.08 ps above.
+
+![Phase noise by source](../img/phase_noise.png)
+
+## Where the budget goes
+
+The architecture's budget (Architecture, section Model and noise budget) gave the ring 5 ps, the pump and resistors 3, the reference path 2, the quantization residual 4 and the doublet 4 ps. Two sources are over that:
+
+- The ring's supply current noise gives 8 to 9 ps. The bias block's share is now negligible behind the floor filter, and what remains is the noise of the floor's last device XNfs, the control stage and the tail mirror (XPtd, XPtail), which moves the ring's frequency through its frequency per supply current. On the first ring, whose floor was the bias current multiplied by 112 without a filter (finding R12), this source gave 38 ps.
+- The quantization residual and doublet give 8 to 10 ps. With cancellation the residual is the DAC's own step (one unit is 0.18 of a VCO period) shaped by the second-order auxiliary modulator, 26 fC rms. Alone it gives 7.3 and 7.5 ps (N.f = 10.02 and 15.99), and the doublet alone (the pump's charge centroid half the divider error after the comparison, the DAC's on it) 6.1 and 3.7 ps. With the units held at 16 (cancellation off) the same sequences give 40 and 38 ps. These splits come from the bench's quantization step run again on its own data (model). Both parts rise with the loop bandwidth. On the first ring, with twice the gain (finding R13), they gave 18 ps. Below this, the unit would have to be smaller or the auxiliary modulator of higher order.
+
+## Left out
+
+- The phase detector's and the divider's own noise, and the kit buffers on the reference path.
+- The reference source's own noise.
+- The timing noise of the DAC window (tap 8 of the delay line), which moves the DAC's charge by its code times the unit current.
+- The pulsed pump and DAC residual (finding R17): the charges are nominal, with the doublet, and the trim gain is the fixed 177.
+- The correlation between the bias block's noise in the pump, the DAC, the delay line and the ring, which are added in power.
+- The stage devices' noise into the ring supply, and any difference of stage 1 from the other stages.
+- Noise folded by the sampled detector from above half the reference rate, except the delay line's white floor.

@@ -8,6 +8,7 @@ WINDOW = (0.5, 1.3)
 CENTRE = 0.9
 COLUMNS = ["band", "vctrl", "f_hz"]
 OPTIONAL = ["power_w"]
+PUSHING_COLUMNS = ["band", "vctrl", "vdd", "f_hz"]
 
 
 class TuningError(ValueError):
@@ -130,3 +131,60 @@ def power_at(table, f_target, centre=CENTRE, window=WINDOW):
     if "power_w" not in curve:
         raise TuningError("table has no power_w column")
     return float(np.interp(vctrl, curve["vctrl"], curve["power_w"]))
+
+
+def read_pushing(path):
+    """Read pushing.csv into (band, vctrl, vdd, f_hz) for one operating point, vdd ascending.
+
+    Every row must hold the same band and control voltage, the supplies must be
+    distinct, and every frequency must be positive.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise TuningError(f"{path}: no such file")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise TuningError(f"{path}: empty file")
+    header = [name.strip().lower() for name in lines[0].split(",")]
+    if header != PUSHING_COLUMNS:
+        raise TuningError(f"{path}: header {lines[0]!r}, expected {','.join(PUSHING_COLUMNS)}")
+
+    # Parse rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise TuningError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise TuningError(f"{path}:{number}: non-numeric field in {line!r}") from None
+        if not all(np.isfinite(values)):
+            raise TuningError(f"{path}:{number}: non-finite value in {line!r}")
+        if values[3] <= 0:
+            raise TuningError(f"{path}:{number}: no oscillation at vdd {values[2]} V")
+        rows.append(values)
+    if len(rows) < 2:
+        raise TuningError(f"{path}: pushing needs two or more supplies, found {len(rows)}")
+    data = np.array(rows)
+
+    # Check that one operating point was run
+    if len(np.unique(data[:, 0])) != 1 or len(np.unique(data[:, 1])) != 1:
+        raise TuningError(f"{path}: rows hold more than one band or control voltage")
+    if data[0, 0] != round(data[0, 0]) or data[0, 0] < 0:
+        raise TuningError(f"{path}: band {data[0, 0]!r} is not a band number")
+    data = data[np.argsort(data[:, 2])]
+    if len(np.unique(data[:, 2])) != len(data):
+        raise TuningError(f"{path}: supplies are not distinct")
+    return int(data[0, 0]), float(data[0, 1]), data[:, 2], data[:, 3]
+
+
+def supply_pushing(vdd, f_hz):
+    """Frequency change per volt of supply in Hz/V, from a straight-line fit."""
+    vdd = np.asarray(vdd, dtype=float)
+    f_hz = np.asarray(f_hz, dtype=float)
+    if len(vdd) < 2 or len(vdd) != len(f_hz):
+        raise TuningError("pushing needs two or more supplies with one frequency each")
+    if np.ptp(vdd) <= 0:
+        raise TuningError("pushing needs distinct supplies")
+    return float(np.polyfit(vdd, f_hz, 1)[0])

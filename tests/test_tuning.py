@@ -11,7 +11,9 @@ from fnpll.tuning import (
     gain_at,
     least_overlap,
     power_at,
+    read_pushing,
     read_table,
+    supply_pushing,
 )
 
 HEADER = "band,vctrl,f_hz,power_w"
@@ -191,3 +193,59 @@ def test_ngspice_number_format(tmp_path):
     path.write_text("band,vctrl,f_hz,power_w\n0,0.5,3.22908E+08,0.00218522\n0,1.3,4.12939E+08,0.00296649\n")
     table = read_table(path)
     assert np.allclose(table[0]["f_hz"], [3.22908e8, 4.12939e8])
+
+
+# Supply pushing
+
+PUSHING_HEADER = "band,vctrl,vdd,f_hz"
+
+
+def pushing_rows(slope, supplies=(1.75, 1.85), band=9, vctrl=0.873, f_mid=800e6):
+    return [(band, vctrl, vdd, f_mid + slope * (vdd - 1.8)) for vdd in supplies]
+
+
+@pytest.mark.parametrize("slope", [120e6, -45e6])
+def test_pushing_known_slope(tmp_path, slope):
+    path = write_table(tmp_path / "pushing.csv", pushing_rows(slope), PUSHING_HEADER)
+    band, vctrl, vdd, freq = read_pushing(path)
+    pushing = supply_pushing(vdd, freq)
+    print(f"band {band} at {vctrl} V: {pushing / 1e6:.2f} MHz/V")
+    assert (band, vctrl) == (9, 0.873)
+    assert pushing == pytest.approx(slope, rel=1e-6)
+
+
+def test_pushing_rows_in_any_order(tmp_path):
+    rows = pushing_rows(200e6, supplies=(1.85, 1.75, 1.80))
+    _, _, vdd, freq = read_pushing(write_table(tmp_path / "pushing.csv", rows, PUSHING_HEADER))
+    assert list(vdd) == [1.75, 1.80, 1.85]
+    assert supply_pushing(vdd, freq) == pytest.approx(200e6, rel=1e-6)
+
+
+def test_pushing_needs_distinct_supplies():
+    with pytest.raises(TuningError, match="distinct"):
+        supply_pushing([1.8, 1.8], [800e6, 810e6])
+    with pytest.raises(TuningError, match="two or more"):
+        supply_pushing([1.8], [800e6])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("band,vctrl,f_hz\n9,0.9,8e8\n9,0.9,8.1e8\n", "header"),
+    ("band,vctrl,vdd,f_hz\n9,0.9,1.75,8e8\n", "two or more"),
+    ("band,vctrl,vdd,f_hz\n9,0.9,1.75,8e8\n9,0.9,1.85\n", "fields"),
+    ("band,vctrl,vdd,f_hz\n9,0.9,1.75,8e8\n9,0.9,1.85,x\n", "non-numeric"),
+    ("band,vctrl,vdd,f_hz\n9,0.9,1.75,8e8\n9,0.9,1.85,0\n", "no oscillation"),
+    ("band,vctrl,vdd,f_hz\n9,0.9,1.75,8e8\n10,0.9,1.85,8.1e8\n", "more than one"),
+    ("band,vctrl,vdd,f_hz\n9,0.9,1.75,8e8\n9,0.95,1.85,8.1e8\n", "more than one"),
+    ("band,vctrl,vdd,f_hz\n9,0.9,1.75,8e8\n9,0.9,1.75,8.1e8\n", "distinct"),
+])
+def test_garbled_pushing_fails(tmp_path, text, message):
+    path = tmp_path / "pushing.csv"
+    path.write_text(text)
+    with pytest.raises(TuningError, match=message):
+        read_pushing(path)
+
+
+def test_missing_pushing_fails(tmp_path):
+    with pytest.raises(TuningError, match="no such file"):
+        read_pushing(tmp_path / "pushing.csv")

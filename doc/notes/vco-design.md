@@ -1,15 +1,15 @@
 # Ring oscillator
 
-The oscillator (`spice/vco.sp`) is a four-stage pseudo-differential ring of current-starved inverters. Each stage has two main inverters and a cross-coupled pair at quarter strength that keeps a and b in antiphase, so the eight inverters cannot settle into a common-mode latch. The ring runs between vss and a common supply node vtop, which is fed by one wide PMOS (XPtail). XPtail carries 14 times the current in its diode XPtd, and that current is the sum of two parts:
+The oscillator (`spice/vco.sp`) is a four-stage pseudo-differential ring of current-starved inverters. Each stage has two main inverters and a cross-coupled pair at quarter strength that keeps a and b in antiphase, so the eight inverters cannot settle into a common-mode latch. The ring runs between vss and a common supply node vtop, which is fed by one wide PMOS (XPtail). XPtail carries 7 times the current in its diode XPtd, and that current is the sum of two parts:
 
-- a fixed part, 8 times the 10 µA sunk at ib by the bias block (XPib, XPfx, XNfx, XNfs);
-- a control part from an LVT NMOS (XNvi) with an 11 kΩ poly resistor in its source, which grows with vctrl above the device's threshold.
+- a fixed floor, 12.4 times the 10 µA sunk at ib by the bias block (XPib, XPfx, XNfx, and XNfs behind a low-pass filter);
+- a control part from an LVT NMOS (XNvi) with an xhigh poly resistor of about 16 kΩ in its source, which grows with vctrl.
 
-The ring therefore runs at close to I / (C × swing), and both the fixed current and the control gain follow the constant-gm reference and the poly resistor. This keeps the corner spread at about 0.90 (ss_hot) to 1.15 (ff_cold) of typical, well inside the 0.66 to 1.38 of a plain inverter ring. A 295 fF MIM capacitor on vtop holds the ring supply steady over a cycle. XPib is a low-Vt device so that the ib pin sits near 0.9 V, well above the 0.4 V that the bias block's output needs.
+The floor is about 80 % of the ring current at vctrl 0.9 V, so the control stage is gentle and the gain is close to 0.22 × f per volt in every band. The range across process, temperature and the bias spread comes from the band bank, not from the control curve.
 
-Each of the eight ring nodes carries a fixed 34 fF MIM capacitor and a binary bank of MIM capacitors (13.5, 26, 51 and 100 fF) with NMOS switches to vss. A band bit high switches its capacitors out, so band 15 is the fastest band and band 0 the slowest. Every step of the band code adds about 14 % of the fixed node capacitance, which gives the largest frequency step (about 13 %) between bands 14 and 15.
+Each of the eight ring nodes carries a bank of 15 MIM capacitors with NMOS switches to vss. The band code is decoded into a thermometer code (sel0 to sel14), and capacitor j is switched in when the band is j or lower. The capacitors grow by a factor of 1.10 from sel14 (7.0 fF) to sel0 (26.6 fF), so each band step removes the same share of the node capacitance and every step is close to 10 % in frequency. Band 15 has only the ring's own capacitance, the switches' off capacitance and 4 fF of wire, and band 0 about four times as much. With a binary bank the step from band 14 to band 15 would be the largest and would set the overlap. Here all steps are alike, so 16 bands of about 19 % span cover a range of 5.3 at tt with more than 40 % overlap.
 
-The ring swing (0 V to about 1.4 V) is restored to the rails by a cross-coupled converter on stage 1 whose pull-ups are stacked with PMOS devices gated by the ring itself, followed by two inverters on each side. Stages 2 to 4 carry dummy converter inputs so that every stage sees the same load.
+The ring swing (0 V to vtop, about 1.3 V to 1.5 V) is restored to the rails by a cross-coupled converter on stage 1 whose pull-ups are stacked with PMOS devices gated by the ring itself, followed by two inverters on each side. Stages 2 to 4 carry dummy converter inputs so that every stage sees the same load.
 
 ## Ports
 
@@ -25,20 +25,34 @@ The ring swing (0 V to about 1.4 V) is restored to the rails by a cross-coupled 
 Instance line:
 
 ```
-Xvco vdd vss vctrl band0 band1 band2 band3 en ib_vco outp outn vco
+Xvco vdd vss vctrl band0 band1 band2 band3 en ib outp outn vco
 ```
+
+## Floor filter
+
+The gate of XNfs, the last device of the floor before it joins the control current, is fed from the diode XNfx through an xhigh poly resistor of about 11 MΩ (XRf, l = 1750 µm) and held by a 10 pF MIM capacitor (XCf) and the gate of XNfs. The corner is near 1.3 kHz, so the noise of the bias block, XPib, XPfx and XNfx is removed above a few kilohertz. What remains on the ring supply is the noise of XNfs, the control path, XPtd and XPtail, and these are long devices with large gate areas (XNfs 40/8, XPtd 120/0.5, XPtail 840/0.5).
+
+The filter's time constant is about 125 µs, so the gate must start at its working level. While en is low, XNby shorts XRf, and the gate follows the diode as the bias block starts (see Start-up of the filtered floor). When en rises, XNby opens and the gate keeps its charge. The bypass sits on the NMOS side of the floor, whose drain (ptail) is a diode node that hardly moves when the ring starts, so the release of the ring does not kick the filtered gate. A filter on the gate of XPtail would see vtop fall by about 0.4 V at release through the gate-drain capacitance.
 
 ## Enable
 
-With en low, stage 1 is gated: its a-side pull-up and b-side pull-down are opened, a1 is pulled to vss and b1 to vtop. Every other node then sits at a defined level, no inverter fights another, and the ring draws no supply current (its bias branches still draw about 0.2 mA). The tail keeps running, so vtop floats up to vdd. When en rises, the ring starts at once from this state. At tt in band 15 the first rising edge of outp comes 0.8 ns after the edge of the en source (kit buffer included), the first cycle is about 30 % fast while vtop falls to its working level, and the frequency is within 0.5 % of its final value 7 ns after en rises.
+With en low, stage 1 is gated: its a-side pull-up and b-side pull-down are opened, a1 is pulled to vss and b1 to vtop. Every other node then sits at a defined level, no inverter fights another, and the ring draws no supply current (its bias branches still draw about 0.2 mA). The tail keeps running, so vtop floats up to vdd. When en rises, the ring starts at once from this state. The first cycles are fast while vtop falls to its working level and ptail recovers (8 % fast 4 ns after en), and the frequency is within 0.3 % of its final value 9 ns after en rises (band 10 at tt, a transient of the testbench's circuit on the schematic). A step of vctrl settles to within 0.3 % in 6 ns.
 
 ## Sizing
 
-The ring inverters use the minimum length of 0.15 µm. With 0.3 µm the ring without starving reached only 780 MHz at tt, far below the top band, so the flicker noise of the ring devices is not reduced by length here. The mirrors and the control device use 0.35 µm to 1 µm. XPtd and XPtail are wide (40 µm and 570 µm at 0.35 µm) so that XPtd needs little overdrive. This keeps ptail high enough for XNvi to stay saturated at vctrl 1.3 V with 1.71 V supply (see vco-overlap-ss.md).
+The ring inverters use the minimum length of 0.15 µm. With 0.3 µm the ring without starving reached only 780 MHz at tt (see Ring device length), while band 15 must reach about 1.45 GHz at tt to leave room for the slow crossing, so the flicker noise of the ring devices is not reduced by length. Every device that sets the ring current is long instead (XNfx and XNfs at 8 µm, XPib and XPfx at 4 µm, XNvi at 1 µm, XPtd and XPtail at 0.5 µm). XNfs and XPtd now set most of the remaining supply noise (see Noise of the ring supply current).
+
+XPtail is 840 µm wide so that it needs little overdrive and keeps its current with vtop within a few hundred millivolts of vdd at 1.71 V (vtop averages 1.30 V at the 800 MHz point at tt). The ratio of 7 between XPtd and XPtail, rather than 14, doubles the current in XPtd, which halves the time constant of the ptail node (its capacitance is mostly the gate of XPtail) and lets the ring settle within the testbench's windows (see Slow settling of the tail mirror).
+
+XRvi is xhigh poly of about 16 kΩ. Its resistor corner moves the gain by about 9 % (0.267 × f per volt at ff_cold with res low, 0.242 with res and cap high). XNvi is an LVT device so that it carries some current at vctrl 0.5 V.
+
+The switch of each bank capacitor is sized with the capacitor (0.75 µm of width for 13.5 fF), so its on resistance is well under the capacitor's reactance in the fastest band that uses it. The decoder is 15 static complex gates built from the uninverted band bits, one for each sel line.
 
 ## Testbench
 
-`benches/vco.sp` starts the bias block and the oscillator from kit buffers, loads outp and outn with the output buffer (into the 0.5 pF tree load), 10 fF for the divider input and 5 fF of wire, and sweeps all 16 bands in one ngspice run. Each band is one transient: en is released at 1 ns, and vctrl steps from 0.5 V to 0.9 V and 1.3 V. The frequency is taken from the rising crossings of outp in a window of three or more cycles that starts 10 ns after en and 5 ns after each step. The time step is at most 1/50 of the period expected at the fast corner. The deck writes `tuning.csv` (band, vctrl, f_hz, power_w), where power_w is the ring's own supply power. `benches/vco_post.py` reads it through `fnpll/tuning.py` and prints:
+`benches/vco.sp` starts the bias block and the oscillator from kit buffers, loads outp and outn with the output buffer (into the 0.5 pF tree load), 10 fF for the divider input and 5 fF of wire, and sweeps all 16 bands in one ngspice run, from band 15 down. Each band is one transient: en is released at 1 ns, and vctrl steps from 0.5 V to 0.9 V and 1.3 V. The frequency is taken from the rising crossings of outp in a window of three or more cycles that starts 9 ns after en and 6 ns after each step. Each band is sized from the one above it, which is about 10 % faster: the time step is 1/40 of the period expected at its top, and each window holds three cycles of a ring 20 % slower than expected. Band 15, and a band after a failed window, is sized from the fastest corner instead. The deck writes `tuning.csv` (band, vctrl, f_hz, power_w), where power_w is the ring's own supply power.
+
+After the sweep the deck picks the band whose 800 MHz point lies nearest vctrl 0.9 V, runs that point with vdd 50 mV below and above the corner's supply, and writes `pushing.csv` (band, vctrl, vdd, f_hz). `benches/vco_post.py` reads both files through `fnpll/tuning.py`, checks that the pushing run used the same band and control voltage as its own choice, and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -47,19 +61,24 @@ The ring inverters use the minimum length of 0.15 µm. With 0.3 µm the ring wit
 | band_800, vctrl_800_v | band and control voltage for 800 MHz, preferring vctrl nearest 0.9 V |
 | kvco_800_mhz_v | oscillator gain at that point |
 | vco_power_mw | ring supply power at that point |
+| pushing_mhz_v | change of frequency per volt of vdd at that point |
 
-Run it from the project root with `signoff sim signoff/pll.toml vco --corner tt`. It took 2.3 CPU minutes at tt and 3.1 at ff_cold while eight other simulations shared the machine.
+Run it from the project root with `signoff sim signoff/pll.toml vco --corner tt`.
 
 ## Results
 
-All figures come from the schematic (transistors, with junction areas and estimated wire loads) through the vco testbench. The three corners of the specification were run by `signoff sim`. The two crossings were run from the same deck with the slow header at -40 °C and the fast header at 125 °C and 1.71 V, with the kit's passives at the process corner's side.
+All figures come from the schematic (transistors, with junction areas and estimated wire loads) through the vco testbench, run by `signoff sim` with the bias block in its bandgap form with the resistor ratio stage (see Bias generator). The gain is the chord slope of the chosen band through its three points, and KVCO / f divides it by 800 MHz.
 
-| Run | fmin (MHz) | fmax (MHz) | Least overlap | Band for 800 MHz | vctrl (V) | KVCO at 800 MHz (MHz/V) | Ring power (mW) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 303.1 | 1216.0 | 63.9 % | 13 | 0.803 | 327 | 2.63 |
-| ss_hot, 1.71 V, 125 °C | 289.0 | 1080.7 | 42.7 % | 13 | 1.048 | 217 | 2.87 |
-| ff_cold, 1.89 V, -40 °C | 345.0 | 1453.5 | 74.8 % | 11 | 0.873 | 409 | 2.91 |
-| ss, 1.71 V, -40 °C | 167.3 | 812.7 | 71.0 % | 15 | 1.264 | 355 | 2.22 |
-| ff, 1.71 V, 125 °C | 495.8 | 1578.7 | 43.2 % | 8 | 0.786 | 191 | 3.46 |
+| Run | fmin (MHz) | fmax (MHz) | Least overlap | Band for 800 MHz | vctrl (V) | KVCO at 800 MHz (MHz/V) | KVCO / f (1/V) | Ring power (mW) | Pushing (MHz/V) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 275.6 | 1468.7 | 41.4 % | 10 | 0.821 | 174.4 | 0.218 | 2.39 | 174.5 | 175 |
+| ss_hot, 1.71 V, 125 °C | 232.6 | 1321.2 | 22.3 % | 11 | 0.984 | 149.9 | 0.187 | 2.25 | 151.5 | 154 |
+| ff_cold, 1.89 V, -40 °C | 330.4 | 1667.1 | 56.6 % | 8 | 0.930 | 213.6 | 0.267 | 2.68 | 173.5 | 247 |
 
-Every band is 31 % to 33 % wide over the control window at tt (21 % to 23 % at ss_hot). The gain at 800 MHz is 0.41 × f per volt at tt, 0.27 at ss_hot and 0.51 at ff_cold, well above the 0.22 that the loop filter was sized for, because the control stage was strengthened to cover the crossings (see vco-crossings.md). The slow and cold crossing leaves 1.6 % of margin at 800 MHz and the fast and hot one 0.8 % at 500 MHz.
+The crossings are in Range at the corner crossings. Adjacent bands step by 10.3 % to 10.8 % at tt. Every band spans 18.2 % to 19.4 % of its lowest frequency at tt, 15.1 % to 16.5 % at ss_hot and 22.8 % to 24.3 % at ff_cold.
+
+The gain as a share of f still moves with process, from 0.187 at ss_hot to 0.267 at ff_cold (0.179 at the slow and cold crossing), mostly because XNvi's own transconductance is a part of the control slope and falls at the slow corner. The first ring gave 0.27 at ss_hot, 0.41 at tt and 0.51 at ff_cold in the vco bench of the first loop.
+
+The pushing at tt is 174.5 MHz/V. With the ib pin fed from a fixed 10 µA sink in a scratch copy of the testbench it is 74.3 MHz/V (tt), so about 100 MHz/V comes from the way the bias current follows vdd, and the ring with its tail gives the rest. With the first version of the bandgap reference, before its resistor ratio stage, the pushing was 119.6 MHz/V at tt. The first ring gave 257.1 MHz/V at tt in this testbench with the constant-gm reference.
+
+The CPU times were taken while the machine ran other simulations. The first ring took 118 s at tt in this testbench under the same load, and 74 s on an idle machine.

@@ -4,4 +4,4 @@ With the first tail mirror (XPtd 20/0.5, XPtail 310/0.5) and a 25 fF fixed capac
 
 XPtd was widened to 40/0.35 (XPtail in proportion), which lowers the diode's overdrive and lifts ptail by about 0.15 V, and the fixed node capacitor was raised to 34 fF, which shrinks the step from band 14 to band 15. The curves at ss_hot are now straight. With the source resistor of XNvi at 11 kΩ, the least overlap is 43 % at ss_hot, 64 % at tt and 75 % at ff_cold.
 
-Note that the top band step is always the largest with a binary bank, so the overlap of bands 14 and 15 is the one to watch after any change of the bank, the fixed capacitor or the tail current.
+With a binary bank the top band step is always the largest, so the overlap of bands 14 and 15 was the one to watch. The bank is now decoded into equal steps of about 10 % (see Ring oscillator, section Sizing), and the least overlap can fall on any pair.

@@ -18,52 +18,54 @@ XIBP refp refn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 ad=0.377 as=0.377 pd=3.76 p
 * Starved stages
 * Only the falling ramp is starved, so a rising edge on ref_in is delayed and a falling edge clears the line within a few gate delays.
 * Each ramp is squared by a plain inverter so that the stage delay depends on mid-rail rather than on a threshold voltage.
+* The ramp capacitor is an NMOS gate, which stays in inversion while the ramp falls to mid-rail. The thin oxide has
+* a corner spread of 3.7 %, where a MIM capacitor of this size moves by +17 and -15 % with the cap corner.
 XWP1 ramp1 refp vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.15 $ fast reset of the ramp
 XWN1 ramp1 refp sn1 vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ switch only
 XSN1 sn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=1 $ four times XNB, 40 uA
-XC1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ sets the stage delay
+XC1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ width for a 5 ns window at tt
 XRN1 tap1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ threshold near mid-rail
 XRP1 tap1 ramp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 ad=0.435 as=0.435 pd=4.16 ps=4.16 l=0.35 $ low Vt keeps the threshold near mid-rail
 XWP2 ramp2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.15 $ fast reset of the ramp
 XWN2 ramp2 tap1 sn2 vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ switch only
 XSN2 sn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=1 $ four times XNB, 40 uA
-XC2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ sets the stage delay
+XC2 vss ramp2 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ width for a 5 ns window at tt
 XRN2 tap2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ threshold near mid-rail
 XRP2 tap2 ramp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 ad=0.435 as=0.435 pd=4.16 ps=4.16 l=0.35 $ low Vt keeps the threshold near mid-rail
 XWP3 ramp3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.15 $ fast reset of the ramp
 XWN3 ramp3 tap2 sn3 vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ switch only
 XSN3 sn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=1 $ four times XNB, 40 uA
-XC3 ramp3 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ sets the stage delay
+XC3 vss ramp3 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ width for a 5 ns window at tt
 XRN3 tap3 ramp3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ threshold near mid-rail
 XRP3 tap3 ramp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 ad=0.435 as=0.435 pd=4.16 ps=4.16 l=0.35 $ low Vt keeps the threshold near mid-rail
 XWP4 ramp4 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.15 $ fast reset of the ramp
 XWN4 ramp4 tap3 sn4 vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ switch only
 XSN4 sn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=1 $ four times XNB, 40 uA
-XC4 ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ sets the stage delay
+XC4 vss ramp4 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ width for a 5 ns window at tt
 XRN4 tap4 ramp4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ threshold near mid-rail
 XRP4 tap4 ramp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 ad=0.435 as=0.435 pd=4.16 ps=4.16 l=0.35 $ low Vt keeps the threshold near mid-rail
 XWP5 ramp5 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.15 $ fast reset of the ramp
 XWN5 ramp5 tap4 sn5 vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ switch only
 XSN5 sn5 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=1 $ four times XNB, 40 uA
-XC5 ramp5 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ sets the stage delay
+XC5 vss ramp5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ width for a 5 ns window at tt
 XRN5 tap5 ramp5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ threshold near mid-rail
 XRP5 tap5 ramp5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 ad=0.435 as=0.435 pd=4.16 ps=4.16 l=0.35 $ low Vt keeps the threshold near mid-rail
 XWP6 ramp6 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.15 $ fast reset of the ramp
 XWN6 ramp6 tap5 sn6 vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ switch only
 XSN6 sn6 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=1 $ four times XNB, 40 uA
-XC6 ramp6 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ sets the stage delay
+XC6 vss ramp6 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ width for a 5 ns window at tt
 XRN6 tap6 ramp6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ threshold near mid-rail
 XRP6 tap6 ramp6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 ad=0.435 as=0.435 pd=4.16 ps=4.16 l=0.35 $ low Vt keeps the threshold near mid-rail
 XWP7 ramp7 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.15 $ fast reset of the ramp
 XWN7 ramp7 tap6 sn7 vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ switch only
 XSN7 sn7 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=1 $ four times XNB, 40 uA
-XC7 ramp7 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ sets the stage delay
+XC7 vss ramp7 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ width for a 5 ns window at tt
 XRN7 tap7 ramp7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ threshold near mid-rail
 XRP7 tap7 ramp7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 ad=0.435 as=0.435 pd=4.16 ps=4.16 l=0.35 $ low Vt keeps the threshold near mid-rail
 XWP8 ramp8 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 l=0.15 $ fast reset of the ramp
 XWN8 ramp8 tap7 sn8 vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ switch only
 XSN8 sn8 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=1 $ four times XNB, 40 uA
-XC8 ramp8 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ sets the stage delay
+XC8 vss ramp8 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ width for a 5 ns window at tt
 XRN8 tap8 ramp8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 l=0.15 $ threshold near mid-rail
 XRP8 tap8 ramp8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 ad=0.435 as=0.435 pd=4.16 ps=4.16 l=0.35 $ low Vt keeps the threshold near mid-rail
 

@@ -10,4 +10,4 @@ A starved stage that drives another starved stage switches when its ramp crosses
 
 ## Fix
 
-Each stage is a starved inverter whose ramp is squared by a plain inverter with a low-Vt PMOS, so the stage switches near mid-rail at every corner. Only the falling ramp is starved, and the line clears within a few gate delays after ref_in falls. At ss with -40 °C the window is now 7.9 ns for 5.0 ns at tt, centred on ref_pfd. The rest of that spread follows the bias current and is still open (see refdelay-design.md).
+Each stage is a starved inverter whose ramp is squared by a plain inverter with a low-Vt PMOS, so the stage switches near mid-rail at every corner. Only the falling ramp is starved, and the line clears within a few gate delays after ref_in falls. At ss with -40 °C the window came to 7.9 ns for 5.0 ns at tt, centred on ref_pfd. The rest of that spread followed the bias current of the constant-gm reference and the MIM capacitors, and both have since been replaced (see *Delay line window at the crossings with MIM capacitors*).

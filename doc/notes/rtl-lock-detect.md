@@ -4,7 +4,7 @@
 
 A cycle is clean when the divider edge lies within the window and exactly one edge was counted. Lock is asserted with the 64th clean cycle in a row. In lock, a cycle with no divider edge or with two of them is a cycle slip and drops lock at once, with `slip` and `loss` high for one cycle. Four cycles in a row with the edge outside the window drop lock with `loss` alone, which is how a frequency error shows, because the edge drifts out of the window and stays out. Jitter that leaves the window in single cycles does not drop lock, but it does restart the count of clean cycles before lock.
 
-The window samples and the edge count are retimed on the falling edge of clk_ref. The window opens with clk_ref and closes 5 ns later (3.75 to 6.25 ns over the delay line's range, 7.91 ns at the worst crossing), and in lock the divider edge lies within the window, so at 10 ns every sample has settled and no divider edge is near the counter's reading. The window of cycle k is judged at the rising clk_ref edge k + 2.
+The window samples and the edge count are retimed on the falling edge of clk_ref. The window opens with clk_ref and closes 5 ns later (4.41 to 5.59 ns over the corners and crossings in the refdelay bench, 5.79 ns with the oxide corner applied by hand), and in lock the divider edge lies within the window, so at 10 ns every sample has settled and no divider edge is near the counter's reading. The window of cycle k is judged at the rising clk_ref edge k + 2.
 
 The width of the window is that of the delay line, so the lock criterion moves with it: ±1.9 to ±3.1 ns over the delay line's ±25 %.
 

@@ -117,7 +117,7 @@ Rdnb dnb vss 1g
 * loop filter
 * The isolation and preset switches are plain conductances of gon.
 .subckt filter vdd vss out vctrl iso isob preset vmid
-+ vlevel=1.8 c1=120p r1=7k c2=2.5p r3=6k c3=1p gon=10m
++ vlevel=1.8 c1=77.5p r1=6.5k c2=7.7p r3=4.8k c3=0.83p gon=10m
 C2 out vss {c2}
 R1 out zero {r1}
 Biso zero top I={(V(zero) - V(top))*gon*model_on(V(isob),vlevel)}

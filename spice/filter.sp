@@ -3,10 +3,10 @@
 .subckt filter vdd vss out vctrl iso isob preset vmid
 
 * Shunt capacitor
-XC2 out vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF
+XC2 out vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF, as large as peaking allows to keep the charge doublet small
 
 * Zero resistor
-XR1 out zero vss sky130_fd_pr__res_high_po_0p35 l=6.0 $ 7 kOhm
+XR1 out zero vss sky130_fd_pr__res_high_po_0p35 l=5.52 $ 6.5 kOhm with the switch, 2.5 MHz at N = 13
 
 * Isolation switch
 XIN zero isob c1top vss sky130_fd_pr__nfet_01v8_lvt w=30 ad=8.7 as=8.7 pd=61.16 ps=61.16 l=0.15 $ low Vt closes the mid-rail gap at 1.71 V cold
@@ -14,35 +14,21 @@ XIP zero iso c1top vdd sky130_fd_pr__pfet_01v8_lvt w=100 ad=29 as=29 pd=201.16 p
 Cw1 c1top vss 60f $ wire across the C1 array
 
 * Integrating capacitor
-* Split into 24 plates of 5 pF to keep each plate a practical size.
-XC1_1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_2 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_3 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_4 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_5 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_6 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_7 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_8 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_9 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_10 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_11 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_12 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_13 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_14 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_15 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_16 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_17 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_18 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_19 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_20 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_21 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_22 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_23 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-XC1_24 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
+* Ten plates of 7.7 pF, the same plate as C2. The zero at 500 ns shortens the tail after a word step.
+XC1_1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
+XC1_2 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
+XC1_3 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
+XC1_4 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
+XC1_5 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
+XC1_6 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
+XC1_7 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
+XC1_8 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
+XC1_9 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
+XC1_10 c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.9 l=61.9 $ 7.7 pF
 
 * Third pole
-XR3 out vctrl vss sky130_fd_pr__res_high_po_0p35 l=5.1 $ 6 kOhm
-XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+XR3 out vctrl vss sky130_fd_pr__res_high_po_0p35 l=3.88 $ 4.8 kOhm
+XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 $ 0.83 pF, pole at 40 MHz
 
 * Preset switch
 XQN presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 ad=0.1218 as=0.1218 pd=2 ps=2 l=0.15 $ logic only

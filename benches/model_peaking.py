@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# Closed-loop peaking and bandwidth
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from fnpll import linear, measure, tuning  # noqa: E402
+
+F_REF = 50e6
+RATIOS = range(10, 17)
+BANDWIDTH_RATIO = 13
+PUMP_CODES = (9, 15)
+FILTER_FIT_LIMIT = 0.03
+SETTLE_TIME = 50e-9
+
+
+def log(message):
+    print(f"model_peaking: {message}", flush=True)
+
+
+def environment():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as missing:
+        sys.exit(f"model_peaking: {missing} is not set; run this bench through signoff")
+
+
+def bench_deck(env, name):
+    # Put a bench deck on this corner's header and netlist in place of its own includes
+    lines = (ROOT / "benches" / name).read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    return "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}"] + body) + "\n"
+
+
+def run_ngspice(env, name, text):
+    # Run one deck and stop on any simulator error
+    deck = env["dir"] / f"{name}.sp"
+    deck.write_text(text)
+    before = os.times()
+    wall = time.time()
+    with open(env["dir"] / f"{name}.log", "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"],
+                                stdout=output, stderr=subprocess.STDOUT)
+    after = os.times()
+    text = (env["dir"] / f"{name}.log").read_text(errors="replace")
+    failed = re.search(r"^(Error|.*simulation interrupted|.*Timestep too small|.*no such vector)",
+                       text, re.MULTILINE | re.IGNORECASE)
+    if result.returncode != 0 or failed:
+        tail = "\n".join(text.splitlines()[-30:])
+        sys.exit(f"model_peaking: ngspice failed on {deck.name} (exit {result.returncode})\n{tail}")
+    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    log(f"{name}: {time.time() - wall:.0f} s wall, {cpu:.0f} s CPU")
+    return cpu
+
+
+def oscillator_gains(env):
+    # Sweep the bands with the oscillator bench's own deck and read the gain at each N x 50 MHz
+    cpu = run_ngspice(env, "tuning", bench_deck(env, "vco.sp"))
+    table = tuning.read_table(env["dir"] / "tuning.csv")
+    gains = {}
+    for ratio in RATIOS:
+        band, vctrl = tuning.choose_band(table, ratio * F_REF)
+        gains[ratio] = tuning.gain_at(table, ratio * F_REF)
+        log(f"N = {ratio}: band {band}, vctrl {vctrl:.3f} V, gain {gains[ratio] / 1e6:.1f} MHz/V "
+            f"({gains[ratio] / (ratio * F_REF):.3f} f per volt)")
+    return gains, cpu
+
+
+def pump_and_filter(env):
+    # Pulse the pump at codes 9 and 15, and sweep the filter, in one ngspice process
+    cpu = run_ngspice(env, "pulsed", bench_deck(env, "pump_pulsed.sp"))
+    vdd = env["vdd"]
+
+    fits = {}
+    for code in PUMP_CODES:
+        data = measure.read_wrdata(env["dir"] / f"pulsed_{code}.txt", ["v(ref_pfd)", "v(div)", "i(vhold)"])
+        ref_edges = measure.rising_edges(data["time"], data["v(ref_pfd)"], 0.5 * vdd)
+        div_edges = measure.rising_edges(data["time"], data["v(div)"], 0.5 * vdd)
+
+        # Skip the cycles in which the bias settles; current into vhold's positive node is current into out
+        settled = linear.comparison_charges(data["time"], data["i(vhold)"], ref_edges[ref_edges > SETTLE_TIME],
+                                            div_edges)
+        for error, charge in settled:
+            log(f"code {code}: error {error * 1e12:+7.1f} ps, charge {charge * 1e15:+8.2f} fC")
+        fit = linear.fit_pump([error for error, _ in settled], [charge for _, charge in settled])
+        fits[code] = fit
+        log(f"code {code}: {fit.current * 1e6:.1f} uA ({fit.current / ((code + 1) * 10e-6):.3f} of "
+            f"(code + 1) x 10 uA), up {fit.up * 1e6:.1f}, down {fit.down * 1e6:.1f} uA, "
+            f"offset {fit.offset * 1e15:+.2f} fC, worst residual {fit.residual * 1e15:.2f} fC")
+
+    frequency, admittance, transfer = linear.read_filter_sweep(env["dir"] / "filter_ac.txt")
+    flt, worst = linear.fit_filter(frequency, admittance, transfer)
+    log(f"filter fit: R1 {flt.r1 / 1e3:.3f} kOhm, C1 {flt.c1 * 1e12:.2f} pF, C2 {flt.c2 * 1e12:.3f} pF, "
+        f"R3 {flt.r3 / 1e3:.3f} kOhm, C3 {flt.c3 * 1e12:.3f} pF, worst error {100 * worst:.2f} %")
+    if worst > FILTER_FIT_LIMIT:
+        sys.exit(f"model_peaking: the filter fit is off by {100 * worst:.1f} % somewhere in the sweep")
+    return fits, flt, cpu
+
+
+def main():
+    env = environment()
+    log(f"corner {env['corner']}, {env['vdd']} V")
+    gains, tuning_cpu = oscillator_gains(env)
+    fits, flt, pulsed_cpu = pump_and_filter(env)
+
+    # Build the loop at each integer ratio with the register table's code N - 1
+    loops = {}
+    for ratio in RATIOS:
+        icp = linear.pump_current_for_code(fits, ratio - 1)
+        loops[ratio] = linear.Loop(flt, icp=icp, kvco=gains[ratio], ratio=ratio, f_ref=F_REF)
+
+    # Judge the sampled loop, with the continuous one beside it
+    for ratio, loop in loops.items():
+        peak, at = linear.peaking_db(loop)
+        continuous, _ = linear.continuous_peaking_db(loop)
+        log(f"N = {ratio}: Icp {loop.icp * 1e6:.1f} uA, crossover {linear.crossover_hz(loop) / 1e6:.2f} MHz, "
+            f"margin {linear.phase_margin_deg(loop):.1f} deg, bandwidth {linear.bandwidth_hz(loop) / 1e6:.2f} MHz, "
+            f"peaking {peak:.2f} dB at {at / 1e6:.2f} MHz, continuous with half a period {continuous:.2f} dB")
+    worst, index = linear.worst_peaking(list(loops.values()))
+    worst_ratio = list(loops)[index]
+    continuous_worst = max(linear.continuous_peaking_db(loop)[0] for loop in loops.values())
+    middle = loops[BANDWIDTH_RATIO]
+
+    log("every figure below comes from the sampled linear loop with parameters fitted from the "
+        "transistor benches of this corner")
+    print(f"peaking_db = {worst:.3f}")
+    print(f"peaking_ratio = {worst_ratio}")
+    print(f"bandwidth_mhz = {linear.bandwidth_hz(middle) / 1e6:.3f}")
+    print(f"peaking_continuous_db = {continuous_worst:.3f}")
+    print(f"bandwidth_continuous_mhz = {linear.continuous_bandwidth_hz(middle) / 1e6:.3f}")
+    print(f"crossover_mhz = {linear.crossover_hz(middle) / 1e6:.3f}")
+    print(f"phase_margin_deg = {linear.phase_margin_deg(middle):.2f}")
+    print(f"kvco_n13_mhz_v = {gains[BANDWIDTH_RATIO] / 1e6:.2f}")
+    for code, fit in fits.items():
+        print(f"icp_code{code}_ua = {fit.current * 1e6:.2f}")
+        print(f"icp_code{code}_up_ua = {fit.up * 1e6:.2f}")
+        print(f"icp_code{code}_down_ua = {fit.down * 1e6:.2f}")
+    print(f"r1_kohm = {flt.r1 / 1e3:.4f}")
+    print(f"c1_pf = {flt.c1 * 1e12:.3f}")
+    print(f"c2_pf = {flt.c2 * 1e12:.4f}")
+    print(f"r3_kohm = {flt.r3 / 1e3:.4f}")
+    print(f"c3_pf = {flt.c3 * 1e12:.4f}")
+    log(f"CPU: tuning {tuning_cpu:.0f} s, pulsed pump and filter {pulsed_cpu:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -10,4 +10,4 @@ At that condition the NMOS threshold with body effect and the PMOS threshold are
 
 ## Fix
 
-The switch uses low-Vt devices (NMOS w = 30 µm, l = 0.15 µm, PMOS w = 100 µm, l = 0.35 µm, the shortest low-Vt PMOS). The highest on-resistance is now 193 Ω at that condition. The preset switch uses low-Vt devices for the same reason. Note that low-Vt devices leak more in standby, and the droop figures in filter-design.md were taken with them.
+The switch uses low-Vt devices (NMOS w = 30 µm, l = 0.15 µm, PMOS w = 100 µm, l = 0.35 µm, the shortest low-Vt PMOS). The highest on-resistance is now 193 Ω at that condition. The preset switch uses low-Vt devices for the same reason. Note that low-Vt devices leak more in standby, and the droop figures in the note *Loop filter* (section Results) were taken with them.

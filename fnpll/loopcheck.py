@@ -1,5 +1,7 @@
 # Closed-loop cycle checks
 
+import re
+
 import numpy as np
 
 from fnpll.measure import MeasureError
@@ -48,3 +50,80 @@ def correction_signs(ref_edges, div_edges, time, charge, t_from, threshold, span
 def wrong_signs(results):
     """Comparisons whose charge has the other sign than their phase error."""
     return sum(1 for _, error, moved in results if np.sign(moved) != np.sign(error))
+
+
+# The Icarus shim prints this when ngspice rejects a step after the logic has moved on. It can
+# start in the middle of another line, like the shim's other messages.
+SHIM_REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!?", re.IGNORECASE)
+SIMULATOR_ERROR = re.compile(r"error|fatal|abort|simulation interrupted|timestep too small", re.IGNORECASE)
+
+
+def scan_log(text):
+    """Count the shim's time reversals and list every other error line of an ngspice log.
+
+    Errors are matched anywhere in a line, because the shim writes without a newline of its own.
+    """
+    if not text.strip():
+        raise MeasureError("empty simulator log")
+    reversals = 0
+    errors = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        found = len(SHIM_REVERSAL.findall(line))
+        reversals += found
+        rest = SHIM_REVERSAL.sub("", line) if found else line
+        if SIMULATOR_ERROR.search(rest):
+            errors.append((number, line.strip()))
+    return reversals, errors
+
+
+MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+MIM_FARAD_PER_UM2 = 2e-15
+
+
+def _instance_lines(text, subckt):
+    """Lines of one subcircuit of a netlist with continuation lines joined."""
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        lowered = line.lower()
+        if lowered.startswith(".subckt") and len(line.split()) > 1 and line.split()[1].lower() == subckt:
+            inside = True
+            continue
+        if inside and lowered.startswith(".ends"):
+            return lines
+        if not inside or not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    raise MeasureError(f"no complete subcircuit {subckt} in the netlist")
+
+
+def mim_capacitance(text, subckt, node):
+    """Nominal MIM capacitance from a node of a subcircuit to vss, from the drawn w and l.
+
+    Uses the kit's area capacitance of 2 fF/um2 and the instance multiplier m. The kit's own
+    mult parameter only scales the mismatch, so it is not counted.
+    """
+    total = 0.0
+    for line in _instance_lines(text, subckt):
+        fields = line.split()
+        models = [field for field in fields if field.lower() in MIM_MODELS]
+        if not fields[0].lower().startswith("x") or not models:
+            continue
+        terminals = [field.lower() for field in fields[1:3]]
+        if node.lower() not in terminals or "vss" not in terminals:
+            continue
+        values = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        try:
+            width = float(values["w"])
+            length = float(values["l"])
+            count = float(values.get("m", 1))
+        except (KeyError, ValueError):
+            raise MeasureError(f"MIM capacitor without a numeric w and l: {line!r}") from None
+        total += MIM_FARAD_PER_UM2 * width * length * count
+    if total == 0.0:
+        raise MeasureError(f"no MIM capacitor from {node} to vss in {subckt}")
+    return total

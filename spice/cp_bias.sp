@@ -28,65 +28,73 @@ Xnrp nref ibd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.
 Xnrd nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2 mult=2
 Xnro nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 
-* Switch sink leg gates
-* Each leg gate follows nref when its bit is set and sits at vss otherwise. Minimum pass
-* gates are enough because the code is static.
-Xg0n gn0 code0 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg0p gn0 cb0 nref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg0o gn0 cb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg1n gn1 code1 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg1p gn1 cb1 nref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg1o gn1 cb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg2n gn2 code2 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg2p gn2 cb2 nref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg2o gn2 cb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg3n gn3 code3 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg3p gn3 cb3 nref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xg3o gn3 cb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-
-* Switch source leg gates
-* each leg gate follows the servoed vbp when its bit is set and sits at vdd otherwise
-Xh0n gp0 code0 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh0p gp0 cb0 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh0o gp0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh1n gp1 code1 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh1p gp1 cb1 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh1o gp1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh2n gp2 code2 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh2p gp2 cb2 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh2o gp2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh3n gp3 code3 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh3p gp3 cb3 vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-Xh3o gp3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
-
 * Sink down current
-* 5 uA fingers, width for 0.1 V overdrive at vctrl 0.5 V
-Xnb nsrc nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2 mult=2
-Xn0 nsrc gn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2 mult=2
-Xn1 nsrc gn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=4 mult=4
-Xn2 nsrc gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=8 mult=8
-Xn3 nsrc gn3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=16 mult=16
+* 5 uA fingers, width for 0.1 V overdrive at vctrl 0.5 V. Every leg keeps its gate on nref and
+* is steered at its drain, to nsrc when its bit is set and to dump otherwise, so that a code change
+* moves neither the shared gate nor the leg's drain. The base leg has the same switch, held on.
+Xnb nlb nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2 mult=2
+Xsnb nsrc vdd nlb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=2 mult=2
+Xn0 nl0 nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2 mult=2
+Xsn0 nsrc code0 nl0 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=2 mult=2
+Xdn0 dump cb0 nl0 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=2 mult=2
+Xn1 nl1 nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=4 mult=4
+Xsn1 nsrc code1 nl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=4 mult=4
+Xdn1 dump cb1 nl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=4 mult=4
+Xn2 nl2 nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=8 mult=8
+Xsn2 nsrc code2 nl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=8 mult=8
+Xdn2 dump cb2 nl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=8 mult=8
+Xn3 nl3 nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=16 mult=16
+Xsn3 nsrc code3 nl3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=16 mult=16
+Xdn3 dump cb3 nl3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=16 mult=16
 
 * Source up current
-* lvt 5 uA fingers, so that the servoed gate stays above the amplifier's tail at vctrl 1.3 V
-Xpb psrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=2 mult=2
-Xp0 psrc gp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=2 mult=2
-Xp1 psrc gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=4 mult=4
-Xp2 psrc gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=8 mult=8
-Xp3 psrc gp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=16 mult=16
+* lvt 5 uA fingers, so that the servoed gate stays above the amplifier's tail at vctrl 1.3 V,
+* steered at the drain like the sink legs
+Xpb plb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=2 mult=2
+Xspb psrc vss plb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=2 mult=2
+Xp0 pl0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=2 mult=2
+Xsp0 psrc cb0 pl0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=2 mult=2
+Xdp0 dump code0 pl0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=2 mult=2
+Xp1 pl1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=4 mult=4
+Xsp1 psrc cb1 pl1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=4 mult=4
+Xdp1 dump code1 pl1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=4 mult=4
+Xp2 pl2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=8 mult=8
+Xsp2 psrc cb2 pl2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=8 mult=8
+Xdp2 dump code2 pl2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=8 mult=8
+Xp3 pl3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=16 mult=16
+Xsp3 psrc cb3 pl3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=16 mult=16
+Xdp3 dump code3 pl3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=16 mult=16
 
 * Copy pump at half current
-* half the fingers of the pump, so the replica costs half the pump current
-Xrnb rn nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xrn0 rn gn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xrn1 rn gn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2 mult=2
-Xrn2 rn gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=4 mult=4
-Xrn3 rn gn3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=8 mult=8
-Xrpb rp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-Xrp0 rp gp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-Xrp1 rp gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=2 mult=2
-Xrp2 rp gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=4 mult=4
-Xrp3 rp gp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=8 mult=8
+* half the fingers of the pump and the same steering, so the replica costs half the pump current
+Xrnb rnlb nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xsrnb rn vdd rnlb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
+Xrn0 rnl0 nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xsrn0 rn code0 rnl0 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
+Xdrn0 dump cb0 rnl0 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
+Xrn1 rnl1 nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2 mult=2
+Xsrn1 rn code1 rnl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=2 mult=2
+Xdrn1 dump cb1 rnl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=2 mult=2
+Xrn2 rnl2 nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=4 mult=4
+Xsrn2 rn code2 rnl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=4 mult=4
+Xdrn2 dump cb2 rnl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=4 mult=4
+Xrn3 rnl3 nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=8 mult=8
+Xsrn3 rn code3 rnl3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=8 mult=8
+Xdrn3 dump cb3 rnl3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=8 mult=8
+Xrpb rplb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xsrpb rp vss rplb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xrp0 rpl0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xsrp0 rp cb0 rpl0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xdrp0 dump code0 rpl0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xrp1 rpl1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=2 mult=2
+Xsrp1 rp cb1 rpl1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=2 mult=2
+Xdrp1 dump code1 rpl1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=2 mult=2
+Xrp2 rpl2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=4 mult=4
+Xsrp2 rp cb2 rpl2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=4 mult=4
+Xdrp2 dump code2 rpl2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=4 mult=4
+Xrp3 rpl3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=8 mult=8
+Xsrp3 rp cb3 rpl3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=8 mult=8
+Xdrp3 dump code3 rpl3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=8 mult=8
 * replica switches, half the width of the output switches
 Xrsp rp vss rep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 Xrsn rep vdd rn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from fnpll.loopcheck import correction_signs, count_errors, cycle_counts, wrong_signs
+from fnpll.loopcheck import (correction_signs, count_errors, cycle_counts, mim_capacitance, scan_log,
+                             wrong_signs)
 from fnpll.measure import MeasureError
 
 T_VCO = 1.25e-9
@@ -79,3 +80,96 @@ def test_no_divider_edge_raises():
     print("a record without divider edges must raise")
     with pytest.raises(MeasureError):
         correction_signs([20e-9], [], np.linspace(0, 1e-7, 10), np.zeros(10), 0, 50e-12)
+
+
+# Simulator log scan
+
+CLEAN_LOG = """Warning: singular matrix:  check node xpll.vmid
+Circuit: * closed loop on transistors
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Initial Transient Solution
+No. of Data Rows : 11571
+"""
+
+
+def test_clean_log_passes():
+    print("a clean log has no error and no reversal")
+    assert scan_log(CLEAN_LOG) == (0, [])
+
+
+def test_error_at_line_start_is_caught():
+    print("an error at the start of a line is listed with its line number")
+    reversals, errors = scan_log(CLEAN_LOG + "Error: no such vector v(xpll.vbp)\n")
+    assert reversals == 0
+    assert [number for number, _ in errors] == [6]
+
+
+def test_error_in_mid_line_is_caught():
+    print("an error that the shim prints after other text is listed too")
+    text = CLEAN_LOG.replace("Initial Transient Solution",
+                             "Initial Transient SolutionIcarus Shim: error: cannot open pll_logic.vvp")
+    reversals, errors = scan_log(text)
+    assert reversals == 0
+    assert [number for number, _ in errors] == [4]
+
+
+def test_known_reversal_is_counted_not_failed():
+    print("the shim's time reversal is counted, at a line start and in mid-line")
+    text = (CLEAN_LOG
+            + "Error: time reversal (1.234e-08->1.233e-08) in Icarus Shim VPI!\n"
+            + "Reference value :  1.20e-08Error: time reversal (2e-08->1.9e-08) in Icarus Shim VPI!\n")
+    assert scan_log(text) == (2, [])
+
+
+def test_other_error_beside_reversal_is_caught():
+    print("an error on the same line as a reversal is still listed")
+    text = CLEAN_LOG + "Error: time reversal (1e-08->9e-09) in Icarus Shim VPI!doAnalyses: TRAN:  Timestep too small\n"
+    reversals, errors = scan_log(text)
+    assert reversals == 1
+    assert len(errors) == 1
+
+
+def test_empty_log_raises():
+    print("an empty log must raise")
+    with pytest.raises(MeasureError):
+        scan_log("  \n")
+
+
+# Filter capacitors from the netlist
+
+FILTER = """* other block
+.subckt other vss out
+XC9 out vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+.ends
+.subckt filter vdd vss out vctrl
+XC2 out vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF
+XR1 out zero vss sky130_fd_pr__res_high_po_0p35 l=6.0
+XC1_1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XC1_2 c1top vss sky130_fd_pr__cap_mim_m3_1
++ w=49.85 l=49.85 m=2 mult=2
+XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+.ends filter
+"""
+
+
+def test_filter_capacitors_by_node():
+    print("C2, C1 and C3 are read from their nodes, with continuation lines and multipliers")
+    assert mim_capacitance(FILTER, "filter", "out") == pytest.approx(2.478e-12, rel=1e-3)
+    assert mim_capacitance(FILTER, "filter", "c1top") == pytest.approx(3 * 4.970e-12, rel=1e-3)
+    assert mim_capacitance(FILTER, "filter", "vctrl") == pytest.approx(0.986e-12, rel=1e-3)
+
+
+def test_missing_capacitor_or_subcircuit_raises():
+    print("a node without a capacitor, a missing subcircuit or a cut netlist must raise")
+    with pytest.raises(MeasureError):
+        mim_capacitance(FILTER, "filter", "zero")
+    with pytest.raises(MeasureError):
+        mim_capacitance(FILTER, "loopfilter", "out")
+    with pytest.raises(MeasureError):
+        mim_capacitance(FILTER.split(".ends filter")[0], "filter", "out")
+
+
+def test_capacitor_without_size_raises():
+    print("a capacitor without a numeric size must raise")
+    with pytest.raises(MeasureError):
+        mim_capacitance(FILTER.replace("w=22.2 l=22.2", "w={wc}"), "filter", "vctrl")

@@ -2,11 +2,9 @@
 
 ## Failure
 
-In the ten-cycle transistor run the first comparison after the detector is released has the divider 0.5 ns early, and the detector gives a dn pulse 0.5 ns longer than its up pulse, as it should. The charge that the filter receives over that comparison is still +11 fC at tt. The later comparisons give −44 to −49 fC for errors of −0.45 to −0.33 ns.
+In the ten-cycle transistor run the first comparison after the detector was released had the divider 0.5 ns early, and the detector gave a dn pulse 0.5 ns longer than its up pulse, as it should. The charge that the filter received over that comparison was still +11 fC at tt, and that comparison was the one wrong sign of row loop_transistor_sign at every corner. The later comparisons gave −44 to −49 fC for errors of −0.45 to −0.33 ns.
 
-## What the probes show
-
-A rerun of the first 52 ns at tt with the pump's inner nodes saved shows that the pump does not deliver the same charge for the same pulses from one cycle to the next.
+A rerun of the first 52 ns at tt with the pump's inner nodes saved showed that psrc and nsrc did not sit where they sat at later comparisons.
 
 | Node before the pulse | First comparison (24.7 ns) | Second comparison (44.7 ns) |
 |---|---|---|
@@ -16,8 +14,28 @@ A rerun of the first 52 ns at tt with the pump's inner nodes saved shows that th
 | dump | 0.845 V | 0.796 V |
 | Drop of out over the pulses | 4 mV | 20 mV |
 
-Before the first pulse psrc and nsrc sit near out, because the operating point was solved with the control voltage preset. After it they drift apart by several hundred millivolts between pulses, although the idle sources are meant to be held at dump, which tracks vctrl. A pulse then shares the drain node's charge with out on top of the pump current, and that shared charge, not the pump current alone, sets most of what the filter receives. The first pulse, without the shared charge, delivers only about −10 fC for a net 0.5 ns of dn, so the switches and the drain capacitance also cut the current of a short pulse.
+## Cause
 
-## Status
+The run did not start in lock. d_cosim's outputs are 0 at the operating point and take the logic's values at its first event, so the operating point was solved with pump code 0, ratio 0 and no unit enabled. At about 0.2 ns the code stepped to 15, and because each pump leg was switched at its gate, the step shared the idle legs' gate charge with the up sources' servoed gate, which went from 1.19 V to 1.72 V and was still recovering when the first comparison came (see the note on the pump code step). psrc and nsrc were therefore unsettled at the first pulse.
 
-The cause lies in the pump's idle steering (the dump path of `dac_array` and the dump amplifier of `cp_bias`), and it is not fixed yet. Because the delivered charge depends on the history of the drain nodes, the pump's gain and the static phase error will move with the phase error sequence. The row loop_transistor_sign is open in `signoff/pending` with the first comparison's figure, and the spe and refspur benches, when built, must hold the idle drain voltages in view.
+## Fix
+
+Two changes remove it.
+
+- The bench holds every logic output whose reset value is 1 (ratio N, units 0 to 15, pump code N − 1) at that value from the operating point until 1.5 ns, after the logic's first event. The pump, divider and DAC then start from the state that the logic gives them, and nothing steps at the start.
+- The pump's legs are steered at their drains and keep their gates on the shared bias, so a code change no longer moves the servoed gate.
+
+The bench also checks from its probe run that the servoed gate has drifted by no more than 2 mV over the 10 ns before the release, and logs the gate's voltage at the release.
+
+## Results
+
+With both changes the servoed gate drifted by 0.1 mV at most over the 10 ns before the release, and the first comparison (divider 500 ps early) received the right charge at every corner. The figures come from the schematic.
+
+| Corner | Servoed gate at release | First comparison | Run |
+|---|---|---|---|
+| tt | 1.1875 V | −499 ps, −65.7 fC (C2 and C1 only) | loop bench at tt, ring and bias before their redesign |
+| tt | 1.1862 V | −500 ps, −80.9 fC | loop bench at tt through `make`, current ring and bias |
+| ss_hot | 1.1531 V | −500 ps, −72.2 fC | transistor run alone, ring and bias before their redesign |
+| ff_cold | 1.2545 V | −500 ps, −93.0 fC | transistor run alone, ring and bias before their redesign |
+
+The first tt run still counted one wrong sign, at a later comparison, which the note on the charge of a comparison explains. The run through `make` counted none.

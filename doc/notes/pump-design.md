@@ -2,9 +2,9 @@
 
 The pump is split between `spice/cp_bias.sp`, which holds the current sources and their bias, and the output switches at the node out in `spice/dac_array.sp`. The up current leaves cp_bias on psrc and the down current on nsrc. In the DAC array, psrc goes to out while upb is low and to dump otherwise, and nsrc goes to out while dn is high and to dump otherwise. Both sources therefore run all the time, and their idle currents cancel at dump.
 
-The 10 µA from the bias block ends in a low-Vt PMOS diode and is copied into an NMOS reference. The down sinks are 5 µA NMOS fingers (w = 4 µm, l = 1 µm) mirrored from it. The base leg of two fingers is always on, and code0 to code3 connect legs of 2, 4, 8 and 16 fingers, so Icp = (code + 1) × 10 µA. The up sources are matching low-Vt PMOS fingers (w = 8 µm, l = 1 µm) with the same legs. Each leg is switched at its gate by a pass gate, so no switch sits in the current path.
+The 10 µA from the bias block ends in a low-Vt PMOS diode and is copied into an NMOS reference. The down sinks are 5 µA NMOS fingers (w = 4 µm, l = 1 µm) mirrored from it. The base leg of two fingers is always on, and code0 to code3 connect legs of 2, 4, 8 and 16 fingers, so Icp = (code + 1) × 10 µA. The up sources are matching low-Vt PMOS fingers (w = 8 µm, l = 1 µm) with the same legs. Every leg runs all the time with its gate on the shared reference (nref for the sinks, the servoed vbp for the sources), and is steered at its drain by a pair of minimum-length switches, one finger of switch for each finger of leg: to psrc or nsrc while its code bit is set, and to dump otherwise. The base leg has the same switch, held on. A code change therefore moves neither the shared gates nor the legs' drains, and the idle up and down legs of one bit cancel at dump (see the note on the pump code step).
 
-A replica branch at half size (one finger where the pump has two, and switches at half width, always on) carries the same code. Its middle node is held at vctrl by the replica amplifier, which sets the common gate of all up sources. The up current thus equals the down current at the drain voltage that out has, whatever the code and the corner. The amplifier is a five-transistor stage with a wide low-Vt NMOS pair on a 2.5 µA tail. It is compensated by 1 pF across the replica's up source with an 11 kΩ resistor in series.
+A replica branch at half size (one finger where the pump has two, the same steering, and output switches at half width, always on) carries the same code. Its middle node is held at vctrl by the replica amplifier, which sets the common gate of all up sources. The up current thus equals the down current at the drain voltage that out has, whatever the code and the corner. The amplifier is a five-transistor stage with a wide low-Vt NMOS pair on a 2.5 µA tail. It is compensated by 1 pF across the replica's up source with an 11 kΩ resistor in series.
 
 dump is driven to vctrl by a second amplifier of the same kind with a PMOS output device and a 90 µA standing sink. The idle DAC units draw about 116 µA from dump, so the output device mostly sources current. A 3.2 pF MIM capacitor holds dump through the window edges.
 
@@ -33,29 +33,17 @@ Connect vctrl to the filter's vctrl node. The two amplifier inputs add a few ten
 
 ## Results
 
-The figures come from the schematic in a scratch testbench (not part of the repository). cp_bias drives the switches in `dac_array`, whose up, upb, dn and dnb come from kit inverters, and out and vctrl are held by a voltage source. ib is fed with 10 µA. The up current is measured with up held on and dn off, and the down current the other way round, each after 100 ns. Mismatch is (up − down)/down.
+The figures come from the schematic in a scratch testbench (not part of the repository). cp_bias drives the switches in `dac_array`, whose up, upb, dn and dnb come from kit inverters, and out and vctrl are held by a voltage source. ib is fed with 10 µA. The up current is measured with up held on and dn off, and the down current the other way round, each over the last 10 ns of a 100 ns pulse. Mismatch is (up − down)/down. The table is for the drain-steered legs at tt.
 
 | Corner | Code | vctrl (V) | Up (µA) | Down (µA) | Mismatch (%) | dump (V) |
 |---|---|---|---|---|---|---|
-| tt | 9 | 0.5 | 105.2 | 105.3 | -0.10 | 0.502 |
-| tt | 9 | 0.9 | 109.0 | 109.2 | -0.16 | 0.902 |
-| tt | 9 | 1.3 | 110.0 | 110.2 | -0.21 | 1.301 |
-| tt | 15 | 0.5 | 167.6 | 167.7 | -0.06 | 0.503 |
-| tt | 15 | 0.9 | 173.4 | 173.7 | -0.17 | 0.903 |
-| tt | 15 | 1.3 | 175.0 | 175.2 | -0.11 | 1.303 |
-| ss_hot | 9 | 0.5 | 104.2 | 104.3 | -0.15 | 0.503 |
-| ss_hot | 9 | 0.9 | 107.3 | 107.5 | -0.22 | 0.903 |
-| ss_hot | 9 | 1.3 | 108.0 | 108.2 | -0.16 | 1.302 |
-| ss_hot | 15 | 0.5 | 165.4 | 165.5 | -0.10 | 0.506 |
-| ss_hot | 15 | 0.9 | 170.3 | 170.7 | -0.22 | 0.905 |
-| ss_hot | 15 | 1.3 | 172.1 | 171.7 | +0.24 | 1.310 |
-| ff_cold | 9 | 0.5 | 107.0 | 107.0 | +0.00 | 0.501 |
-| ff_cold | 9 | 0.9 | 111.7 | 111.7 | -0.01 | 0.901 |
-| ff_cold | 9 | 1.3 | 113.4 | 113.6 | -0.16 | 1.301 |
-| ff_cold | 15 | 0.5 | 170.8 | 170.6 | +0.10 | 0.503 |
-| ff_cold | 15 | 0.9 | 178.1 | 178.0 | +0.07 | 0.903 |
-| ff_cold | 15 | 1.3 | 180.5 | 180.7 | -0.08 | 1.303 |
+| tt | 9 | 0.5 | 105.1 | 105.0 | +0.10 | 0.496 |
+| tt | 9 | 0.9 | 108.8 | 108.9 | -0.07 | 0.898 |
+| tt | 9 | 1.3 | 109.7 | 109.8 | -0.12 | 1.297 |
+| tt | 15 | 0.5 | 167.5 | 166.9 | +0.37 | 0.493 |
+| tt | 15 | 0.9 | 173.1 | 172.9 | +0.11 | 0.897 |
+| tt | 15 | 1.3 | 174.7 | 174.5 | +0.15 | 1.296 |
 
-Up and down stay within 0.25 % of each other over the control window at every corner. The currents are 4 to 13 % above (code + 1) × 10 µA, and they rise by about 5 % from vctrl 0.5 to 1.3 V. The reference diode sits at about 0.7 V while the legs see vctrl, and the legs are only 1 µm long. The loop filter was designed for a ±25 % pump current, which covers this.
+Up and down stay within 0.4 % of each other over the control window. The currents are 5 to 10 % above (code + 1) × 10 µA, and they rise by about 5 % from vctrl 0.5 to 1.3 V. The reference diode sits at about 0.7 V while the legs see vctrl, and the legs are only 1 µm long. The loop filter was designed for a ±25 % pump current, which covers this. With the gate-switched legs the same testbench gave within 0.25 % at tt, ss_hot and ff_cold. The drain-steered legs have not been run at ss_hot and ff_cold in this testbench; the closed-loop bench runs them at every corner.
 
-At tt the ib pin sits at 0.92 V. With en low, the only supply current left in the testbench is the DAC array's own bias (41 µA), so cp_bias itself is off.
+With en low, nref is pulled to vss and vbp to vdd, so every leg is off whichever way it is steered.

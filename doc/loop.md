@@ -1,18 +1,41 @@
 # Closed-loop bench
 
-The closed-loop bench (`benches/loop.py`, bench `loop` of `signoff/pll.toml`) shows that the synthesizer reaches and holds lock at each corner, and it measures the power of the analog blocks near 800 MHz. It is a command bench: signoff starts it once for each corner with the corner's model header and the netlists of every listed block, and the script writes and runs its own decks in the run folder.
+The closed-loop bench (`benches/loop.py`, bench `loop` of `signoff/pll.toml`) shows that the synthesizer reaches and holds lock at each corner, and it measures the power of the analog blocks near 800 MHz. It is a command bench: signoff starts it once for each corner with the corner's model header and the netlists of every listed block, and the script fills the parameters of its decks, runs them in the run folder and measures the results.
 
 The whole loop on transistors costs about 360 s of CPU for every 100 ns at tt and 440 s at ff_cold (see the note on loop timing), so a run through a phase step, a word step and a measured last microsecond (about 3 µs) would take 3 to 3.7 hours a corner. The bench therefore runs the two runs that the specification allows in its place, and every figure names the run that made it.
 
+## Decks
+
+| Deck | Contents |
+|---|---|
+| `benches/loop_transistor.sp` | Every analog block on transistors through `pll_analog`, the logic, the reference source and the bench's controls |
+| `benches/loop_settling.sp` | The pump side on transistors through `pll_pump`, an XSPICE oscillator and divider, the logic, the reference source and the bench's controls |
+| `benches/loop_logic.sp` | The logic in Icarus through d_cosim, its bridges, the word and trim inputs, and the kit buffers that drive the analog inputs; included by both decks |
+
+Both decks are plain ngspice decks with a `.param` line for each value that changes from run to run (band, preset control voltage, reference start, detector release, stop time, words before and after the word step). The settling deck also carries the oscillator's curve as the `ring_model` card and includes the nodesets of its operating point from the run folder. The script replaces those values, includes the corner's header and netlist in place of the blocks' own files, and changes nothing else.
+
+`spice/pll_analog.sp` holds two subcircuits. `pll_pump` contains the bias, reference delay, detector, pump, DAC array and filter with their wire loads, and `pll_analog` instantiates it beside the oscillator, divider and output buffer. The settling run instantiates `pll_pump` alone, so both runs simulate the same pump side.
+
 ## Sequence
 
-| Step | Deck | What it does |
-|---|---|---|
-| 1 | `preset` | Runs the oscillator bench's own deck at the corner and reads its tuning table. The band and control voltage for each wanted frequency come from `fnpll.tuning.choose_band`. |
-| 2 | `transistor_probe` | Every analog block on transistors, integer ratio 16, detector held clear. Finds the first two divider edges and the delay from the reference source to ref_pfd. |
-| 3 | `transistor` | The same loop started in lock at 800 MHz. The reference is placed so that the second divider edge is compared with the reference 0.5 ns late, and the detector is released between the first and the second comparison, 12 ns after a ref_pfd edge, when both of its inputs are low. It runs ten reference cycles and more. |
-| 4 | `settling_probe` | Oscillator and divider behavioural, everything else on transistors, no reference and the detector held clear. Finds a divider edge after the logic's pipeline has filled (140 ns). |
-| 5 | `settling` | The same deck with the reference 0.5 ns late at that divider edge and the detector released 12 ns after the ref_pfd edge before it, when both of its inputs are low. The word is 15.99 for 55 reference cycles, then 15.97 for 1.9 µs. |
+The preset step runs first. The transistor run and the settling run then run side by side, one ngspice process each, so the bench's wall time is the preset's plus the longer of the two runs.
+
+| Step | Run | Deck | What it does |
+|---|---|---|---|
+| 1 | preset | `preset` | Runs the oscillator bench's own deck at the corner and reads its tuning table. The band and control voltage for each wanted frequency come from `fnpll.tuning.choose_band`. |
+| 2 | transistor | `transistor_probe` | Integer ratio 16, detector held clear for 27 ns. Finds the first two divider edges and the delay from the reference source to ref_pfd, and checks that the up sources' servoed gate (`xcp.vbp`) has drifted by no more than 2 mV over the 10 ns before the planned release. |
+| 3 | transistor | `transistor` | The same loop started in lock at 800 MHz. The reference is placed so that the second divider edge is compared with the reference 0.5 ns late, and the detector is released 12 ns after the ref_pfd edge before it, when both of its inputs are low. It runs ten reference cycles and more. |
+| 2 | settling | `settling_op` | A 2 ps transient without device bypass. Its first point, the operating point with the preset control voltage, is written as nodesets for the next two decks (see the note on the false operating point). |
+| 3 | settling | `settling_probe` | Detector held clear for 200 ns, reference from 100 ns. Finds a divider edge after the logic's pipeline has filled (140 ns) and the delay from the reference source to its second ref_pfd edge. |
+| 4 | settling | `settling` | The reference 0.5 ns late at that divider edge and the detector released 12 ns after the ref_pfd edge before it. The word is 15.99 for 55 reference cycles, then 15.97 for 1.9 µs. |
+
+Each run measures what it needs by itself, so neither waits for the other. If one run fails, the bench stops the other's ngspice and exits with the failure.
+
+## Start in lock
+
+d_cosim's outputs are 0 at the operating point and take the logic's values at its first event. The logic fragment therefore holds every output whose reset value is 1 at that value from the operating point until 1.5 ns, which is after the logic's first event: the ratio (N), units 0 to 15 (code 0) and the pump code (N − 1). The pump, divider and DAC then start in the state that the logic gives them, and no input of the analog blocks steps at the start. The bench checks the operating point of every run against those values, a low ref_in and the preset control voltage (within 10 mV). The settling runs use device bypass, with which gmin stepping has now and then stopped on a false point, so their operating point is checked as soon as ngspice lists it, and a false start is stopped and run again, up to three times.
+
+The pump's legs keep their gates on the shared bias and are steered at their drains, so a code change does not disturb the servoed gate (see the note on the pump code step). The transistor run logs the servoed gate and the sink reference at the release, with their drift over the 10 ns before it.
 
 In both runs the logic runs through d_cosim in Icarus (`rtl/pll_logic_ivl.sv`), and its outputs reach the analog inputs through kit buffers. The reference comes from a pulse source with 100 ps edges through 50 Ω and a kit buffer, the output buffer drives a 0.5 pF tree load, and the control voltage starts from the preset value.
 
@@ -25,21 +48,35 @@ In the settling run the oscillator is an XSPICE controlled oscillator whose freq
 | `lock_ppm` | settling | Frequency error against 15.97 × 50 MHz over the last microsecond, from a least-squares line through the divide-by-16 edges (`fnpll.measure.fitted_frequency_error_ppm`) |
 | `power_mw` | transistor | Mean supply power of every analog block and the logic's kit buffers over the last five reference cycles at 800 MHz, bench drivers excluded |
 | `transistor_count_errors` | transistor | Divider cycles after the release whose count of oscillator edges is not 16 |
-| `transistor_wrong_sign` | transistor | Comparisons with more than 50 ps of phase error whose charge on C2 and C1 (nominal values) has the wrong sign |
+| `transistor_wrong_sign` | transistor | Comparisons with more than 50 ps of phase error whose charge on the filter's capacitors (C2, C1 and C3, from 0.5 ns before the earlier of the two edges plus the reference path delay, over 12 ns) has the wrong sign |
+
+The filter's capacitances are read from the corner's netlist (drawn area of each MIM capacitor at the kit's nominal 2 fF/µm²) and logged. C3 must be counted, because it holds part of each pulse's charge while out relaxes into C1 (see the note on the charge of a comparison).
+
+## Simulator log
+
+Every ngspice log is scanned by `fnpll.loopcheck.scan_log`, which matches an error anywhere in a line, because the Icarus shim writes its messages into the middle of ngspice's lines. The shim's time-reversal message is counted and printed for each run (see the note on rejected steps). Every other error, a non-zero exit or an empty log stops the bench.
 
 ## Results
 
-These figures come from `signoff run signoff/pll.toml` in CI (`.ci/run` on a clean clone), one corner a thread, on the schematic netlists.
+These figures come from the schematic netlists. The machine was shared with other simulations while they ran, so wall times are longer and CPU times a little longer than on an idle machine.
 
-| Corner | lock_ppm (settling) | power_mw (transistor) | Count errors | Wrong signs | CPU: preset, transistor run, settling run |
+| Corner | lock_ppm (settling) | power_mw (transistor) | Count errors | Wrong signs | CPU: preset, transistor run, settling run | Wall time | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 12.7 | 6.38 | 0 | 0 | 179 s, 876 s, 823 s | 17.7 min | `make` (bench `loop` at tt), filter with C2 7.66 pF, C1 76.6 pF, C3 0.82 pF |
+| tt | 15.4 | 6.41 | 0 | 0 | 174 s, 966 s, 1019 s | 20 min | `make` before the filter was resized (C2 2.48 pF, C1 119 pF, C3 0.99 pF) |
+
+In the first tt run the servoed gate sat at 1.1861 V at the release with no measurable drift over the 10 ns before it. The first comparison (divider 501 ps early) received −87.7 fC, and the smallest comparison over 50 ps (+51 ps, the tenth) received +6.1 fC. ss_hot and ff_cold have not been run with the current ring, bias block and filter.
+
+`make` prints the bench's figures and the rows above and then stops with an error, because rows model_phase_step and model_frequency_step get no figure until the comparison with the model is built.
+
+The transistor run alone was also run at ss_hot and ff_cold through the bench's own functions, with the corner's header and netlists from signoff, before the current ring, bias block and filter were in the tree. It gave no wrong sign and no count error at either corner.
+
+| Corner | power_mw | Count errors | Wrong signs | Smallest comparison over 50 ps | CPU: preset, transistor run |
 |---|---|---|---|---|---|
-| tt | 3.8 | 6.60 | 0 | 1 | 94 s, 874 s, 1026 s |
-| ss_hot | 18.9 | 6.61 | 0 | 1 | 85 s, 726 s, 945 s |
-| ff_cold | 9.5 | 7.20 | 0 | 1 | 127 s, 1008 s, 1103 s |
+| ss_hot | 6.62 | 0 | 0 | −198 ps, −32.5 fC | 62 s, 750 s |
+| ff_cold | 7.19 | 0 | 0 | +70 ps, +3.2 fC | 115 s, 1059 s |
 
-The wrong sign at every corner is the first comparison after the detector's release. That first dn pulse delivers about −4 fC at tt where the later pulses deliver about −50 to −70 fC for the same error, so the DAC window's own standing charge (about +13 fC) decides the sign. Every later comparison has the right sign and the phase error settles as expected. The cause is not traced yet, and the row stays open in `signoff/pending`.
-
-In an earlier `signoff sim signoff/pll.toml loop --corner tt,ss_hot,ff_cold` with the same decks the transistor run (a 27 ns probe and about 235 ns of loop) took 941 s of CPU at tt and 1157 s at ff_cold, so 100 ns of the whole loop costs about 360 s at tt and 440 s at ff_cold.
+Before the runs started in lock, the CI run (`signoff run signoff/pll.toml` on a clean clone) gave one wrong sign at every corner, the first comparison after the release, with 874 to 1008 s of CPU for the transistor run and 945 to 1103 s for the settling run in series (see the notes on the first pump pulse and on the charge of a comparison).
 
 ## Limits of the method
 

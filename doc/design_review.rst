@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before any design work by readers who had the requirements and the plan and nothing else.
 They worked concrete cases by hand calculation and report only faults that they could show.
 A second reading of the plan added the cases S1 to S5.
+The first loop on transistors was reviewed after it landed, with short runs on the project's own netlists, which added the findings R12 to R20.
 Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it, with its state in this tree.
 
 .. list-table::
@@ -23,13 +24,13 @@ Each row gives the failing case, its severity, the fix that the design carries, 
    * - R2
      - The first filter (C1 70 pF, C2 5 pF, R1 6 kΩ, R3 11 kΩ) peaked by 3.3 dB at ff_cold with N = 10 and by 4.35 dB at ss_hot with N = 16 and the pump 25 % high.
      - serious
-     - R1 7 kΩ, C1 120 pF, C2 2.5 pF, R3 6 kΩ, C3 1 pF.
-     - Row peaking (model_peaking) at every corner and ratio, and the noise budget at the two extremes. Not built yet, listed in signoff/pending.
+     - R1 7 kΩ, C1 120 pF, C2 2.5 pF, R3 6 kΩ, C3 1 pF in the plan. After the ring's gain was repaired (R13) the filter became R1 6.5 kΩ, C1 77 pF, C2 7.7 pF, R3 4.8 kΩ, C3 0.83 pF (doc/notes/filter-design.md).
+     - Row peaking (model_peaking, sampled loop with the ring's gain, the pulsed pump and the filter fitted at each corner) at every corner over N = 10 to 16. Run on the schematic fits: worst 2.03 dB at tt, 2.13 dB at ss_hot, 2.12 dB at ff_cold, and 2.63 dB with the pump 25 % off (doc/notes/model-peaking.md). The fault filter_resistor (R1 drawn in plain poly) gives 10.6 to 14.6 dB.
    * - R3
      - A band span of 360 to 1150 MHz at tt tops out near 765 MHz at ss_hot and starts near 530 MHz at ff_cold, because a plain ring's speed moves from 0.66 to 1.38 of typical.
      - serious
      - The bands span 330 to 1250 MHz at tt, each at least 20 % wide, and the ring is biased from the constant-gm reference.
-     - Rows vco_range_low, vco_range_high and band_overlap at every corner. Run at the three corners on the schematic: 303 to 1221 MHz at tt, 289 to 1081 MHz at ss_hot, 345 to 1454 MHz at ff_cold, least overlap 42 %. The two crossings were run once outside CI and cover 500 to 800 MHz with 1.6 % and 0.8 % to spare (doc/notes/vco-crossings.md).
+     - Rows vco_range_low, vco_range_high and band_overlap at every corner. The repaired ring (R13) gives 276 to 1469 MHz at tt, 233 to 1321 MHz at ss_hot and 330 to 1667 MHz at ff_cold, least overlap 22 %, on the schematic in the vco bench. The four crossings were run once outside CI (doc/notes/vco-crossings.md): three hold, and ss_hot with res and cap low misses the overlap because the bias block lands on a wrong operating point there, listed in signoff/pending (corner-crossings).
    * - R4
      - The start-up trim could not converge, because the sampler's threshold sits at the static phase error plus its own offset and the echo that it correlated is small against the auxiliary modulator's spread.
      - serious
@@ -44,7 +45,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Wake kept Δφ but restarted the divider aligned to the reference, so the DAC cancelled an error that the divider no longer had, and relock took 1.6 to 2.1 µs.
      - serious
      - The first ratio after release carries round(Δφ kept), the remainder stays in the code, and the release is clocked by ref_pfd.
-     - Row relock (model_relock) at 125 °C. Standby is not built yet, listed in signoff/pending.
+     - Row relock (model_relock) at 125 °C. The standby sequencer (rtl/standby.sv) presents round(Δφ) as the first ratio's offset and releases on ref_pfd, checked by its own Icarus testbench (tests/test_control.py). It is not joined to the datapath, and model_relock is not built, listed in signoff/pending.
    * - R7
      - The transistor loop of several microseconds at a 25 ps step could take 35 to 70 minutes a corner, and the benches added up to about 240 CPU minutes.
      - serious
@@ -54,7 +55,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The static phase error is set by the DAC's standing charge (16 units each way at code 0), not by the pump, so 2 % imbalance is 100 ps at N = 10.
      - minor
      - The matched source is biased by the pump's replica loop, and the budget is 1.5 % imbalance.
-     - Row static_phase_error (spe bench, 16 samples at every corner). Not built yet, listed in signoff/pending.
+     - Row static_phase_error (spe bench, 16 samples at every corner, fault replica_swap). Built. Its first runs on the schematic gave at most 96 ps in 12 samples at tt and 46 and 40 ps in 4 samples at ss_hot and ff_cold with earlier versions of the pump, delay line and filter (doc/notes/spe-bench.md).
    * - R9
      - The divider output period is as short as 7 × 1.99 ns at N.f = 10.05, shorter than the 20 ns that the logic was to be timed at.
      - minor
@@ -64,34 +65,79 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The charge doublet grows as Tvco², so jitter at N = 10 is about 11 ps against 8.5 ps near 800 MHz.
      - minor
      - Budget both ends, and report the worse of N.f = 10.02 and 15.99.
-     - Row jitter (model_jitter). Not built yet, listed in signoff/pending.
+     - Row jitter (model_jitter), the worse of N.f = 10.02 and 15.99. Run at tt with the repaired ring and the first resized filter: 14.1 ps at 10.02 and 12.4 ps at 15.99, an estimate from simulated sensitivities and device noise (doc/notes/noise-budget.md).
    * - R11
      - Nothing held vctrl in the window during band search, and vctrl is 0 V at power-up.
      - minor
      - The filter has preset and vmid ports, and the bias block supplies vmid.
-     - Filter preset switch in spice/filter.sp. Cold start in the model (stretch row) is not built yet.
+     - Filter preset switch in spice/filter.sp. The band search (rtl/band_search.sv) holds preset for the whole search, and its testbench checks that no count runs more than 2 mV from vmid. Cold start in the model (stretch row) is not built yet.
    * - S1
      - In standby and band search nothing turns off the PFD, pump and DAC. With the divider held in reset the next ref_pfd edge sets up and nothing clears it, so the pump pulls the filter toward the supply, moves C1 by about 30 mV on wake, and drives 100 to 160 µA into vmid during band search.
      - serious
      - The PFD gets a reset input and dac_array an enable that gates the window. Both are asserted in standby and band search, and the PFD is released just after the ref_pfd edge that starts the ring. The model carries the same signals.
-     - Isolation-switch bench and model_relock. The detector's clear input is built and used by the loop bench. The DAC window gate and the sequencing of standby and band search are not built yet, listed in signoff/pending (case-idle-pump).
+     - Isolation-switch bench and model_relock. The detector's clear input is built and used by the loop bench, and the band search and standby sequencers drive clear and the window gate signal (tests/test_control.py). The DAC window gate itself is not built, listed in signoff/pending (case-idle-pump).
    * - S2
      - The integer-mode trim runs at N × 50 MHz, which the band chosen for N.f may not reach (N.f = 10.98 needs 549 MHz, the trim 500 MHz).
      - serious
      - Search the band for N × 50 MHz before the trim, then search again for N.f before fractional mode.
-     - Logic bench with words just below an integer. Not built yet, listed in signoff/pending (case-trim-band).
+     - Logic bench with words just below an integer. The band search takes its target as an input so that it can run for N × 50 MHz and then for N.f (its testbench runs N = 12 and then N.f = 12.9 and keeps bands 5 and 6). The sequencer that runs it twice and the trim are not built, listed in signoff/pending (case-trim-band).
    * - S3
      - Wake leaves up to half a VCO period of phase error, because the first ratio corrects only whole periods, and a relock run entered at the largest Δφ never shows it.
      - serious
      - Subtract the remainder from Δφ at wake and restore it slowly, well below 100 ppm. Run model_relock with remainders near +0.5 and −0.5.
-     - model_relock. Not built yet, listed in signoff/pending (case-wake-remainder).
+     - model_relock. The split and the slow restore (12.2 ppm at N.f = 10) are built in rtl/standby.sv and checked by its testbench over 39 standby cycles. The datapath does not use them yet and model_relock is not built, listed in signoff/pending (case-wake-remainder).
    * - S4
      - A plain binary band search can end one band short, on a band that cannot reach the target, although its neighbour holds it.
      - serious
      - After the last bit, compare the counts of the two bands on either side of the target and keep the nearer.
-     - Logic bench sweeping targets across every band boundary. Not built yet, listed in signoff/pending (case-band-rounding).
+     - Logic bench sweeping targets across every band boundary. Built in rtl/band_search.sv, and its Icarus testbench sweeps targets on both sides of every band boundary of a behavioural oscillator table (97 searches, every chosen band holds its target). Not yet run in a model cold start, listed in signoff/pending (case-band-rounding).
    * - S5
      - A clk_div period shorter than the timed 13.5 ns while the loop settles can store a wrong Δφ, and a running sum never forgets it.
      - serious
-     - Δφ is formed each cycle from the second difference of the third MASH accumulator's residue, so an upset clears within three cycles.
-     - Datapath testbench with an upset planted in the residue history. Run in Icarus: the residue-based phase error equals the running sum in every cycle of the normal runs, and an upset planted in the testbench clears within three cycles. The same upset in the running-sum design never cleared.
+     - Δφ is formed each cycle from the modulator's state, first from the second difference of the third accumulator's residue and now from the first stage's delayed sum and the later stages' carries (R15), so an upset clears within three cycles.
+     - Datapath testbench with an upset planted in the modulator's history (doc/notes/rtl-dphi-upset.md). Run in Icarus: the phase error equals the running sum in every cycle of the normal runs, and a planted upset clears within three cycles. The same upset in the running-sum design never cleared.
+   * - R12
+     - The ring's current was 98 % a fixed floor, the bias block's 10 µA multiplied by 112, so the reference's noise was multiplied too: about 41 ps rms from 10 kHz to 25 MHz from the bias path alone, against 5 ps planned for the ring.
+     - serious
+     - The floor mirror's gate is low-passed by an 11 MΩ poly resistor and a 10 pF MIM capacitor (corner near 1.3 kHz), bypassed while en is low so that it starts at its working level, and the floor mirror is 40/8. The bias block is now a bandgap current reference.
+     - .noise of the ring supply current (doc/notes/vco-supply-noise.md): 78.8 pA/√Hz at 100 kHz against 1033 before, on the schematic at tt. Row jitter (model_jitter) from the ring's impulse sensitivity and .noise at the cycle's bias points: the supply current's share fell from 37.5 ps to 9.1 ps at N.f = 10.02, an estimate from simulated sensitivities and device noise, drawn by source in doc/img/phase_noise.png.
+   * - R13
+     - The ring's gain was 0.41 × f per volt at tt against the 0.22 that the filter was sized for, so the closed-loop bandwidth was 3.7 to 5.9 MHz at tt against 2.5 MHz, and the plan's method gave 3.21 dB of peaking at N = 16.
+     - serious
+     - A gentle control stage and a decoded bank of 15 capacitors on every ring node (steps of 10.3 to 10.8 %) take the range from the bands. The bias current now holds within −8.2 % and +7.6 % over corners and crossings, so the bank no longer has to cover a −30 % to +46 % spread. The filter was resized for the measured gain (R2).
+     - vco bench rows and kvco_800_mhz_v: 174 MHz/V at tt (0.218 × f per volt), 150 at ss_hot, 214 at ff_cold, on the schematic. Rows peaking and bandwidth (model_peaking): 2.42 MHz at N = 13 and tt, peaking at most 2.13 dB at every corner.
+   * - R14
+     - The ten-cycle transistor run did not start in lock. d_cosim's outputs sit at 0 at the operating point, so the pump code stepped from 0 to 15 and the up source's gate took about 30 ns to settle, and the first comparison had the wrong sign at every corner.
+     - serious
+     - The logic outputs whose locked value is 1 are held there from the operating point, and the detector is released only after the servoed gate has drifted by no more than 2 mV over 10 ns. The bench logs that node at release. The charge sum of the sign check includes C3.
+     - Row loop_transistor_sign at every corner (doc/loop.md). Run on the schematic with the loop bench at tt: 0 wrong signs, the servoed gate at 1.186 V with no drift at release. The transistor run alone at ss_hot and ff_cold on the earlier ring gave 0.
+   * - R15
+     - Writing N.f = 16.0 over 15.999 while running presented a divider ratio of 20, because the integer part took effect at once while three modulator outputs of the old fraction were still in the pipeline, and an integer word left the modulator dithering.
+     - serious
+     - The integer part is delayed inside the modulator with the fraction that produced each output, the whole ratio goes through the pipeline, an integer word clears and idles the later stages, Δφ is formed from the first stage's sum and the carries, and the register block refuses words outside 10.0 to 16.0.
+     - Datapath testbench with alternating writes of 15.999 and 16.0, 10.001 and 10.0, and 15.999 and 10.001 at gaps of 1 to 37 cycles (tests/test_rtl.py): every ratio within 7 to 19 and Δφ equal to the phase of the ratios presented in every cycle. Register testbench (tests/test_regs.py): refused words keep the held value. Run in Icarus. The register block is not yet joined to pll_logic, listed in signoff/pending (logic-regs).
+   * - R16
+     - The ring's supply pushing was about 258 MHz/V at 800 MHz.
+     - minor
+     - The ring's tail is 0.5 µm long and the floor mirror 8 µm.
+     - The vco bench prints pushing_mhz_v: 174.5 MHz/V at tt, 151.5 at ss_hot, 173.5 at ff_cold on the schematic. About 100 MHz/V of it comes from the bias current following vdd (the ring alone with a fixed sink gives 74 MHz/V), so it is recorded, not closed (doc/notes/vco-design.md).
+   * - R17
+     - Pulsed, the pump delivers 8 to 10 % less than its DC current, and the residual after cancellation is about 2.5 fC rms.
+     - minor
+     - Fit the model's pump from a pulsed bench and carry the residual into the jitter and spur budgets.
+     - model_peaking fits the pump from a pulsed deck (benches/pump_pulsed.sp). That deck shows the pump's charge is not linear in phase error (about 1.4 times the code's current over the first 200 ps of an up pulse at ss_hot, 0.7 times over the next 200 ps), listed in signoff/pending (pump-idle-drains). model_jitter still uses the DC pump current and nominal charges for the residual, listed in signoff/pending (jitter-residual).
+   * - R18
+     - At the crossings the window was 3.07 and 7.91 ns, so the cancellation gain needed fell outside the trim range of 0.5 to 1.0.
+     - minor
+     - The bias block holds its current over temperature and process, and the delay line's ramps are gate capacitors, whose corner spread is about a fifth of the MIM capacitor's.
+     - refdelay bench at the three corners and four crossings on the schematic: window 4.41 to 5.59 ns (5.79 ns with the oxide corner applied by hand), trim gain 0.62 to 0.78, centre 0.10 to 0.14 ns after ref_pfd (doc/notes/refdelay-design.md). The logic bench at these widths is not built.
+   * - R19
+     - The README's power row left out the synthesised logic without saying so.
+     - minor
+     - The README states that the power figure covers the analog blocks and the logic's kit buffers, and not the synthesised logic.
+     - README results table. The routed logic's power waits for the flow, listed in signoff/pending (total_power_mw).
+   * - R20
+     - A pump code change shared the idle leg gates' charge with the servoed gate, so a step from 0 to 15 moved the up source's gate from 1.19 to 1.72 V and one step dipped the up current by 6 % for about 40 ns.
+     - minor
+     - Every pump leg keeps its gate on the shared bias and is steered at its drain, to psrc or nsrc when its bit is set and to dump otherwise.
+     - Pump testbench of doc/notes/pump-code-step.md at tt: a code step from 0 to 15 moves the servoed gate by −3.3 mV. model_frequency_step with a word step across an integer is not built, listed in signoff/pending.

@@ -2,13 +2,13 @@
 
 The constant-gm reference that the block used before gave a current that rose with temperature, because the mobility falls, and that followed the square of the resistor's spread. At the three corners of the specification the process and temperature shifts partly cancelled (ss is hot, ff is cold), but at the crossings they added up. The bandgap current reference with a resistor ratio stage described in *Bias generator* replaces it.
 
-Output current from the bias bench on the schematic, before and after:
+Output current from the bias bench on the schematic, before and after (the new block as described in *Bias generator*, with the clamp diode of *Bias operating point with the ratio diode off*):
 
 | Condition | Constant-gm (µA) | New block (µA) | Change from 10 µA |
 |---|---|---|---|
 | tt, 1.8 V, 27 °C | 9.99 | 10.12 | +1.2 % |
-| ss_hot | 10.69 | 9.48 | -5.2 % |
-| ff_cold | 10.01 | 10.54 | +5.4 % |
+| ss_hot | 10.69 | 9.49 | -5.1 % |
+| ff_cold | 10.01 | 10.52 | +5.2 % |
 | ss, 1.71 V, -40 °C, res and cap high | 7.07 | 9.52 | -4.8 % |
 | ff, 1.71 V, 125 °C, res and cap low | 14.64 | 10.49 | +4.9 % |
 | ss_hot with res and cap low | | 10.76 | +7.6 % |

@@ -23,7 +23,7 @@ With the bias block in its bandgap form with the resistor ratio stage:
 | ss_hot with res and cap low | 473.8 | 1813.6 | -22.9 % | 5 | 1.134 | 0.092 | 3.74 | 124.3 | 20.5 |
 | ff_cold with res and cap high | 218.6 | 1461.5 | 30.6 % | 11 | 0.917 | 0.242 | 2.33 | 194.1 | |
 
-The row of ss_hot with res and cap low first missed the overlap. At that crossing the DC operating point of the testbench put 20.5 µA on ib_vco (10.1 µA at tt in the same testbench), while the bias bench, which starts the block from a supply ramp, gave 10.76 µA there. With the floor at twice its current, the gain fell to 0.09 × f per volt and the bands stopped overlapping. The cause was a false operating point of the bias block's ratio stage, which a clamp diode now prevents (see *Bias operating point at full supply*). With that fix the same crossing gives 339.99 to 1460.5 MHz, 46.2 % overlap, band 8 at 1.104 V for 800 MHz, 161.9 MHz/V (0.202 × f per volt), 2.62 mW and 163.1 MHz/V of pushing, on the schematic (`signoff sim` of the vco bench from the scratch configuration of the passive crossings).
+The row of ss_hot with res and cap low first missed the overlap. At that crossing the DC operating point of the testbench put 20.5 µA on ib_vco (10.1 µA at tt in the same testbench), while the bias bench, which starts the block from a supply ramp, gave 10.76 µA there. With the floor at twice its current, the gain fell to 0.09 × f per volt and the bands stopped overlapping. The cause was a false operating point of the bias block's ratio stage, which a clamp diode now prevents (see *Bias operating point with the ratio diode off*). With that fix the same crossing gives 339.99 to 1460.5 MHz, 46.2 % overlap, band 8 at 1.104 V for 800 MHz, 161.9 MHz/V (0.202 × f per volt), 2.62 mW and 163.1 MHz/V of pushing, on the schematic (`signoff sim` of the vco bench from the scratch configuration of the passive crossings).
 
 With the first version of the bandgap reference, before its resistor ratio stage, the same four crossings gave:
 

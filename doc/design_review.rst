@@ -30,7 +30,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - A band span of 360 to 1150 MHz at tt tops out near 765 MHz at ss_hot and starts near 530 MHz at ff_cold, because a plain ring's speed moves from 0.66 to 1.38 of typical.
      - serious
      - The bands span 330 to 1250 MHz at tt, each at least 20 % wide, and the ring is biased from the constant-gm reference.
-     - Rows vco_range_low, vco_range_high and band_overlap at every corner. The repaired ring (R13) gives 276 to 1469 MHz at tt, 233 to 1321 MHz at ss_hot and 330 to 1667 MHz at ff_cold, least overlap 22 %, on the schematic in the vco bench. The four crossings were run once outside CI (doc/notes/vco-crossings.md): three hold, and ss_hot with res and cap low misses the overlap because the bias block lands on a wrong operating point there, listed in signoff/pending (corner-crossings).
+     - Rows vco_range_low, vco_range_high and band_overlap at every corner. The repaired ring (R13) gives 276 to 1469 MHz at tt, 233 to 1321 MHz at ss_hot and 330 to 1667 MHz at ff_cold, least overlap 22 %, on the schematic in the vco bench. The four crossings were run once outside CI and hold, least overlap 18 % (doc/notes/vco-crossings.md). The passive crossing of ss_hot with res and cap low first missed the overlap, because the bias block landed on a false operating point there; a clamp diode fixed it, and the bias_op bench prints the operating-point currents.
    * - R4
      - The start-up trim could not converge, because the sampler's threshold sits at the static phase error plus its own offset and the echo that it correlated is small against the auxiliary modulator's spread.
      - serious

@@ -6,13 +6,16 @@
 .include spice/dac_array.sp
 .include spice/filter.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option method=trap
+.option method=trap klu
+
+* Tighten reltol to 1e-4, because at the default the charge of a cycle drifted by several fC
+* between cycles at the same offset and its slope came out half of the pump current.
+.option reltol=1e-4
 .param tref=20n
 .csparam vsup = {vdd}
 .csparam period = {tref}
 .csparam maxstep = 50p
 .csparam limit = 2.5n
-.csparam spread = 60p
 
 * Weigh the filter's nodes by its nominal capacitors (C2, C1, C3). Keep these equal to the
 * filter's values, or the charge left on C2 at the end of the cycle moves the zero.
@@ -28,7 +31,7 @@ Vref ref_src 0 pulse(0 {vdd} 2n 100p 100p {tref/2-100p} {tref})
 Rref ref_src ref_drv 50
 Xref_buf ref_drv 0 0 vdd vdd ref_in sky130_fd_sc_hd__buf_2
 
-* divider edge through 50 ohm and a kit buffer
+* divider edge through 50 ohm and a kit buffer, its delay moved between cycles
 Vdiv div_src 0 pulse(0 {vdd} 4.5n 100p 100p {tref/2-100p} {tref})
 Rdiv div_src div_drv 50
 Xdiv_buf div_drv 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
@@ -41,9 +44,9 @@ Xclear_buf clear_src 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
 Xtie_hi vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 Xtie_lo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
-* pump code, bits 1 and 2 switched between code 15 and code 9
-Vcode1 code1_src 0 {vdd}
-Vcode2 code2_src 0 {vdd}
+* pump code, bits 1 and 2 dropped from code 15 to code 9 at the start of the fourth cycle
+Vcode1 code1_src 0 pwl(0 {vdd} 61.2n {vdd} 61.3n 0)
+Vcode2 code2_src 0 pwl(0 {vdd} 61.2n {vdd} 61.3n 0)
 Xcode0 vdd 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 Xcode1 code1_src 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 Xcode2 code2_src 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
@@ -109,111 +112,92 @@ Cw_ref ref_pfd 0 10f
 .control
 set num_threads=1
 
-* two comparisons, the charge of the second is used
+* one transient of five cycles, code 15 in the first three and code 9 in the last two
 let half = vsup/2
-let cycles = 2
+let cycles = 5
 let tstop = 1n + cycles*period
-let tstart = tstop - period
-let tfirst = tstart - period
-let tedge = tstart
+let delay = 4.5n
 
-echo searching for the zero of the charge
-foreach code 15 9
-  if $code = 9
-    alter vcode1 dc = 0
-    alter vcode2 dc = 0
-  end
-  let current = ($code + 1)*10u
-  let sum_n = 0
-  let sum_x = 0
-  let sum_y = 0
-  let sum_xx = 0
-  let sum_xy = 0
-  let step = 0
+* stop at the end of every cycle to place the next divider edge
+let tnext = 1n + period
+stop when time > $&tnext
+tran 5p $&tstop 0 $&maxstep
 
-  * first point at the guess, the code 9 search starts from the code 15 zero
-  if $code = 15
-    let delay = 4.5n
-    let points = 4
-  else
-    let points = 3
+let k = 0
+while k < cycles
+  let tb = 1n + k*period
+  let te = tb + period
+
+  * measure the edges and the charge of this cycle
+  meas tran t_ref when v(ref_pfd)=$&half rise=1 td=$&tb
+  meas tran t_div when v(div)=$&half rise=1 td=$&tb
+  let q = c2_weight*(v(out) - 0.9) + c1_weight*(v(xfilter.c1top) - 0.9) + c3_weight*(v(vctrl) - 0.9)
+  let drains = v(psrc) - v(nsrc)
+  meas tran q_begin find q at=$&tb
+  meas tran q_end find q at=$&te
+  meas tran v_drains find drains at=$&tb
+  let offset = (t_div - t_ref)*1e12
+  let charge = (q_end - q_begin)*1e15
+  let drains_start = v_drains
+  let code = 15
+  if k > 2
+    let code = 9
   end
-  let target = 0
-  while step < points
-    if step > 0
-      let delay = delay + target - offset
+  echo cycle $&k, code $&code: offset $&offset ps, charge $&charge fC, psrc - nsrc $&drains_start V
+
+  * take a Newton step with the nominal pump current
+  let nominal = (code + 1)*10u*1e3
+  let target = offset - charge/nominal
+
+  * take the secant through the last two points of a code, its slope held to 0.5 to 3 times nominal
+  if (k = 2) | (k = 4)
+    let slope = nominal
+    if abs(offset - offset_last) > 1
+      let slope = (charge - charge_last)/(offset - offset_last)
     end
-    alter @vdiv[pulse] = [ 0 $&vsup $&delay 100p 100p 9.9n $&period ]
-    tran 5p $&tstop 0 $&maxstep
-
-    * edges of the second comparison
-    meas tran t_ref when v(ref_pfd)=$&half rise=1 td=$&tedge
-    meas tran t_div when v(div)=$&half rise=1 td=$&tedge
-
-    * charge on the filter, about the lock voltage to keep its digits
-    let q = c2_weight*(v(out) - 0.9) + c1_weight*(v(xfilter.c1top) - 0.9) + c3_weight*(v(vctrl) - 0.9)
-    meas tran q_first find q at=$&tfirst
-    meas tran q_start find q at=$&tstart
-    meas tran q_stop find q at=$&tstop
-    meas tran v_psrc find v(psrc) at=$&tstart
-    meas tran v_nsrc find v(nsrc) at=$&tstart
-    meas tran v_dump find v(dump) at=$&tstart
-
-    * keep the results, drop the waveforms
-    set simplot = $curplot
-    setplot const
-    let offset = {$simplot}.t_div - {$simplot}.t_ref
-    let charge = {$simplot}.q_stop - {$simplot}.q_start
-    let charge_first = {$simplot}.q_start - {$simplot}.q_first
-    let psrc = {$simplot}.v_psrc
-    let nsrc = {$simplot}.v_nsrc
-    let dump = {$simplot}.v_dump
-    destroy $simplot
-
-    let offset_ps = offset*1e12
-    let charge_fc = charge*1e15
-    let first_fc = charge_first*1e15
-    echo code $code step $&step: offset $&offset_ps ps, charge $&charge_fc fC, first comparison $&first_fc fC, psrc $&psrc V, nsrc $&nsrc V, dump $&dump V
-
-    * fit a line through every point of this code
-    let sum_n = sum_n + 1
-    let sum_x = sum_x + offset_ps
-    let sum_y = sum_y + charge_fc
-    let sum_xx = sum_xx + offset_ps*offset_ps
-    let sum_xy = sum_xy + offset_ps*charge_fc
-    if sum_n < 2
-      let slope = current*1e3
-      let zero_ps = offset_ps - charge_fc/slope
+    if slope < nominal/2
+      let slope = nominal/2
+    end
+    if slope > nominal*3
+      let slope = nominal*3
+    end
+    let zero = offset - charge/slope
+    if zero > limit*1e12
+      let zero = limit*1e12
+    end
+    if zero < -limit*1e12
+      let zero = -limit*1e12
+    end
+    echo code $&code: zero at $&zero ps, slope $&slope fC/ps
+    if k = 2
+      let error16 = zero
+      let target = zero
     else
-      let slope = (sum_n*sum_xy - sum_x*sum_y)/(sum_n*sum_xx - sum_x*sum_x)
-      if slope < current*1e2
-        let slope = current*1e2
-      end
-      let zero_ps = (sum_x - sum_y/slope)/sum_n
+      let error10 = zero
     end
-    if zero_ps > limit*1e12
-      let zero_ps = limit*1e12
-    end
-    if zero_ps < -limit*1e12
-      let zero_ps = -limit*1e12
-    end
+  end
+  let offset_last = offset
+  let charge_last = charge
 
-    * bracket the predicted zero, then refine at the fitted zero
-    let target = zero_ps*1e-12
-    if step = 0
-      let target = target - spread
+  * Move the next divider edge only here, 1 ns before the next reference edge, where the
+  * divider is low under the old and the new delay, so that the pulse source does not jump.
+  if k < cycles - 1
+    if target > limit*1e12
+      let target = limit*1e12
     end
-    if step = 1
-      let target = target + spread
+    if target < -limit*1e12
+      let target = -limit*1e12
     end
-    let step = step + 1
+    let delay = delay + (target - offset)*1e-12
+    alter @vdiv[pulse] = [ 0 $&vsup $&delay 100p 100p 9.9n $&period ]
+    delete all
+    if k < cycles - 2
+      let tnext = te + period
+      stop when time > $&tnext
+    end
+    resume
   end
-  if $code = 15
-    let error16 = zero_ps
-  else
-    let error10 = zero_ps
-  end
-  echo code $code: zero at $&zero_ps ps, slope $&slope fC/ps over $&step points
+  let k = k + 1
 end
 
 * signed errors and the figure

@@ -21,21 +21,27 @@ The enabled units are those of the rotation's reset value (units 0 to 15). At co
 
 ## Method
 
-Each point of the search is a transient of two reference cycles started from the operating point. The clear input is released at 1 ns, before the first reference edge, while both detector inputs are low, so the first comparison is a real one. The charge is taken over the second cycle (21 to 41 ns), which holds the second comparison, because the first comparison after the operating point delivers up to 5 fC more (Closed loop: first pump pulse after release, What the probes show). The offset is measured at vdd/2 between ref_pfd and div at the detector's inputs, not taken from the source delay.
+The whole search is one transient of five reference cycles (1 to 101 ns), started from the operating point. The clear input is released at 1 ns, before the first reference edge, while both detector inputs are low, so the first comparison is a real one. Each cycle runs from 1 ns before its reference edge to 1 ns before the next, and its charge is the change of the weighted filter charge over that span. The offset is measured at vdd/2 between ref_pfd and div at the detector's inputs, not taken from the source delay.
 
-At each pump code the search runs as follows:
+The transient is paused at the end of every cycle (`stop when time > ...`, then `resume`). While it is paused, the divider source's delay is changed with `alter` so that the next comparison lands on the next target offset. The pause falls 1 ns before the next reference edge, where the divider is low under the old and the new delay, so the source does not jump. The pump code is dropped from 15 to 9 by the code sources (through their kit buffers) 0.2 ns after the start of the fourth cycle.
 
-1. At code 15, the first point uses a source delay of 4.5 ns. At code 9, it starts from the zero found at code 15.
-2. A Newton step with the nominal pump current ((code + 1) × 10 µA) predicts the zero. The next two points sit 60 ps before and after it.
-3. A straight line is fitted by least squares through every point of that code, and its zero is taken. At code 15 a fourth point is simulated at that zero and the line is fitted again.
+| Cycle | Code | Divider edge placed at | Used for |
+|---|---|---|---|
+| 0 | 15 | source delay 4.5 ns | Newton step only, because it holds the first comparison after the operating point |
+| 1 | 15 | Newton step from cycle 0 | first point |
+| 2 | 15 | Newton step from cycle 1 | second point, gives the zero at N = 16 |
+| 3 | 9 | the zero at N = 16 | first point after the code change |
+| 4 | 9 | Newton step from cycle 3 | second point, gives the zero at N = 10 |
 
-Every step is logged with its offset, its charge, the charge of the first comparison, and psrc, nsrc and dump at the start of the measured cycle. The signed zeros are printed as `phase_error_n16_ps` and `phase_error_n10_ps`. A positive value means that the divider edge lags ref_pfd. If no zero lies within ±2.5 ns, the search stops at that bound and the figure is 2500 ps.
+A Newton step uses the nominal pump current, (code + 1) × 10 µA, as the slope. The zero of each code is taken from its second point with the slope of the secant through its two points. That slope is held between 0.5 and 3 times nominal, so two points that land close together cannot throw the zero far away. Because the second point already sits within about 15 ps of the zero, an error of the slope moves the result little. If no zero lies within ±2.5 ns, the zero and every target stop at that bound.
 
-The whole search stays in one ngspice process, and each point changes the divider source with `alter`, so the mismatch drawn for the sample holds for every point and both codes.
+Every cycle is logged with its offset, its charge and psrc − nsrc at its start. The signed zeros are printed as `phase_error_n16_ps` and `phase_error_n10_ps`. A positive value means that the divider edge lags ref_pfd. The mismatch drawn for the sample holds for every cycle and both codes, because everything runs in one transient.
+
+The deck runs with KLU, trap, a 50 ps step limit and `reltol=1e-4`. The tight relative tolerance matters more than the step limit (see Failures met).
 
 ## Results
 
-The figures in the next two tables come from the schematic, by `signoff sim signoff/pll.toml spe --corner CORNER --samples 4`, with the seeds of signoff's samples 1 to 4. They were made with the earlier versions of three blocks: the pump with its legs switched at their gates, the delay line before its ramps moved to gate capacitors, and the filter with C2 = 2.5 pF, C1 = 120 pF and C3 = 1 pF (weights 2.5, 120 and 1 pF). The run with the current blocks is given at the end of this section.
+The figures in the next two tables come from the schematic, by `signoff sim signoff/pll.toml spe --corner CORNER --samples 4`, with the seeds of signoff's samples 1 to 4. They were made with the earlier versions of three blocks: the pump with its legs switched at their gates, the delay line before its ramps moved to gate capacitors, and the filter with C2 = 2.5 pF, C1 = 120 pF and C3 = 1 pF (weights 2.5, 120 and 1 pF). They were also made with the earlier search at the default `reltol`, which leaves an error of up to about 20 ps at N = 10 (see Failures met). The runs with the current blocks and this deck are given at the end of this section.
 
 | Corner | Sample | N = 16 (ps) | N = 10 (ps) | phase_error_ps |
 |---|---|---|---|---|
@@ -71,40 +77,52 @@ At tt the fitted slope is 0.16 to 0.23 fC/ps at code 15 and 0.09 to 0.10 fC/ps a
 
 With the earlier pump the idle drains sat far from dump in every step. At tt psrc is at 1.24 to 1.37 V and nsrc at 0.69 to 0.77 V, while dump was at 0.90 V (0.59 to 0.69 V for nsrc at ss_hot). This is the idle drain offset described in Closed loop: first pump pulse after release. It was seen here from the operating point on, with the code held at its level, so it does not come from a late pump code alone.
 
-With the current blocks (the pump with its legs steered at their drains, the delay line on gate capacitors, and the filter with C2 = 7.7 pF, C1 = 77 pF and C3 = 0.83 pF), two samples at tt gave the following.
+With the current blocks (the pump with its legs steered at their drains, the delay line on gate capacitors, and the filter with C2 = 7.7 pF, C1 = 77 pF and C3 = 0.83 pF), this deck gave the following. The same samples were also run with the earlier search (seven transients of two cycles, each started from the operating point, and a least-squares line), once at the default `reltol` and once with `reltol=1e-4`, to check the shorter search.
 
-| Corner | Sample | N = 16 (ps) | N = 10 (ps) | phase_error_ps |
-|---|---|---|---|---|
-| tt | 1 | −29.4 | −40.5 | 40.5 |
-| tt | 2 | −42.3 | −78.4 | 78.4 |
+| Corner | Sample | Earlier search, default reltol (ps) | Earlier search, reltol 1e-4 (ps) | This deck (ps) | phase_error_ps |
+|---|---|---|---|---|---|
+| tt | 1 | −29.4 / −40.5 | −24.2 / −40.2 | −23.8 / −39.6 | 39.6 |
+| tt | 2 | −42.3 / −78.4 | −33.4 / −68.9 | −30.1 / −65.4 | 65.4 |
+| ff_cold | 1 | −9.4 / −43.3 | −9.4 / −21.6 | −9.1 / −22.1 | 22.1 |
+| ff_cold | 2 | −27.1 / −58.5 | −24.7 / −61.5 | −22.1 / −61.0 | 61.0 |
+| ss_hot | 1 | not run | not run | −47.6 / −73.4 | 73.4 |
+| ss_hot | 2 | not run | not run | −43.7 / −80.0 | 80.0 |
 
-These come from `signoff sim signoff/pll.toml spe --corner tt --samples 2` (schematic). The idle drains still sit at 1.34 to 1.36 V (psrc) and 0.71 V (nsrc) at code 15 with dump at 0.90 V. The other corners and the remaining samples have not been run with these blocks.
+Each entry gives the error at N = 16 and then at N = 10. All of them come from the schematic. This deck's figures come from `signoff sim signoff/pll.toml spe --corner CORNER --samples 2`. The earlier search's come from the same command run on the earlier version of this deck, and with `.option reltol=1e-4` added to it. At the same tolerance this deck is within 3.5 ps of the earlier search at every entry. The earlier search at the default tolerance differs from both by up to 21 ps, which is the error of that tolerance and not a spread of the samples.
 
-The charge of the second comparison was checked against later ones with the earlier blocks at tt, sample 1, pump code 9, with the divider held at the zero found (−5.6 ps) for five cycles in one transient. The cycles gave 4.3, 2.4, 1.9, 2.1 and 2.0 fC. The second comparison is within 0.5 fC of the settled charge (5 ps at N = 10). The 2 fC that is left at the fitted zero is the numerical scatter of one transient against another, described below.
+In the runs of the earlier search the idle drains still sit at 1.34 to 1.39 V (psrc) and 0.71 to 0.78 V (nsrc) at code 15 with dump at 0.89 to 0.90 V. Only two samples have been run at each corner with these blocks, against the row's 16.
+
+The charge of the second comparison was checked against later ones with the earlier blocks at tt, sample 1, pump code 9, with the divider held at the zero found (−5.6 ps) for five cycles in one transient. The cycles gave 4.3, 2.4, 1.9, 2.1 and 2.0 fC. The second comparison is within 0.5 fC of the settled charge (5 ps at N = 10). The 2 fC that is left at the fitted zero is of the size of the error that the default `reltol` leaves (see Failures met).
 
 ## Planted fault
 
 `tests/faults/replica_swap.patch` swaps the gates of the two input devices of the pump's replica amplifier (Xa1 and Xa2 in `spice/cp_bias.sp`). The servo of the up current then has positive feedback and drives vbp to a rail.
 
-With the current pump, vbp rises, the up sources stop, and psrc sits at dump (0.89 to 0.90 V). The charge stays near −45 fC at code 15 and −25 fC at code 9 whatever the offset, so no zero lies within ±2.5 ns and the figure is the bound. With the earlier pump, vbp fell instead, the up sources ran far above the down current (psrc at 1.78 V, dump at 1.29 to 1.44 V), and the zero moved to −1.0 to −1.3 ns at N = 16 and −2.1 to −2.5 ns at N = 10.
+With the current pump, vbp rises, the up sources stop, and psrc sits at dump (0.89 to 0.90 V). The charge stays near −45 fC at code 15 and −25 to −35 fC at code 9 whatever the offset. The earlier search found no zero within ±2.5 ns and stopped at the bound. This deck moves the divider edge by about 270 ps with each Newton step, finds no slope, holds the slope at half of nominal and puts the zero at about 1.1 ns at N = 16 and 2.0 to 2.1 ns at N = 10. With the earlier pump, vbp fell instead, the up sources ran far above the down current (psrc at 1.78 V, dump at 1.29 to 1.44 V), and the zero moved to −1.0 to −1.3 ns at N = 16 and −2.1 to −2.5 ns at N = 10.
 
-| Pump version | Sample | N = 16 (ps) | N = 10 (ps) | phase_error_ps |
-|---|---|---|---|---|
-| current (legs steered at their drains) | 1 | +2500 | +2500 | 2500 |
-| current (legs steered at their drains) | 2 | +2500 | +2500 | 2500 |
-| earlier (legs switched at their gates) | 1 | −1305 | −2493 | 2493 |
-| earlier (legs switched at their gates) | 2 | −1041 | −2144 | 2144 |
+| Pump version | Search | Sample | N = 16 (ps) | N = 10 (ps) | phase_error_ps |
+|---|---|---|---|---|---|
+| current (legs steered at their drains) | this deck | 1 | +1108 | +2106 | 2106 |
+| current (legs steered at their drains) | this deck | 2 | +1066 | +1998 | 1998 |
+| current (legs steered at their drains) | earlier | 1 | +2500 | +2500 | 2500 |
+| current (legs steered at their drains) | earlier | 2 | +2500 | +2500 | 2500 |
+| earlier (legs switched at their gates) | earlier | 1 | −1305 | −2493 | 2493 |
+| earlier (legs switched at their gates) | earlier | 2 | −1041 | −2144 | 2144 |
 
-These come from `signoff sim signoff/pll.toml spe --corner tt --samples 2` on a copy of the project with the patch applied (schematic).
+These come from `signoff sim signoff/pll.toml spe --corner tt --samples 2` on a copy of the project with the patch applied (schematic), with this deck and with its earlier version.
 
 ## Run time
 
-One sample costs about 142 s of CPU at tt (seven transients of 41 ns, about 20 s each, with a 50 ps step limit), and about 145 s at ss_hot and 180 s at ff_cold. A corner with the row's 16 samples costs 38 to 48 minutes of CPU, and the row at three corners about 2.3 hours. The planted fault replica_swap reruns the row at every corner and costs as much again.
+One sample is one transient of 101 ns. Measured on the ngspice processes of the runs under Results (`signoff sim signoff/pll.toml spe --corner CORNER --samples 2`, schematic) and of a repeat of the ff_cold pair, it costs 55 to 66 s of CPU at tt, 45 to 58 s at ss_hot and 65 to 67 s at ff_cold. The spread follows the load on the machine more than the sample. The earlier search cost about 142 s at tt and 180 s at ff_cold at the default tolerance, and 200 to 240 s at ff_cold with `reltol=1e-4`. A corner with the row's 16 samples costs 12 to 18 minutes of CPU, the row at three corners about 50 minutes, and the planted fault replica_swap, which reruns the row at every corner, as much again.
+
+Most of the saving comes from running the whole search as one transient, which drops the six extra starts from the operating point and their first cycles, and from two points a code in place of three or four. KLU saves about a fifth more. The tight tolerance gives back about 40 %.
 
 ## Failures met
 
 **Digits of the charge.** A `meas` inside `.control` keeps the value as printed, with the digits that `numdgt` allows. The filter holds about 110 pC at 0.9 V, so a 0.1 fC change was lost in the eighth digit. The bench subtracts the lock voltage from each node before it weights the voltages.
 
-**Step limit and numerical noise.** With a step limit of 100 ps the charge of one cycle came out 7 fC away from the one with a 10 ps limit, and `.option bypass=1` gave charges of hundreds of femtocoulombs and wrong edges. With a 50 ps limit the charge of a point still scatters by about ±1.5 fC from a straight line (about 10 ps at N = 10), and a plain secant through two close points wandered by up to 250 ps. The bench therefore spreads its points by 120 ps and fits a line through all of them. Note that the fitted zero carries an uncertainty of 10 to 20 ps at N = 10 from this scatter.
+**Relative tolerance.** At the default `reltol` (1e-3) the charge of one cycle drifted by several femtocoulombs between cycles at the same offset, and its slope against the offset came out about half of the pump current. In the earlier search, which started every point from the operating point, this showed up as a scatter of about ±1.5 to 3 fC about a straight line (10 to 30 ps at N = 10), and a plain secant through two close points wandered by up to 250 ps. This was seen in a transient of seven cycles at ff_cold with the divider held at one offset for three cycles, 120 ps later for two, and back for two, run by ngspice on a deck that signoff wrote for ff_cold (schematic). At the default tolerance the first three cycles gave 22.6, 29.1 and 33.4 fC and the slope was 0.10 fC/ps. With `reltol=1e-4` they gave 26.0, 25.5 and 26.3 fC, repeated cycles agreed within 0.6 fC, and the slope was 0.19 fC/ps, close to the pump current. The deck therefore sets `reltol=1e-4`, which costs about 40 % more CPU time a cycle (98 s against 71 s for that transient). With it, the earlier search and this deck agree within 3.5 ps on the samples under Results, while the earlier search at the default tolerance is up to 21 ps away.
+
+**Step limit.** With a step limit of 100 ps at the default `reltol` the charge of one cycle came out 7 fC away from the one with a 10 ps limit, and `.option bypass=1` gave charges of hundreds of femtocoulombs and wrong edges. At `reltol=1e-4` a 100 ps limit moved the charges of the same seven-cycle transient by up to 0.6 fC (6 ps at N = 10) and saved 21 % of the CPU time (77 s against 98 s). In this deck it moved the zeros of the tt and ff_cold samples under Results by up to 3.5 ps (tt, sample 2, from −30.1 / −65.4 to −26.6 / −63.7 ps) and saved about 10 to 20 % of the CPU time. The deck therefore keeps 50 ps. These figures come from the schematic, by `signoff sim signoff/pll.toml spe --corner CORNER --samples 2` with the step limit set to 100 ps.
 
 **Sign function.** The first clamp of the search at ±2.5 ns used `sgn()`, which the control language of ngspice does not have. The clean runs never reached the clamp, but the faulty pump did, and every run of the fault stopped on the error, which signoff counts as a crash and not as a catch. The clamp now uses two comparisons.

@@ -25,12 +25,12 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The first filter (C1 70 pF, C2 5 pF, R1 6 kΩ, R3 11 kΩ) peaked by 3.3 dB at ff_cold with N = 10 and by 4.35 dB at ss_hot with N = 16 and the pump 25 % high.
      - serious
      - R1 7 kΩ, C1 120 pF, C2 2.5 pF, R3 6 kΩ, C3 1 pF in the plan. After the ring's gain was repaired (R13) the filter became R1 6.5 kΩ, C1 77 pF, C2 7.7 pF, R3 4.8 kΩ, C3 0.83 pF (doc/notes/filter-design.md).
-     - Row peaking (model_peaking, sampled loop with the ring's gain, the pulsed pump and the filter fitted at each corner) at every corner over N = 10 to 16. Run on the schematic fits: worst 2.03 dB at tt, 2.13 dB at ss_hot, 2.12 dB at ff_cold, and 2.63 dB with the pump 25 % off (doc/notes/model-peaking.md). The fault filter_resistor (R1 drawn in plain poly) gives 10.6 to 14.6 dB.
+     - Row peaking (model_peaking, sampled loop with the ring's gain, the pulsed pump and the filter fitted at each corner) at every corner over N = 10 to 16. In CI: worst 2.00 dB at tt, 2.10 dB at ss_hot, 2.21 dB at ff_cold, model fitted from the schematic; a development run with the pump 25 % off gave 2.63 dB (doc/notes/model-peaking.md). The fault filter_resistor (R1 drawn in plain poly) gives 10.6 to 14.6 dB.
    * - R3
      - A band span of 360 to 1150 MHz at tt tops out near 765 MHz at ss_hot and starts near 530 MHz at ff_cold, because a plain ring's speed moves from 0.66 to 1.38 of typical.
      - serious
      - The bands span 330 to 1250 MHz at tt, each at least 20 % wide, and the ring is biased from the constant-gm reference.
-     - Rows vco_range_low, vco_range_high and band_overlap at every corner. The repaired ring (R13) gives 276 to 1469 MHz at tt, 233 to 1321 MHz at ss_hot and 330 to 1667 MHz at ff_cold, least overlap 22 %, on the schematic in the vco bench. The four crossings were run once outside CI and hold, least overlap 18 % (doc/notes/vco-crossings.md). The passive crossing of ss_hot with res and cap low first missed the overlap, because the bias block landed on a false operating point there; a clamp diode fixed it, and the bias_op bench prints the operating-point currents.
+     - Rows vco_range_low, vco_range_high and band_overlap at every corner. The repaired ring (R13) gives 276 to 1469 MHz at tt, 233 to 1321 MHz at ss_hot and 330 to 1665 MHz at ff_cold, least overlap 22 %, on the schematic in the vco bench in CI. The four crossings were run once outside CI and hold, least overlap 18 % (doc/notes/vco-crossings.md). The passive crossing of ss_hot with res and cap low first missed the overlap, because the bias block landed on a false operating point there; a clamp diode fixed it, and the bias_op bench prints the operating-point currents.
    * - R4
      - The start-up trim could not converge, because the sampler's threshold sits at the static phase error plus its own offset and the echo that it correlated is small against the auxiliary modulator's spread.
      - serious
@@ -55,7 +55,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The static phase error is set by the DAC's standing charge (16 units each way at code 0), not by the pump, so 2 % imbalance is 100 ps at N = 10.
      - minor
      - The matched source is biased by the pump's replica loop, and the budget is 1.5 % imbalance.
-     - Row static_phase_error (spe bench, 16 samples at every corner, fault replica_swap). Built. Its first runs on the schematic gave at most 96 ps in 12 samples at tt and 46 and 40 ps in 4 samples at ss_hot and ff_cold with earlier versions of the pump, delay line and filter (doc/notes/spe-bench.md).
+     - Row static_phase_error (spe bench, 16 samples at every corner, fault replica_swap). In CI on the schematic, the worst of 16 samples is 85.9 ps at tt, 98.7 ps at ss_hot and 114.2 ps at ff_cold (doc/notes/spe-bench.md).
    * - R9
      - The divider output period is as short as 7 × 1.99 ns at N.f = 10.05, shorter than the 20 ns that the logic was to be timed at.
      - minor
@@ -65,7 +65,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The charge doublet grows as Tvco², so jitter at N = 10 is about 11 ps against 8.5 ps near 800 MHz.
      - minor
      - Budget both ends, and report the worse of N.f = 10.02 and 15.99.
-     - Row jitter (model_jitter), the worse of N.f = 10.02 and 15.99. Run at tt with the repaired ring and the first resized filter: 14.1 ps at 10.02 and 12.4 ps at 15.99, an estimate from simulated sensitivities and device noise (doc/notes/noise-budget.md).
+     - Row jitter (model_jitter), the worse of N.f = 10.02 and 15.99. In CI at tt: 12.3 ps at 10.02 and 10.8 ps at 15.99, an estimate from simulated sensitivities and device noise (doc/notes/noise-budget.md).
    * - R11
      - Nothing held vctrl in the window during band search, and vctrl is 0 V at power-up.
      - minor
@@ -100,17 +100,17 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The ring's current was 98 % a fixed floor, the bias block's 10 µA multiplied by 112, so the reference's noise was multiplied too: about 41 ps rms from 10 kHz to 25 MHz from the bias path alone, against 5 ps planned for the ring.
      - serious
      - The floor mirror's gate is low-passed by an 11 MΩ poly resistor and a 10 pF MIM capacitor (corner near 1.3 kHz), bypassed while en is low so that it starts at its working level, and the floor mirror is 40/8. The bias block is now a bandgap current reference.
-     - .noise of the ring supply current (doc/notes/vco-supply-noise.md): 78.8 pA/√Hz at 100 kHz against 1033 before, on the schematic at tt. Row jitter (model_jitter) from the ring's impulse sensitivity and .noise at the cycle's bias points: the supply current's share fell from 37.5 ps to 9.1 ps at N.f = 10.02, an estimate from simulated sensitivities and device noise, drawn by source in doc/img/phase_noise.png.
+     - .noise of the ring supply current (doc/notes/vco-supply-noise.md): 78.8 pA/√Hz at 100 kHz against 1033 before, on the schematic at tt. Row jitter (model_jitter) from the ring's impulse sensitivity and .noise at the cycle's bias points: the supply current's share fell from 37.5 ps on the first ring to 9.3 ps in CI at N.f = 10.02, an estimate from simulated sensitivities and device noise, drawn by source in doc/img/phase_noise.png.
    * - R13
      - The ring's gain was 0.41 × f per volt at tt against the 0.22 that the filter was sized for, so the closed-loop bandwidth was 3.7 to 5.9 MHz at tt against 2.5 MHz, and the plan's method gave 3.21 dB of peaking at N = 16.
      - serious
      - A gentle control stage and a decoded bank of 15 capacitors on every ring node (steps of 10.3 to 10.8 %) take the range from the bands. The bias current now holds within −8.2 % and +7.6 % over corners and crossings, so the bank no longer has to cover a −30 % to +46 % spread. The filter was resized for the measured gain (R2).
-     - vco bench rows and kvco_800_mhz_v: 174 MHz/V at tt (0.218 × f per volt), 150 at ss_hot, 214 at ff_cold, on the schematic. Rows peaking and bandwidth (model_peaking): 2.42 MHz at N = 13 and tt, peaking at most 2.13 dB at every corner.
+     - vco bench rows and kvco_800_mhz_v in CI: 174 MHz/V at tt (0.218 × f per volt), 150 at ss_hot, 215 at ff_cold, on the schematic. Rows peaking and bandwidth (model_peaking) in CI: 2.47 MHz at N = 13 and tt, peaking at most 2.21 dB at every corner.
    * - R14
      - The ten-cycle transistor run did not start in lock. d_cosim's outputs sit at 0 at the operating point, so the pump code stepped from 0 to 15 and the up source's gate took about 30 ns to settle, and the first comparison had the wrong sign at every corner.
      - serious
      - The logic outputs whose locked value is 1 are held there from the operating point, and the detector is released only after the servoed gate has drifted by no more than 2 mV over 10 ns. The bench logs that node at release. The charge sum of the sign check includes C3.
-     - Row loop_transistor_sign at every corner (doc/loop.md). Run on the schematic with the loop bench at tt: 0 wrong signs, the servoed gate at 1.186 V with no drift at release. The transistor run alone at ss_hot and ff_cold on the earlier ring gave 0.
+     - Row loop_transistor_sign at every corner (doc/loop.md). In CI on the schematic: 0 wrong signs at tt, ss_hot and ff_cold, the servoed gate settled to within 2 mV at release.
    * - R15
      - Writing N.f = 16.0 over 15.999 while running presented a divider ratio of 20, because the integer part took effect at once while three modulator outputs of the old fraction were still in the pipeline, and an integer word left the modulator dithering.
      - serious
@@ -120,7 +120,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The ring's supply pushing was about 258 MHz/V at 800 MHz.
      - minor
      - The ring's tail is 0.5 µm long and the floor mirror 8 µm.
-     - The vco bench prints pushing_mhz_v: 174.5 MHz/V at tt, 151.5 at ss_hot, 173.5 at ff_cold on the schematic. About 100 MHz/V of it comes from the bias current following vdd (the ring alone with a fixed sink gives 74 MHz/V), so it is recorded, not closed (doc/notes/vco-design.md).
+     - The vco bench prints pushing_mhz_v: 173.8 MHz/V at tt, 151.7 at ss_hot, 175.3 at ff_cold on the schematic in CI. About 100 MHz/V of it comes from the bias current following vdd (the ring alone with a fixed sink gives 74 MHz/V), so it is recorded, not closed (doc/notes/vco-design.md).
    * - R17
      - Pulsed, the pump delivers 8 to 10 % less than its DC current, and the residual after cancellation is about 2.5 fC rms.
      - minor

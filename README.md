@@ -11,31 +11,41 @@ This IP multiplies a 50 MHz reference into a 500 to 800 MHz clock for the cores 
  bias ─► currents for cp_bias, dac_array, refdelay, vco, outbuf; vmid for the filter preset
 ```
 
-The analog blocks are hand-written SPICE subcircuits on the kit's devices, one block a file in `spice/`. The logic that runs at the reference rate (modulator, cancellation datapath, auxiliary modulator and unit rotation) is synthesisable SystemVerilog in `rtl/`. The behavioural loop model is in `model/`, and the measurement code in `fnpll/`.
+The analog blocks are hand-written SPICE subcircuits on the kit's devices, one block a file in `spice/`. The bias block is a bandgap current reference whose outputs hold within −8.2 % and +7.6 % of 10 µA over the corners and crossings. The ring oscillator takes its range from a decoded bank of 15 capacitors on every node and tunes gently (about 0.22 × f per volt), and its current floor is low-passed well below 10 kHz. The logic that runs at the reference rate (modulator, cancellation datapath, auxiliary modulator and unit rotation, register block, band search, lock detection and standby sequencing) is synthesisable SystemVerilog in `rtl/`. The behavioural loop model is in `model/`, and the measurement code, the sampled linear loop and the noise budget are in `fnpll/`.
 
 ## Results
 
-| Row | Limit | Result | Run | Source |
-|---|---|---|---|---|
-| Oscillator range, low end | ≤ 500 MHz | 303 / 289 / 345 MHz (tt / ss_hot / ff_cold) | vco bench | schematic |
-| Oscillator range, high end | ≥ 800 MHz | 1221 / 1081 / 1454 MHz | vco bench | schematic |
-| Overlap of adjacent bands | ≥ 10 % | 64 / 42 / 75 % | vco bench | schematic |
-| Divider ratio sequence, miscounted cycles | 0 | 0 / 0 / 0 | divider bench | schematic |
-| Lock, frequency error over the last microsecond | ≤ 100 ppm | 3.8 / 18.9 / 9.5 ppm | loop bench, settling run | schematic, ring and divider behavioural |
-| Power at 800 MHz, typical | ≤ 22 mW | 6.60 mW (6.61 at ss_hot, 7.20 at ff_cold) | loop bench, transistor run | schematic |
-| Oscillator cycles per divider cycle, ten cycles in lock | all 16 | 0 errors at every corner | loop bench, transistor run | schematic |
-| Charge of each comparison has the right sign | 0 wrong | 1 wrong at every corner (the first comparison after release), listed as open | loop bench, transistor run | schematic |
-| Reference spur, static phase error, jitter, fractional spur, relock, peaking, model agreement | see `signoff/pending` | not measured yet | | |
+| Row | Limit | tt | ss_hot | ff_cold | Run | Source |
+|---|---|---|---|---|---|---|
+| Oscillator range, low end | ≤ 500 MHz | 275.7 | 232.7 | 330.0 | vco bench | schematic |
+| Oscillator range, high end | ≥ 800 MHz | 1468.6 | 1321.9 | 1664.6 | vco bench | schematic |
+| Overlap of adjacent bands | ≥ 10 % | 41.4 | 22.4 | 57.9 | vco bench | schematic |
+| Oscillator gain at 800 MHz (recorded) | near 0.22 × f per volt | 174.4 MHz/V | 149.8 | 214.5 | vco bench | schematic |
+| Supply pushing at 800 MHz (recorded) | | 173.8 MHz/V | 151.7 | 175.3 | vco bench | schematic |
+| Reference spur | ≤ −35 dBc | not built | | | | |
+| Static phase error, untrimmed, worst of 16 mismatch samples | ≤ 200 ps | 85.9 | 98.7 | 114.2 | spe bench | schematic |
+| Power at 800 MHz, analog blocks and the logic's kit buffers | ≤ 22 mW | 6.38 | 5.88 (recorded) | 7.07 (recorded) | loop bench, transistor run | schematic |
+| Lock, frequency error over the last microsecond | ≤ 100 ppm | 21.3 | 15.3 | 8.6 | loop bench, settling run | schematic, ring and divider behavioural |
+| Oscillator cycles per divider cycle, ten cycles started in lock | 0 errors | 0 | 0 | 0 | loop bench, transistor run | schematic |
+| Comparisons whose charge has the wrong sign, ten cycles started in lock | 0 | 0 | 0 | 0 | loop bench, transistor run | schematic |
+| Divider ratio sequence, miscounted cycles | 0 | 0 | 0 | 0 | divider bench | schematic |
+| Integrated jitter, 10 kHz to 25 MHz (worse of N.f = 10.02 and 15.99) | ≤ 15 ps rms | 12.3 (10.8 at 15.99) | | | model_jitter bench | estimate from simulated sensitivities and device noise (schematic) through the sampled loop (model) |
+| Closed-loop peaking, worst over N = 10 to 16 | ≤ 3 dB | 2.00 | 2.10 | 2.21 | model_peaking bench | model, fitted from the schematic |
+| Closed-loop bandwidth at N = 13 | 2.0 to 3.0 MHz | 2.47 | 2.08 (recorded) | 2.85 (recorded) | model_peaking bench | model, fitted from the schematic |
+| Outputs unknown after reset | 0 | 0 | | | reset bench | Icarus |
+| Fractional spur, relock, model against transistors, logic bench, flow rows | see `signoff/pending` | not built | | | | |
 
-Every figure in the table comes from `signoff run signoff/pll.toml` in CI (`.ci/run` on a clean clone, 41 minutes of wall time on 8 cores). The loop bench took 29 to 38 minutes of CPU a corner (doc/loop.md). The plots are made by `doc/plots.py` from the run folders of that CI run.
+Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone, 52 minutes of wall time on 8 cores, 14 of them for the two planted faults). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block and the delay line have benches of their own (`bias`, `bias_op`, `refdelay`) that no row uses, so CI does not run them; their figures at every corner and crossing are in their notes.
 
-The oscillator's gain near 800 MHz is 325 MHz/V at tt (0.41 f per volt), about twice the gain that the loop filter was sized for, so the peaking row must be checked with the measured gain before the filter is final.
+A figure marked *schematic* comes from the transistor netlists with junction areas and estimated wire loads, and a figure marked *model* from the sampled linear loop or the behavioural loop with parameters fitted from schematic runs at the same corner. The jitter figure is an estimate from simulated sensitivities and device noise (ngspice has no periodic noise analysis). No block has been laid out yet, so no figure comes from an extracted layout. The power row covers every analog block and the kit buffers that carry the logic's outputs to them; the synthesised logic is not counted until the flow gives its routed power.
+
+The open rows and every part that is not built yet are listed in `signoff/pending`, which CI prints.
 
 ![Tuning curves](doc/img/tuning.png)
 
 ![Lock transient](doc/img/lock.png)
 
-A figure marked *schematic* comes from the transistor netlists with junction areas and estimated wire loads, and a figure marked *model* from the behavioural loop. No block has been laid out yet, so no figure comes from an extracted layout. The open rows and every part that is not built yet are listed in `signoff/pending`, which CI prints.
+![Phase noise by source](doc/img/phase_noise.png)
 
 ## Building and checking
 
@@ -43,8 +53,10 @@ You need ngspice with XSPICE and its Icarus shim, Icarus Verilog, OpenVAF, Yosys
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the logic and the oscillator model, then runs the closed-loop bench at the typical corner |
-| `make check` | runs the tests (`python3 -m pytest`) and then `signoff run` on every configuration in `signoff/` |
+| `make` | compiles the logic for co-simulation and the oscillator model, in a few seconds |
+| `make test` | runs the tests (`python3 -m pytest`), about a minute on one core |
+| `make loop` | runs the closed-loop bench at the typical corner through `signoff sim`, about 20 minutes of wall time on two cores; it exits non-zero while a row of that bench is open (the model's agreement with the transistors is not built yet) |
+| `make check` | runs the tests and then `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/pll.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
 CI runs `.ci/run`, which installs the packages, builds from source, runs `make check` and prints `signoff/pending`.
@@ -53,9 +65,10 @@ CI runs `.ci/run`, which installs the packages, builds from source, runs `make c
 
 | Document | Contents |
 |---|---|
-| `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
+| `doc/design_review.rst` | faults found in the plan and in the first loop, their fixes and the runs that cover them |
 | `doc/loop.md` | the closed-loop bench, its two runs and their timing |
-| `doc/modes.md` | operating modes and the rules that the mode sequencer must follow |
+| `doc/modes.md` | operating modes and the rules that the sequencing follows |
+| `doc/registers.md` | the register map |
 | `doc/notes/` | one note for each block's design and for each design failure met, with its cause and fix |
 
 The design follows the cancellation scheme of *A 700-kHz Bandwidth ΣΔ Fractional Synthesizer With Spurs Compensation and Linearization Techniques for WCDMA Applications* (E. Temporiti et al., IEEE Journal of Solid-State Circuits, 2004), Section V.

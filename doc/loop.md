@@ -58,25 +58,19 @@ Every ngspice log is scanned by `fnpll.loopcheck.scan_log`, which matches an err
 
 ## Results
 
-These figures come from the schematic netlists. The machine was shared with other simulations while they ran, so wall times are longer and CPU times a little longer than on an idle machine.
+These figures come from the schematic netlists, in one CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone, every bench of the configuration sharing the 8 cores, so wall times are longer than on an idle machine).
 
-| Corner | lock_ppm (settling) | power_mw (transistor) | Count errors | Wrong signs | CPU: preset, transistor run, settling run | Wall time | Run |
-|---|---|---|---|---|---|---|---|
-| tt | 12.7 | 6.38 | 0 | 0 | 179 s, 876 s, 823 s | 17.7 min | `make` (bench `loop` at tt), filter with C2 7.66 pF, C1 76.6 pF, C3 0.82 pF |
-| tt | 15.4 | 6.41 | 0 | 0 | 174 s, 966 s, 1019 s | 20 min | `make` before the filter was resized (C2 2.48 pF, C1 119 pF, C3 0.99 pF) |
+| Corner | lock_ppm (settling) | power_mw (transistor) | Count errors | Wrong signs | CPU: preset, transistor run, settling run | Wall time |
+|---|---|---|---|---|---|---|
+| tt | 21.3 | 6.38 | 0 | 0 | 162 s, 1161 s, 1173 s | 23.9 min |
+| ss_hot | 15.3 | 5.88 | 0 | 0 | 136 s, 964 s, 1096 s | 22.0 min |
+| ff_cold | 8.6 | 7.07 | 0 | 0 | 250 s, 1355 s, 1183 s | 28.3 min |
 
-In the first tt run the servoed gate sat at 1.1861 V at the release with no measurable drift over the 10 ns before it. The first comparison (divider 501 ps early) received −87.7 fC, and the smallest comparison over 50 ps (+51 ps, the tenth) received +6.1 fC. ss_hot and ff_cold have not been run with the current ring, bias block and filter.
+At every corner the servoed gate of the up sources had drifted by less than 2 mV over the 10 ns before the release, and every comparison over 50 ps had the right sign (the bench logs give each comparison's error and charge).
 
-`make` prints the bench's figures and the rows above and then stops with an error, because rows model_phase_step and model_frequency_step get no figure until the comparison with the model is built.
+`make loop` prints the bench's figures and the rows above and then stops with an error, because rows model_phase_step and model_frequency_step get no figure until the comparison with the model is built.
 
-The transistor run alone was also run at ss_hot and ff_cold through the bench's own functions, with the corner's header and netlists from signoff, before the current ring, bias block and filter were in the tree. It gave no wrong sign and no count error at either corner.
-
-| Corner | power_mw | Count errors | Wrong signs | Smallest comparison over 50 ps | CPU: preset, transistor run |
-|---|---|---|---|---|---|
-| ss_hot | 6.62 | 0 | 0 | −198 ps, −32.5 fC | 62 s, 750 s |
-| ff_cold | 7.19 | 0 | 0 | +70 ps, +3.2 fC | 115 s, 1059 s |
-
-Before the runs started in lock, the CI run (`signoff run signoff/pll.toml` on a clean clone) gave one wrong sign at every corner, the first comparison after the release, with 874 to 1008 s of CPU for the transistor run and 945 to 1103 s for the settling run in series (see the notes on the first pump pulse and on the charge of a comparison).
+Before the runs started in lock, the CI run gave one wrong sign at every corner, the first comparison after the release, with 874 to 1008 s of CPU for the transistor run and 945 to 1103 s for the settling run in series (see the notes on the first pump pulse and on the charge of a comparison).
 
 ## Limits of the method
 

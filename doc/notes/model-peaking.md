@@ -35,6 +35,8 @@ For comparison the bench prints peaking_continuous_db and bandwidth_continuous_m
 
 ## Results
 
+In the CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone) the bench printed peaking_db = 2.00, 2.10 and 2.21 at tt, ss_hot and ff_cold, and bandwidth_mhz = 2.47 at tt (2.08 and 2.85 at the other corners), model figures on parameters fitted from the schematic. The planted fault filter_resistor was caught in the same run. The table below comes from the development runs.
+
 The figures below come from `signoff sim` runs of model_peaking at tt, ss_hot and ff_cold on the tree with the present filter, the redesigned ring, the bandgap bias and the redesigned delay line. They are model figures on parameters fitted from the schematic.
 
 | Figure | tt | ss_hot | ff_cold |

@@ -62,6 +62,8 @@ The ring and supply phase noise go through the oscillator transfer, the pump, DA
 
 ## Results at tt
 
+In the CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone) with the resized filter, the bench printed jitter_ps = 12.29 (at N.f = 10.02; 10.78 at 15.99), with 3.44 ps from the ring devices, 9.31 from the ring supply current, 2.57 from the pump and DAC, 0.60 from R1 and R3, 3.28 from the reference path and 5.91 from the quantization residual and doublet, all estimates from simulated sensitivities and device noise. The tables below come from a development run on the earlier filter (C2 2.5 pF, C1 120 pF).
+
 From `signoff sim signoff/pll.toml model_jitter --corner tt` on the ring with the filtered current floor and the redesigned bias block. Sensitivities, device noise, pump current and filter come from the schematic, and the loop from the linear model. All jitter figures are estimates from simulated sensitivities and device noise.
 
 | Quantity | N.f = 10.02 (501 MHz) | N.f = 15.99 (799.5 MHz) |

@@ -15,25 +15,16 @@ class TuningError(ValueError):
     pass
 
 
-def read_table(path):
-    """Read tuning.csv into {band: {"vctrl", "f_hz"[, "power_w"]}} with vctrl ascending.
-
-    Bands must run from 0 without a gap, each with at least two control
-    voltages, and every frequency must be positive and rise with vctrl.
-    """
+def _read_csv(path):
+    """Read a comma-separated table into its header line, its lower-case names and
+    (line number, line, values) for each row, every value a finite number."""
     path = Path(path)
     if not path.is_file():
         raise TuningError(f"{path}: no such file")
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise TuningError(f"{path}: empty file")
-
-    # Check header
     header = [name.strip().lower() for name in lines[0].split(",")]
-    if header[:3] != COLUMNS or any(name not in OPTIONAL for name in header[3:]):
-        raise TuningError(f"{path}: header {lines[0]!r}, expected {','.join(COLUMNS + OPTIONAL)}")
-
-    # Parse rows
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split(",")
@@ -45,8 +36,28 @@ def read_table(path):
             raise TuningError(f"{path}:{number}: non-numeric field in {line!r}") from None
         if not all(np.isfinite(values)):
             raise TuningError(f"{path}:{number}: non-finite value in {line!r}")
+        rows.append((number, line, values))
+    return lines[0], header, rows
+
+
+def read_table(path):
+    """Read tuning.csv into {band: {"vctrl", "f_hz"[, "power_w"]}} with vctrl ascending.
+
+    Bands must run from 0 without a gap, each with at least two control
+    voltages, and every frequency must be positive and rise with vctrl.
+    """
+    path = Path(path)
+    first, header, parsed = _read_csv(path)
+
+    # Check header
+    if header[:3] != COLUMNS or any(name not in OPTIONAL for name in header[3:]):
+        raise TuningError(f"{path}: header {first!r}, expected {','.join(COLUMNS + OPTIONAL)}")
+
+    # Check rows
+    rows = []
+    for number, line, values in parsed:
         if values[0] != round(values[0]) or values[0] < 0:
-            raise TuningError(f"{path}:{number}: band {fields[0]!r} is not a band number")
+            raise TuningError(f"{path}:{number}: band {line.split(',')[0]!r} is not a band number")
         if values[2] <= 0:
             raise TuningError(f"{path}:{number}: band {int(values[0])} did not oscillate at {values[1]} V")
         rows.append(values)
@@ -140,27 +151,13 @@ def read_pushing(path):
     distinct, and every frequency must be positive.
     """
     path = Path(path)
-    if not path.is_file():
-        raise TuningError(f"{path}: no such file")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise TuningError(f"{path}: empty file")
-    header = [name.strip().lower() for name in lines[0].split(",")]
+    first, header, parsed = _read_csv(path)
     if header != PUSHING_COLUMNS:
-        raise TuningError(f"{path}: header {lines[0]!r}, expected {','.join(PUSHING_COLUMNS)}")
+        raise TuningError(f"{path}: header {first!r}, expected {','.join(PUSHING_COLUMNS)}")
 
-    # Parse rows
+    # Check rows
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(header):
-            raise TuningError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TuningError(f"{path}:{number}: non-numeric field in {line!r}") from None
-        if not all(np.isfinite(values)):
-            raise TuningError(f"{path}:{number}: non-finite value in {line!r}")
+    for number, line, values in parsed:
         if values[3] <= 0:
             raise TuningError(f"{path}:{number}: no oscillation at vdd {values[2]} V")
         rows.append(values)

@@ -34,7 +34,7 @@ Xb_win win_src 0 0 vdd vdd win sky130_fd_sc_hd__buf_2
 
 * pump and DAC at code 0 (16 units) with out held at the control voltage
 Xcp vdd 0 ib_cp on code0 code1 code2 code3 vctrl psrc nsrc dump cp_bias
-Xdac vdd 0 up upb dn dnb win
+Xdac vdd 0 up upb dn dnb win on
 + on on on on on on on on on on on on on on on on
 + off off off off off off off off off off off off off off off off
 + ib_dac psrc nsrc dump out dac_array

@@ -67,7 +67,7 @@ Xen_off off 0 0 vdd vdd units_off sky130_fd_sc_hd__buf_2
 Xrefdelay vdd 0 ref_in ib_dly ref_pfd win refdelay
 Xpfd vdd 0 ref_pfd div off up upb dn dnb pfd
 Xcp vdd 0 ib_cp on code0 code1 code2 code3 out psrc nsrc dump cp_bias
-Xdac vdd 0 up upb dn dnb win
+Xdac vdd 0 up upb dn dnb win on
 + units_on units_on units_on units_on units_on units_on units_on units_on
 + units_on units_on units_on units_on units_on units_on units_on units_on
 + units_off units_off units_off units_off units_off units_off units_off units_off

@@ -42,7 +42,7 @@ Cvmid vmid vss 2.5p $ filter preset
 * detector on ref_pfd, DAC array on win at code 0 with out held at 0.9 V, pump at code 9
 Xpfd vdd vss ref_pfd div off up upb dn dnb pfd
 Xcp vdd vss ib_cp on on off off on vctrl psrc nsrc dump cp_bias
-Xdac vdd vss up upb dn dnb win
+Xdac vdd vss up upb dn dnb win on
 + on on on on on on on on on on on on on on on on
 + off off off off off off off off off off off off off off off off
 + ib_dac psrc nsrc dump vctrl dac_array

@@ -36,9 +36,10 @@ Vdiv div_src 0 pulse(0 {vdd} 4.5n 100p 100p {tref/2-100p} {tref})
 Rdiv div_src div_drv 50
 Xdiv_buf div_drv 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 
-* detector clear, released while both of its inputs are low
+* detector clear, released while both of its inputs are low, and the window gate with it
 Vclear clear_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 Xclear_buf clear_src 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
+Xwen_inv clear_src 0 0 vdd vdd wen sky130_fd_sc_hd__inv_1
 
 * tie cells
 Xtie_hi vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
@@ -91,7 +92,7 @@ Xbias vdd 0 on ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias
 Xrefdelay vdd 0 ref_in ib_dly ref_pfd win refdelay
 Xpfd vdd 0 ref_pfd div clear up upb dn dnb pfd
 Xcp vdd 0 ib_cp on code0 code1 code2 code3 vctrl psrc nsrc dump cp_bias
-Xdac vdd 0 up upb dn dnb win en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13
+Xdac vdd 0 up upb dn dnb win wen en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13
 + en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + ib_dac psrc nsrc dump out dac_array
 Xfilter vdd 0 out vctrl off on off vmid filter

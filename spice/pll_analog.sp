@@ -4,7 +4,7 @@
 .subckt pll_pump vdd vss ref_in clk_div vctrl ib_vco ib_buf code0 code1 code2 code3
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ bias_en pump_en clear iso isob preset
++ bias_en pump_en clear wen iso isob preset
 
 * bias and reference path
 Xbias vdd vss bias_en ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias
@@ -13,7 +13,7 @@ Xpfd vdd vss ref_pfd clk_div clear up upb dn dnb pfd
 
 * pump, DAC and filter
 Xcp vdd vss ib_cp pump_en code0 code1 code2 code3 vctrl psrc nsrc dump cp_bias
-Xdac vdd vss up upb dn dnb win
+Xdac vdd vss up upb dn dnb win wen
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + ib_dac psrc nsrc dump out dac_array
@@ -30,13 +30,13 @@ Cw_ref ref_pfd vss 10f
 + band0 band1 band2 band3 code0 code1 code2 code3 p0 p1 p2 p3 p4
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ bias_en pump_en vco_en buf_en rstb clear iso isob preset
++ bias_en pump_en vco_en buf_en rstb clear wen iso isob preset
 
 * pump side
 Xpump vdd vss ref_in clk_div vctrl ib_vco ib_buf code0 code1 code2 code3
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ bias_en pump_en clear iso isob preset pll_pump
++ bias_en pump_en clear wen iso isob preset pll_pump
 
 * oscillator, divider and output
 Xvco vdd vss vctrl band0 band1 band2 band3 vco_en ib_vco outp outn vco

@@ -5,20 +5,33 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-RTL := rtl/mash111.sv rtl/cancel.sv rtl/aux_sdm2.sv rtl/dwa.sv rtl/pll_logic.sv rtl/pll_logic_ivl.sv
+DATAPATH_RTL := rtl/mash111.sv rtl/cancel.sv rtl/aux_sdm2.sv rtl/dwa.sv rtl/datapath.sv
+LOGIC_RTL := rtl/regs.sv rtl/word_sync.sv rtl/band_search.sv rtl/lock_detect.sv rtl/standby.sv rtl/trim.sv \
+             $(DATAPATH_RTL) rtl/pll_logic.sv
 
-.PHONY: all build rtl model test signoff check loop clean
+.PHONY: all build rtl model synth test signoff check loop clean
 
 all: build
 
 build: rtl model
 
-# Compile the logic for co-simulation
-rtl: build/rtl/pll_logic.vvp
+# Compile the datapath and the whole logic for co-simulation
+rtl: build/rtl/pll_datapath.vvp build/rtl/pll_logic.vvp
 
-build/rtl/pll_logic.vvp: $(RTL)
+build/rtl/pll_datapath.vvp: $(DATAPATH_RTL) rtl/pll_datapath.sv rtl/pll_logic_ivl.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s pll_logic_ivl $(RTL)
+	iverilog -g2012 -o $@ -s pll_logic_ivl $^
+
+build/rtl/pll_logic.vvp: $(LOGIC_RTL) rtl/pll_logic_shell.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s pll_logic_shell $^
+
+# Synthesise the whole logic to generic cells
+synth: build/rtl/synth.log
+
+build/rtl/synth.log: $(LOGIC_RTL)
+	@mkdir -p $(dir $@)
+	yosys -l $@ -q -p "read_slang $^; synth -top pll_logic; stat"
 
 # Compile the oscillator model
 model: build/model/vco.osdi

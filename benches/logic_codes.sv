@@ -27,7 +27,7 @@ module logic_codes;
   wire [47:0] din = {7'd0, 4'd0, gain, frac, n_int, 1'b1, rst_n, clk_ref, clk_div};
   wire [47:0] dout;
 
-  pll_logic dut (.din(din), .dout(dout));
+  pll_datapath dut (.din(din), .dout(dout));
 
   wire [4:0]  ratio = dout[4:0];
   wire [31:0] enable = dout[36:5];
@@ -67,12 +67,12 @@ module logic_codes;
       t_edge = ref_index * T_REF + T_PFD + (anchored ? real'(phase_next + lag) / real'(ONE) * t_vco : 0.0);
       #(t_edge - $realtime);
       p_latched = ratio;
-      reset_before = !dut.rst_div_n;
+      reset_before = !dut.core.rst_div_n;
       clk_div = 1'b1;
       #0.001;
       if (anchored)
         cycles++;
-      if (reset_before && dut.rst_div_n) begin
+      if (reset_before && dut.core.rst_div_n) begin
         anchored = 1;
         cycles = 0;
         phase_next = 0;

@@ -25,7 +25,7 @@ WORD_TRANSISTOR = 16.0
 REF_LATE = 0.5e-9
 TRIM_GAIN = 177
 MAX_STEP = 25e-12
-RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "pll_logic.sv", "pll_logic_ivl.sv"]
+RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_datapath.sv", "pll_logic_ivl.sv"]
 
 # Start in lock
 PRESET_HOLD = 1.5e-9

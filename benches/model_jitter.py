@@ -48,7 +48,7 @@ F_NODE = 1e4
 F_SPECTRUM = (1e3, 1e8)
 
 # Logic and nominal charges
-RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "pll_logic.sv"]
+RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_datapath.sv"]
 TRIM_GAIN = 177
 LOGIC_CYCLES = 8192
 UNIT_CURRENT = 7.25e-6

@@ -9,8 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
-TESTBENCH = "tb/reset_tb.sv"
-RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "pll_logic.sv", "regs.sv", "word_sync.sv"]
+TESTBENCH = ["tb/reset_tb.sv", "tb/cycle_loop.sv"]
+RTL = ["regs.sv", "word_sync.sv", "band_search.sv", "lock_detect.sv", "standby.sv", "trim.sv",
+       "mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_logic.sv"]
 UNKNOWN = re.compile(r"^unknown outputs since reset: (\d+) of (\d+) bits over (\d+) samples$", re.MULTILINE)
 ACTIVITY = re.compile(r"^activity: ratio \d+ to \d+, \d+ enable changes, (\d+) failed$", re.MULTILINE)
 DONE = re.compile(r"^reset test done$", re.MULTILINE)
@@ -49,9 +50,9 @@ def main():
             sys.exit(f"reset: {tool} not found")
 
     # Compile the testbench and the logic
-    log(f"compiling {TESTBENCH} with {len(RTL)} modules")
+    log(f"compiling {TESTBENCH[0]} with {len(RTL)} modules")
     build = work / "reset_tb.vvp"
-    sources = [str(ROOT / TESTBENCH)] + [str(ROOT / "rtl" / name) for name in RTL]
+    sources = [str(ROOT / name) for name in TESTBENCH] + [str(ROOT / "rtl" / name) for name in RTL]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(build)] + sources, capture_output=True, text=True)
     if compiled.returncode != 0:
         sys.exit(f"reset: iverilog failed\n{compiled.stderr}")

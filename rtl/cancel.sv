@@ -9,6 +9,7 @@ module cancel (
   input  wire         [19:0] frac,
   input  wire         [3:0]  pump_code,
   input  wire         [7:0]  gain,
+  input  wire  signed [8:0]  offset,
   output wire  signed [4:0]  code_int,
   output wire         [9:0]  code_frac
 );
@@ -105,11 +106,15 @@ module cancel (
       product <= product_full[27:11];
   end
 
+  // Add the trim offset
+  // The offset counts 1/64 of a code and goes in ahead of the clip, so no offset can push the code out of range.
+  wire signed [17:0] shifted = product + $signed({offset, 4'd0});
+
   // Clip to -15 .. +14
   // The fraction is kept, so the top value is just below +15. Clipping follows the product register to keep the multiplier alone in its cycle.
-  wire signed [15:0] clipped = (product < -17'sd15360) ? -16'sd15360
-                             : (product > 17'sd15359) ? 16'sd15359
-                             : product[15:0];
+  wire signed [15:0] clipped = (shifted < -18'sd15360) ? -16'sd15360
+                             : (shifted > 18'sd15359) ? 16'sd15359
+                             : shifted[15:0];
 
   assign code_int = clipped[14:10];
   assign code_frac = clipped[9:0];

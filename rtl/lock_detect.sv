@@ -12,6 +12,7 @@ module lock_detect #(
   input  wire  win,
   input  wire  up,
   input  wire  dn,
+  input  wire  judge,
   input  wire  clk_div,
 
   output logic lock,
@@ -54,24 +55,29 @@ module lock_detect #(
 
   // Retime on the falling reference edge
   // The window opens with clk_ref and closes about 5 ns later, and in lock the divider edge is within the window, so 10 ns after clk_ref every sample has settled and no divider edge is near.
+  // judge belongs to the window that has just closed and changes on this same edge.
   logic       early_fall;
   logic       late_fall;
+  logic       judge_fall;
   logic [3:0] gray_fall;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       early_fall <= 1'b0;
       late_fall <= 1'b0;
+      judge_fall <= 1'b0;
       gray_fall <= '0;
     end else begin
       early_fall <= open_sample[0] && !open_sample[1];
       late_fall <= close_sample[1] && !close_sample[0];
+      judge_fall <= judge;
       gray_fall <= div_gray;
     end
   end
 
   logic       early;
   logic       late;
+  logic       judged;
   logic [3:0] gray_rise;
   logic [3:0] count_last;
   wire  [3:0] count_now = {gray_rise[3], ^gray_rise[3:2], ^gray_rise[3:1], ^gray_rise[3:0]};
@@ -81,11 +87,13 @@ module lock_detect #(
     if (!rst_n) begin
       early <= 1'b0;
       late <= 1'b0;
+      judged <= 1'b0;
       gray_rise <= '0;
       count_last <= '0;
     end else begin
       early <= early_fall;
       late <= late_fall;
+      judged <= judge_fall;
       gray_rise <= gray_fall;
       count_last <= count_now;
     end
@@ -93,7 +101,8 @@ module lock_detect #(
 
   // Judge each reference cycle
   // Exactly one divider edge between two falling reference edges is expected, and any other number is a cycle slip.
-  wire in_window = !early && !late;
+  // A cycle that is not judged counts as clean if its edge count is right.
+  wire in_window = !judged || (!early && !late);
   wire one_edge = edges == 4'd1;
 
   localparam int RUN_BITS = $clog2(LOCK_CYCLES + 1);

@@ -1,4 +1,4 @@
-// Logic top for Icarus co-simulation
+// Datapath top for Icarus co-simulation
 `timescale 1ns/1ps
 
 // The ngspice Icarus shim carries at most 32 bits a port, so the 48-bit vectors are split.
@@ -9,6 +9,6 @@ module pll_logic_ivl (
   output wire [15:0] dout_high
 );
 
-  pll_logic core (.din({din_high, din_low}), .dout({dout_high, dout_low}));
+  pll_datapath core (.din({din_high, din_low}), .dout({dout_high, dout_low}));
 
 endmodule

@@ -12,6 +12,7 @@ module regs (
   output logic [31:0] read_data,
 
   input  wire         lock,
+  input  wire         ready,
   input  wire  [3:0]  band,
   input  wire  [7:0]  trim,
   input  wire         band_fail,
@@ -35,7 +36,7 @@ module regs (
 
   localparam logic [31:0] WORD_RESET = 32'h00a0_0000;
   localparam logic [27:0] PUMP_RESET = 28'hfed_cba9;
-  localparam logic [31:0] MODE_RESET = 32'h00b1_0001;
+  localparam logic [31:0] MODE_RESET = 32'h00b1_0003;
 
   logic [27:0] pump_table;
   logic [31:0] mode;
@@ -97,7 +98,7 @@ module regs (
   end
 
   // Read
-  wire [31:0] status = {8'd0, trim, 4'd0, band, 2'd0, pump_refused, word_refused, 1'b0, trim_fail, band_fail, lock};
+  wire [31:0] status = {8'd0, trim, 4'd0, band, 2'd0, pump_refused, word_refused, ready, trim_fail, band_fail, lock};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)

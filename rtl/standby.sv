@@ -4,7 +4,8 @@
 module standby #(
   parameter int PUMP_CYCLES    = 8,
   parameter int CONNECT_CYCLES = 4,
-  parameter int RESTORE_STEP   = 128
+  parameter int RESTORE_STEP   = 128,
+  parameter int SKIP_CYCLES    = 3
 ) (
   input  wire               clk,
   input  wire               rst_n,
@@ -116,11 +117,11 @@ module standby #(
             wait_count <= wait_count - 1'b1;
           end
 
-        // The ring starts on the next ref_pfd edge and the first comparison follows one cycle later
+        // The ring starts on the next ref_pfd edge and its first full cycle ends one reference cycle later
         WAKE_ARM:
           state <= WAKE_RELEASE;
 
-        // Drop the ratio offset after the first comparison
+        // Drop the ratio offset after the first full divider cycle
         WAKE_RELEASE: begin
           offset_valid_next <= 1'b0;
           restoring <= 1'b1;
@@ -202,14 +203,15 @@ module standby #(
   end
 
   // Release the detector after the starting edge
-  // It is released when ref_pfd falls, so both detector inputs are low and the first comparison is the next ref_pfd edge against the first divider edge.
-  logic released;
+  // It is released when ref_pfd falls, so both detector inputs are low. The first SKIP_CYCLES divider edges after the start are not compared, because the datapath formed their codes before standby, without the wake remainder.
+  logic [SKIP_CYCLES:0] release_delay;
+  wire                  released = release_delay[SKIP_CYCLES];
 
   always_ff @(negedge ref_pfd or negedge rst_n) begin
     if (!rst_n)
-      released <= 1'b0;
+      release_delay <= '0;
     else
-      released <= run && !stop;
+      release_delay <= {release_delay[SKIP_CYCLES-1:0], run && !stop};
   end
 
   // Outputs

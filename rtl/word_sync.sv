@@ -2,24 +2,25 @@
 `timescale 1ns/1ps
 
 module word_sync #(
-  parameter logic [28:0] RESET_WORD = {4'd9, 5'd10, 20'd0}
+  parameter int               WIDTH = 29,
+  parameter logic [WIDTH-1:0] RESET_WORD = WIDTH'({4'd9, 5'd10, 20'd0})
 ) (
-  input  wire         clk_ref,
-  input  wire         rst_ref_n,
-  input  wire  [28:0] word_ref,
-  output wire         busy,
+  input  wire              clk_ref,
+  input  wire              rst_ref_n,
+  input  wire  [WIDTH-1:0] word_ref,
+  output wire              busy,
 
-  input  wire         clk_div,
-  input  wire         rst_div_n,
-  output logic [28:0] word_div
+  input  wire              clk_div,
+  input  wire              rst_div_n,
+  output logic [WIDTH-1:0] word_div
 );
 
   // Launch on clk_ref
   // The held word is loaded in the same edge as the request toggles and stays still until the acknowledge returns, so clk_div takes it whole after its two synchroniser flops.
-  logic [28:0] word_held;
-  logic        request;
-  logic [1:0]  acknowledge_sync;
-  logic        acknowledge;
+  logic [WIDTH-1:0] word_held;
+  logic             request;
+  logic [1:0]       acknowledge_sync;
+  logic             acknowledge;
 
   assign busy = request != acknowledge_sync[1];
 

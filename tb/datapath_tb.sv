@@ -23,7 +23,7 @@ module datapath_tb;
   wire [47:0] din = {7'd0, band_in, gain, frac, n_int, cancel_en, rst_n, clk_ref, clk_div};
   wire [47:0] dout;
 
-  pll_logic dut (.din(din), .dout(dout));
+  pll_datapath dut (.din(din), .dout(dout));
 
   wire [4:0]  ratio = dout[4:0];
   wire [31:0] enable = dout[36:5];
@@ -127,9 +127,9 @@ module datapath_tb;
 
   // Sample the model inputs before an edge
   task automatic model_sample;
-    before_step = longint'(dut.mash_y) * ONE - model_frac[2];
-    before_scale = dut.u_cancel.scale;
-    before_sync = dut.cancel_sync[1];
+    before_step = longint'(dut.core.mash_y) * ONE - model_frac[2];
+    before_scale = dut.core.u_cancel.scale;
+    before_sync = dut.core.cancel_sync[1];
   endtask
 
   // Advance the model after an edge
@@ -165,21 +165,21 @@ module datapath_tb;
   // Compare the DUT with the model
   task automatic model_compare;
     longint clipped_seen;
-    clipped_seen = longint'(dut.u_cancel.code_int) * 1024 + dut.u_cancel.code_frac;
-    if (longint'(dut.u_cancel.dphi) != model_dphi) begin
+    clipped_seen = longint'(dut.core.u_cancel.code_int) * 1024 + dut.core.u_cancel.code_frac;
+    if (longint'(dut.core.u_cancel.dphi) != model_dphi) begin
       dphi_mismatches++;
       last_dphi_mismatch = cycles;
       if (upset_target == 0 && dphi_mismatches < 5)
-        $display("  dphi %0d against running sum %0d at cycle %0d", dut.u_cancel.dphi, model_dphi, cycles);
+        $display("  dphi %0d against running sum %0d at cycle %0d", dut.core.u_cancel.dphi, model_dphi, cycles);
     end
     if (clipped_seen != clip_product(model_product)) begin
       clip_mismatches++;
       last_clip_mismatch = cycles;
     end
-    if (dut.code != model_code)
+    if (dut.core.code != model_code)
       code_mismatches++;
     if (upset_cycle >= 0 && cycles > upset_cycle + 4) begin
-      code_difference_sum += dut.code - model_code;
+      code_difference_sum += dut.core.code - model_code;
       if (code_difference_sum > code_difference_max) code_difference_max = code_difference_sum;
       if (-code_difference_sum > code_difference_max) code_difference_max = -code_difference_sum;
     end
@@ -200,15 +200,15 @@ module datapath_tb;
         #(t_edge - $realtime);
         phase = phase_next;
         p_latched = ratio;
-        reset_before = !dut.rst_div_n;
-        last_code = dut.code;
+        reset_before = !dut.core.rst_div_n;
+        last_code = dut.core.code;
         model_sample();
         edges++;
         clk_div = 1'b1;
         word_history[edges % 16] = longint'(n_int) * ONE + frac;
         #0.001;
         model_advance(reset_before);
-        dphi_history[edges % 8] = dut.u_cancel.dphi;
+        dphi_history[edges % 8] = dut.core.u_cancel.dphi;
         if (anchored) begin
           cycles++;
           if (cycles > settle) begin
@@ -218,7 +218,7 @@ module datapath_tb;
             if (p_latched > ratio_max) ratio_max = p_latched;
           end
         end
-        if (reset_before && dut.rst_div_n) begin
+        if (reset_before && dut.core.rst_div_n) begin
           anchored = 1;
           cycles = 0;
           ratio_sum = 0;
@@ -265,20 +265,20 @@ module datapath_tb;
         if (anchored && cycles == upset_cycle) begin
           case (upset_target)
             1: begin
-              upset_dphi = dut.u_cancel.dphi + 23'(ONE);
-              force dut.u_cancel.dphi = upset_dphi;
+              upset_dphi = dut.core.u_cancel.dphi + 23'(ONE);
+              force dut.core.u_cancel.dphi = upset_dphi;
             end
             2: begin
-              upset_sum1 = dut.u_mash.sum1_delay1 ^ 20'h80000;
-              force dut.u_mash.sum1_delay1 = upset_sum1;
+              upset_sum1 = dut.core.u_mash.sum1_delay1 ^ 20'h80000;
+              force dut.core.u_mash.sum1_delay1 = upset_sum1;
             end
             default: ;
           endcase
         end
         #(3.0 * t_vco - 0.001);
         if (anchored && cycles == upset_cycle) begin
-          release dut.u_cancel.dphi;
-          release dut.u_mash.sum1_delay1;
+          release dut.core.u_cancel.dphi;
+          release dut.core.u_mash.sum1_delay1;
         end
         clk_div = 1'b0;
         ref_index++;

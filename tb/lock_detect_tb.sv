@@ -18,12 +18,13 @@ module lock_detect_tb;
   logic enable = 1'b0;
   logic up = 1'b0;
   logic dn = 1'b0;
+  logic judge = 1'b1;
 
   wire lock, loss, slip;
 
   lock_detect dut (
     .clk (clk_ref), .rst_n (rst_n), .enable (enable),
-    .win (win), .up (up), .dn (dn), .clk_div (clk_div),
+    .win (win), .up (up), .dn (dn), .judge (judge), .clk_div (clk_div),
     .lock (lock), .loss (loss), .slip (slip)
   );
 
@@ -79,13 +80,22 @@ module lock_detect_tb;
   real edge_phase;
   int  seed = 17;
   int  cross_cycle = -1;
+  int  unjudged_every = 0;
+  real unjudged_phase = 0.0;
+  bit  unjudged_flagged = 1;
 
+  // The judge flag of the next window changes on this edge, as the datapath's does, so the detector reads the flag of the window that has just closed.
   always @(negedge clk_ref) begin
     if (!free_running) begin
       edge_phase = phase + jitter * (2.0 * ($urandom(seed) % 10001) / 10000.0 - 1.0);
       seed = seed + 1;
       if (outside_every > 0 && (cycle % outside_every) == 0)
         edge_phase = outside_phase;
+      judge <= 1'b1;
+      if (unjudged_every > 0 && (cycle % unjudged_every) == 0) begin
+        edge_phase = unjudged_phase;
+        judge <= !unjudged_flagged;
+      end
       if (cycle + 1 != drop_at) begin
         clk_div <= #(T_REF / 2 + T_PFD + edge_phase) 1'b1;
         clk_div <= #(T_REF / 2 + T_PFD + edge_phase + 4.0) 1'b0;
@@ -149,6 +159,7 @@ module lock_detect_tb;
     drift = start_drift;
     jitter = start_jitter;
     outside_every = 0;
+    unjudged_every = 0;
     drop_at = -1;
     extra_at = -1;
     cross_cycle = -1;
@@ -253,6 +264,27 @@ module lock_detect_tb;
     run_cycles(1000);
     $display("  lock rises %0d", lock_rise);
     check(lock_rise < 0, "no lock with late edges outside the window");
+
+    // Edges far from the comparison in cycles that are not judged
+    // Every third edge lies 3.5 ns away, as a fractional word can place it, and lock must hold only while those cycles are flagged.
+    $display("unjudged: every third edge at +3.5 ns or -3.5 ns, flagged, 1000 cycles each");
+    start_tracking(0.0, 0.0, 0.3);
+    unjudged_every = 3;
+    unjudged_phase = 3.5;
+    run_cycles(1000);
+    check(lock_rise - start_cycle == LOCK_AFTER && lock && loss_count == 0, "lock with late edges in unjudged cycles");
+    unjudged_phase = -3.5;
+    run_cycles(1000);
+    $display("  lock after %0d cycles, %0d losses, %0d slips", lock_rise - start_cycle, loss_count, slip_count);
+    check(lock && lock_fall < 0 && loss_count == 0 && slip_count == 0, "lock held with early edges in unjudged cycles");
+    start_tracking(0.0, 0.0, 0.3);
+    unjudged_every = 3;
+    unjudged_phase = 3.5;
+    unjudged_flagged = 0;
+    run_cycles(500);
+    $display("  the same edges judged: lock rises %0d", lock_rise);
+    check(lock_rise < 0 && !lock, "no lock when those cycles are judged");
+    unjudged_flagged = 1;
 
     // Disable drops lock
     $display("enable low in lock");

@@ -14,6 +14,7 @@ module regs_tb;
   logic [2:0]  address = '0;
   logic [31:0] write_data = '0;
   logic        lock = 1'b0;
+  logic        ready = 1'b0;
   logic [3:0]  band = '0;
   logic [7:0]  trim = '0;
   logic        band_fail = 1'b0;
@@ -32,7 +33,7 @@ module regs_tb;
   regs dut (
     .clk (clk_ref), .rst_n (rst_n),
     .select (select), .write (write), .address (address), .write_data (write_data), .read_data (read_data),
-    .lock (lock), .band (band), .trim (trim), .band_fail (band_fail), .trim_fail (trim_fail),
+    .lock (lock), .ready (ready), .band (band), .trim (trim), .band_fail (band_fail), .trim_fail (trim_fail),
     .n_int (n_int), .frac (frac), .pump_code (pump_code), .cancel_en (cancel_en), .standby (standby),
     .band_override (band_override), .band_value (band_value), .trim_override (trim_override), .trim_value (trim_value)
   );
@@ -170,10 +171,10 @@ module regs_tb;
     read_register(1, value);
     check(value == 32'h0fed_cba9, "pump table resets to code N - 1");
     read_register(2, value);
-    check(value == 32'h00b1_0001, "mode resets to cancel on, trim 177");
+    check(value == 32'h00b1_0003, "mode resets to cancel on, standby requested, trim 177");
     read_register(3, value);
     check(value == 32'h0, "status resets clear");
-    check(cancel_en && !standby && !band_override && !trim_override && trim_value == 8'd177, "mode outputs after reset");
+    check(cancel_en && standby && !band_override && !trim_override && trim_value == 8'd177, "mode outputs after reset");
     check(word_div == {4'd9, 5'd10, 20'd0}, "clk_div word after reset");
 
     $display("legal words and the pump code for each N");
@@ -244,6 +245,10 @@ module regs_tb;
     lock = 1'b1; band_fail = 1'b0; trim_fail = 1'b1;
     read_register(3, value);
     check(value == 32'h00c3_0a05, "status carries lock and the trim fail flag");
+    ready = 1'b1; trim_fail = 1'b0;
+    read_register(3, value);
+    check(value == 32'h00c3_0a09, "status carries the ready flag");
+    ready = 1'b0;
     read_register(5, value);
     check(value == 32'h0, "unused address reads 0");
 

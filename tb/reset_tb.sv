@@ -4,87 +4,61 @@
 module reset_tb;
 
   localparam real T_REF = 20.0;
-  localparam real T_DIV = 17.3;
 
-  // Top-level inputs, all driven from time 0
-  logic        clk_ref = 1'b0;
-  logic        clk_div = 1'b0;
+  // Register port, driven from time 0
   logic        rst_n = 1'b1;
   logic        select = 1'b0;
   logic        write = 1'b0;
   logic [2:0]  address = '0;
   logic [31:0] write_data = '0;
-  logic        lock = 1'b0;
-  logic [3:0]  band = 4'd7;
-  logic [7:0]  trim = 8'd177;
-  logic        band_fail = 1'b0;
-  logic        trim_fail = 1'b0;
 
-  // Register block
-  wire [31:0] read_data;
-  wire [4:0]  n_int;
-  wire [19:0] frac;
-  wire [3:0]  pump_code;
-  wire        cancel_en, standby, band_override, trim_override;
-  wire [3:0]  band_value;
-  wire [7:0]  trim_value;
-
-  regs u_regs (
-    .clk (clk_ref), .rst_n (rst_n),
-    .select (select), .write (write), .address (address), .write_data (write_data), .read_data (read_data),
-    .lock (lock), .band (band), .trim (trim), .band_fail (band_fail), .trim_fail (trim_fail),
-    .n_int (n_int), .frac (frac), .pump_code (pump_code), .cancel_en (cancel_en), .standby (standby),
-    .band_override (band_override), .band_value (band_value), .trim_override (trim_override), .trim_value (trim_value)
-  );
-
-  // Word crossing
-  // The clk_div side is reset by the logic's own synchronised reset.
-  wire        busy;
-  wire [28:0] word_div;
-
-  word_sync u_word_sync (
-    .clk_ref (clk_ref), .rst_ref_n (rst_n), .word_ref ({pump_code, n_int, frac}), .busy (busy),
-    .clk_div (clk_div), .rst_div_n (u_logic.rst_div_n), .word_div (word_div)
-  );
-
-  // Datapath with its co-simulation bit map
-  wire [47:0] din = {7'd0, band_value, trim_value, word_div[19:0], word_div[24:20], cancel_en, rst_n, clk_ref, clk_div};
-  wire [47:0] dout;
+  // Logic top and the loop around it
+  wire        clk_ref, clk_div, sample, up, dn, win;
+  wire [47:0] din = {4'd0, win, dn, up, sample, write_data, address, write, select, rst_n, clk_ref, clk_div};
+  wire [95:0] dout;
 
   pll_logic u_logic (.din (din), .dout (dout));
 
-  // Outputs under test
-  wire [146:0] outputs = {dout, read_data, n_int, frac, pump_code, cancel_en, standby, band_override,
-                          band_value, trim_override, trim_value, busy, word_div};
+  wire [4:0]  ratio = dout[4:0];
+  wire [31:0] enable = dout[36:5];
+  wire [3:0]  pump_code = dout[40:37];
+  wire [3:0]  band = dout[44:41];
+  wire        clear = dout[45];
+  wire        wen = dout[46];
+  wire        iso = dout[47];
+  wire        rstb = dout[52];
+  wire [31:0] read_data = dout[84:53];
 
-  // Clocks
-  always #(T_REF / 2) clk_ref = !clk_ref;
-  always #(T_DIV / 2) clk_div = !clk_div;
+  cycle_loop model (
+    .ratio (ratio), .enable (enable), .pump_code (pump_code), .band (band),
+    .clear (clear), .wen (wen), .rstb (rstb), .preset (dout[49]),
+    .clk_ref (clk_ref), .clk_div (clk_div), .sample (sample), .up (up), .dn (dn), .win (win)
+  );
 
   // Count unknown bits
   // Every output bit is sampled shortly after each clock edge, and a bit that is x or z at any sample counts once.
-  logic [146:0] unknown_seen = '0;
-  bit           sampling = 0;
-  int           samples = 0;
+  logic [95:0] unknown_seen = '0;
+  bit          sampling = 0;
+  int          samples = 0;
 
   always @(clk_ref or clk_div) begin
     #0.5;
     if (sampling) begin
       samples++;
-      for (int i = 0; i < $bits(outputs); i++)
-        if (outputs[i] === 1'bx || outputs[i] === 1'bz)
+      for (int i = 0; i < $bits(dout); i++)
+        if (dout[i] === 1'bx || dout[i] === 1'bz)
           unknown_seen[i] = 1'b1;
     end
   end
 
   task automatic report(input string when);
     int count = 0;
-    for (int i = 0; i < $bits(outputs); i++)
+    for (int i = 0; i < $bits(dout); i++)
       count += unknown_seen[i];
-    $display("unknown outputs %s: %0d of %0d bits over %0d samples", when, count, $bits(outputs), samples);
+    $display("unknown outputs %s: %0d of %0d bits over %0d samples", when, count, $bits(dout), samples);
   endtask
 
-  // Register write
+  // Register access
   task automatic write_register(input logic [2:0] where, input logic [31:0] value);
     @(negedge clk_ref);
     select = 1'b1;
@@ -96,24 +70,45 @@ module reset_tb;
     write = 1'b0;
   endtask
 
+  task automatic read_register(input logic [2:0] where, output logic [31:0] value);
+    @(negedge clk_ref);
+    select = 1'b1;
+    write = 1'b0;
+    address = where;
+    @(negedge clk_ref);
+    select = 1'b0;
+    value = read_data;
+  endtask
+
   // Check that the logic ran
-  // A count of zero means little if the word never crossed or the datapath never moved, so these are reported as well.
+  // A count of zero means little if the sequence never reached fractional mode or the datapath never moved, so these are reported as well.
   int activity_fails = 0;
-  int ratio_low = 99, ratio_high = 0, code_changes = 0;
+  int ratio_low = 99, ratio_high = 0, code_changes = 0, toggles = 0;
   logic [31:0] last_enable;
+  logic [7:0]  last_controls;
 
   always @(posedge clk_div) begin
-    if (sampling && rst_n && u_logic.rst_div_n && !$isunknown(dout)) begin
-      if (dout[4:0] < ratio_low) ratio_low = dout[4:0];
-      if (dout[4:0] > ratio_high) ratio_high = dout[4:0];
-      if (dout[36:5] != last_enable) code_changes++;
-      last_enable = dout[36:5];
+    if (sampling && u_logic.ready && !$isunknown(dout)) begin
+      if (ratio < ratio_low) ratio_low = ratio;
+      if (ratio > ratio_high) ratio_high = ratio;
+      if (enable != last_enable) code_changes++;
+      last_enable = enable;
     end
   end
 
+  always @(negedge clk_ref) begin
+    #1;
+    if (sampling && dout[52:45] !== last_controls)
+      toggles++;
+    last_controls = dout[52:45];
+  end
+
   initial begin
-    // Run the clocks from power-up before reset
-    $display("clocks running from power-up");
+    logic [31:0] status;
+    int cycles;
+
+    // Run the reference from power-up before reset
+    $display("reference running from power-up");
     #(5 * T_REF);
 
     // Assert reset and hold it
@@ -124,23 +119,43 @@ module reset_tb;
     #(8 * T_REF);
     report("in reset");
 
-    // Release between edges and run
+    // Release between edges, set the word and start
     $display("reset released");
     #7.0;
     rst_n = 1'b1;
-    #(100 * T_REF);
-
-    // Write a fractional word and run on
-    $display("word 12.5 written");
+    #(20 * T_REF);
+    $display("word 12.5 written, standby request cleared");
+    model.n_target = 12.0;
     write_register(0, 32'h00c8_0000);
-    ratio_low = 99;
-    ratio_high = 0;
-    #(300 * T_REF);
+    write_register(2, 32'h00b1_0001);
+
+    // Run the cold start
+    // The model's ring follows the integer word during the trim and the whole word after it.
+    cycles = 0;
+    while (!u_logic.ready && cycles < 20000) begin
+      @(posedge clk_ref);
+      model.n_target = u_logic.integer_mode ? 12.0 : 12.5;
+      cycles++;
+    end
+    $display("cold start finished after %0d reference cycles", cycles);
+    repeat (300) @(posedge clk_ref);
+
+    // Standby and wake
+    $display("standby and wake");
+    write_register(2, 32'h00b1_0003);
+    repeat (40) @(posedge clk_ref);
+    write_register(2, 32'h00b1_0001);
+    repeat (300) @(posedge clk_ref);
+    read_register(3, status);
     report("since reset");
-    if (word_div !== {4'd11, 5'd12, 20'h80000}) activity_fails++;
-    if (dout[40:37] !== 4'd11) activity_fails++;
+
+    if (!status[0]) activity_fails++;
+    if (!status[3]) activity_fails++;
+    if (pump_code !== 4'd11) activity_fails++;
     if (ratio_low > 11 || ratio_high < 14) activity_fails++;
     if (code_changes < 100) activity_fails++;
+    if (toggles < 10) activity_fails++;
+    $display("status %h, %0d control changes", status, toggles);
     $display("activity: ratio %0d to %0d, %0d enable changes, %0d failed", ratio_low, ratio_high, code_changes, activity_fails);
     $display("reset test done");
     $finish;

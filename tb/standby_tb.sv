@@ -7,6 +7,7 @@ module standby_tb;
   localparam int  PUMP_CYCLES = 8;
   localparam int  CONNECT_CYCLES = 4;
   localparam int  RESTORE_STEP = 128;
+  localparam int  SKIP_CYCLES = 3;
   localparam real ONE = 1048576.0;
   localparam real SLACK = 0.05;
 
@@ -21,7 +22,8 @@ module standby_tb;
   wire               ratio_offset_valid;
   wire signed [22:0] dphi_offset;
 
-  standby #(.PUMP_CYCLES (PUMP_CYCLES), .CONNECT_CYCLES (CONNECT_CYCLES), .RESTORE_STEP (RESTORE_STEP)) dut (
+  standby #(.PUMP_CYCLES (PUMP_CYCLES), .CONNECT_CYCLES (CONNECT_CYCLES), .RESTORE_STEP (RESTORE_STEP),
+            .SKIP_CYCLES (SKIP_CYCLES)) dut (
     .clk (clk_ref), .rst_n (rst_n), .ref_pfd (ref_pfd), .request (request), .dphi (dphi),
     .pump_en (pump_en), .vco_en (vco_en), .rstb (rstb), .clear (clear), .window_off (window_off),
     .iso (iso), .isob (isob), .running (running),
@@ -74,9 +76,13 @@ module standby_tb;
     end
   end
 
+  int   edges_before_release = 0;
+
   always @(posedge clk_div) begin
     if (rstb !== 1'b1)
       edges_in_reset++;
+    if (clear === 1'b1)
+      edges_before_release++;
     if (first_edge < 0.0)
       first_edge = $realtime;
   end
@@ -224,9 +230,10 @@ module standby_tb;
     expected_round = round_phase((kept_code + 524288.0) / ONE - 0.5);
     expected_remainder = kept_code - expected_round * 1048576;
     first_edge = -1.0;
+    edges_before_release = 0;
     request_at(1'b0, wake_phase);
     t_request = $realtime;
-    repeat (PUMP_CYCLES + CONNECT_CYCLES + 10) @(posedge clk_ref);
+    repeat (PUMP_CYCLES + CONNECT_CYCLES + SKIP_CYCLES + 10) @(posedge clk_ref);
     #1;
 
     check(t_pump_rise > t_request + T_REF && t_pump_rise < t_request + 4 * T_REF, "pump enabled first after the request");
@@ -236,9 +243,12 @@ module standby_tb;
     check(near(phase_of(t_vco_rise), T_REF / 2 + pfd_delay),
           $sformatf("release on a rising ref_pfd edge (%.3f ns after clk_ref)", phase_of(t_vco_rise) - T_REF / 2));
     check(t_vco_rise - t_iso_fall >= CONNECT_CYCLES * T_REF - SLACK, "release at least CONNECT_CYCLES after C1 reconnected");
-    check(near(phase_of(t_clear_fall), pfd_delay) && near(t_clear_fall - t_vco_rise, T_REF / 2) && near(t_window_fall, t_clear_fall),
-          $sformatf("detector and window released when ref_pfd falls after the release (%.2f ns)", t_clear_fall - t_vco_rise));
-    check(first_edge > t_clear_fall && near(first_edge - t_vco_rise, T_REF + 0.5), "first divider edge after the detector release");
+    check(near(phase_of(t_clear_fall), pfd_delay) && near(t_clear_fall - t_vco_rise, (SKIP_CYCLES + 0.5) * T_REF)
+          && near(t_window_fall, t_clear_fall),
+          $sformatf("detector and window released when ref_pfd falls %0d cycles after the release (%.2f ns)", SKIP_CYCLES,
+                    t_clear_fall - t_vco_rise));
+    check(near(first_edge - t_vco_rise, T_REF + 0.5) && edges_before_release == SKIP_CYCLES,
+          $sformatf("%0d divider edges before the detector release", edges_before_release));
     check(valid_at_release && valid_at_first_edge && offset_at_release == expected_round,
           $sformatf("ratio offset %0d at release, expected %0d", offset_at_release, expected_round));
     check(t_valid_fall > first_edge && t_valid_fall < first_edge + T_REF - 2.0,
@@ -278,7 +288,7 @@ module standby_tb;
 
     // Start up as a wake with nothing kept
     request_at(1'b0, 4.0);
-    repeat (PUMP_CYCLES + CONNECT_CYCLES + 10) @(posedge clk_ref);
+    repeat (PUMP_CYCLES + CONNECT_CYCLES + SKIP_CYCLES + 10) @(posedge clk_ref);
     #1;
     check(running && vco_en && rstb && !clear && !window_off && pump_en && !iso && isob && dphi_offset == 0,
           "running after start-up");
@@ -305,7 +315,7 @@ module standby_tb;
     $display("request dropped during entry and raised during wake");
     request_at(1'b1, 5.0);
     request_at(1'b0, 5.0);
-    repeat (PUMP_CYCLES + CONNECT_CYCLES + 14) @(posedge clk_ref);
+    repeat (PUMP_CYCLES + CONNECT_CYCLES + SKIP_CYCLES + 14) @(posedge clk_ref);
     #1;
     check(running && vco_en && !clear, "running after a request dropped during entry");
     request_at(1'b1, 5.0);
@@ -313,7 +323,7 @@ module standby_tb;
     request_at(1'b0, 8.0);
     repeat (4) @(posedge clk_ref);
     request_at(1'b1, 8.0);
-    repeat (PUMP_CYCLES + CONNECT_CYCLES + 14) @(posedge clk_ref);
+    repeat (PUMP_CYCLES + CONNECT_CYCLES + SKIP_CYCLES + 14) @(posedge clk_ref);
     #1;
     check(!running && !vco_en && !rstb && clear && iso && !pump_en, "standby after a request raised during wake");
 

@@ -1,4 +1,4 @@
-# Band search, lock detector and standby testbenches
+# Band search, lock detector, standby and logic top testbenches
 
 import re
 import shutil
@@ -12,10 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 TIMEOUT_S = 120
 
+LOGIC = ["cycle_loop.sv", "regs.sv", "word_sync.sv", "band_search.sv", "lock_detect.sv", "standby.sv", "trim.sv",
+         "mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_logic.sv"]
 BENCHES = {
-    "band_search": "band_search.sv",
-    "lock_detect": "lock_detect.sv",
-    "standby": "standby.sv",
+    "band_search": ["band_search.sv"],
+    "lock_detect": ["lock_detect.sv"],
+    "standby": ["standby.sv"],
+    "pll_logic": LOGIC,
 }
 
 
@@ -24,11 +27,12 @@ def run_bench(name, build_dir):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} not found"
 
-    # Compile the testbench and its module
+    # Compile the testbench and its modules
+    # The cycle loop model lives in tb/, the rest in rtl/.
     build = build_dir / f"{name}_tb.vvp"
+    sources = [ROOT / ("tb" if source == "cycle_loop.sv" else "rtl") / source for source in BENCHES[name]]
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(build), str(ROOT / "tb" / f"{name}_tb.sv"),
-         str(ROOT / "rtl" / BENCHES[name])],
+        ["iverilog", "-g2012", "-o", str(build), str(ROOT / "tb" / f"{name}_tb.sv")] + [str(path) for path in sources],
         capture_output=True, text=True,
     )
     assert compile_run.returncode == 0, compile_run.stderr
@@ -89,9 +93,16 @@ def test_coverage(bench):
     elif name == "lock_detect":
         for heading in ("locked:", "slip: one divider edge missing", "slip: one extra divider edge",
                         "frequency error: divider 200 ppm fast", "frequency error: divider 100 ppm slow",
-                        "jitter: uniform within 2.35 ns"):
+                        "jitter: uniform within 2.35 ns", "unjudged: every third edge"):
             assert heading in log, f"missing run {heading!r}"
         assert count(log, r"^unknown outputs: (\d+)$") == 0
+    elif name == "pll_logic":
+        starts = re.findall(r"^  ready after (\d+) cycles, (\d+) searches", log, re.MULTILINE)
+        assert len(starts) == 8, f"expected 8 cold starts, found {len(starts)}"
+        assert [int(searches) for _, searches in starts] == [2, 2, 0, 1, 0, 2, 2, 2]
+        wakes = re.findall(r"^  wake \d+", log, re.MULTILINE)
+        assert len(wakes) == 11, f"expected 11 wakes, found {len(wakes)}"
+        assert count(log, r"^  \d+ wakes, (\d+) with a remainder above 0.25") >= 1
     else:
         assert count(log, r"^standby cycles: (\d+)$") == 39
         assert len(re.findall(r"^  entry at ", log, re.MULTILINE)) == 39

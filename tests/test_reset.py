@@ -13,8 +13,8 @@ import reset  # noqa: E402
 
 GOOD = """clocks running from power-up
 reset asserted
-unknown outputs in reset: 3 of 147 bits over 32 samples
-unknown outputs since reset: 5 of 147 bits over 1667 samples
+unknown outputs in reset: 3 of 96 bits over 32 samples
+unknown outputs since reset: 5 of 96 bits over 1667 samples
 activity: ratio 10 to 14, 381 enable changes, 0 failed
 reset test done
 """
@@ -37,10 +37,10 @@ def test_in_reset_count_not_taken():
 
 @pytest.mark.parametrize("broken", [
     "",
-    GOOD.replace("unknown outputs since reset: 5 of 147 bits over 1667 samples\n", ""),
+    GOOD.replace("unknown outputs since reset: 5 of 96 bits over 1667 samples\n", ""),
     GOOD.replace("since reset: 5", "since reset: x"),
     GOOD.replace("reset test done\n", ""),
-    GOOD + "unknown outputs since reset: 0 of 147 bits over 1667 samples\n",
+    GOOD + "unknown outputs since reset: 0 of 96 bits over 1667 samples\n",
     GOOD.replace("over 1667 samples", "over 0 samples"),
     GOOD.replace("since reset: 5", "since reset: 0").replace("0 failed", "2 failed"),
     GOOD.replace("activity: ratio 10 to 14, 381 enable changes, 0 failed\n", ""),

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "pll_logic.sv"]
+SOURCES = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_datapath.sv"]
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
@@ -70,3 +70,24 @@ def test_alternating_writes_present(bench_log):
     for low, high, cycles, outside in runs:
         assert 7 <= int(low) and int(high) <= 19 and int(outside) == 0
         assert int(cycles) > 3000
+
+
+LOGIC = ["regs.sv", "word_sync.sv", "band_search.sv", "lock_detect.sv", "standby.sv", "trim.sv",
+         "mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_logic.sv"]
+
+
+def test_logic_synthesises(tmp_path):
+    # Synthesise the whole logic to generic cells
+    assert shutil.which("yosys"), "yosys not found"
+    sources = " ".join(str(ROOT / "rtl" / name) for name in LOGIC)
+    print("synthesising pll_logic with yosys", flush=True)
+    run = subprocess.run(["yosys", "-q", "-l", str(tmp_path / "synth.log"), "-p",
+                          f"read_slang {sources}; synth -top pll_logic; stat"],
+                         capture_output=True, text=True)
+    log = (tmp_path / "synth.log").read_text() if (tmp_path / "synth.log").exists() else ""
+    assert run.returncode == 0, run.stderr + log[-2000:]
+    cells = re.findall(r"^\s+(\d+) cells$", log, re.MULTILINE)
+    assert cells, "no cell count in the yosys log"
+    print(f"{cells[-1]} generic cells", flush=True)
+    assert int(cells[-1]) > 1000
+    assert "Found and reported 0 problems" in log

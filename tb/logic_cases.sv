@@ -1,0 +1,488 @@
+// Cases of the logic bench
+
+  // Band that the search should keep: nearest at vmid on a ratio scale
+  function integer nearest_band(input real f);
+    real best, distance;
+    nearest_band = 0;
+    best = 1e9;
+    for (int b = 0; b < 16; b++) begin
+      distance = magnitude($ln(twin.band_f[3 * b + 1] / f));
+      if (distance < best) begin
+        best = distance;
+        nearest_band = b;
+      end
+    end
+  endfunction
+
+  // Band that holds both N x 50 MHz and N.f, nearest vmid
+  function integer band_for_both(input real ratio_value);
+    real low, high, centre, best, distance;
+    low = $floor(ratio_value) * F_REF;
+    high = ratio_value * F_REF;
+    band_for_both = -1;
+    best = 1e9;
+    for (int b = 0; b < 16; b++)
+      if (twin.band_f[3 * b] <= low && twin.band_f[3 * b + 2] >= high) begin
+        centre = 0.5 * (low + high);
+        distance = magnitude(centre - twin.band_f[3 * b + 1]);
+        if (distance < best) begin
+          best = distance;
+          band_for_both = b;
+        end
+      end
+  endfunction
+
+  function integer trim_value_for(input real window);
+    trim_value_for = $rtoi(gain_wanted(window) + 0.5);
+  endfunction
+
+  // Lock with the band and trim given, for the cases that start in lock
+  task lock_at(input real ratio_value, input integer cycles_most, output logic [31:0] status);
+    integer cycles, chosen;
+    chosen = band_for_both(ratio_value);
+    power_up(5.0, 0.1, -1);
+    start_loop(ratio_value, mode_of(1, chosen, 1, trim_value_for(5.0)));
+    wait_ready(cycles_most, cycles, status);
+    if (status[3])
+      settle(2000, cycles, status);
+    check(status[3] && status[0], $sformatf("no lock at %.6f, status %h", ratio_value, status));
+  endtask
+
+  // Cold start on both sides of every band boundary
+  task case_band_boundaries;
+    real target, control, ppm;
+    integer expected, cycles;
+    logic [31:0] status;
+    start_case("band boundaries");
+    for (int lower = 0; lower < 15; lower++)
+      for (int side = 0; side < 2; side++) begin
+        target = decision(lower) * (side ? 1.01 : 0.99);
+        if (target >= 10.0 * F_REF && target <= 16.0 * F_REF) begin
+          expected = lower + side;
+          power_up(5.0, 0.1, -1);
+          start_loop(target / F_REF, mode_of(0, 0, 1, trim_value_for(5.0)));
+          wait_ready(8000, cycles, status);
+          check(status[3] && status[0], $sformatf("%.2f MHz: no lock within %0d cycles", 1e3 * target, cycles));
+          check(!status[1], $sformatf("%.2f MHz: band search failed", 1e3 * target));
+          check(status[11:8] == expected, $sformatf("%.2f MHz: band %0d kept, %0d is nearer", 1e3 * target,
+                                                    status[11:8], expected));
+          mean_control(64, control);
+          check(control >= 0.5 && control <= 1.3, $sformatf("%.2f MHz: vctrl %.3f V in band %0d",
+                                                             1e3 * target, control, status[11:8]));
+          measure_frequency(target / F_REF, 50, ppm);
+          check(magnitude(ppm) <= 100.0, $sformatf("%.2f MHz: %.1f ppm", 1e3 * target, ppm));
+          $display("  %.2f MHz, %s the point %.2f MHz between bands %0d and %0d: band %0d, vctrl %.3f V, %.1f ppm, ready after %0d cycles",
+                   1e3 * target, side ? "above" : "below", 1e3 * decision(lower), lower, lower + 1,
+                   status[11:8], control, ppm, cycles);
+        end
+      end
+    end_case();
+  endtask
+
+  // Band searches of a cold start
+  // A search holds preset for more than 2000 reference cycles, and the band it keeps is out when preset falls.
+  integer searches;
+  integer search_band [0:7];
+  real preset_rise;
+  real control_before_search;
+
+  always @(posedge preset) begin
+    preset_rise = $realtime;
+    control_before_search = twin.vctrl;
+  end
+
+  always @(negedge preset)
+    if ($realtime - preset_rise > 2000 * T_REF) begin
+      #0.01;
+      if (searches < 8)
+        search_band[searches] = band;
+      searches++;
+    end
+
+  // Full cold start at a word just below an integer
+  task case_trim_band(input real ratio_value);
+    real trim_control, control, ppm, gain_target;
+    integer cycles, integer_band, fraction_band;
+    logic [31:0] status;
+    start_case($sformatf("cold start at %.3f", ratio_value));
+    integer_band = nearest_band($floor(ratio_value) * F_REF);
+    fraction_band = nearest_band(ratio_value * F_REF);
+    power_up(5.0, 0.1, -1);
+    searches = 0;
+    start_loop(ratio_value, mode_of(0, 0, 0, 177));
+    wait_ready(30000, cycles, status);
+    trim_control = control_before_search;
+    check(status[3] && status[0], $sformatf("no lock within %0d cycles, status %h", cycles, status));
+    check(!status[1] && !status[2], $sformatf("band or trim failed, status %h", status));
+    check(searches == 2, $sformatf("%0d band searches, expected one for N x 50 MHz and one for N.f", searches));
+    check(search_band[0] == integer_band, $sformatf("band %0d for %.1f MHz, expected %0d", search_band[0],
+                                                    1e3 * $floor(ratio_value) * F_REF, integer_band));
+    check(search_band[1] == fraction_band, $sformatf("band %0d for %.2f MHz, expected %0d", search_band[1],
+                                                     1e3 * ratio_value * F_REF, fraction_band));
+    check(trim_control >= 0.5 && trim_control <= 1.3,
+          $sformatf("vctrl %.3f V during the trim at N x 50 MHz", trim_control));
+    mean_control(64, control);
+    check(control >= 0.5 && control <= 1.3, $sformatf("vctrl %.3f V at N.f", control));
+    measure_frequency(ratio_value, 50, ppm);
+    check(magnitude(ppm) <= 100.0, $sformatf("%.1f ppm after the cold start", ppm));
+    gain_target = gain_wanted(5.0);
+    check(magnitude(status[23:16] - gain_target) <= 0.05 * gain_target,
+          $sformatf("trim %0d, %.1f wanted", status[23:16], gain_target));
+    $display("  bands %0d for the trim (vctrl %.3f V) and %0d for N.f (vctrl %.3f V), trim %0d (%.1f wanted), %.1f ppm, ready after %0d cycles",
+             search_band[0], trim_control, search_band[1], control, status[23:16], gain_target, ppm, cycles);
+    end_case();
+  endtask
+
+  // DAC code inside the datapath, every clk_div cycle
+  integer internal_low;
+  integer internal_high;
+
+  task watch_code(input integer cycles);
+    integer value;
+    internal_low = 99;
+    internal_high = -99;
+    repeat (cycles) begin
+      @(posedge clk_div);
+      #0.01;
+      value = $signed(dut.u_datapath.code);
+      if (value < internal_low) internal_low = value;
+      if (value > internal_high) internal_high = value;
+      check(value >= -16 && value <= 16, $sformatf("code %0d at %.1f ns", value, $realtime));
+    end
+  endtask
+
+  // First lock of a cold start
+  task wait_first_lock(input integer most);
+    integer cycles;
+    cycles = 0;
+    while (dut.lock !== 1'b1 && cycles < most) begin
+      @(negedge ref_pfd);
+      cycles++;
+    end
+    check(dut.lock === 1'b1, $sformatf("no first lock within %0d cycles", most));
+  endtask
+
+  // Trim at one window, then run the fractional word
+  task case_trim(input real window, input real ratio_value, input integer run_cycles);
+    real fitted_pump, fitted_unit, fitted, ppm, residual_allowed;
+    integer cycles, settling, chosen, gain;
+    logic [31:0] status;
+    start_case($sformatf("trim with a %.2f ns window at %.3f", window, ratio_value));
+    chosen = band_for_both(ratio_value);
+    power_up(window, 0.1, -1);
+    start_loop(ratio_value, mode_of(1, chosen, 0, 177));
+    wait_first_lock(4000);
+    lock_losses = 0;
+    watch_lock = 1;
+    wait_ready(16000, cycles, status);
+    watch_lock = 0;
+    check(status[3], $sformatf("the sequencer did not finish within %0d cycles, status %h", cycles, status));
+    check(lock_losses == 0, $sformatf("lock lost %0d times between the first lock and the end of the trim", lock_losses));
+    settle(3000, settling, status);
+    check(status[3] && status[0], $sformatf("no lock %0d cycles after fractional mode started, status %h",
+                                            settling, status));
+    check(!status[2], "trim failed");
+    gain = status[23:16];
+    check(gain != 128 && gain != 255, $sformatf("trim %0d at a range end", gain));
+
+    // Run fractional with every watch armed
+    lock_losses = 0;
+    watch_lock = 1;
+    ratio_low = 7;
+    ratio_high = 19;
+    ratio_min = 99;
+    ratio_max = 0;
+    watch_ratio = 1;
+    start_unit_watch();
+    start_charge_watch();
+    fork
+      measure_frequency(ratio_value, run_cycles, ppm);
+      watch_code(run_cycles);
+    join
+    watch_ratio = 0;
+    watch_charge = 0;
+    watch_lock = 0;
+    end_unit_watch(run_cycles / 2);
+
+    fitted_pump = pump_error_sum / pump_error_square;
+    fitted_unit = -dac_code_sum / dac_code_square;
+    fitted = 256.0 * fitted_pump * T_REF / (8.0 * $floor(ratio_value) * fitted_unit);
+    check(lock_losses == 0, $sformatf("lock lost %0d times", lock_losses));
+    check(magnitude(ppm) <= 100.0, $sformatf("%.1f ppm over the fractional run", ppm));
+    check(magnitude(gain - fitted) <= 0.05 * fitted, $sformatf("trim %0d against %.1f fitted", gain, fitted));
+    residual_allowed = 6.0 * 1000.0 * fitted_unit;
+    check(residual_largest <= residual_allowed, $sformatf("residual charge up to %.1f fC, a wrap of the code leaves about 32 units",
+                                                         residual_largest));
+    $display("  trim %0d (g = %.3f), fitted %.1f from %.2f uA and %.2f fC a code (%.1f %%), %.1f ppm",
+             gain, gain / 256.0, fitted, 1e3 * fitted_pump, 1e3 * fitted_unit, 100.0 * (gain - fitted) / fitted, ppm);
+    $display("  code %0d to %0d in the datapath, %0d to %0d at the DAC, ratio %0d to %0d, largest residual %.1f fC over %0d cycles",
+             internal_low, internal_high, code_low, code_high, ratio_min, ratio_max, residual_largest, charge_cycles);
+    $display("  ready after %0d cycles, locked at N.f %0d cycles later", cycles, settling);
+    $display("figure trim_%0dps_%0d = %0d", $rtoi(1000.0 * window), $rtoi(1000.0 * ratio_value), gain);
+    end_case();
+  endtask
+
+  // A calibration that cannot succeed
+  task case_trim_fails(input string why, input real window, input integer stuck);
+    real ratio_value, ppm;
+    integer cycles, chosen;
+    logic [31:0] status;
+    start_case($sformatf("calibration that cannot succeed, %s", why));
+    ratio_value = 12.0;
+    chosen = band_for_both(ratio_value);
+    power_up(window, 0.1, stuck);
+    start_loop(ratio_value, mode_of(1, chosen, 0, 177));
+
+    // Watch the lock from its first assertion
+    wait_first_lock(4000);
+    lock_losses = 0;
+    watch_lock = 1;
+    wait_ready(16000, cycles, status);
+    wait_cycles(500);
+    read_register(STATUS, status);
+    watch_lock = 0;
+    check(status[3], "the sequencer did not finish");
+    check(status[2], $sformatf("no fail flag, trim %0d", status[23:16]));
+    check(status[0] && lock_losses == 0, $sformatf("lock lost %0d times, status %h", lock_losses, status));
+    measure_frequency(ratio_value, 50, ppm);
+    check(magnitude(ppm) <= 100.0, $sformatf("%.1f ppm after the failed trim", ppm));
+    $display("  status %h, trim %0d, fail flag %0d, lock losses %0d, %.1f ppm", status, status[23:16], status[2],
+             lock_losses, ppm);
+    end_case();
+  endtask
+
+  // Alternating writes across an integer
+  task case_word_changes;
+    logic [31:0] status, held;
+    start_case("alternating writes of 16.0 and 15.999");
+    lock_at(15.999, 8000, status);
+    lock_losses = 0;
+    watch_lock = 1;
+    ratio_low = 7;
+    ratio_high = 19;
+    ratio_min = 99;
+    ratio_max = 0;
+    watch_ratio = 1;
+    for (int i = 0; i < 200; i++) begin
+      write_register(WORD, word_of((i % 2) ? 15.999 : 16.0));
+      wait_cycles(1 + i % 37);
+    end
+    wait_cycles(100);
+    watch_ratio = 0;
+    watch_lock = 0;
+    read_register(WORD, held);
+    check(held == word_of(15.999), $sformatf("word %h held after the writes", held));
+    check(lock_losses == 0, $sformatf("lock lost %0d times", lock_losses));
+    $display("  ratio %0d to %0d over the writes, lock losses %0d", ratio_min, ratio_max, lock_losses);
+    end_case();
+  endtask
+
+  // Refused register values
+  task refuse(input logic [2:0] where, input logic [31:0] value, input integer flag, input string what);
+    logic [31:0] value_before, value_after, status;
+    read_register(where, value_before);
+    write_register(where, value);
+    wait_cycles(20);
+    read_register(where, value_after);
+    read_register(STATUS, status);
+    check(value_after == value_before, $sformatf("%s: held value moved from %h to %h", what, value_before, value_after));
+    check(status[flag], $sformatf("%s: flag %0d not set", what, flag));
+    check(status[0], $sformatf("%s: lock dropped", what));
+    write_register(STATUS, 32'h1 << flag);
+    read_register(STATUS, status);
+    check(!status[flag], $sformatf("%s: flag %0d not cleared", what, flag));
+  endtask
+
+  task case_refused;
+    logic [31:0] status;
+    real ppm;
+    start_case("refused register values");
+    lock_at(12.5, 8000, status);
+    lock_losses = 0;
+    watch_lock = 1;
+    refuse(WORD, word_of(16.5), 4, "word 16.5");
+    refuse(WORD, word_of(9.9), 4, "word 9.9");
+    refuse(WORD, word_of(16.0) | 32'h0000_0001, 4, "word just above 16.0");
+    refuse(WORD, word_of(12.5) | 32'h8000_0000, 4, "word with bit 31 set");
+    for (int entry = 0; entry < 7; entry++)
+      refuse(PUMP, PUMP_TABLE & ~(32'hf << (4 * entry)), 5, $sformatf("pump table with entry %0d zero", entry));
+    measure_frequency(12.5, 50, ppm);
+    watch_lock = 0;
+    check(lock_losses == 0, $sformatf("lock lost %0d times", lock_losses));
+    check(magnitude(ppm) <= 100.0, $sformatf("%.1f ppm after the refused writes", ppm));
+    $display("  lock losses %0d, %.1f ppm", lock_losses, ppm);
+    end_case();
+  endtask
+
+  // Residual charge of each compared cycle, in order
+  real residual_log [0:4095];
+  integer residual_count = 0;
+  integer watch_residual = 0;
+
+  always @(twin.reference_cycle)
+    if (watch_residual && twin.cycle_compared == 1 && residual_count < 4096) begin
+      residual_log[residual_count] = 1000.0 * (twin.cycle_pump_charge + twin.cycle_dac_charge);
+      residual_count++;
+    end
+
+  function real kept_phase();
+    kept_phase = $signed(dut.kept_phase) / 1048576.0;
+  endfunction
+
+  function real remainder_of(input real value);
+    remainder_of = value - $floor(value + 0.5);
+  endfunction
+
+  // Standby and wake with a chosen kept phase
+  task case_standby(input string which, input real ratio_value);
+    logic [31:0] status, mode;
+    real kept, remainder, baseline, after_wake, pump, period, expected, tolerance, ppm;
+    integer attempts, edges, found, relock, held;
+    start_case($sformatf("standby with %s", which));
+    lock_at(ratio_value, 8000, status);
+    mode = mode_of(1, band_for_both(ratio_value), 1, trim_value_for(5.0));
+
+    // Enter standby until the kept phase is the one wanted
+    // The last attempt stays asleep whatever it kept, so that the rest of the case still runs.
+    found = 0;
+    attempts = 0;
+    while (!found && attempts < 40) begin
+      attempts++;
+      residual_count = 0;
+      watch_residual = 1;
+      wait_cycles(64);
+      watch_residual = 0;
+      baseline = 0.0;
+      for (int k = 0; k < residual_count; k++)
+        baseline += residual_log[k];
+      baseline = baseline / ((residual_count > 0) ? residual_count : 1);
+      if (which == "the largest phase error") begin
+        wait_cycles(1 + attempts % 7);
+      end else begin
+        for (int edge_count = 0; edge_count < 5000; edge_count++) begin
+          @(posedge clk_div);
+          #0.01;
+          remainder = remainder_of(kept_phase());
+          if ((which == "a remainder near +0.5") ? (remainder > 0.49) : (remainder < -0.47 && remainder > -0.48))
+            break;
+        end
+      end
+      write_register(MODE, mode | 32'h2);
+      for (int wait_count = 0; wait_count < 100 && vco_en !== 1'b0; wait_count++)
+        @(negedge ref_pfd);
+      wait_cycles(4);
+      kept = kept_phase();
+      remainder = remainder_of(kept);
+      if (which == "a remainder near +0.5")
+        found = remainder >= 0.45;
+      else if (which == "a remainder near -0.5")
+        found = remainder <= -0.45;
+      else
+        found = magnitude(kept) >= 1.5;
+      if (!found && attempts < 40) begin
+        write_register(MODE, mode);
+        wait_ready(2000, relock, status);
+      end
+    end
+    check(found, $sformatf("no standby entry with %s in %0d attempts", which, attempts));
+
+    // Stay asleep for 1 us
+    edges = twin.divider_edges;
+    held = 0;
+    repeat (50) begin
+      @(negedge ref_pfd);
+      #0.01;
+      held += (vco_en === 1'b0 && rstb === 1'b0 && iso === 1'b1 && isob === 1'b0 && pump_en === 1'b0
+               && clear === 1'b1 && wen === 1'b0);
+    end
+    check(held == 50, $sformatf("loop controls not held in standby in %0d of 50 cycles", 50 - held));
+    check(twin.divider_edges == edges, $sformatf("%0d divider edges in standby", twin.divider_edges - edges));
+
+    // Wake and follow the first comparisons
+    residual_count = 0;
+    watch_residual = 1;
+    lock_losses = 0;
+    write_register(MODE, mode);
+    for (int wait_count = 0; wait_count < 100 && residual_count < 3; wait_count++)
+      @(twin.reference_cycle);
+    check(residual_count >= 3, "no comparison after the wake");
+    after_wake = (residual_log[0] + residual_log[1] + residual_log[2]) / 3.0;
+    mark_phase();
+    relock = 1;
+    while (dut.lock !== 1'b1 && relock < 500) begin
+      @(twin.reference_cycle);
+      relock++;
+    end
+    watch_residual = 0;
+    check(dut.lock === 1'b1, $sformatf("no lock within %0d cycles of the wake", relock));
+
+    // The first comparisons see only the ring's start-up, because the remainder stays in the code
+    // Three codes are in the datapath's pipeline when the ring stops, so three comparisons are judged.
+    pump = 1000.0 * twin.i_pump * (twin.pump_code + 1);
+    period = T_REF / ratio_value;
+    expected = baseline + pump * twin.start_delay;
+    tolerance = 0.25 * pump * period;
+    check(magnitude(after_wake - expected) <= tolerance,
+          $sformatf("first three comparisons leave %.1f fC against %.1f fC for the start-up delay, %.1f fC allowed",
+                    after_wake, expected, tolerance));
+
+    // Frequency from 1.5 us to 2.5 us after the wake
+    wait_cycles(75 - relock > 0 ? 75 - relock : 0);
+    watch_lock = 1;
+    measure_frequency(ratio_value, 50, ppm);
+    wait_cycles(300);
+    watch_lock = 0;
+    check(lock_losses == 0, $sformatf("lock lost %0d times after the wake", lock_losses));
+    check(magnitude(ppm) <= 100.0, $sformatf("%.1f ppm from 1.5 us to 2.5 us after the wake", ppm));
+    $display("  kept phase %.4f (remainder %+.4f) after %0d attempts, lock %0d cycles after the wake, %.1f ppm",
+             kept, remainder, attempts, relock, ppm);
+    $display("  residual of the first comparisons %.1f, %.1f and %.1f fC, mean %.1f fC, %.1f fC expected",
+             residual_log[0], residual_log[1], residual_log[2], after_wake, expected);
+    end_case();
+  endtask
+
+  // Rotation over a long fractional run
+  task case_rotation;
+    logic [31:0] status;
+    start_case("barrel shifter over a long fractional run");
+    lock_at(12.3456, 8000, status);
+    start_unit_watch();
+    wait_cycles(8000);
+    end_unit_watch(7900);
+    end_case();
+  endtask
+
+  // Run every case, or the group named by +only=
+  string only = "";
+
+  function bit chosen_group(input string name);
+    chosen_group = (only == "" || only == name);
+  endfunction
+
+  task run_cases;
+    void'($value$plusargs("only=%s", only));
+    if (chosen_group("rotation")) case_rotation();
+    if (chosen_group("words")) case_word_changes();
+    if (chosen_group("refused")) case_refused();
+    if (chosen_group("trim")) begin
+      case_trim(3.75, 10.001, 1500);
+      case_trim(3.75, 15.999, 1500);
+      case_trim(5.0, 12.3, 1500);
+      case_trim(6.25, 13.7, 1500);
+    end
+    if (chosen_group("fails")) begin
+      case_trim_fails("gain above its range (3.07 ns window)", 3.07, -1);
+      case_trim_fails("gain below its range (7.91 ns window)", 7.91, -1);
+      case_trim_fails("sampler stuck", 5.0, 1);
+    end
+    if (chosen_group("coldstart")) begin
+      case_trim_band(10.98);
+      case_trim_band(13.999);
+    end
+    if (chosen_group("standby")) begin
+      case_standby("a remainder near +0.5", 12.002);
+      case_standby("a remainder near -0.5", 12.002);
+      case_standby("the largest phase error", 15.99);
+    end
+    if (chosen_group("bands")) case_band_boundaries();
+  endtask

@@ -1,0 +1,169 @@
+# Logic bench readers and measurements
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+GOOD = """logic bench: twin on the vco bench's tt table
+case rotation
+  units over 10 windows
+case rotation: 12 checks, 0 failures
+case trim at 10.001
+FAIL trim at 10.001: lock lost 1 times
+figure trim_3750ps_10001 = 234
+case trim at 10.001: 7 checks, 1 failures
+logic bench: 19 checks, 1 failures
+logic bench done
+"""
+
+
+def test_cases_read():
+    checks, failures, cases, figures = logic.parse_cases(GOOD)
+    assert (checks, failures) == (19, 1)
+    assert cases == [("rotation", 12, 0), ("trim at 10.001", 7, 1)]
+    assert figures == {"trim_3750ps_10001": 234.0}
+
+
+@pytest.mark.parametrize("broken", [
+    "",
+    GOOD.replace("logic bench done\n", ""),
+    GOOD.replace("logic bench: 19 checks, 1 failures\n", ""),
+    GOOD.replace("19 checks", "20 checks"),
+    GOOD.replace("19 checks, 1 failures", "19 checks, 0 failures"),
+    GOOD.replace("case rotation: 12 checks, 0 failures\n", ""),
+    GOOD.replace("FAIL trim at 10.001: lock lost 1 times\n", ""),
+    GOOD.replace("FAIL trim at 10.001", "FAIL rotation"),
+    GOOD.replace("case rotation: 12 checks", "case rotation: 0 checks").replace("19 checks", "7 checks"),
+    GOOD.replace("case trim at 10.001\n", "case rotation\n", 1),
+    GOOD + "logic bench: 19 checks, 1 failures\n",
+])
+def test_broken_log_fails(broken):
+    with pytest.raises(logic.BenchError):
+        logic.parse_cases(broken)
+
+
+def test_divider_delay_known():
+    # Divider edges 34 ps after every sixteenth oscillator edge
+    osc = np.arange(400) * 1.25e-9 + 0.3e-9
+    div = osc[2::16] + 34e-12
+    assert logic.divider_delay(osc, div, 1e-6) == pytest.approx(34e-12, abs=1e-15)
+
+
+def test_divider_delay_takes_the_edge_before():
+    # An oscillator edge just after the divider edge must not be taken
+    osc = np.arange(400) * 1.25e-9
+    div = osc[5::16] + 1.2e-9
+    assert logic.divider_delay(osc, div, 1e-6) == pytest.approx(1.2e-9, abs=1e-15)
+
+
+def test_divider_delay_needs_edges():
+    osc = np.arange(10) * 1.25e-9
+    with pytest.raises(logic.BenchError):
+        logic.divider_delay(osc, osc[[3, 5]] + 30e-12, 1e-6)
+    with pytest.raises(logic.BenchError):
+        logic.divider_delay(osc, np.array([0.5e-9, 3.0e-9, 6.5e-9, 9.0e-9]), 1e-6)
+
+
+def pairs(errors, start=154.7e-9):
+    reference = start + 20e-9 * np.arange(len(errors))
+    return np.column_stack([reference, reference + np.asarray(errors)])
+
+
+@pytest.mark.parametrize("where", [0, 2])
+def test_phase_difference_known(where):
+    # 50 ps off a 500 ps peak is 10 %, wherever the worst cycle lies
+    model = [-500e-12, 200e-12, -100e-12]
+    twin = list(model)
+    twin[where] += 50e-12
+    assert logic.phase_difference_pct(pairs(model), pairs(twin)) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_phase_difference_uses_the_model_peak():
+    # The twin's larger peak must not dilute the difference
+    model = [-250e-12, 100e-12]
+    twin = [-500e-12, 100e-12]
+    assert logic.phase_difference_pct(pairs(model), pairs(twin)) == pytest.approx(100.0, rel=1e-9)
+
+
+def test_phase_difference_needs_the_same_edges():
+    with pytest.raises(logic.BenchError):
+        logic.phase_difference_pct(pairs([1e-10, 2e-10]), pairs([1e-10, 2e-10], start=174.7e-9))
+    with pytest.raises(logic.BenchError):
+        logic.phase_difference_pct(pairs([0.0, 0.0]), pairs([1e-10, 0.0]))
+
+
+def test_comparisons_pair_nearest_edges():
+    reference = 14.7e-9 + 20e-9 * np.arange(5)
+    divider = reference + np.array([-0.5e-9, 0.2e-9, 1.5e-9, -2.0e-9, 0.1e-9])
+    found = logic.comparisons(reference, np.concatenate([divider, divider + 9e-9]), 30e-9)
+    assert len(found) == 4
+    assert np.allclose(found[:, 1] - found[:, 0], [0.2e-9, 1.5e-9, -2.0e-9, 0.1e-9])
+
+
+def test_twin_lines_read_and_fail():
+    text = "cycle 14.700000 11.5 0.9\ncompare 1 154.7 154.2 0.9\ncycle 34.700000 27.49 0.9\n"
+    assert logic.twin_lines(text, "cycle", 3).shape == (2, 3)
+    with pytest.raises(logic.BenchError):
+        logic.twin_lines(text.replace("11.5", "x"), "cycle", 3)
+    with pytest.raises(logic.BenchError):
+        logic.twin_lines("cycle 14.7 11.5\n", "cycle", 3)
+
+
+@pytest.mark.parametrize("ppm", [0.0, 100.0, -250.0])
+def test_twin_frequency_error_known(ppm):
+    f_target = 15.99 * 50e6
+    times = 14.7 + 20.0 * np.arange(10)
+    phases = -0.25 + f_target * (1 + ppm * 1e-6) * times * 1e-9
+    middle, error = logic.twin_frequency_error(np.column_stack([times, phases, np.zeros(10)]), f_target)
+    assert np.allclose(error, ppm, atol=1e-6)
+    assert middle[0] == pytest.approx(24.7e-9)
+
+
+def test_twin_frequency_error_out_of_order():
+    cycles = np.array([[34.7, 27.5, 0.9], [14.7, 11.5, 0.9]])
+    with pytest.raises(logic.BenchError):
+        logic.twin_frequency_error(cycles, 8e8)
+
+
+def test_model_deck_sets_the_step(monkeypatch, tmp_path):
+    deck = logic.model_deck()
+    assert ".param cancel=1 tstep=10u tstop=1.4e-06" in deck
+    assert "tcompare=1.5e-07" in deck and "tlate=5e-10" in deck
+    assert f".include {ROOT / 'model' / 'behavioural.sp'}" in deck
+    assert deck.count(".control") == 1 and "set num_threads=1" in deck
+
+    # A deck without one of the parameters must fail
+    (tmp_path / "model").mkdir()
+    text = (ROOT / "model" / "loop_model.sp").read_text().replace(".param tcompare=150n", "")
+    (tmp_path / "model" / "loop_model.sp").write_text(text)
+    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    with pytest.raises(logic.BenchError):
+        logic.model_deck()
+
+
+def test_refused_values_case_runs(tmp_path):
+    # Run one short case of the testbench in Icarus and read its log
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not found"
+    build = tmp_path / "cases.vvp"
+    sources = [str(ROOT / "tb" / "logic_tb.sv"), str(ROOT / "model" / "loop_twin.sv")]
+    sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "logic_tb", "-o", str(build)]
+                              + sources, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    print("running the refused-values case", flush=True)
+    run = subprocess.run(["vvp", "-n", str(build), "+only=refused"], capture_output=True, text=True)
+    print(run.stdout, flush=True)
+    assert run.returncode == 0
+    checks, failures, cases, _ = logic.parse_cases(run.stdout)
+    assert [name for name, _, _ in cases] == ["refused register values"]
+    assert checks >= 40 and failures == 0

@@ -1,0 +1,88 @@
+# Logic bench
+
+The logic bench (`benches/logic.py`, bench `logic` of `signoff/pll.toml`) closes the band search, lock detection, trim and standby of `pll_logic` around a per-cycle twin of the behavioural loop model, and prints `failures` and `checks` for the rows logic_bench and logic_checks. It has no corners, because it simulates the RTL around the model and no process, supply or temperature enters it. A trim takes 4096 cycles and a cold start over 10,000, far more than the ngspice model gives in minutes (about 30 s of CPU per microsecond), so the cases run in Icarus around `model/loop_twin.sv`. In the same run the bench checks the twin against the ngspice model on a phase step.
+
+## The twin
+
+`loop_twin` is a SystemVerilog module that drives the logic's clocks and detector inputs with edges at real times and reads the logic's loop outputs. Between two events that change a current, every current into out is constant, so the filter state moves in closed form. The node voltages of C2, C1 and C3 are split into the modes of the RC network (the network is symmetric once scaled by the square root of each capacitance, so its modes are real), and each mode decays or integrates on its own. The oscillator's phase is the integral of its frequency along that trajectory, with the band curve linearised at the start of each span, and a divider edge is found where the phase reaches the ratio latched at the previous edge. Each reference cycle holds about six spans.
+
+| Part | Model | Values and where they come from |
+|---|---|---|
+| Reference and delay line | ref_in, ref_pfd at half the window, window from ref_in for W | 20 ns; W = 5 ns or the case's window |
+| Detector | tri-state, reset 250 ps after the later edge, clear holds it idle | treset of the pfd model |
+| Pump | (code + 1) × 10 µA × up or down scale while up or dn is high | design value, scales 1 |
+| DAC | (16 − units) × 7.25 µA while the window is open and wen is high | design value |
+| Headroom | the pumpdac model's switch factor at the voltage of out | `model/behavioural.sp` |
+| Filter | R1 6.5 kΩ, C1 77.5 pF, C2 7.7 pF, R3 4.8 kΩ, C3 0.83 pF, iso opens R1, preset ties out to vmid through 100 Ω | `spice/filter.sp` as fitted at tt by model_peaking, the gon of the behavioural filter |
+| Oscillator | each band's curve through vctrl 0.5, 0.9 and 1.3 V, linear between and beyond the points, floor 10 MHz | `signoff sim signoff/pll.toml vco --corner tt` on the schematic (fmin 275.7 MHz, fmax 1468.6 MHz) |
+| Ring restart | the first divider edge comes 0.3 ns after the release | estimate, and the wake checks allow for it by name |
+| Divider | output rises at the oscillator edge that ends the latched ratio, high for three periods, ratios below 4 counted as faults | behavioural divider |
+| Sampler | divider output sampled 100 ps after ref_pfd, or held at 0 or 1 | offset of the review's trim case |
+
+The twin runs the band table unless you set `linear_law`, which gives the f0 + kvco (vctrl − v0) law of `model/vco.va` for the comparison with the model. No pulsed pump and DAC bench is in the tree yet, so the pump and DAC are design values. Once one is, set `up_scale`, `dn_scale` and `source_scale` from it.
+
+## Phase step against the model
+
+The bench runs `model/loop_model.sp` once in ngspice (with `model/behavioural.sp`, `model/vco.va` through OpenVAF and the datapath through d_cosim), with its own reference placed 0.5 ns late at the first comparison (150 ns), N.f = 15.99, g = 177, cancellation on and no word step, for 1.4 µs. The twin runs the same datapath (`pll_datapath`) from the same reset and start-up in `tb/logic_step_tb.sv`, with the model's law and a divider delay taken from the model's own run (the divider edge against the oscillator edge before it). Two responses are compared over the 63 comparisons after the step: the phase error of every comparison, against the model's largest (about 1.9 ns, mostly the modulator's own pattern), and the oscillator's frequency error over every reference cycle, against the model's largest, as the loop bench compares the model with the transistors. `twin_step_error_pct` is the larger of the two, and it counts as one check that fails above 10 %.
+
+| Figure | Value | Run |
+|---|---|---|
+| twin_step_phase_error_pct | 0.47 % (8.9 ps of 1891 ps) | `signoff sim` of the logic bench, model against twin |
+| twin_step_frequency_error_pct | 1.32 % of 6109 ppm | same run |
+| twin_step_error_pct | 1.32 % | same run |
+| model divider delay | 34.4 ps | same run, behavioural divider |
+
+## Testbench
+
+`tb/logic_tb.sv` connects `pll_logic` to the twin through the din and dout map of the Registers guide, and `tb/logic_cases.sv` holds the cases. Every case starts from power-up with vctrl, out and C1 at 0 V, releases rst_n, and drives the logic only through its register port on ref_pfd, as software would. It reads STATUS for the sequencer's progress and looks inside the logic only for the lock detector's output (for every loss of lock, not just the ones a STATUS read would catch), the datapath's six-bit code and the kept phase error. Every observation is one check: each ratio taken by the divider in the runs that bound it, each window's enables in the rotation watch, each clk_div cycle's code, and each verdict of a case. Pass `+only=GROUP` to vvp to run one group (rotation, words, refused, trim, fails, coldstart, standby, bands).
+
+| Case | What it runs | What it checks |
+|---|---|---|
+| barrel shifter | 8000 cycles at 12.3456, band and trim given | every window enables one run of units that starts where the last one ended, every unit used within one of the others |
+| alternating writes | lock at 15.999, then 200 writes of 16.0 and 15.999 at gaps of 1 to 37 cycles (R15) | every ratio taken by the divider within 7 to 19, no loss of lock, the last word held |
+| refused values | lock at 12.5, then words 16.5, 9.9, just above 16.0 and with bit 31 set, and pump tables with each entry zero | value held, STATUS[4] or [5] set and cleared by a write of 1, lock kept, frequency within 100 ppm |
+| trim | 3.75 ns window at 10.001 and 15.999, 5 ns at 12.3, 6.25 ns at 13.7, sampler 100 ps late, band given (R4, R5) | no loss of lock from the first lock to the end of the trim, no fail flag, g not 128 or 255, then 1500 fractional cycles: g within 5 % of the g fitted from the twin's pump and DAC charges, datapath code within −16 to +16, no residual charge above six units (a wrapped code leaves about 32), every ratio within 7 to 19, rotation, no loss of lock, frequency within 100 ppm |
+| calibration that cannot succeed | N = 12 with a 3.07 ns window (g wanted 1.12), a 7.91 ns window (0.44), and the sampler stuck high | fail flag, no loss of lock from the first lock to 500 cycles after the trim, frequency within 100 ppm |
+| cold start | 10.98 and 13.999, every step of the sequence (S2) | two band searches, the first for N × 50 MHz and the second for N.f, each ending in the band nearest its target, vctrl within 0.5 to 1.3 V during the trim and at N.f, trim within 5 % of its target, frequency within 100 ppm |
+| standby | 12.002 entered with the kept remainder near +0.5 and near −0.5, and 15.99 with a kept phase of 1.5 or more (S3, R6) | loop controls held and no divider edge over 1 µs asleep; after the wake, lock again, the first three comparisons leave the charge of the ring's start-up and no more (within a quarter VCO period), no loss of lock, frequency within 100 ppm from 1.5 µs to 2.5 µs |
+| band boundaries | a cold start 1 % below and 1 % above each decision point between bands that lies in 500 to 800 MHz, trim given (S4) | the nearer band kept, no band fail, vctrl within 0.5 to 1.3 V, frequency within 100 ppm |
+
+The cases that start in lock give the band (MODE[2]) and g (MODE[8]), so the loop closes in fractional mode at once. The band boundary cases give g only, so each runs the search for N.f. The trim cases give the band, so after the trim the fraction reaches the datapath as a word change, which the loop takes as a frequency step. Each case then waits 300 cycles and for lock again before it watches anything (see the note Lock reported while the loop slews to N.f).
+
+## Results
+
+These figures come from `signoff sim signoff/pll.toml logic --corner tt` with the present RTL, twin and model (Icarus and ngspice, no kit models).
+
+| Case | Result |
+|---|---|
+| barrel shifter | 8000 windows, each unit used 3999 or 4000 times, every run where expected |
+| alternating writes | ratio 13 to 19, no loss of lock |
+| refused values | 48 checks pass, 4.6 ppm after the writes |
+| trim 3.75 ns at 10.001 | g 235 against 235.4 fitted, code −14 to 14, largest residual 50.0 fC, lock lost once in the fractional run (see the note Lock lost in fractional mode at a short window) |
+| trim 3.75 ns at 15.999 | g 235 against 235.4, code −13 to 13, largest residual 50.9 fC |
+| trim 5 ns at 12.3 | g 176 against 176.6, code −11 to 11 |
+| trim 6.25 ns at 13.7 | g 143 against 141.2 (+1.2 %), code −9 to 8 |
+| 3.07 ns, 7.91 ns, sampler stuck | fail flag with g at 255, at 128 and at its start value 177, no loss of lock |
+| cold start 10.98 | bands 5 for 500 MHz and 6 for 549 MHz, vctrl 0.964 V during the trim and 0.941 V at N.f, g 176 |
+| cold start 13.999 | bands 8 and 9, vctrl 0.794 V and 0.671 V, g 177 |
+| standby | the first three comparisons leave −58.1, 125.7 and 124.2 fC against 36.5, 36.5 and 45.5 fC for the start-up delay, so all three cases fail (see the note Wake remainder missing from the first three codes); lock again after 106, 299 and 79 cycles, within 10 ppm afterwards |
+| band boundaries | the nearer band in all 10 cold starts, vctrl 0.708 to 1.081 V |
+
+In all, 30,366 checks and 4 failures: one loss of lock and three wake remainders. The trim values are also printed as figures (`trim_3750ps_10001` and so on). The fitted pump slope equals its design value exactly (100, 150, 120 and 130 µA), because the twin's pump has no nonlinearity, and the unit charge is 7.25 µA × W.
+
+The bench took 63 s of wall time with two processes: the cases took 62 s of CPU in vvp and the model's phase step 49 s of CPU in ngspice, run side by side on a loaded machine. The twin's phase step takes well under a second.
+
+With the planted fault `pointer_held` (`tests/faults/pointer_held.patch`, the rotation pointer held in `rtl/dwa.sv`) and applied to a copy of the tree, the same command printed `failures = 13135`, 7552 of them in the barrel shifter case, against 4 without it. The fault cannot count as caught while the row fails on the unpatched design.
+
+## Limits
+
+- The pump and DAC are linear and matched. The nonlinearity that the pulsed deck shows (see the note Peaking and bandwidth bench) is not in the twin.
+- The oscillator has no start-up transient beyond its fixed delay, no supply pushing and no noise.
+- The window and ref_pfd scale together, as the delay line's taps do.
+- Only the typical table of the vco bench is used. A band search at the corners would need their tables.
+
+## Failures met
+
+- **Charge split across cycles.** The first twin closed each reference cycle when the window opened. With a 3.75 ns window at 10.001 a divider edge can come up to 4 ns before ref_pfd, before the window opens, so part of its pump pulse was booked to the cycle before, and the fitted pump current came out at 89.8 µA for 100. The cycle now closes on the falling edge of ref_pfd, midway between comparisons, and the fit gives 100.0 µA.
+- **Reset from time zero.** The phase step testbench first held rst_n low from time zero, so the datapath's asynchronous resets saw no edge and every output stayed x. The testbench now raises rst_n at time zero and pulls it low 0.1 ns later.
+- **Speed.** The first twin evaluated every mode in real arrays at every event and took about 1.4 ms of CPU a reference cycle in its phase step testbench. It now keeps the modes in scalars, ends a span only where a current changes and reads the logic's outputs only after the edges that can move them. The cases run about 125,000 reference cycles in 62 s of CPU, about 0.5 ms a cycle with the whole logic.

@@ -534,3 +534,156 @@ def pump_current_for_code(fits, code):
     currents = np.array([fits[key].current for key in fits])
     slope, offset = np.polyfit(steps, currents, 1)
     return float(slope * (code + 1) + offset)
+
+
+# Word and phase steps
+
+def frequency_error(loop, ratio_step, cycles):
+    """Relative frequency error of each reference period after a ratio step dN (signed).
+
+    The error is the output less its new target, as a fraction of the output
+    frequency, so a step up starts negative.
+    """
+    return ratio_step / loop.ratio * (frequency_step(loop, cycles) - 1)
+
+
+def _first_period_from(loop, time):
+    time = float(time)
+    if not math.isfinite(time) or time < 0:
+        raise LinearError(f"time = {time!r} must be zero or positive and finite")
+    return max(int(math.ceil(time / loop.period - 1e-9)) - 1, 0)
+
+
+def error_after(loop, ratio_step, time, cycles=None):
+    """Largest relative frequency error in magnitude over the reference periods
+    that end at or after time (s) following a ratio step dN."""
+    first = _first_period_from(loop, time)
+    cycles = first + 1000 if cycles is None else int(cycles)
+    if cycles <= first:
+        raise LinearError(f"{cycles} cycles end before {time * 1e6:g} us")
+    return float(np.max(np.abs(frequency_error(loop, ratio_step, cycles)[first:])))
+
+
+def phase_step_frequency_error(loop, step_time, cycles):
+    """Relative frequency error of each reference period after the reference
+    moves late by step_time (s)."""
+    cycles = int(cycles)
+    if cycles < 2:
+        raise LinearError("phase_step_frequency_error needs two or more cycles")
+    divided = 1 - phase_step(loop, cycles + 1)
+    return -step_time / loop.period * np.diff(divided)
+
+
+def phase_settling_time(loop, step_time, tolerance, cycles=2000):
+    """Time in s after a reference phase step of step_time (s) until the
+    frequency error stays within tolerance (a fraction of the output frequency)."""
+    tolerance = _positive("tolerance", tolerance)
+    error = np.abs(phase_step_frequency_error(loop, step_time, cycles))
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == cycles - 1:
+        raise LinearError(f"not settled to {tolerance:g} in {cycles} cycles")
+    return float((outside[-1] + 1) * loop.period)
+
+
+def spread_peaking_db(loop, scales=(0.75, 1.0, 1.25)):
+    """Worst sampled peaking in dB with the pump current scaled by each of scales,
+    and the scale where it occurs."""
+    scales = [_positive("scale", scale) for scale in scales]
+    if not scales:
+        raise LinearError("no pump scale to judge")
+    worst, index = worst_peaking(loop.scaled(icp=loop.icp * scale) for scale in scales)
+    return worst, scales[index]
+
+
+# Pump table register
+
+TABLE_RATIOS = range(10, 17)
+
+
+def pump_table_word(codes):
+    """PUMP register value for the codes of N = 10 to 16, in that order."""
+    codes = list(codes)
+    if len(codes) != len(TABLE_RATIOS):
+        raise LinearError(f"the pump table holds {len(TABLE_RATIOS)} codes, not {len(codes)}")
+    word = 0
+    for index, code in enumerate(codes):
+        if code != int(code) or not 1 <= code <= 15:
+            raise LinearError(f"pump code {code!r} for N = {TABLE_RATIOS[index]} is not 1 to 15")
+        word |= int(code) << (4 * index)
+    return word
+
+
+def pump_table_codes(word):
+    """Codes of N = 10 to 16 held in a PUMP register value."""
+    word = int(word)
+    if not 0 <= word < 1 << (4 * len(TABLE_RATIOS)):
+        raise LinearError(f"PUMP value {word:#x} has bits above [27:0] set")
+    codes = [(word >> (4 * index)) & 0xF for index in range(len(TABLE_RATIOS))]
+    if 0 in codes:
+        raise LinearError(f"PUMP value {word:#x} holds a zero entry, which the register refuses")
+    return codes
+
+
+def steadiest_code(figures, peaking_limit, error_limit):
+    """Pump code with the lowest worst-corner peaking among those that hold both limits.
+
+    figures maps each code to a list of (peaking in dB, error) pairs, one for
+    each corner. A code holds when its worst peaking is at most peaking_limit
+    and its worst error at most error_limit. A tie goes to the lower code.
+    Returns None when no code holds.
+    """
+    if not figures:
+        raise LinearError("no pump code to choose from")
+    best, best_peaking = None, None
+    for code in sorted(figures):
+        pairs = list(figures[code])
+        if not pairs:
+            raise LinearError(f"pump code {code} has no corner")
+        values = np.array(pairs, dtype=float)
+        if values.ndim != 2 or values.shape[1] != 2 or not np.all(np.isfinite(values)):
+            raise LinearError(f"pump code {code}: figures must be finite (peaking, error) pairs")
+        peaking, error = np.max(values[:, 0]), np.max(values[:, 1])
+        if peaking <= peaking_limit and error <= error_limit and (best is None or peaking < best_peaking):
+            best, best_peaking = code, peaking
+    return best
+
+
+# Cancellation range
+
+FRACTION_BITS = 20
+
+
+def mash_phase_error(fraction, cycles):
+    """Accumulated phase error of a MASH 1-1-1 on a 20-bit fraction word, in VCO
+    periods, one value a cycle (the sum of y - f up to that cycle)."""
+    fraction = int(fraction)
+    cycles = int(cycles)
+    full = 1 << FRACTION_BITS
+    if not 0 <= fraction < full:
+        raise LinearError(f"fraction {fraction} is not a 20-bit word")
+    if cycles < 1:
+        raise LinearError("mash_phase_error needs one or more cycles")
+    sums = [0, 0, 0]
+    carries = np.zeros((cycles, 3), dtype=np.int64)
+    for n in range(cycles):
+        value = fraction
+        for stage in range(3):
+            value = sums[stage] + value
+            carries[n, stage] = value >> FRACTION_BITS
+            sums[stage] = value & (full - 1)
+            value = sums[stage]
+    c1, c2, c3 = carries[:, 0], carries[:, 1], carries[:, 2]
+    previous = np.concatenate([[0], c2[:-1]])
+    third = c3 - 2 * np.concatenate([[0], c3[:-1]]) + np.concatenate([[0, 0], c3[:-2]])[:cycles]
+    y = c1 + c2 - previous + third
+    return np.cumsum(y) - np.arange(1, cycles + 1) * fraction / full
+
+
+def clip_share(phase_error, scale, low=-15.0, high=15.0):
+    """Share of cycles whose DAC code scale x phase_error falls outside low to high."""
+    code = _positive("scale", scale) * np.asarray(phase_error, dtype=float)
+    if code.size == 0 or not np.all(np.isfinite(code)):
+        raise LinearError("phase_error must be a finite, non-empty sequence")
+    return float(np.mean((code < low) | (code > high)))

@@ -1,6 +1,9 @@
 # Linear loop tests
 
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,20 +14,28 @@ from fnpll.linear import (
     Loop,
     bandwidth_hz,
     PumpFit,
+    clip_share,
     closed_loop,
     comparison_charges,
     continuous_bandwidth_hz,
     continuous_peaking_db,
     crossover_hz,
+    error_after,
     fit_filter,
     fit_pump,
+    frequency_error,
     frequency_step,
+    mash_phase_error,
     open_loop,
     oscillator_transfer,
     peaking_db,
     phase_margin_deg,
+    phase_settling_time,
     phase_step,
+    phase_step_frequency_error,
     pump_current_for_code,
+    pump_table_codes,
+    pump_table_word,
     pump_transfer,
     r1_transfer,
     r3_transfer,
@@ -32,6 +43,8 @@ from fnpll.linear import (
     reference_transfer,
     sampled_open_loop,
     settling_time,
+    spread_peaking_db,
+    steadiest_code,
     worst_peaking,
 )
 
@@ -386,3 +399,179 @@ def test_pump_current_for_code_in_both_orders(codes):
     assert value == pytest.approx(130e-6, rel=1e-9)
     with pytest.raises(LinearError):
         pump_current_for_code({9: fits[9]}, 12)
+
+
+# Word and phase steps
+
+def test_word_step_error_sign_and_size():
+    loop = third_order()
+    error = frequency_error(loop, 0.02, 400)
+    print(f"first period {error[0] * 1e6:.1f} ppm, after 400 periods {error[-1] * 1e6:.3f} ppm")
+    assert error[0] == pytest.approx(-0.02 / 13, rel=1e-12)
+    assert frequency_error(loop, -0.02, 400)[0] == pytest.approx(0.02 / 13, rel=1e-12)
+    assert abs(error[-1]) < 1e-3 * abs(error[0])
+
+
+def test_error_after_agrees_with_settling_time():
+    loop = third_order()
+    time = settling_time(loop, 0.02, 100e-6)
+    # The period that ends at the settling time is the last one outside
+    print(f"100 ppm reached {time * 1e6:.3f} us, error from one period later "
+          f"{error_after(loop, 0.02, time + loop.period) * 1e6:.1f} ppm, "
+          f"from then {error_after(loop, 0.02, time) * 1e6:.1f} ppm")
+    assert error_after(loop, 0.02, time + loop.period) <= 100e-6
+    assert error_after(loop, 0.02, time) > 100e-6
+    assert error_after(loop, 0.02, 0) == pytest.approx(0.02 / 13, rel=1e-12)
+    assert error_after(loop, 0.02, 20e-9) == pytest.approx(0.02 / 13, rel=1e-12)
+    assert error_after(loop, 0.02, 21e-9) < error_after(loop, 0.02, 20e-9)
+
+
+def test_phase_step_frequency_error_integrates_to_the_step():
+    loop = third_order()
+    error = phase_step_frequency_error(loop, 0.5e-9, 2000)
+    total = np.sum(error)
+    first = error[np.nonzero(np.abs(error) > 1e-9)[0][0]]
+    print(f"summed error {total:.6f} periods against -0.025, first error {first * 1e6:.1f} ppm")
+    assert total == pytest.approx(-0.5e-9 / 20e-9, rel=1e-6)
+    assert first < 0
+
+
+def test_phase_settling_time_bounds_the_error():
+    loop = third_order()
+    time = phase_settling_time(loop, 0.5e-9, 100e-6)
+    error = np.abs(phase_step_frequency_error(loop, 0.5e-9, 2000))
+    index = int(round(time / loop.period))
+    print(f"0.5 ns phase step reaches 100 ppm at {time * 1e6:.3f} us")
+    assert np.all(error[index:] <= 100e-6)
+    assert error[index - 1] > 100e-6
+    assert phase_settling_time(loop, 1e-9, 100e-6) > time
+
+
+@pytest.mark.parametrize("scales", [(0.5, 1.0, 2.0), (2.0, 1.0, 0.5)])
+def test_spread_peaking_in_both_orders(scales):
+    loop = third_order()
+    peaks = {scale: peaking_db(loop.scaled(icp=loop.icp * scale))[0] for scale in scales}
+    worst, scale = spread_peaking_db(loop, scales)
+    print(f"peaking {', '.join(f'x{s}: {p:.3f}' for s, p in peaks.items())} dB, worst {worst:.3f} at x{scale}")
+    assert peaks[0.5] != pytest.approx(peaks[2.0], abs=0.1)
+    assert worst == max(peaks.values())
+    assert scale == max(peaks, key=peaks.get)
+
+
+def test_bad_step_inputs_fail():
+    loop = third_order()
+    with pytest.raises(LinearError):
+        error_after(loop, 0.02, -1e-9)
+    with pytest.raises(LinearError):
+        error_after(loop, 0.02, 1e-6, cycles=40)
+    with pytest.raises(LinearError):
+        phase_step_frequency_error(loop, 0.5e-9, 1)
+    with pytest.raises(LinearError):
+        phase_settling_time(loop, 0.5e-9, 0)
+    with pytest.raises(LinearError):
+        spread_peaking_db(loop, ())
+    with pytest.raises(LinearError):
+        spread_peaking_db(loop, (1.0, -0.5))
+    print("bad step inputs fail")
+
+
+# Pump table
+
+def test_pump_table_word_reset_value():
+    reset = [ratio - 1 for ratio in range(10, 17)]
+    print(f"reset table {reset} is {pump_table_word(reset):#010x}")
+    assert pump_table_word(reset) == 0x0FED_CBA9
+    assert pump_table_codes(0x0FED_CBA9) == reset
+    assert pump_table_word([15, 14, 13, 12, 13, 14, 15]) == 0x0FED_CDEF
+    assert pump_table_codes(0x0123_4567) == [7, 6, 5, 4, 3, 2, 1]
+
+
+@pytest.mark.parametrize("codes", [[9, 10, 11, 12, 13, 14], [0, 10, 11, 12, 13, 14, 15],
+                                   [9, 10, 11, 12, 13, 14, 16], [9, 10, 11, 12.5, 13, 14, 15]])
+def test_bad_pump_table_fails(codes):
+    with pytest.raises(LinearError):
+        pump_table_word(codes)
+
+
+@pytest.mark.parametrize("word", [0x1FED_CBA9, 0x0FED_CB09, -1])
+def test_bad_pump_word_fails(word):
+    with pytest.raises(LinearError):
+        pump_table_codes(word)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_steadiest_code_takes_the_worst_corner_in_both_orders(order):
+    # Code 9 is slow at one corner, code 10 peaks at one corner, codes 11 and 12 hold both
+    corners = {
+        9: [(2.0, 50e-6), (2.1, 130e-6)],
+        10: [(3.2, 40e-6), (2.2, 60e-6)],
+        11: [(2.2, 45e-6), (2.6, 55e-6)],
+        12: [(2.4, 40e-6), (2.3, 50e-6)],
+    }
+    figures = {code: pairs[::-1] if order else pairs for code, pairs in corners.items()}
+    choice = steadiest_code(figures, 3.0, 70e-6)
+    print(f"corner order {order}: code {choice}")
+    assert choice == 12
+    assert steadiest_code(figures, 3.0, 48e-6) is None
+    assert steadiest_code(figures, 2.5, 70e-6) == 12
+    assert steadiest_code({k: v for k, v in figures.items() if k != 12}, 3.0, 70e-6) == 11
+    assert steadiest_code(figures, 2.0, 70e-6) is None
+
+
+def test_steadiest_code_tie_goes_low():
+    figures = {11: [(2.5, 50e-6)], 10: [(2.5, 60e-6)]}
+    assert steadiest_code(figures, 3.0, 70e-6) == 10
+
+
+def test_steadiest_code_garbled_fails():
+    with pytest.raises(LinearError):
+        steadiest_code({}, 3.0, 70e-6)
+    with pytest.raises(LinearError):
+        steadiest_code({9: []}, 3.0, 70e-6)
+    with pytest.raises(LinearError):
+        steadiest_code({9: [(float("nan"), 50e-6)]}, 3.0, 70e-6)
+    with pytest.raises(LinearError):
+        steadiest_code({9: [(2.0,)]}, 3.0, 70e-6)
+
+
+# Cancellation range
+
+def test_mash_phase_error_is_second_order_shaped():
+    # A busy word leaves the last stage's error near uniform and white, so dphi = -(1 - 1/z)^2 e has variance 6/12
+    fraction = 20972 * 2 + 1
+    phase_error = mash_phase_error(fraction, 20000)
+    rms = float(np.sqrt(np.mean(phase_error ** 2)))
+    print(f"dphi rms {rms:.3f} VCO periods, range {phase_error.min():.3f} to {phase_error.max():.3f}")
+    assert rms == pytest.approx(math.sqrt(0.5), rel=0.05)
+    assert np.all(np.abs(phase_error) < 2)
+    assert np.all(mash_phase_error(0, 100) == 0)
+
+
+def test_clip_share_known():
+    phase_error = [-2, -1, 0, 1, 2]
+    print(f"clipped at scale 8: {clip_share(phase_error, 8):.2f}, at 7: {clip_share(phase_error, 7):.2f}")
+    assert clip_share(phase_error, 8) == pytest.approx(0.4)
+    assert clip_share([0, 0, 1.9], 8) == pytest.approx(1 / 3)
+    assert clip_share([0, 0, -1.9], 8) == pytest.approx(1 / 3)
+    assert clip_share(phase_error, 7) == 0
+    with pytest.raises(LinearError):
+        clip_share([], 8)
+    with pytest.raises(LinearError):
+        clip_share([0, float("nan")], 8)
+    with pytest.raises(LinearError):
+        mash_phase_error(1 << 20, 10)
+
+
+# Table sweep script
+
+def test_settling_table_fails_on_missing_or_garbled_run(tmp_path):
+    script = Path(__file__).resolve().parents[1] / "benches" / "settling_table.py"
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    (garbled / "command.log").write_text("model_peaking: tuning: 150 s wall\npeaking_db = 2.0\n")
+    for folder in (tmp_path / "missing", garbled):
+        result = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True,
+                                cwd=script.parents[1])
+        print(f"{folder.name}: exit {result.returncode}, {result.stderr.strip()}")
+        assert result.returncode != 0
+        assert "settling_table" in result.stderr

@@ -23,4 +23,6 @@ The worst peaking is taken over tt, ss_hot and ff_cold, ±25 % of pump and N = 1
 
 ## Fix
 
-Not fixed. A pump table that holds the loop gain constant over N (code 12 at every ratio) gives N = 10 the loop of N = 13, which brings ss_hot to 95 ppm 1 µs after the step with the peaking still under 2.3 dB. The cancellation factor c = (code + 1)/N.f is computed by the logic from the table, so the DAC follows. This changes the register table's defaults, and model_peaking must then take the table's code for each N in place of N − 1.
+Partly fixed by the pump table (see *Pump table for word steps at the ratio ends*). Codes 11, 12, 12, 12, 13, 14 and 15 for N = 10 to 16 raise the loop gain at the low ratios, where it was lowest, and leave N = 13 to 16 as they were. In the model_peaking runs on the tree with the DAC window gate, the word step at N = 10 then leaves 67.7, 95.0 and 34.9 ppm at tt, ss_hot and ff_cold, taken over the reference periods that end at or after 1 µs, against 86.8, 129.1 and 42.5 ppm with the reset table in the same runs. These are sampled linear loop figures (model) on parameters fitted from the schematic. The peaking does not rise and the bandwidth at N = 13 is unchanged.
+
+This falls short of the 80 ppm that leaves margin at ss_hot. The higher codes that would reach it push the cancellation out of its range (see *Cancellation range with a raised pump table*). A filter zero at 400 ns with C1/C2 = 8, together with codes 11, 11, 11, 12, 13, 14 and 15, reaches 69.9 ppm with 0.1 dB of peaking margin at the pump's ±25 %, but that filter is not built. The register default and model_peaking's code for each N (now N − 1) must follow the table before model_peaking judges it.

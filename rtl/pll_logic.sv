@@ -245,14 +245,14 @@ module pll_logic #(
           end
 
         // Trim, then search again for N.f
-        // With the band held, fractional mode follows as a plain word change.
+        // With the band held, fractional mode follows as a plain word change. Lock detection restarts only if the word has a fraction, because at an integer word nothing moves and a lock held through the trim stays valid.
         TRIM_RUN:
           if (trim_done_ref) begin
             trim_run <= 1'b0;
             integer_mode <= 1'b0;
             if (band_override) begin
               wait_count <= WAIT_BITS'(LOCK_WAIT - 1);
-              lock_restart <= 1'b1;
+              lock_restart <= (frac != '0);
               state <= CLOSE_FRACTION;
             end else begin
               search_start <= 1'b1;
@@ -269,7 +269,7 @@ module pll_logic #(
           end
 
         // Lock at N.f
-        // The lock detector starts again, so a lock kept while the loop slews from N is not taken for lock at N.f. The cold start ends after LOCK_WAIT cycles even without lock, which STATUS[0] then shows.
+        // The lock detector starts again whenever the loop moves to a fractional word, so a lock kept while the loop slews from N is not taken for lock at N.f. The cold start ends after LOCK_WAIT cycles even without lock, which STATUS[0] then shows.
         CLOSE_FRACTION:
           if ((lock && !lock_restart) || wait_count == 0)
             state <= RUN;

@@ -162,32 +162,51 @@
     check(dut.lock === 1'b1, $sformatf("no first lock within %0d cycles", most));
   endtask
 
+  // End of the trim, seen from the sequencer's trim flag
+  task wait_trim_end(input integer most, output integer cycles);
+    cycles = 0;
+    while (dut.trim_run !== 1'b1 && cycles < most) begin
+      @(negedge ref_pfd);
+      cycles++;
+    end
+    while (dut.trim_run === 1'b1 && cycles < most) begin
+      @(negedge ref_pfd);
+      cycles++;
+    end
+    check(cycles < most, $sformatf("the trim did not end within %0d cycles of the first lock", most));
+  endtask
+
   // Trim at one window, then run the fractional word
+  // With the band given, the fraction reaches the loop after the trim as a word change, and lock detection starts again for N.f.
   task case_trim(input real window, input real ratio_value, input integer run_cycles);
-    real fitted_pump, fitted_unit, fitted, ppm, residual_allowed;
-    integer cycles, settling, chosen, gain;
+    real fitted_pump, fitted_unit, fitted, ppm, ready_ppm, residual_allowed;
+    integer cycles, trim_cycles, chosen, gain;
     logic [31:0] status;
     start_case($sformatf("trim with a %.2f ns window at %.3f", window, ratio_value));
     chosen = band_for_both(ratio_value);
     power_up(window, 0.1, -1);
     start_loop(ratio_value, mode_of(1, chosen, 0, 177));
+
+    // Watch the lock from its first assertion to the end of the trim
     wait_first_lock(4000);
     lock_losses = 0;
     watch_lock = 1;
-    wait_ready(16000, cycles, status);
+    wait_trim_end(12000, trim_cycles);
     watch_lock = 0;
-    check(status[3], $sformatf("the sequencer did not finish within %0d cycles, status %h", cycles, status));
     check(lock_losses == 0, $sformatf("lock lost %0d times between the first lock and the end of the trim", lock_losses));
-    settle(3000, settling, status);
-    check(status[3] && status[0], $sformatf("no lock %0d cycles after fractional mode started, status %h",
-                                            settling, status));
+
+    // Ready must mean lock at N.f, so the loop has finished its step from N x 50 MHz
+    wait_ready(4000, cycles, status);
+    check(status[3] && status[0], $sformatf("not ready and locked %0d cycles after the trim, status %h", cycles, status));
+    lock_losses = 0;
+    watch_lock = 1;
+    measure_frequency(ratio_value, 50, ready_ppm);
+    check(magnitude(ready_ppm) <= 100.0, $sformatf("%.1f ppm over the 50 cycles after ready", ready_ppm));
     check(!status[2], "trim failed");
     gain = status[23:16];
     check(gain != 128 && gain != 255, $sformatf("trim %0d at a range end", gain));
 
     // Run fractional with every watch armed
-    lock_losses = 0;
-    watch_lock = 1;
     ratio_low = 7;
     ratio_high = 19;
     ratio_min = 99;
@@ -207,7 +226,7 @@
     fitted_pump = pump_error_sum / pump_error_square;
     fitted_unit = -dac_code_sum / dac_code_square;
     fitted = 256.0 * fitted_pump * T_REF / (8.0 * $floor(ratio_value) * fitted_unit);
-    check(lock_losses == 0, $sformatf("lock lost %0d times", lock_losses));
+    check(lock_losses == 0, $sformatf("lock lost %0d times after ready", lock_losses));
     check(magnitude(ppm) <= 100.0, $sformatf("%.1f ppm over the fractional run", ppm));
     check(magnitude(gain - fitted) <= 0.05 * fitted, $sformatf("trim %0d against %.1f fitted", gain, fitted));
     residual_allowed = 6.0 * 1000.0 * fitted_unit;
@@ -217,7 +236,8 @@
              gain, gain / 256.0, fitted, 1e3 * fitted_pump, 1e3 * fitted_unit, 100.0 * (gain - fitted) / fitted, ppm);
     $display("  code %0d to %0d in the datapath, %0d to %0d at the DAC, ratio %0d to %0d, largest residual %.1f fC over %0d cycles",
              internal_low, internal_high, code_low, code_high, ratio_min, ratio_max, residual_largest, charge_cycles);
-    $display("  ready after %0d cycles, locked at N.f %0d cycles later", cycles, settling);
+    $display("  trim ended %0d cycles after the first lock, ready and locked at N.f %0d cycles later, %.1f ppm over the 50 cycles after ready",
+             trim_cycles, cycles, ready_ppm);
     $display("figure trim_%0dps_%0d = %0d", $rtoi(1000.0 * window), $rtoi(1000.0 * ratio_value), gain);
     end_case();
   endtask
@@ -333,11 +353,46 @@
     remainder_of = value - $floor(value + 0.5);
   endfunction
 
+  // Phase error kept after each of the next divider edges
+  // After divider edge k the datapath keeps dphi[k+1] while its modulator already forms dphi[k+5], so ahead[m] is the
+  // phase kept after edge k + 4 + m. The modulator is stepped forward at the held word as rtl/mash111.sv does.
+  localparam integer AHEAD = 256;
+  real ahead [0:AHEAD-1];
+
+  task predict_kept;
+    logic [19:0] word, sum1, sum2, sum3, delay1, delay2;
+    logic [2:0]  carry1, carry2, carry3;
+    logic [20:0] next1, next2, next3;
+    word = dut.u_datapath.u_mash.frac;
+    sum1 = dut.u_datapath.u_mash.sum1;
+    sum2 = dut.u_datapath.u_mash.sum2;
+    sum3 = dut.u_datapath.u_mash.sum3;
+    carry1 = dut.u_datapath.u_mash.carry1;
+    carry2 = dut.u_datapath.u_mash.carry2;
+    carry3 = dut.u_datapath.u_mash.carry3;
+    delay1 = dut.u_datapath.u_mash.sum1_delay1;
+    delay2 = dut.u_datapath.u_mash.sum1_delay2;
+    for (int m = 0; m < AHEAD; m++) begin
+      ahead[m] = $itor(int'(carry2[1]) + int'(carry3[0]) - int'(carry3[1])) - delay2 / 1048576.0;
+      next1 = sum1 + word;
+      next2 = sum2 + sum1;
+      next3 = sum3 + sum2;
+      delay2 = delay1;
+      delay1 = sum1;
+      sum1 = next1[19:0];
+      sum2 = next2[19:0];
+      sum3 = next3[19:0];
+      carry1 = {carry1[1:0], next1[20]};
+      carry2 = {carry2[1:0], next2[20]};
+      carry3 = {carry3[1:0], next3[20]};
+    end
+  endtask
+
   // Standby and wake with a chosen kept phase
   task case_standby(input string which, input real ratio_value);
     logic [31:0] status, mode;
-    real kept, remainder, baseline, after_wake, pump, period, expected, tolerance, ppm;
-    integer attempts, edges, found, relock, held;
+    real kept, remainder, baseline, after_wake, pump, period, expected, tolerance, ppm, aimed, largest;
+    integer attempts, edges, found, relock, held, lead, lead_seen, target, request_edges;
     start_case($sformatf("standby with %s", which));
     lock_at(ratio_value, 8000, status);
     mode = mode_of(1, band_for_both(ratio_value), 1, trim_value_for(5.0));
@@ -346,6 +401,9 @@
     // The last attempt stays asleep whatever it kept, so that the rest of the case still runs.
     found = 0;
     attempts = 0;
+    lead = 6;
+    aimed = 0.0;
+    largest = 0.0;
     while (!found && attempts < 40) begin
       attempts++;
       residual_count = 0;
@@ -356,8 +414,20 @@
       for (int k = 0; k < residual_count; k++)
         baseline += residual_log[k];
       baseline = baseline / ((residual_count > 0) ? residual_count : 1);
+      // Aim at the largest |dphi| of the next AHEAD edges
+      // lead is the number of divider edges from the request to the stop, taken from the attempt before.
       if (which == "the largest phase error") begin
-        wait_cycles(1 + attempts % 7);
+        @(posedge clk_div);
+        #0.01;
+        predict_kept();
+        target = (lead > 4) ? lead - 4 : 0;
+        for (int m = target; m < AHEAD; m++)
+          if (magnitude(ahead[m]) > magnitude(ahead[target]))
+            target = m;
+        aimed = ahead[target];
+        largest = magnitude(aimed);
+        repeat (4 + target - lead) @(posedge clk_div);
+        #0.01;
       end else begin
         for (int edge_count = 0; edge_count < 5000; edge_count++) begin
           @(posedge clk_div);
@@ -367,10 +437,12 @@
             break;
         end
       end
+      request_edges = twin.divider_edges;
       write_register(MODE, mode | 32'h2);
       for (int wait_count = 0; wait_count < 100 && vco_en !== 1'b0; wait_count++)
         @(negedge ref_pfd);
       wait_cycles(4);
+      lead_seen = twin.divider_edges - request_edges;
       kept = kept_phase();
       remainder = remainder_of(kept);
       if (which == "a remainder near +0.5")
@@ -378,13 +450,21 @@
       else if (which == "a remainder near -0.5")
         found = remainder <= -0.45;
       else
-        found = magnitude(kept) >= 1.5;
+        found = lead_seen == lead && magnitude(kept - aimed) < 1e-6 && magnitude(kept) >= 1.5;
+      if (which == "the largest phase error")
+        $display("  attempt %0d: %0d edges from the request to the stop (%0d expected), kept %.4f, aimed at %.4f",
+                 attempts, lead_seen, lead, kept, aimed);
+      lead = lead_seen;
       if (!found && attempts < 40) begin
         write_register(MODE, mode);
         wait_ready(2000, relock, status);
       end
     end
-    check(found, $sformatf("no standby entry with %s in %0d attempts", which, attempts));
+    if (which == "the largest phase error")
+      check(found, $sformatf("no standby entry at the largest |dphi| of %0d edges (%.4f) in %0d attempts", AHEAD,
+                             largest, attempts));
+    else
+      check(found, $sformatf("no standby entry with %s in %0d attempts", which, attempts));
 
     // Stay asleep for 1 us
     edges = twin.divider_edges;

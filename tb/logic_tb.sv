@@ -369,8 +369,7 @@ module logic_tb;
     end
   endtask
 
-  // Let the step from N x 50 MHz to N.f settle, then wait for lock again
-  // The sequencer reports ready as soon as fractional mode starts, while the lock detector still holds its last verdict.
+  // Let the loop settle for 300 cycles after ready, then read STATUS until it shows ready and lock again
   task settle(input integer most, output integer cycles, output logic [31:0] status);
     wait_cycles(300);
     wait_ready(most, cycles, status);

@@ -27,7 +27,7 @@ After reset the logic holds the loop in standby until you clear the standby requ
 
 The datapath is held in reset whenever the loop is open, so that the divider runs at N while the band search counts its edges. The integer part of the word reaches the datapath without its fraction until the trim has finished.
 
-The lock detector starts afresh for the lock at N.f. A band override (MODE[2]) skips both searches, and the fraction then reaches the datapath after the trim as an ordinary word change with the loop closed, so the loop slews from N × 50 MHz to N.f before it locks again. A trim override (MODE[8]) skips the first search and the trim. With both, the loop closes in fractional mode straight after the start. If the loop does not lock in integer mode, the trim is skipped, STATUS[2] is set and the cold start goes on to the second search. A cold start with every step takes about 11k reference cycles (220 µs) in the testbench.
+The lock detector starts afresh for the lock at N.f. A band override (MODE[2]) skips both searches, and the fraction then reaches the datapath after the trim as an ordinary word change with the loop closed, so the loop slews from N × 50 MHz to N.f before it locks again. The sequencer clears the lock detector for one cycle when the trim ends, so STATUS[0] drops until the loop has locked at N.f, and STATUS[3] is set only then. At an integer word with a band override nothing moves after the trim, so the lock is kept and STATUS[3] follows at once. A trim override (MODE[8]) skips the first search and the trim. With both, the loop closes in fractional mode straight after the start. If the loop does not lock in integer mode, the trim is skipped, STATUS[2] is set and the cold start goes on to the second search. A cold start with every step takes about 11k reference cycles (220 µs) in the testbench.
 
 ## Rules for the sequencer
 
@@ -39,4 +39,5 @@ The lock detector starts afresh for the lock at N.f. A band override (MODE[2]) s
 - **Phase error.** The phase error that drives the DAC is formed each cycle from the modulator's first-stage sum and carries, not kept as a running sum, so a wrong value stored during a short divider cycle clears within three cycles.
 - **Word changes.** A word written while the loop runs reaches the ratio in one piece, integer part and fraction together, and the phase error follows the ratios actually presented. An integer word stops the modulator's dither, so the ratio settles on N. Words outside 10.0 to 16.0 and pump tables with a zero entry are refused at the register block, which keeps the held value and the lock. The word crosses to clk_div by a request and acknowledge handshake.
 - **Lock detection.** A fractional word and the trim's dither move the divider edge by up to two VCO periods, which can be more than half the window (2 ns periods at N = 10 against a 1.9 ns half window at the short end of the delay line). Only comparisons whose edge the datapath expects within 3/4 of a VCO period of ref_pfd are held to the window, and every comparison is held to one divider edge a reference cycle.
-- **Trim failure.** A trim that ends with g at either end of its range, or whose offset servo finds no toggle, sets STATUS[2] and leaves the loop closed and locked.
+- **Lock reporting.** Once the loop has locked in integer mode, STATUS[0] stays set through the whole trim. After that it drops only while the second band search holds the loop open or, with a band override and a word with a fraction, from the end of the trim to the lock at N.f. STATUS[3] is set only with lock at N.f, so from then on STATUS[0] drops only on a real loss of lock or in standby.
+- **Trim failure.** A trim that ends with g at either end of its range, or whose offset servo finds no toggle, sets STATUS[2] and leaves the loop closed and locked. At an integer word with a band override STATUS[0] does not drop at all.

@@ -74,7 +74,7 @@ A write takes effect at the rising clk_ref edge on which select and write are hi
 
 The ratio is N.f = N + f / 2^20. The reset word is 10.0, and the reset pump table holds code = N − 1 for every N, so Icp = 10 µA × N. The reset trim value is 177 (g = 0.69). MODE bits that are not listed read as 0.
 
-STATUS[0] follows the lock detector, which is enabled whenever the loop is closed and running. STATUS[1] reports the last band search and STATUS[2] the trim, and after the cold start both hold until the next one.
+STATUS[0] follows the lock detector, which is enabled whenever the loop is closed and running. Read it as lock at N.f once STATUS[3] is set. During the cold start it stays set through the trim, also a trim that fails, and drops while a band search holds the loop open. With MODE[2] set and a word with a fraction it also drops from the end of the trim until the loop has locked at N.f, because the sequencer clears the lock detector there. STATUS[1] reports the last band search and STATUS[2] the trim, and after the cold start both hold until the next one.
 
 ## Trim result
 

@@ -34,20 +34,22 @@ The bench runs `model/loop_model.sp` once in ngspice (with `model/behavioural.sp
 
 ## Testbench
 
-`tb/logic_tb.sv` connects `pll_logic` to the twin through the din and dout map of the Registers guide, and `tb/logic_cases.sv` holds the cases. Every case starts from power-up with vctrl, out and C1 at 0 V, releases rst_n, and drives the logic only through its register port on ref_pfd, as software would. It reads STATUS for the sequencer's progress and looks inside the logic only for the lock detector's output (for every loss of lock, not just the ones a STATUS read would catch), the datapath's six-bit code and the kept phase error. Every observation is one check: each ratio taken by the divider in the runs that bound it, each window's enables in the rotation watch, each clk_div cycle's code, and each verdict of a case. Pass `+only=GROUP` to vvp to run one group (rotation, words, refused, trim, fails, coldstart, standby, bands).
+`tb/logic_tb.sv` connects `pll_logic` to the twin through the din and dout map of the Registers guide, and `tb/logic_cases.sv` holds the cases. Every case starts from power-up with vctrl, out and C1 at 0 V, releases rst_n, and drives the logic only through its register port on ref_pfd, as software would. It reads STATUS for the sequencer's progress and looks inside the logic only for the lock detector's output (for every loss of lock, not just the ones a STATUS read would catch), the sequencer's trim flag (to end the watch of the trim), the datapath's six-bit code, the kept phase error and the modulator's state (to aim a standby entry). Every observation is one check: each ratio taken by the divider in the runs that bound it, each window's enables in the rotation watch, each clk_div cycle's code, and each verdict of a case. Pass `+only=GROUP` to vvp to run one group (rotation, words, refused, trim, fails, coldstart, standby, bands).
 
 | Case | What it runs | What it checks |
 |---|---|---|
 | barrel shifter | 8000 cycles at 12.3456, band and trim given | every window enables one run of units that starts where the last one ended, every unit used within one of the others |
 | alternating writes | lock at 15.999, then 200 writes of 16.0 and 15.999 at gaps of 1 to 37 cycles (R15) | every ratio taken by the divider within 7 to 19, no loss of lock, the last word held |
 | refused values | lock at 12.5, then words 16.5, 9.9, just above 16.0 and with bit 31 set, and pump tables with each entry zero | value held, STATUS[4] or [5] set and cleared by a write of 1, lock kept, frequency within 100 ppm |
-| trim | 3.75 ns window at 10.001 and 15.999, 5 ns at 12.3, 6.25 ns at 13.7, sampler 100 ps late, band given (R4, R5) | no loss of lock from the first lock to the end of the trim, no fail flag, g not 128 or 255, then 1500 fractional cycles: g within 5 % of the g fitted from the twin's pump and DAC charges, datapath code within −16 to +16, no residual charge above six units (a wrapped code leaves about 32), every ratio within 7 to 19, rotation, no loss of lock, frequency within 100 ppm |
-| calibration that cannot succeed | N = 12 with a 3.07 ns window (g wanted 1.12), a 7.91 ns window (0.44), and the sampler stuck high | fail flag, no loss of lock from the first lock to 500 cycles after the trim, frequency within 100 ppm |
+| trim | 3.75 ns window at 10.001 and 15.999, 5 ns at 12.3, 6.25 ns at 13.7, sampler 100 ps late, band given (R4, R5) | no loss of lock from the first lock to the end of the trim, ready and lock at N.f with the frequency within 100 ppm over the next 50 cycles, no fail flag, g not 128 or 255, then 1500 fractional cycles: g within 5 % of the g fitted from the twin's pump and DAC charges, datapath code within −16 to +16, no residual charge above six units (a wrapped code leaves about 32), every ratio within 7 to 19, rotation, no loss of lock from ready on, frequency within 100 ppm |
+| calibration that cannot succeed | N.f = 12.0 with a 3.07 ns window (g wanted 1.12), a 7.91 ns window (0.44), and the sampler stuck high, band given | fail flag, no loss of lock from the first lock to 500 cycles after ready, frequency within 100 ppm |
 | cold start | 10.98 and 13.999, every step of the sequence (S2) | two band searches, the first for N × 50 MHz and the second for N.f, each ending in the band nearest its target, vctrl within 0.5 to 1.3 V during the trim and at N.f, trim within 5 % of its target, frequency within 100 ppm |
-| standby | 12.002 entered with the kept remainder near +0.5 and near −0.5, and 15.99 with a kept phase of 1.5 or more (S3, R6) | loop controls held and no divider edge over 1 µs asleep; after the wake, lock again, the first three comparisons leave the charge of the ring's start-up and no more (within a quarter VCO period), no loss of lock, frequency within 100 ppm from 1.5 µs to 2.5 µs |
+| standby | 12.002 entered with the kept remainder near +0.5 and near −0.5, and 15.99 entered right after the divider edge with the largest \|Δφ\| of the next 256, which must be 1.5 or more (S3, R6) | loop controls held and no divider edge over 1 µs asleep; after the wake, lock again, the first three comparisons leave the charge of the ring's start-up and no more (within a quarter VCO period), no loss of lock, frequency within 100 ppm from 1.5 µs to 2.5 µs |
 | band boundaries | a cold start 1 % below and 1 % above each decision point between bands that lies in 500 to 800 MHz, trim given (S4) | the nearer band kept, no band fail, vctrl within 0.5 to 1.3 V, frequency within 100 ppm |
 
-The cases that start in lock give the band (MODE[2]) and g (MODE[8]), so the loop closes in fractional mode at once. The band boundary cases give g only, so each runs the search for N.f. The trim cases give the band, so after the trim the fraction reaches the datapath as a word change, which the loop takes as a frequency step. Each case then waits 300 cycles and for lock again before it watches anything (see the note Lock reported while the loop slews to N.f).
+The cases that start in lock give the band (MODE[2]) and g (MODE[8]), so the loop closes in fractional mode at once, and they let the loop run 300 cycles after ready before they watch anything. The band boundary cases give g only, so each runs the search for N.f. The trim cases give the band, so after the trim the fraction reaches the datapath as a word change. The sequencer then starts lock detection again and sets ready only once the loop has locked at N.f (see the note Lock reported while the loop slews to N.f), so these cases watch the lock in two spans, from the first lock to the end of the trim and from ready to the end of the case. The calibrations that cannot succeed run at the integer word 12.0, where nothing moves after the trim, so their watch runs without a break from the first lock to 500 cycles after ready (see the note Lock dropped after a trim at an integer word).
+
+The standby case at 15.99 aims its entry (see the note Standby entry at the largest phase error). At a divider edge it reads the modulator's state and steps a copy of it 256 edges ahead at the held word, picks the edge with the largest |Δφ| that the datapath will keep, and requests standby so that the ring stops right after that edge. The number of divider edges from the request to the stop (6 in lock) comes from the attempt before. An attempt counts only when that number held, the kept phase equals the predicted one bit for bit and its size is 1.5 or more.
 
 ## Results
 
@@ -58,21 +60,21 @@ These figures come from `signoff sim signoff/pll.toml logic --corner tt` with th
 | barrel shifter | 8000 windows, each unit used 3999 or 4000 times, every run where expected |
 | alternating writes | ratio 13 to 19, no loss of lock |
 | refused values | 48 checks pass, 4.6 ppm after the writes |
-| trim 3.75 ns at 10.001 | g 235 against 235.4 fitted, code −14 to 14, largest residual 50.0 fC, lock lost once in the fractional run (see the note Lock lost in fractional mode at a short window) |
-| trim 3.75 ns at 15.999 | g 235 against 235.4, code −13 to 13, largest residual 50.9 fC |
-| trim 5 ns at 12.3 | g 176 against 176.6, code −11 to 11 |
-| trim 6.25 ns at 13.7 | g 143 against 141.2 (+1.2 %), code −9 to 8 |
-| 3.07 ns, 7.91 ns, sampler stuck | fail flag with g at 255, at 128 and at its start value 177, no loss of lock |
-| cold start 10.98 | bands 5 for 500 MHz and 6 for 549 MHz, vctrl 0.964 V during the trim and 0.941 V at N.f, g 176 |
-| cold start 13.999 | bands 8 and 9, vctrl 0.794 V and 0.671 V, g 177 |
-| standby | the first three comparisons leave −58.1, 125.7 and 124.2 fC against 36.5, 36.5 and 45.5 fC for the start-up delay, so all three cases fail (see the note Wake remainder missing from the first three codes); lock again after 106, 299 and 79 cycles, within 10 ppm afterwards |
+| trim 3.75 ns at 10.001 | g 234 against 235.4 fitted, code −13 to 14, largest residual 50.2 fC, ready 96 cycles after the trim (STATUS read every 32 cycles), −2.7 ppm over the 50 cycles after ready |
+| trim 3.75 ns at 15.999 | g 235 against 235.4, code −13 to 12, largest residual 53.2 fC, ready after 128 cycles, 19.2 ppm |
+| trim 5 ns at 12.3 | g 176 against 176.6, code −10 to 10, ready after 96 cycles, 25.9 ppm |
+| trim 6.25 ns at 13.7 | g 142 against 141.2 (+0.5 %), code −9 to 8, ready after 128 cycles, 1.4 ppm |
+| 3.07 ns, 7.91 ns, sampler stuck | fail flag with g at 255, at 128 and at its start value 177, no loss of lock, 5.4, −6.5 and 3.9 ppm |
+| cold start 10.98 | bands 5 for 500 MHz and 6 for 549 MHz, vctrl 0.968 V during the trim and 0.941 V at N.f, g 176 |
+| cold start 13.999 | bands 8 and 9, vctrl 0.796 V and 0.671 V, g 177 |
+| standby | kept phases 0.4861, −0.4839 and −1.7199 (the largest of its 256 edges, found at the first attempt), the first three comparisons leave 24.8, 27.0 and 37.8 fC against 36.5, 36.5 and 45.2 fC for the start-up delay, lock again 63 cycles after each wake, −3.3, 1.6 and −13.1 ppm from 1.5 µs to 2.5 µs |
 | band boundaries | the nearer band in all 10 cold starts, vctrl 0.708 to 1.081 V |
 
-In all, 30,366 checks and 4 failures: one loss of lock and three wake remainders. The trim values are also printed as figures (`trim_3750ps_10001` and so on). The fitted pump slope equals its design value exactly (100, 150, 120 and 130 µA), because the twin's pump has no nonlinearity, and the unit charge is 7.25 µA × W.
+In all, 30,370 checks and no failure. The trim values are also printed as figures (`trim_3750ps_10001` and so on). The fitted pump slope equals its design value exactly (100, 150, 120 and 130 µA), because the twin's pump has no nonlinearity, and the unit charge is 7.25 µA × W.
 
-The bench took 63 s of wall time with two processes: the cases took 62 s of CPU in vvp and the model's phase step 49 s of CPU in ngspice, run side by side on a loaded machine. The twin's phase step takes well under a second.
+The bench took 45 s of wall time with two processes: the cases took 44 s of CPU in vvp and the model's phase step 37 s of CPU in ngspice, run side by side. The twin's phase step takes well under a second.
 
-With the planted fault `pointer_held` (`tests/faults/pointer_held.patch`, the rotation pointer held in `rtl/dwa.sv`) and applied to a copy of the tree, the same command printed `failures = 13135`, 7552 of them in the barrel shifter case, against 4 without it. The fault cannot count as caught while the row fails on the unpatched design.
+With the planted fault `pointer_held` (`tests/faults/pointer_held.patch`, the rotation pointer held in `rtl/dwa.sv`) applied to a copy of the tree, the same command printed `failures = 13244` against 0 without it, 7552 of them in the barrel shifter case and 1372 to 1494 in each trim case.
 
 ## Limits
 
@@ -85,4 +87,6 @@ With the planted fault `pointer_held` (`tests/faults/pointer_held.patch`, the ro
 
 - **Charge split across cycles.** The first twin closed each reference cycle when the window opened. With a 3.75 ns window at 10.001 a divider edge can come up to 4 ns before ref_pfd, before the window opens, so part of its pump pulse was booked to the cycle before, and the fitted pump current came out at 89.8 µA for 100. The cycle now closes on the falling edge of ref_pfd, midway between comparisons, and the fit gives 100.0 µA.
 - **Reset from time zero.** The phase step testbench first held rst_n low from time zero, so the datapath's asynchronous resets saw no edge and every output stayed x. The testbench now raises rst_n at time zero and pulls it low 0.1 ns later.
+- **Lock watch past the trim.** After the sequencer began to restart lock detection at N.f, every trim case counted the restart as a loss of lock, because its watch ran to the first STATUS read with ready and lock. The watch now ends when the sequencer's trim flag drops (see the note Lock dropped after a trim at an integer word, which also covers the fault that the calibrations that cannot succeed found in the RTL).
+- **Blind standby entry.** The case at the largest |Δφ| entered standby a fixed number of cycles after each relock and missed |Δφ| ≥ 1.5 in all 40 attempts. It now predicts the phase and aims its entry (see the note Standby entry at the largest phase error).
 - **Speed.** The first twin evaluated every mode in real arrays at every event and took about 1.4 ms of CPU a reference cycle in its phase step testbench. It now keeps the modes in scalars, ends a span only where a current changes and reads the logic's outputs only after the edges that can move them. The cases run about 125,000 reference cycles in 62 s of CPU, about 0.5 ms a cycle with the whole logic.

@@ -38,7 +38,7 @@ Adjacent bands overlap, so only the end bands can miss a target. `fail` is set w
 
 ## Use in the modes
 
-The search measures a ratio of N, so the divider must run at the target's integer part throughout. The datapath presents n_int while it is held in reset, so hold the clk_div side of the logic in reset during the search and release the ring and divider before `start`. For the trim, start a search with frac = 0 (N × 50 MHz), and before fractional mode start a second one with the fractional word. The band for N × 50 MHz cannot always reach N.f (see the Operating modes guide, rule Band for the trim). The module is not yet joined to `pll_logic`, whose co-simulation bit map carries the band as an input.
+The search measures a ratio of N, so the divider must run at the target's integer part throughout. The datapath presents n_int while it is held in reset, so hold the clk_div side of the logic in reset during the search and release the ring and divider before `start`. For the trim, start a search with frac = 0 (N × 50 MHz), and before fractional mode start a second one with the fractional word. The band for N × 50 MHz cannot always reach N.f (see the Operating modes guide, rule Band for the trim). In the logic top (`rtl/pll_logic.sv`) the sequencer does this. It starts the first search with frac = 0, holds the datapath in reset while either search runs, and takes `preset`, `clear` and `window_off` into its own loop controls on the falling clk_ref edge (see the note Logic top). A band override (MODE[2]) skips both searches.
 
 ## Testbench
 

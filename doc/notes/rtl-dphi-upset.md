@@ -10,7 +10,7 @@ The first version kept dphi as a running sum, `dphi <= dphi + y − f`, so a wro
 
 ## Fix
 
-dphi is now formed afresh each cycle from the modulator's state, first as minus the second difference of the third accumulator's residue and now from the first stage's delayed sum and the later stages' carries (see rtl-datapath.md and rtl-ratio-range.md). Both forms equal the running sum exactly in normal operation, so the ratio, the code and the enables are unchanged, but neither holds state of its own. A wrong value in `dphi` is replaced at the next edge, and one in `u_mash.sum1_delay1` or `sum1_delay2` is gone after two edges.
+dphi is now formed afresh each cycle from the modulator's state, first as minus the second difference of the third accumulator's residue and now from the first stage's delayed sum and the later stages' carries (see the notes Logic datapath and Divider ratio out of range after a word change). Both forms equal the running sum exactly in normal operation, so the ratio, the code and the enables are unchanged, but neither holds state of its own. A wrong value in `dphi` is replaced at the next edge, and one in `u_mash.sum1_delay1` or `sum1_delay2` is gone after two edges.
 
 ## Verification
 

@@ -16,7 +16,7 @@ The reference clock of the whole logic is ref_pfd, so the standby sequencer's re
 
 ## Sequencer
 
-The sequencer runs on clk_ref and steps through bias, start, the two searches, the integer-mode lock, the trim, the lock at N.f and the locked state. The loop is open, the datapath held in reset and the filter preset in the states before the first close and during each search. The datapath's reset comes from a flip-flop, never from the state decode, because a decode can glitch while the state changes. `clear`, `wen`, `preset` and `band` are retimed on the falling edge of clk_ref, and the standby sequencer's own outputs already change there or on ref_pfd. Before it sets STATUS[3] the sequencer clears the lock detector once and waits for lock at N.f, so a lock kept while the loop slews from N × 50 MHz to N.f with the band held is not reported as lock at N.f.
+The sequencer runs on clk_ref and steps through bias, start, the two searches, the integer-mode lock, the trim, the lock at N.f and the locked state. The loop is open, the datapath held in reset and the filter preset in the states before the first close and during each search. The datapath's reset comes from a flip-flop, never from the state decode, because a decode can glitch while the state changes. `clear`, `wen`, `preset` and `band` are retimed on the falling edge of clk_ref, and the standby sequencer's own outputs already change there or on ref_pfd. When the trim ends with the band held and the word has a fraction, the sequencer clears the lock detector once and waits for lock at N.f before it sets STATUS[3], so a lock kept while the loop slews from N × 50 MHz to N.f is not reported as lock at N.f. At an integer word nothing moves after the trim, so the lock held through the trim stands and STATUS[3] follows at once, also after a trim that failed.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -67,11 +67,12 @@ Over seven wakes at 12.5 (one of them while a remainder was still being restored
 
 The reset bench (`benches/reset.py`, `tb/reset_tb.sv`) runs the same top and model through a cold start at 12.5, a standby and a wake, and counts the output bits that are ever unknown from the assertion of rst_n. `signoff sim signoff/pll.toml reset` gives `unknown_outputs = 0` (0 of 96 bits over 41308 samples) with the present RTL, and the run takes about 9 s of CPU.
 
-Synthesis with `make synth` (`yosys` with `read_slang` and `synth -top pll_logic`) gives 8619 generic cells, 1336 of them flip-flops.
+Synthesis with `make synth` (`yosys` with `read_slang` and `synth -top pll_logic`) gives 8633 generic cells, 1336 of them flip-flops.
 
 ## Failures met
 
 - The lock detector did not hold lock in fractional mode at N = 10, see the note Lock detection in fractional mode.
 - The first three comparisons after a wake used codes formed before standby, without the remainder, so the DAC cancelled the kept phase as if no remainder had been split off (about 97 fC each at N = 12 with a remainder of ±0.49, see the note Wake remainder missing from the first three codes). The codes cannot be corrected while clk_div is stopped, so those three edges are now left uncompared, as described under Wake.
 - With the band held, STATUS showed ready and lock as soon as the trim ended, while the loop was still slewing from N × 50 MHz to N.f (see the note Lock reported while the loop slews to N.f). The lock detector is now cleared at that point and STATUS[3] waits for lock at N.f.
+- The lock detector was cleared after every trim with the band held, also at an integer word, so a calibration that could not succeed at N.f = 12.0 reported a loss of lock for 66 cycles although the loop never moved (see the note Lock dropped after a trim at an integer word). The clear now happens only when the word has a fraction.
 - With the register block behind a reset synchroniser, a write in the first two clk_ref cycles after the release of rst_n was lost, and the testbench's first cold starts ran at the reset word. The Registers guide now asks for two cycles before the first access, and the testbenches wait for them.

@@ -15,7 +15,7 @@ The first fault cannot be mended in the phase error alone, and the second cannot
 
 ## Fix
 
-- `rtl/mash111.sv` delays the integer part by the same three cycles as the first stage's carry and adds it to y, so each ratio is formed from one word. `rtl/pll_logic.sv` carries the whole five-bit ratio through the ratio pipeline, with a valid bit that presents the live n_int until the pipeline has filled after reset.
+- `rtl/mash111.sv` delays the integer part by the same three cycles as the first stage's carry and adds it to y, so each ratio is formed from one word. `rtl/datapath.sv` carries the whole five-bit ratio through the ratio pipeline, with a valid bit that presents the live n_int until the pipeline has filled after reset.
 - On a word with f = 0 the second and third stages are cleared and stop carrying, so y flushes to 0 within two cycles and stays 0. The first stage keeps its sum.
 - dphi is formed from the first stage and the carries instead of the third stage's residue. Summing y[n] − f[n−2] telescopes to
 

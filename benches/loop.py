@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import loopcheck, measure, tuning  # noqa: E402
+from fnpll import bench, loopcheck, measure, tuning  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -55,18 +55,6 @@ SIGN_SPAN = 12e-9
 def log(message):
     print(f"loop: {message}", flush=True)
 
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        sys.exit(f"loop: {missing} is not set; run this bench through signoff")
 
 
 RUNNING = {}
@@ -471,13 +459,13 @@ def run_both(env, table):
 
 def main():
     try:
-        bench()
+        run_bench()
     except (RuntimeError, measure.MeasureError, tuning.TuningError) as error:
         sys.exit(f"loop: {error}")
 
 
-def bench():
-    env = environment()
+def run_bench():
+    env = bench.environment("loop")
     log(f"corner {env['corner']}, {env['vdd']} V")
     wall = time.time()
     compile_logic(env)

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import linear, measure, noise, tuning  # noqa: E402
+from fnpll import bench, linear, measure, noise, tuning  # noqa: E402
 
 CAVEAT = "estimate from simulated sensitivities and device noise"
 F_REF = 50e6
@@ -67,19 +67,6 @@ FILTER_TOP = 200e6
 def log(message):
     print(f"model_jitter: {message}", flush=True)
 
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
-    except KeyError as missing:
-        sys.exit(f"model_jitter: {missing} is not set; run this bench through signoff")
 
 
 class Runner:
@@ -475,7 +462,7 @@ def main():
     parser.add_argument("--linearity", action="store_true",
                         help=f"add a copy with kicks of twice the charge at N.f = {LINEARITY_WORD}")
     arguments = parser.parse_args()
-    env = environment()
+    env = bench.environment("model_jitter")
     started = time.time()
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C; every figure here is an {CAVEAT}")
     runner = Runner(env)

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import linear, measure, tuning  # noqa: E402
+from fnpll import bench, linear, measure, tuning  # noqa: E402
 
 F_REF = 50e6
 RATIOS = range(10, 17)
@@ -24,25 +24,6 @@ SETTLE_TIME = 50e-9
 def log(message):
     print(f"model_peaking: {message}", flush=True)
 
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        sys.exit(f"model_peaking: {missing} is not set; run this bench through signoff")
-
-
-def bench_deck(env, name):
-    # Put a bench deck on this corner's header and netlist in place of its own includes
-    lines = (ROOT / "benches" / name).read_text().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    return "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}"] + body) + "\n"
 
 
 def run_ngspice(env, name, text):
@@ -68,7 +49,7 @@ def run_ngspice(env, name, text):
 
 def oscillator_gains(env):
     # Sweep the bands with the oscillator bench's own deck and read the gain at each N x 50 MHz
-    cpu = run_ngspice(env, "tuning", bench_deck(env, "vco.sp"))
+    cpu = run_ngspice(env, "tuning", bench.bench_deck(env, ROOT / "benches" / "vco.sp"))
     table = tuning.read_table(env["dir"] / "tuning.csv")
     gains = {}
     for ratio in RATIOS:
@@ -81,7 +62,7 @@ def oscillator_gains(env):
 
 def pump_and_filter(env):
     # Pulse the pump at codes 9 and 15, and sweep the filter, in one ngspice process
-    cpu = run_ngspice(env, "pulsed", bench_deck(env, "pump_pulsed.sp"))
+    cpu = run_ngspice(env, "pulsed", bench.bench_deck(env, ROOT / "benches" / "pump_pulsed.sp"))
     vdd = env["vdd"]
 
     fits = {}
@@ -111,7 +92,7 @@ def pump_and_filter(env):
 
 
 def main():
-    env = environment()
+    env = bench.environment("model_peaking")
     log(f"corner {env['corner']}, {env['vdd']} V")
     gains, tuning_cpu = oscillator_gains(env)
     fits, flt, pulsed_cpu = pump_and_filter(env)

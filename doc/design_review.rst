@@ -35,17 +35,17 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The start-up trim could not converge, because the sampler's threshold sits at the static phase error plus its own offset and the echo that it correlated is small against the auxiliary modulator's spread.
      - serious
      - Two phases with one sampler, a DAC offset servo and then sign-sign LMS of g on undithered cycles.
-     - Logic bench around the model with windows of 3.75, 5 and 6.25 ns and a 100 ps sampler offset. The trim is not built yet, listed in signoff/pending.
+     - Row logic_bench (the logic bench, RTL in Icarus around a per-cycle twin of the behavioural model, whose phase-step response agrees with the ngspice model's within 1.3 % of its peak) with windows of 3.75, 5 and 6.25 ns and a 100 ps sampler offset: the trim (rtl/trim.sv) ends at g = 234, 235, 176 and 142 against 235.4, 235.4, 176.6 and 141.2 fitted from the unit and pump charges. The twin takes the pump and DAC charges from their design values, not yet from the pulsed bench, and has no charge doublet.
    * - R5
      - At a 3.75 ns window the unit charge fell short of one code's worth, so g rose above its range, and a ±16 clip plus a ±1 correction wrapped a five-bit field from +16 to −16.
      - serious
      - Unit charge 1.45 times nominal (7.25 µA for 5 ns), clip to −15 to +14 before the auxiliary modulator, whose output is −1 to +2, and a six-bit code.
-     - Datapath testbench at 10.001 and 15.999 with g = 0.69 and 1.0 (code within ±16, no wrap). Run in Icarus (tests/test_rtl.py): the code stays within ±16 and never wraps at either word with g = 0.69 and g = 1.0.
+     - Datapath testbench at 10.001 and 15.999 with g = 0.69 and 1.0 (tests/test_rtl.py), and row logic_bench with the trim at a 3.75 ns window at both words: the code stays within ±16 and never wraps, and the trim ends at g = 234 and 235, away from its range ends. The trim's offset code is added ahead of the clip. Run in Icarus.
    * - R6
      - Wake kept Δφ but restarted the divider aligned to the reference, so the DAC cancelled an error that the divider no longer had, and relock took 1.6 to 2.1 µs.
      - serious
      - The first ratio after release carries round(Δφ kept), the remainder stays in the code, and the release is clocked by ref_pfd.
-     - Row relock (model_relock) at 125 °C. The standby sequencer (rtl/standby.sv) presents round(Δφ) as the first ratio's offset and releases on ref_pfd, checked by its own Icarus testbench (tests/test_control.py). It is not joined to the datapath, and model_relock is not built, listed in signoff/pending.
+     - Row relock (model_relock) at 125 °C. The standby sequencer presents round(Δφ) as the first ratio's offset and releases on ref_pfd, and is joined to the datapath in rtl/pll_logic.sv. Row logic_bench enters standby at the cycle of largest |Δφ| (−1.72 VCO periods) and checks the first three comparisons after wake. model_relock is not built, listed in signoff/pending.
    * - R7
      - The transistor loop of several microseconds at a 25 ps step could take 35 to 70 minutes a corner, and the benches added up to about 240 CPU minutes.
      - serious
@@ -70,7 +70,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Nothing held vctrl in the window during band search, and vctrl is 0 V at power-up.
      - minor
      - The filter has preset and vmid ports, and the bias block supplies vmid.
-     - Filter preset switch in spice/filter.sp. The band search (rtl/band_search.sv) holds preset for the whole search, and its testbench checks that no count runs more than 2 mV from vmid. Cold start in the model (stretch row) is not built yet.
+     - Filter preset switch in spice/filter.sp. The logic holds preset from reset through the first band search, and the band search's testbench checks that no count runs more than 2 mV from vmid. Cold start in the ngspice model (stretch row cold_start) is not built yet; the logic bench runs cold starts around the twin.
    * - S1
      - In standby and band search nothing turns off the PFD, pump and DAC. With the divider held in reset the next ref_pfd edge sets up and nothing clears it, so the pump pulls the filter toward the supply, moves C1 by about 30 mV on wake, and drives 100 to 160 µA into vmid during band search.
      - serious
@@ -80,17 +80,17 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The integer-mode trim runs at N × 50 MHz, which the band chosen for N.f may not reach (N.f = 10.98 needs 549 MHz, the trim 500 MHz).
      - serious
      - Search the band for N × 50 MHz before the trim, then search again for N.f before fractional mode.
-     - Logic bench with words just below an integer. The band search takes its target as an input so that it can run for N × 50 MHz and then for N.f (its testbench runs N = 12 and then N.f = 12.9 and keeps bands 5 and 6). The sequencer that runs it twice and the trim are not built, listed in signoff/pending (case-trim-band).
+     - Row logic_bench with cold starts at 10.98 and 13.999: the sequencer searches band 5 for the trim and band 6 for 10.98, and bands 8 and 9 for 13.999. Run in Icarus around the twin.
    * - S3
      - Wake leaves up to half a VCO period of phase error, because the first ratio corrects only whole periods, and a relock run entered at the largest Δφ never shows it.
      - serious
      - Subtract the remainder from Δφ at wake and restore it slowly, well below 100 ppm. Run model_relock with remainders near +0.5 and −0.5.
-     - model_relock. The split and the slow restore (12.2 ppm at N.f = 10) are built in rtl/standby.sv and checked by its testbench over 39 standby cycles. The datapath does not use them yet and model_relock is not built, listed in signoff/pending (case-wake-remainder).
+     - model_relock. The split and the slow restore (12.2 ppm at N.f = 10) are built in rtl/standby.sv and used by the datapath, and the detector skips the three comparisons whose codes were formed before standby. Row logic_bench wakes with remainders near +0.5 and −0.5 and checks the first three comparisons (mean residual 24.8 and 27.0 fC against the 36.5 fC that the ring's start-up delay gives, within the charge of a quarter VCO period). model_relock is not built, listed in signoff/pending (case-wake-remainder).
    * - S4
      - A plain binary band search can end one band short, on a band that cannot reach the target, although its neighbour holds it.
      - serious
      - After the last bit, compare the counts of the two bands on either side of the target and keep the nearer.
-     - Logic bench sweeping targets across every band boundary. Built in rtl/band_search.sv, and its Icarus testbench sweeps targets on both sides of every band boundary of a behavioural oscillator table (97 searches, every chosen band holds its target). Not yet run in a model cold start, listed in signoff/pending (case-band-rounding).
+     - Row logic_bench: cold starts at targets on both sides of every band boundary of the twin's band table (from the vco bench at tt) keep the nearer band every time. The band search's own testbench sweeps 97 targets. Run in Icarus.
    * - S5
      - A clk_div period shorter than the timed 13.5 ns while the loop settles can store a wrong Δφ, and a running sum never forgets it.
      - serious
@@ -115,7 +115,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Writing N.f = 16.0 over 15.999 while running presented a divider ratio of 20, because the integer part took effect at once while three modulator outputs of the old fraction were still in the pipeline, and an integer word left the modulator dithering.
      - serious
      - The integer part is delayed inside the modulator with the fraction that produced each output, the whole ratio goes through the pipeline, an integer word clears and idles the later stages, Δφ is formed from the first stage's sum and the carries, and the register block refuses words outside 10.0 to 16.0.
-     - Datapath testbench with alternating writes of 15.999 and 16.0, 10.001 and 10.0, and 15.999 and 10.001 at gaps of 1 to 37 cycles (tests/test_rtl.py): every ratio within 7 to 19 and Δφ equal to the phase of the ratios presented in every cycle. Register testbench (tests/test_regs.py): refused words keep the held value. Run in Icarus. The register block is not yet joined to pll_logic, listed in signoff/pending (logic-regs).
+     - Datapath testbench with alternating writes of 15.999 and 16.0, 10.001 and 10.0, and 15.999 and 10.001 at gaps of 1 to 37 cycles (tests/test_rtl.py): every ratio within 7 to 19 and Δφ equal to the phase of the ratios presented in every cycle. Register testbench (tests/test_regs.py): refused words keep the held value. Row logic_bench with the register block joined: alternating writes of 16.0 and 15.999 present ratios 13 to 19 with no loss of lock, and refused values set their status flag and keep the held value and the lock. Run in Icarus.
    * - R16
      - The ring's supply pushing was about 258 MHz/V at 800 MHz.
      - minor
@@ -130,7 +130,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - At the crossings the window was 3.07 and 7.91 ns, so the cancellation gain needed fell outside the trim range of 0.5 to 1.0.
      - minor
      - The bias block holds its current over temperature and process, and the delay line's ramps are gate capacitors, whose corner spread is about a fifth of the MIM capacitor's.
-     - refdelay bench at the three corners and four crossings on the schematic: window 4.41 to 5.59 ns (5.79 ns with the oxide corner applied by hand), trim gain 0.62 to 0.78, centre 0.10 to 0.14 ns after ref_pfd (doc/notes/refdelay-design.md). The logic bench at these widths is not built.
+     - refdelay bench at the three corners and four crossings on the schematic: window 4.41 to 5.59 ns (5.79 ns with the oxide corner applied by hand), trim gain 0.62 to 0.78, centre 0.10 to 0.14 ns after ref_pfd (doc/notes/refdelay-design.md). Row logic_bench runs the trim at windows of 3.07 and 7.91 ns: it ends with the fail flag at g = 255 and 128 and no loss of lock.
    * - R19
      - The README's power row left out the synthesised logic without saying so.
      - minor

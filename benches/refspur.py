@@ -1,0 +1,407 @@
+#!/usr/bin/env python3
+# Reference spur bench
+
+import os
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from fnpll import bench, loopcheck, measure, refspur, tuning  # noqa: E402
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+F_GAIN = 800e6
+HARMONICS = 5
+PARALLEL = 2
+RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_datapath.sv"]
+TRIM_GAIN = 177
+
+# Words, search blocks and measured cycles
+# The divider's phase repeats every 8 cycles at 15.75, so a search block and the record hold
+# whole periods and the mean divider edge of a block carries no fractional phase. The integer
+# word's blocks are short, so it takes a second Newton step.
+WORDS = {
+    "fractional": {"word": 15.75, "block": 8, "blocks": 2, "cycles": 16},
+    "integer": {"word": 16.0, "block": 3, "blocks": 3, "cycles": 16},
+}
+
+# Run plan in reference cycles
+WARM = 1
+SETTLE = 1
+T_BASE = 2.5e-9
+BOUNDARY = 13e-9
+REF_BUFFER = 0.1e-9
+MAX_STEP = 200e-12
+SHIFT_LIMIT = 2.5e-9
+
+# Lock check
+# Net charge a cycle left by the search, against about 36 fC for one DAC unit. Its ripple is
+# taken out through the filter's transfer, which holds for a charge at the comparison.
+CHARGE_LIMIT = 5e-15
+
+# Nets on the pump side's ports in each deck
+# The lock deck drives a net of each port's own name. The load deck holds the detector clear,
+# the reference low, the pump code at 15 and the units at DAC code 0.
+PUMP_TIES = {"vss": "0", "bias_en": "on", "pump_en": "on", "iso": "off", "isob": "on", "preset": "off",
+             "wen": "on"}
+LOCK_NETS = {name: name for name in ["vdd", "ref_in", "clk_div", "vctrl", "ib_vco", "ib_buf", "clear"]
+             + [f"code{k}" for k in range(4)] + [f"en{k}" for k in range(32)]}
+LOAD_NETS = {"vdd": "vdd", "vctrl": "vctrl", "ib_vco": "ib_vco", "ib_buf": "ib_buf", "ref_in": "off",
+             "clk_div": "off", "clear": "on"}
+LOAD_NETS.update({f"code{k}": "on" for k in range(4)})
+LOAD_NETS.update({f"en{k}": "on" if k < 16 else "off" for k in range(32)})
+
+
+def log(message):
+    print(f"refspur: {message}", flush=True)
+
+
+class Runner:
+    """Runs ngspice decks, at most PARALLEL at a time, each in its own folder, and adds up their CPU time."""
+
+    def __init__(self, env):
+        self.env = env
+        self.cpu = {}
+        self.running = {}
+        self.stopping = False
+        self.lock = threading.Lock()
+        self.pool = ThreadPoolExecutor(max_workers=PARALLEL)
+
+    def stop(self):
+        # Stop the runs still going once one has failed
+        with self.lock:
+            self.stopping = True
+            for process in self.running.values():
+                if process.poll() is None:
+                    process.kill()
+
+    def run(self, name, text, pauses=None):
+        folder = self.env["dir"] / name
+        folder.mkdir(exist_ok=True)
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log(f"{name}: started")
+        wall = time.time()
+        with open(folder / f"{name}.log", "w") as output:
+            with self.lock:
+                if self.stopping:
+                    raise RuntimeError(f"{name} not started, another run failed")
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                           stdout=output, stderr=subprocess.STDOUT)
+                self.running[name] = process
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu[name] = cpu
+            del self.running[name]
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        code = process.returncode
+        tail = "\n".join(text.splitlines()[-20:])
+        try:
+            if pauses is None:
+                reversals, errors = loopcheck.scan_log(text)
+                if errors:
+                    raise measure.MeasureError("\n".join(f"{number}: {line}" for number, line in errors[:20]))
+            else:
+                reversals = refspur.scan_paused_log(text, pauses)
+        except measure.MeasureError as error:
+            raise RuntimeError(f"ngspice failed on {name} (exit {code})\n{error}\n{tail}") from None
+        if code != 0:
+            raise RuntimeError(f"ngspice failed on {name} (exit {code})\n{tail}")
+        log(f"{name}: {time.time() - wall:.0f} s wall, {cpu:.0f} s CPU")
+        if reversals:
+            # The shim goes on from its later time after a rejected step, which moves a logic
+            # event by at most that step.
+            log(f"{name}: {reversals} rejected steps reached the logic after it had moved on")
+        return folder
+
+    def submit(self, name, text, pauses=None):
+        return self.pool.submit(self.run, name, text, pauses)
+
+
+# Filter load
+
+def load_response(runner):
+    # Filter transfer from out to vctrl and the ring's control input against vctrl
+    folder = runner.run("load", fill_deck(runner.env, "refspur_load.sp", {}, LOAD_NETS))
+    return refspur.read_load(folder / "load.csv", F_REF, HARMONICS)
+
+
+def load_at(load, vctrl):
+    # Interpolate the ring's input and the transfer at each harmonic to the lock voltage
+    levels, capacitance, transfer = load
+    c_ring = float(np.interp(vctrl, levels, capacitance))
+    at_level = np.array([np.interp(vctrl, levels, column.real) + 1j * np.interp(vctrl, levels, column.imag)
+                         for column in transfer.T])
+    return c_ring, at_level
+
+
+# Oscillator gain
+
+def oscillator_table(runner):
+    # Sweep the bands at this corner with the oscillator bench's own deck
+    folder = runner.run("tuning", bench.bench_deck(runner.env, ROOT / "benches" / "vco.sp"))
+    return tuning.read_table(folder / "tuning.csv")
+
+
+# Deck
+
+def subckt_ports(path, name):
+    """Port names of one subcircuit in a SPICE file, continuation lines joined."""
+    header = None
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if header is not None:
+            if line.startswith("+"):
+                header += line[1:].split()
+                continue
+            break
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            header = fields[2:]
+    if not header:
+        raise RuntimeError(f"{path} has no subcircuit {name}")
+    return [port.lower() for port in header]
+
+
+def pump_instance(connections):
+    # Connect the pump side by its port names, so that a port added there is met by name
+    ports = subckt_ports(ROOT / "spice" / "pll_analog.sp", "pll_pump")
+    unknown = [port for port in ports if port not in connections and port not in PUMP_TIES]
+    if unknown:
+        raise RuntimeError(f"pll_pump has ports that the bench does not drive: {', '.join(unknown)}")
+    nets = [connections.get(port, PUMP_TIES.get(port)) for port in ports]
+    lines = ["Xpump"]
+    for net in nets + ["pll_pump"]:
+        if len(lines[-1]) + len(net) > 96:
+            lines.append("+")
+        lines[-1] += f" {net}"
+    return lines
+
+
+def fill_deck(env, deck, values, connections):
+    # Fill a deck's parameters, take the cells from the corner's netlist and place the pump side
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    filled = [lines[0], f".include {env['header']}", f".include {env['netlist']}"]
+    found = set()
+    skipping = False
+    for line in lines[1:]:
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".include":
+            if fields[1] == "spice/pll_analog.sp":
+                filled.append(f".include {ROOT / fields[1]}")
+            continue
+        if keyword == "xpump":
+            filled += pump_instance(connections)
+            skipping = True
+            continue
+        if keyword == ".param" and len(fields) >= 4 and fields[2] == "=" and fields[1] in values:
+            filled.append(f".param {fields[1]} = {values[fields[1]]}")
+            found.add(fields[1])
+            continue
+        filled.append(line)
+    missing = set(values) - found
+    if missing:
+        raise RuntimeError(f"{deck} has no .param line for {', '.join(sorted(missing))}")
+    return "\n".join(filled) + "\n"
+
+
+def word_bits(word):
+    n_int = int(word)
+    return n_int, int(round((word - n_int) * 2 ** 20))
+
+
+def compile_logic(folder, word):
+    # The path stays lower case in the run folder, because ngspice lowers sim_args
+    n_int, frac = word_bits(word)
+    folder.mkdir(exist_ok=True)
+    parameters = [f"-Prefspur_logic.N_INT={n_int}", f"-Prefspur_logic.FRAC={frac}",
+                  f"-Prefspur_logic.GAIN={TRIM_GAIN}", f"-Prefspur_logic.T_BASE={T_BASE * 1e9:.4f}"]
+    sources = [str(ROOT / "benches" / "refspur.sv")] + [str(ROOT / "rtl" / name) for name in RTL]
+    subprocess.run(["iverilog", "-g2012", "-s", "refspur_logic", "-o", str(folder / "refspur_logic.vvp")]
+                   + parameters + sources, check=True)
+
+
+def plan(setting):
+    start = WARM + setting["blocks"] * setting["block"] + SETTLE
+    t_start = start * T_REF + T_BASE + BOUNDARY
+    t_stop = t_start + setting["cycles"] * T_REF + 1e-9
+    return t_start, t_stop
+
+
+def weights(env):
+    netlist = Path(env["netlist"]).read_text(errors="replace")
+    return {name: loopcheck.mim_capacitance(netlist, "filter", node)
+            for name, node in (("c2_weight", "out"), ("c1_weight", "c1top"), ("c3_weight", "vctrl"))}
+
+
+def deck_for(env, setting, vctrl, c_ring, capacitors):
+    n_int, _ = word_bits(setting["word"])
+    _, t_stop = plan(setting)
+    values = {
+        "vctrl0": f"{vctrl:.4f}",
+        "c_ring": repr(c_ring),
+        "t_base": repr(T_BASE),
+        "ref_start": repr(T_REF + T_BASE - 2.5e-9 - REF_BUFFER),
+        "t_stop": repr(t_stop),
+        "max_step": repr(MAX_STEP),
+        "warm": WARM,
+        "block": setting["block"],
+        "blocks": setting["blocks"],
+        "icp_nominal": repr(n_int * 10e-6),
+        "shift_limit": repr(SHIFT_LIMIT),
+    }
+    values.update({name: repr(value) for name, value in capacitors.items()})
+    return fill_deck(env, "refspur.sp", values, LOCK_NETS)
+
+
+# Analysis
+
+def read_search(path, blocks):
+    lines = measure.read_whole_text(path).splitlines()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) != blocks or any(len(row) != 6 for row in rows):
+        raise measure.MeasureError(f"{path}: expected {blocks} search blocks of 6 fields")
+    try:
+        return [[float(field) for field in row] for row in rows]
+    except ValueError:
+        raise measure.MeasureError(f"{path}: non-numeric field") from None
+
+
+def analyse(env, name, setting, folder, kvco, capacitors, transfer):
+    word = setting["word"]
+    vdd = env["vdd"]
+    for block, first, last, shift, offset, charge in read_search(folder / "search.txt", setting["blocks"]):
+        log(f"{name}: block {block:.0f} (cycles {first:.0f} to {last:.0f}) divider {offset:+.1f} ps from "
+            f"ref_pfd, {charge:+.2f} fC a cycle, reference moved to {shift:+.1f} ps")
+
+    data = measure.read_wrdata(folder / "refspur.txt")
+    codes = refspur.read_codes(folder / "refspur_codes.txt")
+    t_start, t_end = plan(setting)
+    if data["time"][-1] < t_end * (1 - 1e-9):
+        raise measure.MeasureError(f"{name}: the record stops at {data['time'][-1] * 1e9:.2f} ns, "
+                                   f"before {t_end * 1e9:.2f} ns")
+    cycles = setting["cycles"]
+    time_axis = data["time"]
+
+    # Net charge left a cycle over the record
+    charge = (capacitors["c2_weight"] * data["v(xpump.out)"]
+              + capacitors["c1_weight"] * data["v(xpump.xfilter.c1top)"]
+              + capacitors["c3_weight"] * data["v(vctrl)"])
+    net = refspur.mean_cycle_charge(time_axis, charge, t_start, cycles, T_REF)
+
+    # Lock phase against ref_pfd, the divider's fractional phase taken out
+    t_last = t_start + cycles * T_REF
+    ref_edges = measure.rising_edges(time_axis, data["v(xpump.ref_pfd)"], 0.5 * vdd)
+    div_edges = measure.rising_edges(time_axis, data["v(clk_div)"], 0.5 * vdd)
+    ref_edges = ref_edges[(ref_edges > t_start) & (ref_edges < t_last)]
+    div_edges = div_edges[(div_edges > t_start) & (div_edges < t_last)]
+    inside = (codes["edge_ns"] * 1e-9 > t_start) & (codes["edge_ns"] * 1e-9 < t_last)
+    if not len(ref_edges) == len(div_edges) == np.count_nonzero(inside) == cycles:
+        raise measure.MeasureError(f"{name}: {len(ref_edges)} ref_pfd edges, {len(div_edges)} divider edges and "
+                                   f"{np.count_nonzero(inside)} logged cycles in the record, not {cycles}")
+    t_vco = T_REF / word
+    phase = codes["phase"][inside] / refspur.PHASE_ONE * t_vco
+    offset = refspur.lock_offset(ref_edges, div_edges, phase)
+    units = codes["units"][inside]
+    log(f"{name}: N.f = {word}, ratios {codes['ratio'][inside].min():.0f} to {codes['ratio'][inside].max():.0f}, "
+        f"units {units.min():.0f} to {units.max():.0f}, divider phase {phase.min() * 1e12:+.0f} to "
+        f"{phase.max() * 1e12:+.0f} ps")
+    log(f"{name}: divider edge {offset * 1e12:+.1f} ps from ref_pfd at lock, net charge "
+        f"{net * 1e15:+.3f} fC a cycle over the {cycles} measured cycles")
+    if abs(net) > CHARGE_LIMIT:
+        raise RuntimeError(f"{name}: the search left {net * 1e15:+.2f} fC a cycle, more than "
+                           f"{CHARGE_LIMIT * 1e15:.0f} fC, so the pump side is not at its lock phase")
+
+    # Ripple at each harmonic, less the part that the net charge left by the search leaves
+    # The net charge comes in at the comparisons, once a cycle, and the loop would have driven it
+    # to zero, so its ripple is taken out through the filter's transfer at this vctrl.
+    measured = refspur.harmonic_phasors(time_axis, data["v(vctrl)"], F_REF, t_start, cycles, HARMONICS)
+    delay = float(np.mean(np.mod(ref_edges - t_start, T_REF)))
+    residual = refspur.charge_ripple(net, transfer, F_REF, delay)
+    amplitudes = np.abs(measured - residual)
+    levels = refspur.sideband_dbc(kvco, amplitudes, F_REF)
+    for k, (raw, part, amplitude, level) in enumerate(zip(measured, residual, amplitudes, levels), start=1):
+        log(f"{name}: harmonic {k} ({k * F_REF / 1e6:.0f} MHz): vctrl ripple {amplitude * 1e6:.3f} uV peak "
+            f"({abs(raw) * 1e6:.3f} uV as simulated, {abs(part) * 1e6:.3f} uV of it from the net charge), "
+            f"sideband {level:.1f} dBc")
+    harmonic, worst = refspur.worst_sideband(levels)
+    return {"amplitudes": amplitudes, "levels": levels, "harmonic": harmonic, "worst": worst,
+            "offset": offset, "net": net}
+
+
+def main():
+    env = bench.environment("refspur")
+    runner = Runner(env)
+    try:
+        run_bench(env, runner)
+    except (RuntimeError, measure.MeasureError, tuning.TuningError, subprocess.CalledProcessError) as error:
+        runner.stop()
+        sys.exit(f"refspur: {error}")
+
+
+def run_bench(env, runner):
+    started = time.time()
+    log(f"corner {env['corner']}, {env['vdd']} V")
+    capacitors = weights(env)
+    log("filter capacitors from the netlist: " + ", ".join(
+        f"{name.split('_')[0].upper()} {value * 1e12:.3f} pF" for name, value in capacitors.items()))
+
+    # Sweep the bands, and meanwhile measure the filter's load and compile the logic
+    future_table = runner.pool.submit(oscillator_table, runner)
+    future_load = runner.pool.submit(load_response, runner)
+    for name, setting in WORDS.items():
+        compile_logic(env["dir"] / name, setting["word"])
+    load = future_load.result()
+    log("ring control input at 50 MHz: " + ", ".join(
+        f"{c * 1e15:.1f} fF at {v:.1f} V" for v, c in zip(load[0], load[1])))
+    table = future_table.result()
+    kvco = tuning.gain_at(table, F_GAIN)
+    log(f"oscillator gain at {F_GAIN / 1e6:.0f} MHz: {kvco / 1e6:.1f} MHz/V")
+
+    # Pump side in lock at each word
+    futures = {}
+    transfers = {}
+    for name, setting in WORDS.items():
+        band, vctrl = tuning.choose_band(table, setting["word"] * F_REF)
+        c_ring, transfers[name] = load_at(load, vctrl)
+        log(f"{name}: N.f = {setting['word']}, band {band}, vctrl {vctrl:.3f} V, ring input {c_ring * 1e15:.1f} fF, "
+            f"filter transfer {abs(transfers[name][0]):.0f} Ohm at 50 MHz")
+        futures[name] = runner.submit(name, deck_for(env, setting, vctrl, c_ring, capacitors), setting["blocks"])
+    results = {name: analyse(env, name, WORDS[name], future.result(), kvco, capacitors, transfers[name])
+               for name, future in futures.items()}
+    runner.pool.shutdown()
+
+    # Report
+    fractional, integer = results["fractional"], results["integer"]
+    log(f"spur_dbc is the worst sideband at N.f = {WORDS['fractional']['word']} (harmonic "
+        f"{fractional['harmonic']}), spur_integer_dbc at N.f = {WORDS['integer']['word']} "
+        f"(harmonic {integer['harmonic']}), both with the DAC and the logic's own codes")
+    print(f"spur_dbc = {fractional['worst']:.2f}")
+    print(f"spur_integer_dbc = {integer['worst']:.2f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    for name, prefix in (("fractional", "ripple"), ("integer", "ripple_integer")):
+        for k, amplitude in enumerate(results[name]["amplitudes"], start=1):
+            print(f"{prefix}_h{k}_uv = {amplitude * 1e6:.4f}")
+    print(f"lock_offset_ps = {fractional['offset'] * 1e12:.2f}")
+    print(f"lock_offset_integer_ps = {integer['offset'] * 1e12:.2f}")
+    total = sum(runner.cpu.values())
+    log("CPU by run: " + ", ".join(f"{name} {cpu:.0f} s" for name, cpu in runner.cpu.items())
+        + f"; {total / 60:.1f} min of ngspice CPU, {(time.time() - started) / 60:.1f} min wall")
+
+
+if __name__ == "__main__":
+    main()

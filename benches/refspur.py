@@ -51,7 +51,7 @@ CHARGE_LIMIT = 5e-15
 # The lock deck drives a net of each port's own name. The load deck holds the detector clear,
 # the reference low, the pump code at 15 and the units at DAC code 0.
 PUMP_TIES = {"vss": "0", "bias_en": "on", "pump_en": "on", "iso": "off", "isob": "on", "preset": "off",
-             "wen": "on"}
+             "wen": "on", "sample": "sample"}
 LOCK_NETS = {name: name for name in ["vdd", "ref_in", "clk_div", "vctrl", "ib_vco", "ib_buf", "clear"]
              + [f"code{k}" for k in range(4)] + [f"en{k}" for k in range(32)]}
 LOAD_NETS = {"vdd": "vdd", "vctrl": "vctrl", "ib_vco": "ib_vco", "ib_buf": "ib_buf", "ref_in": "off",

@@ -4,10 +4,27 @@
 
 * Steer pump currents
 * minimum length for fast edges, the down pair in lvt to conduct at vctrl 1.3 V
-Xsup out upb psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xsud dump up psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xsdn out dn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xsdd dump dnb nsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xsup out ogu psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xsud dump dgu psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xsdn out ogd nsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xsdd dump dgd nsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* Drive pump switches
+* Each switch gate has its own inverter, skewed so that a PMOS gate falls fast and rises slowly
+* and an NMOS gate rises fast and falls slowly. The switch that takes a source's current turns on
+* before the other turns off, so psrc and nsrc never float at an edge. Their drains, with the
+* legs behind them, take about a nanosecond to recover from a step, and a gap at the edge made
+* the charge of a pulse grow faster than its width for the first few hundred picoseconds.
+Xdua ogu up vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdub ogu up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xduc dgu upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdud dgu upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=2 ps=2
+* The down out gate falls through a long device, so that the down pulse is widened about as much
+* as the up pulse and the pump's charge at zero error stays within a few fC of zero.
+Xdda ogd dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=2 ps=2
+Xddb ogd dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xddc dgd dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=2 ps=2
+Xddd dgd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * Terminate ib
 * ten 1 uA lvt fingers, long for matching against the 29 uA output
@@ -557,4 +574,8 @@ Cwup up vss 15f
 Cwupb upb vss 15f
 Cwdn dn vss 15f
 Cwdnb dnb vss 15f
+Cwogu ogu vss 5f
+Cwdgu dgu vss 5f
+Cwogd ogd vss 5f
+Cwdgd dgd vss 5f
 .ends

@@ -36,4 +36,6 @@ The figures come from the schematic at tt, in a scratch testbench (not part of t
 
 With wen high the gated array gives the charges of the array without the gate within 0.4 fC in every cycle of the same stimulus, which is the scatter between cycles of that testbench. The refdelay bench at tt gives the same window (5.014 ns), delay (2.615 ns) and centre error (112 ps) with and without the gate.
 
+The pulsed pump and DAC bench ends each level of out with two cycles at clear high and wen low, with all 32 units and then none enabled. No such cycle takes more than 0.15 fC at tt, 0.24 fC at ss_hot and 0.10 fC at ff_cold, with out at 0.5, 0.9 and 1.3 V (schematic, `signoff sim signoff/pll.toml pumpdac --corner CORNER`).
+
 The gate adds 98 devices to the array, three for each unit and one inverter.

@@ -11,7 +11,7 @@ This IP multiplies a 50 MHz reference into a 500 to 800 MHz clock for the cores 
  bias ─► currents for cp_bias, dac_array, refdelay, vco, outbuf; vmid for the filter preset
 ```
 
-The analog blocks are hand-written SPICE subcircuits on the kit's devices, one block a file in `spice/`. The bias block is a bandgap current reference whose outputs hold within −8.2 % and +7.6 % of 10 µA over the corners and crossings. The ring oscillator takes its range from a decoded bank of 15 capacitors on every node and tunes gently (about 0.22 × f per volt), and its current floor is low-passed well below 10 kHz. The logic that runs at the reference rate (modulator, cancellation datapath, auxiliary modulator and unit rotation, register block, band search, lock detection and standby sequencing) is synthesisable SystemVerilog in `rtl/`. The behavioural loop model is in `model/`, and the measurement code, the sampled linear loop and the noise budget are in `fnpll/`.
+The analog blocks are hand-written SPICE subcircuits on the kit's devices, one block a file in `spice/`. The bias block is a bandgap current reference whose outputs hold within −8.2 % and +7.6 % of 10 µA over the corners and crossings. The ring oscillator takes its range from a decoded bank of 15 capacitors on every node and tunes gently (about 0.22 × f per volt), and its current floor is low-passed well below 10 kHz. The logic that runs at the reference rate is synthesisable SystemVerilog in `rtl/`, under one top (`pll_logic`): the modulator, the cancellation datapath, the auxiliary modulator and unit rotation, the register block, the band search, the lock detection, the standby sequencing and the start-up trim of the cancellation gain. The trim reads a kit flip-flop in the pump side that samples the divider output at ref_pfd. The behavioural loop model is in `model/`, and the measurement code, the sampled linear loop and the noise budget are in `fnpll/`.
 
 ## Results
 
@@ -53,7 +53,8 @@ You need ngspice with XSPICE and its Icarus shim, Icarus Verilog, OpenVAF, Yosys
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the logic for co-simulation and the oscillator model, in a few seconds |
+| `make` | compiles the datapath and the whole logic for co-simulation and the oscillator model, in a few seconds |
+| `make synth` | synthesises the whole logic with Yosys as a check (generic cells, no flow yet) |
 | `make test` | runs the tests (`python3 -m pytest`), about a minute on one core |
 | `make loop` | runs the closed-loop bench at the typical corner through `signoff sim`, about 20 minutes of wall time on two cores; it exits non-zero while a row of that bench is open (the model's agreement with the transistors is not built yet) |
 | `make check` | runs the tests and then `signoff run` on every configuration in `signoff/` |

@@ -25,7 +25,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The first filter (C1 70 pF, C2 5 pF, R1 6 kΩ, R3 11 kΩ) peaked by 3.3 dB at ff_cold with N = 10 and by 4.35 dB at ss_hot with N = 16 and the pump 25 % high.
      - serious
      - R1 7 kΩ, C1 120 pF, C2 2.5 pF, R3 6 kΩ, C3 1 pF in the plan. After the ring's gain was repaired (R13) the filter became R1 6.5 kΩ, C1 77 pF, C2 7.7 pF, R3 4.8 kΩ, C3 0.83 pF (doc/notes/filter-design.md).
-     - Row peaking (model_peaking, sampled loop with the ring's gain, the pulsed pump and the filter fitted at each corner) at every corner over N = 10 to 16. In CI: worst 2.00 dB at tt, 2.10 dB at ss_hot, 2.21 dB at ff_cold, model fitted from the schematic; a development run with the pump 25 % off gave 2.63 dB (doc/notes/model-peaking.md). The fault filter_resistor (R1 drawn in plain poly) gives 10.6 to 14.6 dB.
+     - Row peaking (model_peaking, sampled loop with the ring's gain, the pulsed pump and the filter fitted at each corner) at every corner over N = 10 to 16. In CI: worst 2.09 dB at tt, 2.13 dB at ss_hot, 2.25 dB at ff_cold, model fitted from the schematic; a development run with the pump 25 % off gave 2.63 dB (doc/notes/model-peaking.md). The fault filter_resistor (R1 drawn in plain poly) gives 10.6 to 14.6 dB.
    * - R3
      - A band span of 360 to 1150 MHz at tt tops out near 765 MHz at ss_hot and starts near 530 MHz at ff_cold, because a plain ring's speed moves from 0.66 to 1.38 of typical.
      - serious
@@ -55,7 +55,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The static phase error is set by the DAC's standing charge (16 units each way at code 0), not by the pump, so 2 % imbalance is 100 ps at N = 10.
      - minor
      - The matched source is biased by the pump's replica loop, and the budget is 1.5 % imbalance.
-     - Row static_phase_error (spe bench, 16 samples at every corner, fault replica_swap). In CI on the schematic, the worst of 16 samples is 85.9 ps at tt, 98.7 ps at ss_hot and 114.2 ps at ff_cold (doc/notes/spe-bench.md).
+     - Row static_phase_error (spe bench, 16 samples at every corner, fault replica_swap). In CI on the schematic, the worst of 16 samples is 139.0 ps at tt, 138.8 ps at ss_hot and 138.3 ps at ff_cold, up from 85.9, 98.7 and 114.2 ps before the window gate and the pump switch drivers were added (doc/notes/spe-bench.md).
    * - R9
      - The divider output period is as short as 7 × 1.99 ns at N.f = 10.05, shorter than the 20 ns that the logic was to be timed at.
      - minor
@@ -75,7 +75,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - In standby and band search nothing turns off the PFD, pump and DAC. With the divider held in reset the next ref_pfd edge sets up and nothing clears it, so the pump pulls the filter toward the supply, moves C1 by about 30 mV on wake, and drives 100 to 160 µA into vmid during band search.
      - serious
      - The PFD gets a reset input and dac_array an enable that gates the window. Both are asserted in standby and band search, and the PFD is released just after the ref_pfd edge that starts the ring. The model carries the same signals.
-     - Isolation-switch bench and model_relock. The detector's clear input is built and used by the loop bench, and the band search and standby sequencers drive clear and the window gate signal (tests/test_control.py). The DAC window gate itself is not built, listed in signoff/pending (case-idle-pump).
+     - Isolation-switch bench and model_relock, not built (signoff/pending). The detector's clear input and the DAC array's window gate (wen) are built, and the logic drives both. With wen low and the enables stepping, the pumpdac bench on the schematic gives at most 0.15, 0.24 and 0.10 fC a cycle at tt, ss_hot and ff_cold (doc/notes/dac-window-gate.md). Row logic_bench checks that clear is high and wen low in every cycle of standby.
    * - S2
      - The integer-mode trim runs at N × 50 MHz, which the band chosen for N.f may not reach (N.f = 10.98 needs 549 MHz, the trim 500 MHz).
      - serious
@@ -105,7 +105,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The ring's gain was 0.41 × f per volt at tt against the 0.22 that the filter was sized for, so the closed-loop bandwidth was 3.7 to 5.9 MHz at tt against 2.5 MHz, and the plan's method gave 3.21 dB of peaking at N = 16.
      - serious
      - A gentle control stage and a decoded bank of 15 capacitors on every ring node (steps of 10.3 to 10.8 %) take the range from the bands. The bias current now holds within −8.2 % and +7.6 % over corners and crossings, so the bank no longer has to cover a −30 % to +46 % spread. The filter was resized for the measured gain (R2).
-     - vco bench rows and kvco_800_mhz_v in CI: 174 MHz/V at tt (0.218 × f per volt), 150 at ss_hot, 215 at ff_cold, on the schematic. Rows peaking and bandwidth (model_peaking) in CI: 2.47 MHz at N = 13 and tt, peaking at most 2.21 dB at every corner.
+     - vco bench rows and kvco_800_mhz_v in CI: 174 MHz/V at tt (0.218 × f per volt), 150 at ss_hot, 215 at ff_cold, on the schematic. Rows peaking and bandwidth (model_peaking) in CI: 2.31 MHz at N = 13 and tt, peaking at most 2.25 dB at every corner.
    * - R14
      - The ten-cycle transistor run did not start in lock. d_cosim's outputs sit at 0 at the operating point, so the pump code stepped from 0 to 15 and the up source's gate took about 30 ns to settle, and the first comparison had the wrong sign at every corner.
      - serious
@@ -125,7 +125,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Pulsed, the pump delivers 8 to 10 % less than its DC current, and the residual after cancellation is about 2.5 fC rms.
      - minor
      - Fit the model's pump from a pulsed bench and carry the residual into the jitter and spur budgets.
-     - model_peaking fits the pump from a pulsed deck (benches/pump_pulsed.sp). That deck shows the pump's charge is not linear in phase error (about 1.4 times the code's current over the first 200 ps of an up pulse at ss_hot, 0.7 times over the next 200 ps), listed in signoff/pending (pump-idle-drains). model_jitter still uses the DC pump current and nominal charges for the residual, listed in signoff/pending (jitter-residual).
+     - model_peaking fits the pump from a pulsed deck (benches/pump_pulsed.sp). The pumpdac bench (no row reads it) measures the charge against phase error from −1 to +1 ns and against DAC code from −16 to +16 with out at 0.5, 0.9 and 1.3 V. After the pump switches were made to overlap at their edges, the chord slope holds within 5 % from 100 ps to 1 ns at every corner, and the residual after cancellation is 0.5 to 2.4 fC rms a cycle, worst at out = 0.5 V where the up slope is 3 to 5 % below the down slope, on the schematic in development runs (doc/notes/pump-pulsed-bench.md, doc/notes/pump-idle-drains.md). Within 20 ps of zero the chord is not yet linear, and model_jitter does not yet use the measured residual, listed in signoff/pending (pump-idle-drains, jitter-residual).
    * - R18
      - At the crossings the window was 3.07 and 7.91 ns, so the cancellation gain needed fell outside the trim range of 0.5 to 1.0.
      - minor

@@ -62,9 +62,21 @@ These figures come from the schematic netlists, in one CI run (`signoff run sign
 
 | Corner | lock_ppm (settling) | power_mw (transistor) | Count errors | Wrong signs | CPU: preset, transistor run, settling run | Wall time |
 |---|---|---|---|---|---|---|
-| tt | 21.3 | 6.38 | 0 | 0 | 162 s, 1161 s, 1173 s | 23.9 min |
-| ss_hot | 15.3 | 5.88 | 0 | 0 | 136 s, 964 s, 1096 s | 22.0 min |
-| ff_cold | 8.6 | 7.07 | 0 | 0 | 250 s, 1355 s, 1183 s | 28.3 min |
+| tt | 19.7 | 6.40 | 0 | 0 | 166 s, 1101 s, 1165 s | 23.8 min |
+| ss_hot | 10.6 | 5.89 | 0 | 0 | 136 s, 878 s, 1092 s | 22.3 min |
+| ff_cold | 23.4 | 7.08 | 0 | 0 | 239 s, 1291 s, 1153 s | 26.9 min |
+
+The other benches of the same CI run took this much ngspice CPU a corner (tt, ss_hot, ff_cold):
+
+| Bench | CPU a corner | Wall time a corner |
+|---|---|---|
+| refspur | 14.2, 13.0, 16.1 min on two processes | 11.9, 11.3, 13.2 min |
+| model_peaking | 301, 266, 414 s | about 6 to 8 min |
+| model_jitter | 11.3 min at tt only | 8.3 min |
+| spe | about 50 to 70 s a sample, 16 samples | |
+| logic | 72 s at tt only (Icarus and one ngspice run) | 49 s |
+
+That CI run took 71 minutes of wall time on 8 cores, over the 60 minutes that CI is held to: 41 minutes for the rows and 28 minutes for the three planted faults, against 36 and 14 minutes in the run before the refspur bench and the pointer_held fault were added. The replica_swap fault reruns all 48 spe samples, and at the end of the run only two of them were left to run side by side. Shortening the spe and refspur decks is the next step.
 
 At every corner the servoed gate of the up sources had drifted by less than 2 mV over the 10 ns before the release, and every comparison over 50 ps had the right sign (the bench logs give each comparison's error and charge).
 

@@ -1,6 +1,6 @@
 # DAC unit array
 
-The DAC array (`spice/dac_array.sp`) holds the pump output switches and the 32 unit cells that share the node out. Each unit is one NMOS sink (w = 8 µm, l = 4 µm) carrying 7.25 µA and a pair of low-Vt NMOS switches that steer it to out or to dump. A unit goes to out while win and its own en are both high. Its gate logic (a NAND and two inverters) drives the out switch first and the dump switch one inverter later, so the sink never floats while it joins out.
+The DAC array (`spice/dac_array.sp`) holds the pump output switches and the 32 unit cells that share the node out. Each unit is one NMOS sink (w = 8 µm, l = 4 µm) carrying 7.25 µA and a pair of low-Vt NMOS switches that steer it to out or to dump. A unit goes to out while win, wen and its own en are all high. Its gate logic (a NAND and two inverters) drives the out switch first and the dump switch one inverter later, so the sink never floats while it joins out.
 
 The units are mirrored from ib (ib_dac) through a low-Vt PMOS mirror of ratio 2.9 into a diode of four unit devices, so each unit carries 0.725 of ib. A matched low-Vt PMOS source of 116 µA (eight fingers of w = 36 µm, l = 2 µm) goes to out while win is high and to dump otherwise. Its gate comes from a replica loop inside the block: two source fingers feed four replica units, and an amplifier (the same five-transistor stage as in the pump) holds their common drain at dump. The source is then exactly 16 units' worth of the same mirror, so the ratio tracks over corners and bias current, and only device mismatch is left.
 
@@ -15,6 +15,7 @@ The source's dump switch gate falls fast, rises slowly and comes one inverter ah
 | vdd, vss | supply | 1.8 V nominal |
 | up, upb, dn, dnb | input | pump switch drives from the PFD |
 | win | input | 5 ns window from the delay line |
+| wen | input | window enable from the logic; low steers every unit and the source to dump (see the note DAC window gate) |
 | en0 to en31 | input | unit enables from the logic, held through the window |
 | ib | input | 10 µA sunk by the bias block (ib_dac), pin near 1.15 V |
 | psrc, nsrc | input | up and down currents from cp_bias |
@@ -24,14 +25,14 @@ The source's dump switch gate falls fast, rises slowly and comes one inverter ah
 Instance line:
 
 ```
-Xdac vdd vss up upb dn dnb win en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13
+Xdac vdd vss up upb dn dnb win wen en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13
 + en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + ib_dac psrc nsrc dump out dac_array
 ```
 
 ## Results
 
-The figures come from the schematic in the pump and DAC testbench (a scratch deck, not part of the repository). vctrl is held on out by a voltage source, ref and div come from 50 MHz pulse sources with 100 ps edges through kit `buf_2` cells, with zero phase error, and win comes from a 5 ns pulse through a `buf_2`, centred on the ref edge. Each en comes from a `buf_2` and changes 10 ns after the window. The pump code is 9 (N = 10), and both ib pins are fed with 10 µA. The charge is the integral of the current into out over one 20 ns reference cycle, positive when it charges out, after three cycles of settling.
+The table below was made before the window gate and the pump switch drivers were added; the pulsed pump and DAC bench (see its note) gives the present block's figures at every corner. The figures come from the schematic in the pump and DAC testbench (a scratch deck, not part of the repository). vctrl is held on out by a voltage source, ref and div come from 50 MHz pulse sources with 100 ps edges through kit `buf_2` cells, with zero phase error, and win comes from a 5 ns pulse through a `buf_2`, centred on the ref edge. Each en comes from a `buf_2` and changes 10 ns after the window. The pump code is 9 (N = 10), and both ib pins are fed with 10 µA. The charge is the integral of the current into out over one 20 ns reference cycle, positive when it charges out, after three cycles of settling.
 
 | Corner | vctrl (V) | Code 0 (fC) | Step 16 to 17 units (fC) | Code −16 (fC) | Code −8 (fC) | Code 8 (fC) | Code 16 (fC) | Slope (fC a code) | Largest deviation from a line (fC) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Charge pump
 
-The pump is split between `spice/cp_bias.sp`, which holds the current sources and their bias, and the output switches at the node out in `spice/dac_array.sp`. The up current leaves cp_bias on psrc and the down current on nsrc. In the DAC array, psrc goes to out while upb is low and to dump otherwise, and nsrc goes to out while dn is high and to dump otherwise. Both sources therefore run all the time, and their idle currents cancel at dump.
+The pump is split between `spice/cp_bias.sp`, which holds the current sources and their bias, and the output switches at the node out in `spice/dac_array.sp`. The up current leaves cp_bias on psrc and the down current on nsrc. In the DAC array, psrc goes to out while upb is low and to dump otherwise, and nsrc goes to out while dn is high and to dump otherwise. Both sources therefore run all the time, and their idle currents cancel at dump. Each of the four switch gates has its own skewed inverter, so the switch that takes a source's current turns on before the other turns off and psrc and nsrc never float at an edge (see the note Pump drains at the switch edges).
 
 The 10 µA from the bias block ends in a low-Vt PMOS diode and is copied into an NMOS reference. The down sinks are 5 µA NMOS fingers (w = 4 µm, l = 1 µm) mirrored from it. The base leg of two fingers is always on, and code0 to code3 connect legs of 2, 4, 8 and 16 fingers, so Icp = (code + 1) × 10 µA. The up sources are matching low-Vt PMOS fingers (w = 8 µm, l = 1 µm) with the same legs. Every leg runs all the time with its gate on the shared reference (nref for the sinks, the servoed vbp for the sources), and is steered at its drain by a pair of minimum-length switches, one finger of switch for each finger of leg: to psrc or nsrc while its code bit is set, and to dump otherwise. The base leg has the same switch, held on. A code change therefore moves neither the shared gates nor the legs' drains, and the idle up and down legs of one bit cancel at dump (see the note on the pump code step).
 

@@ -41,7 +41,7 @@ The deck runs with KLU, trap, a 50 ps step limit and `reltol=1e-4`. The tight re
 
 ## Results
 
-In the CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone) the worst of 16 samples was 85.9 ps at tt, 98.7 ps at ss_hot and 114.2 ps at ff_cold, on the schematic, and the planted fault replica_swap was caught. The development runs follow.
+In the latest CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone, with the DAC window gate and the pump switch drivers) the worst of 16 samples was 139.0 ps at tt, 138.8 ps at ss_hot and 138.3 ps at ff_cold, each from sample 3, on the schematic. The 98 devices of the gate shift every later device's mismatch draw, so the samples are not the same draws as before. The CI run before those changes gave 85.9 ps at tt, 98.7 ps at ss_hot and 114.2 ps at ff_cold, and the planted fault replica_swap was caught. The development runs follow.
 
 The figures in the next two tables come from the schematic, by `signoff sim signoff/pll.toml spe --corner CORNER --samples 4`, with the seeds of signoff's samples 1 to 4. They were made with the earlier versions of three blocks: the pump with its legs switched at their gates, the delay line before its ramps moved to gate capacitors, and the filter with C2 = 2.5 pF, C1 = 120 pF and C3 = 1 pF (weights 2.5, 120 and 1 pF). They were also made with the earlier search at the default `reltol`, which leaves an error of up to about 20 ps at N = 10 (see Failures met). The runs with the current blocks and this deck are given at the end of this section.
 

@@ -2,7 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-JOBS ?= $(shell nproc)
+# Signoff jobs
+# signoff splits -j evenly among the planted faults, and the spe, loop, refspur and model
+# benches run two ngspice processes a job, so half again as many jobs as cores keeps every
+# core busy in both phases of a run.
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DATAPATH_RTL := rtl/mash111.sv rtl/cancel.sv rtl/aux_sdm2.sv rtl/dwa.sv rtl/datapath.sv

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 # Closed-loop bench
 
-import os
 import re
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
@@ -22,6 +20,8 @@ T_REF = 1 / F_REF
 WORD_START = 15.99
 WORD_STEP = 15.97
 WORD_TRANSISTOR = 16.0
+# Bands swept for the preset: 800 MHz lies in band 8 at ff_cold, 10 at tt and 11 at ss_hot
+BANDS = range(6, 14)
 REF_LATE = 0.5e-9
 TRIM_GAIN = 177
 MAX_STEP = 25e-12
@@ -57,98 +57,6 @@ def log(message):
 
 
 
-RUNNING = {}
-RUNNING_LOCK = threading.Lock()
-STOPPING = threading.Event()
-
-
-def stop_running():
-    # Stop the other run's ngspice when one run fails
-    with RUNNING_LOCK:
-        STOPPING.set()
-        for process in RUNNING.values():
-            if process.returncode is None:
-                process.kill()
-
-
-class FalseStart(RuntimeError):
-    pass
-
-
-def initial_solution(text):
-    # Node voltages of the transient's operating point from the log, once ngspice has listed them
-    lines = text.splitlines()
-    try:
-        start = next(i for i, line in enumerate(lines) if line.startswith("Initial Transient Solution"))
-        header = next(i for i in range(start, len(lines)) if lines[i].split()[:2] == ["Node", "Voltage"])
-        first = header + 2
-        last = next(i for i in range(first, len(lines)) if not lines[i].strip())
-    except StopIteration:
-        return None
-    point = {}
-    for line in lines[first:last]:
-        fields = line.split()
-        if len(fields) == 2 and "#" not in fields[0]:
-            point[f"v({fields[0].lower()})"] = np.array([float(fields[1])])
-    return point
-
-
-def run_ngspice(env, name, text, early_check=None):
-    # Run one deck and stop on any simulator error
-    deck = env["dir"] / f"{name}.sp"
-    deck.write_text(text)
-    log_path = env["dir"] / f"{name}.log"
-    wall = time.time()
-    log(f"{name}: started")
-    with open(log_path, "w") as output:
-        with RUNNING_LOCK:
-            if STOPPING.is_set():
-                raise RuntimeError(f"{name} not started, the other run failed")
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=env["dir"],
-                                       stdout=output, stderr=subprocess.STDOUT)
-            RUNNING[name] = process
-
-        # Check the operating point as soon as it is listed, and take this child's own CPU time,
-        # since the other run's ngspice runs beside it
-        checked = early_check is None
-        false_start = None
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if not checked:
-                point = initial_solution(log_path.read_text(errors="replace"))
-                if point is not None:
-                    checked = True
-                    try:
-                        early_check(point)
-                    except RuntimeError as error:
-                        false_start = error
-                        process.kill()
-            time.sleep(2)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        with RUNNING_LOCK:
-            del RUNNING[name]
-    cpu = usage.ru_utime + usage.ru_stime
-    if false_start is not None:
-        raise FalseStart(f"{name}: {false_start}")
-    text = log_path.read_text(errors="replace")
-    try:
-        reversals, errors = loopcheck.scan_log(text)
-    except measure.MeasureError as error:
-        raise RuntimeError(f"ngspice left no log for {deck.name}: {error}") from None
-    if process.returncode != 0 or errors:
-        listed = "\n".join(f"{number}: {line}" for number, line in errors[:20])
-        tail = "\n".join(text.splitlines()[-30:])
-        raise RuntimeError(f"ngspice failed on {deck.name} (exit {process.returncode})\n{listed}\n{tail}")
-    log(f"{name}: {time.time() - wall:.0f} s wall, {cpu:.0f} s CPU")
-    if reversals:
-        # The Icarus shim cannot take back logic time when ngspice rejects a step; it goes on
-        # from the later time, which moves a logic event by at most that step.
-        log(f"{name}: {reversals} rejected steps reached the logic after it had moved on")
-    return cpu
-
-
 def compile_logic(env):
     # Compile the logic for d_cosim; the path stays lower case in the run folder
     target = env["dir"] / "pll_logic.vvp"
@@ -157,66 +65,21 @@ def compile_logic(env):
     return target.name
 
 
-def oscillator_table(env):
-    # Sweep the bands at this corner with the oscillator bench's own deck
-    body = [line for line in (ROOT / "benches" / "vco.sp").read_text().splitlines()[1:]
-            if not line.lower().startswith(".include")]
-    text = "\n".join(["* oscillator preset", f".include {env['header']}",
-                      f".include {env['netlist']}"] + body) + "\n"
-    cpu = run_ngspice(env, "preset", text)
-    return tuning.read_table(env["dir"] / "tuning.csv"), cpu
+def oscillator_table(runner):
+    # Sweep the bands about 800 MHz at this corner with the oscillator bench's own deck
+    deck = bench.fill_deck(runner.env, ROOT / "benches" / "vco.sp", replace={"foreach band": tuning.sweep_line(BANDS)},
+                           title="* oscillator preset")
+    run_deck(runner, "preset", deck)
+    table = tuning.read_table(runner.env["dir"] / "tuning.csv", first_band=min(BANDS))
+    for word in (WORD_TRANSISTOR, WORD_START, WORD_STEP):
+        tuning.check_sweep(table, word * F_REF)
+    return table, runner.cpu["preset"]
 
 
 def word_bits(word):
     n_int = int(word)
     frac = int(round((word - n_int) * 2 ** 20))
     return n_int, frac
-
-
-def netlist_cells(env):
-    text = Path(env["netlist"]).read_text(errors="replace")
-    return {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ")}
-
-
-def fill_deck(env, deck, values, models=None):
-    # Fill a bench deck's parameters and point it at this corner's models and netlist
-    models = models or {}
-    lines = (ROOT / "benches" / deck).read_text().splitlines()
-    cells = netlist_cells(env)
-    filled = [lines[0], f".include {env['header']}", f".include {env['netlist']}"]
-    found = set()
-    skipping = False
-    for line in lines[1:]:
-        if skipping and line.startswith("+"):
-            continue
-        skipping = False
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-
-        # Take the blocks and kit cells from the netlist, other project files by full path
-        if keyword == ".include":
-            path = fields[1]
-            if path.startswith(("/opt/pdk", "$PDK_ROOT")) or Path(path).stem.lower() in cells:
-                continue
-            filled.append(f".include {ROOT / path}" if (ROOT / path).is_file() else line)
-            continue
-
-        # Fill parameters and model cards
-        if keyword == ".param" and len(fields) >= 4 and fields[2] == "=" and fields[1] in values:
-            filled.append(f".param {fields[1]} = {values[fields[1]]}")
-            found.add(fields[1])
-            continue
-        if keyword == ".model" and fields[1] in models:
-            filled.append(models[fields[1]])
-            found.add(fields[1])
-            skipping = True
-            continue
-        filled.append(line)
-
-    missing = (set(values) | set(models)) - found
-    if missing:
-        raise RuntimeError(f"{deck} has no .param or .model line for {', '.join(sorted(missing))}")
-    return "\n".join(filled) + "\n"
 
 
 def logic_values(word_before, word_after, t_step):
@@ -230,7 +93,7 @@ def transistor_deck(env, band, vctrl, t_ref0, t_release, t_stop):
     values = {"band": band, "vctrl0": f"{vctrl:.4f}", "t_ref0": repr(t_ref0), "t_release": repr(t_release),
               "t_stop": repr(t_stop), "max_step": repr(MAX_STEP)}
     values.update(logic_values(WORD_TRANSISTOR, WORD_TRANSISTOR, 1.0))
-    return fill_deck(env, "loop_transistor.sp", values)
+    return bench.fill_deck(env, ROOT / "benches" / "loop_transistor.sp", values)
 
 
 def settling_deck(env, band, vctrl, curve, t_ref0, t_release, t_step, t_stop, op_only=False):
@@ -244,23 +107,24 @@ def settling_deck(env, band, vctrl, curve, t_ref0, t_release, t_step, t_stop, op
     frequencies = " ".join(f"{value:.6e}" for value in curve["f_hz"])
     ring = (f".model ring_model d_osc(cntl_array=[{controls}] freq_array=[{frequencies}] duty_cycle=0.5 "
             "init_phase=0 rise_delay=1p fall_delay=1p)")
-    return fill_deck(env, "loop_settling.sp", values, {"ring_model": ring})
+    return bench.fill_deck(env, ROOT / "benches" / "loop_settling.sp", values, {"ring_model": ring})
 
 
-def run_deck(env, name, text, output, early_check=None):
-    # Run a filled deck and keep its waveforms under the run's own name
+def run_deck(runner, name, text, output=None, early_check=None):
+    # Run a filled deck and keep its waveforms under the run's own name; return its CPU time
     # With bypass the operating point is sometimes false, so a false start is run again.
-    cpu = 0.0
+    before = runner.cpu.get(name, 0.0)
     for attempt in range(1, START_ATTEMPTS + 1):
         try:
-            cpu += run_ngspice(env, name, text, early_check)
+            runner.run(name, text, early_check=early_check)
             break
-        except FalseStart as error:
+        except bench.FalseStart as error:
             log(f"{error}; attempt {attempt} of {START_ATTEMPTS}")
             if attempt == START_ATTEMPTS:
                 raise
-    (env["dir"] / output).rename(env["dir"] / f"{name}.txt")
-    return cpu
+    if output:
+        (runner.env["dir"] / output).rename(runner.env["dir"] / f"{name}.txt")
+    return runner.cpu[name] - before
 
 
 def first_point(env, source):
@@ -316,7 +180,8 @@ def gate_drift(data, name, t_end):
     return float(np.interp(t_end, times, data[name])), float(values.max() - values.min())
 
 
-def transistor_run(env, table):
+def transistor_run(runner, table):
+    env = runner.env
     # Ten reference cycles on transistors alone, started in lock at integer N
     vdd = env["vdd"]
     band, vctrl = tuning.choose_band(table, WORD_TRANSISTOR * F_REF)
@@ -324,7 +189,7 @@ def transistor_run(env, table):
 
     # Find the divider edges and the reference path delay with the detector held clear
     probe = transistor_deck(env, band, vctrl, TRANSISTOR_PROBE_REF, 1.0, TRANSISTOR_PROBE_STOP)
-    cpu = run_deck(env, "transistor_probe", probe, "transistor.txt")
+    cpu = run_deck(runner, "transistor_probe", probe, "transistor.txt")
     data = measure.read_wrdata(env["dir"] / "transistor_probe.txt")
     check_start(data, WORD_TRANSISTOR, vdd, "v(xpll.vctrl)", vctrl)
     div_edges = edges_of(data, "v(div)", vdd)
@@ -350,7 +215,7 @@ def transistor_run(env, table):
         raise RuntimeError(f"the up source's gate moves {drift * 1e3:.1f} mV before the release, "
                            f"more than {GATE_SETTLED * 1e3:.0f} mV")
 
-    cpu += run_deck(env, "transistor", transistor_deck(env, band, vctrl, t_ref0, t_release, t_stop),
+    cpu += run_deck(runner, "transistor", transistor_deck(env, band, vctrl, t_ref0, t_release, t_stop),
                     "transistor.txt")
     data = measure.read_wrdata(env["dir"] / "transistor.txt")
     check_start(data, WORD_TRANSISTOR, vdd, "v(xpll.vctrl)", vctrl)
@@ -393,7 +258,8 @@ def transistor_run(env, table):
     return {"count_errors": count_errors, "wrong_sign": wrong_sign, "power": power, "cpu": cpu}
 
 
-def settling_run(env, table):
+def settling_run(runner, table):
+    env = runner.env
     # Phase step and word step with the behavioural oscillator and divider
     vdd = env["vdd"]
     band, vctrl = tuning.choose_band(table, WORD_START * F_REF)
@@ -404,7 +270,7 @@ def settling_run(env, table):
     # With bypass, gmin stepping has stopped on a point with every kit buffer at mid-rail.
     (env["dir"] / "settling_nodeset.sp").write_text("* no seed yet\n")
     seed = settling_deck(env, band, vctrl, curve, SETTLE_PROBE_REF, 1.0, 1.0, SETTLE_PROBE_STOP, op_only=True)
-    cpu = run_deck(env, "settling_op", seed, "settling_op.txt")
+    cpu = run_deck(runner, "settling_op", seed, "settling_op.txt")
     point = first_point(env, "settling_op.txt")
     check_start(point, WORD_START, vdd, "v(vctrl)", vctrl)
     count = write_nodesets(env, point, "settling_nodeset.sp")
@@ -413,7 +279,7 @@ def settling_run(env, table):
     # Find a divider edge after the logic's start-up and the reference path delay, detector held clear
     probe = settling_deck(env, band, vctrl, curve, SETTLE_PROBE_REF, 1.0, 1.0, SETTLE_PROBE_STOP)
     start = lambda point: check_start(point, WORD_START, vdd, "v(vctrl)", vctrl)  # noqa: E731
-    cpu += run_deck(env, "settling_probe", probe, "settling.txt", start)
+    cpu += run_deck(runner, "settling_probe", probe, "settling.txt", start)
     data = measure.read_wrdata(env["dir"] / "settling_probe.txt")
     check_start(data, WORD_START, vdd, "v(vctrl)", vctrl)
     div_edges = edges_of(data, "v(div)", vdd)
@@ -431,7 +297,7 @@ def settling_run(env, table):
     t_step = t_ref0 + (SETTLE_STEP_CYCLES + 0.5) * T_REF
     t_stop = t_step + SETTLE_AFTER_STEP
     log(f"aligned to the divider edge at {later[0] * 1e9:.3f} ns, word step at {t_step * 1e6:.3f} us")
-    cpu += run_deck(env, "settling", settling_deck(env, band, vctrl, curve, t_ref0, t_release, t_step, t_stop),
+    cpu += run_deck(runner, "settling", settling_deck(env, band, vctrl, curve, t_ref0, t_release, t_step, t_stop),
                     "settling.txt", start)
 
     # Mean frequency over the last microsecond from the divided-by-16 oscillator
@@ -443,15 +309,15 @@ def settling_run(env, table):
     return {"lock_ppm": error, "cpu": cpu}
 
 
-def run_both(env, table):
+def run_both(runner, table):
     # Run the transistor and settling runs side by side, one ngspice each
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {pool.submit(transistor_run, env, table): "transistor",
-                   pool.submit(settling_run, env, table): "settling"}
+        futures = {pool.submit(transistor_run, runner, table): "transistor",
+                   pool.submit(settling_run, runner, table): "settling"}
         done, _ = wait(futures, return_when=FIRST_EXCEPTION)
         for future in done:
             if future.exception() is not None:
-                stop_running()
+                runner.stop()
                 error = future.exception()
                 sys.exit(f"loop: {futures[future]} run failed: {error}")
         return {futures[future]: future.result() for future in futures}
@@ -469,9 +335,10 @@ def run_bench():
     log(f"corner {env['corner']}, {env['vdd']} V")
     wall = time.time()
     compile_logic(env)
-    table, preset_cpu = oscillator_table(env)
+    runner = bench.Runner(env, "loop", parallel=2, folders=False)
+    table, preset_cpu = oscillator_table(runner)
 
-    results = run_both(env, table)
+    results = run_both(runner, table)
     transistors, settling = results["transistor"], results["settling"]
 
     log("lock_ppm comes from the settling run (behavioural oscillator and divider fitted at this corner, "

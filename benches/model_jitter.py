@@ -2,13 +2,10 @@
 # Jitter budget bench
 
 import argparse
-import os
 import re
 import subprocess
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -69,60 +66,11 @@ def log(message):
 
 
 
-class Runner:
-    """Runs ngspice decks, at most PARALLEL at a time, and adds up their CPU time."""
-
-    def __init__(self, env):
-        self.env = env
-        self.cpu = {}
-        self.lock = threading.Lock()
-        self.pool = ThreadPoolExecutor(max_workers=PARALLEL)
-
-    def deck(self, name, body_path, extra_include=None):
-        # Header, cells and the bench's own files ahead of the deck's body
-        body = Path(body_path).read_text().splitlines()
-        lines = [f"* {name}", f".include {self.env['header']}", f".include {self.env['netlist']}"]
-        if extra_include:
-            lines.append(f".include {extra_include}")
-        lines += body[1:]
-        return "\n".join(lines) + "\n"
-
-    def run(self, name, text):
-        folder = self.env["dir"] / name
-        folder.mkdir(exist_ok=True)
-        deck = folder / f"{name}.sp"
-        deck.write_text(text)
-        log(f"{name}: started")
-        wall = time.time()
-        with open(folder / f"{name}.log", "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                       stdout=output, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        cpu = usage.ru_utime + usage.ru_stime
-        with self.lock:
-            self.cpu[name] = cpu
-        logged = (folder / f"{name}.log").read_text(errors="replace")
-        failed = re.search(r"^(Error|.*simulation interrupted|.*Timestep too small|.*aborted)", logged,
-                           re.MULTILINE | re.IGNORECASE)
-        if os.waitstatus_to_exitcode(status) != 0 or failed:
-            tail = "\n".join(logged.splitlines()[-20:])
-            raise RuntimeError(f"ngspice failed on {name}\n{tail}")
-        log(f"{name}: {time.time() - wall:.0f} s wall, {cpu:.0f} s CPU")
-        return folder
-
-    def submit(self, name, text):
-        return self.pool.submit(self.run, name, text)
-
-
 # Operating points
 
 def oscillator_table(runner):
     # Sweep the bands at this corner with the oscillator bench's own deck
-    body = [line for line in (ROOT / "benches" / "vco.sp").read_text().splitlines()[1:]
-            if not line.lower().startswith(".include")]
-    text = "\n".join(["* oscillator tuning", f".include {runner.env['header']}",
-                      f".include {runner.env['netlist']}"] + body) + "\n"
-    folder = runner.run("tuning", text)
+    folder = runner.run("tuning", runner.deck(ROOT / "benches" / "vco.sp", "* oscillator tuning"))
     return tuning.read_table(folder / "tuning.csv")
 
 
@@ -465,7 +413,7 @@ def main():
     env = bench.environment("model_jitter")
     started = time.time()
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C; every figure here is an {CAVEAT}")
-    runner = Runner(env)
+    runner = bench.Runner(env, "model_jitter", parallel=PARALLEL)
 
     # Logic sequences while the tuning sweep runs
     future_table = runner.pool.submit(oscillator_table, runner)
@@ -484,11 +432,11 @@ def main():
         name = f"isf_{word}"
         (env["dir"] / name).mkdir(exist_ok=True)
         (env["dir"] / name / "ring_isf_params.sp").write_text(params)
-        isf_runs[word] = (runner.submit(name, runner.deck(name, ROOT / "benches" / "ring_isf.sp", cell)),
+        isf_runs[word] = (runner.submit(name, runner.deck(ROOT / "benches" / "ring_isf.sp", f"* {name}", [cell])),
                           linearity, t_supply)
     (env["dir"] / "loop_noise").mkdir(exist_ok=True)
     (env["dir"] / "loop_noise" / "loop_noise_params.sp").write_text(loop_noise_params(points))
-    future_loop = runner.submit("loop_noise", runner.deck("loop_noise", ROOT / "benches" / "loop_noise.sp"))
+    future_loop = runner.submit("loop_noise", runner.deck(ROOT / "benches" / "loop_noise.sp", "* loop_noise"))
 
     # Ring noise at the frozen points of each word's cycle
     isf = {}
@@ -499,7 +447,7 @@ def main():
         name = f"ring_noise_{word}"
         (env["dir"] / name).mkdir(exist_ok=True)
         (env["dir"] / name / "ring_noise_params.sp").write_text(ring_noise_params(points[word], isf[word]["snapshot"]))
-        noise_runs[word] = runner.submit(name, runner.deck(name, ROOT / "benches" / "ring_noise.sp", cell))
+        noise_runs[word] = runner.submit(name, runner.deck(ROOT / "benches" / "ring_noise.sp", f"* {name}", [cell]))
     loop_data = analyse_loop_noise(future_loop.result(), env["temp"])
 
     # Add up the sources at each word
@@ -529,9 +477,7 @@ def main():
     print(f"worse_word = {worse}")
     if LINEARITY_WORD in isf and "linearity" in isf[LINEARITY_WORD]:
         print(f"isf_linearity_pct = {100 * isf[LINEARITY_WORD]['linearity']:.2f}")
-    total_cpu = sum(runner.cpu.values())
-    log("CPU by run: " + ", ".join(f"{name} {cpu:.0f} s" for name, cpu in runner.cpu.items())
-        + f"; {total_cpu / 60:.1f} min of ngspice CPU, {(time.time() - started) / 60:.1f} min wall")
+    runner.report(started)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 # Closed-loop peaking and bandwidth
 
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -26,30 +23,10 @@ def log(message):
 
 
 
-def run_ngspice(env, name, text):
-    # Run one deck and stop on any simulator error
-    deck = env["dir"] / f"{name}.sp"
-    deck.write_text(text)
-    before = os.times()
-    wall = time.time()
-    with open(env["dir"] / f"{name}.log", "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"],
-                                stdout=output, stderr=subprocess.STDOUT)
-    after = os.times()
-    text = (env["dir"] / f"{name}.log").read_text(errors="replace")
-    failed = re.search(r"^(Error|.*simulation interrupted|.*Timestep too small|.*no such vector)",
-                       text, re.MULTILINE | re.IGNORECASE)
-    if result.returncode != 0 or failed:
-        tail = "\n".join(text.splitlines()[-30:])
-        sys.exit(f"model_peaking: ngspice failed on {deck.name} (exit {result.returncode})\n{tail}")
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    log(f"{name}: {time.time() - wall:.0f} s wall, {cpu:.0f} s CPU")
-    return cpu
-
-
-def oscillator_gains(env):
+def oscillator_gains(runner):
     # Sweep the bands with the oscillator bench's own deck and read the gain at each N x 50 MHz
-    cpu = run_ngspice(env, "tuning", bench.bench_deck(env, ROOT / "benches" / "vco.sp"))
+    env = runner.env
+    runner.run("tuning", bench.bench_deck(env, ROOT / "benches" / "vco.sp"))
     table = tuning.read_table(env["dir"] / "tuning.csv")
     gains = {}
     for ratio in RATIOS:
@@ -57,12 +34,13 @@ def oscillator_gains(env):
         gains[ratio] = tuning.gain_at(table, ratio * F_REF)
         log(f"N = {ratio}: band {band}, vctrl {vctrl:.3f} V, gain {gains[ratio] / 1e6:.1f} MHz/V "
             f"({gains[ratio] / (ratio * F_REF):.3f} f per volt)")
-    return gains, cpu
+    return gains
 
 
-def pump_and_filter(env):
+def pump_and_filter(runner):
     # Pulse the pump at codes 9 and 15, and sweep the filter, in one ngspice process
-    cpu = run_ngspice(env, "pulsed", bench.bench_deck(env, ROOT / "benches" / "pump_pulsed.sp"))
+    env = runner.env
+    runner.run("pulsed", bench.bench_deck(env, ROOT / "benches" / "pump_pulsed.sp"))
     vdd = env["vdd"]
 
     fits = {}
@@ -87,15 +65,24 @@ def pump_and_filter(env):
     log(f"filter fit: R1 {flt.r1 / 1e3:.3f} kOhm, C1 {flt.c1 * 1e12:.2f} pF, C2 {flt.c2 * 1e12:.3f} pF, "
         f"R3 {flt.r3 / 1e3:.3f} kOhm, C3 {flt.c3 * 1e12:.3f} pF, worst error {100 * worst:.2f} %")
     if worst > FILTER_FIT_LIMIT:
-        sys.exit(f"model_peaking: the filter fit is off by {100 * worst:.1f} % somewhere in the sweep")
-    return fits, flt, cpu
+        raise RuntimeError(f"the filter fit is off by {100 * worst:.1f} % somewhere in the sweep")
+    return fits, flt
 
 
 def main():
-    env = bench.environment("model_peaking")
+    bench.run("model_peaking", run_bench, parallel=2, folders=False, errors=(linear.LinearError,))
+
+
+def run_bench(env, runner):
+    started = time.time()
     log(f"corner {env['corner']}, {env['vdd']} V")
-    gains, tuning_cpu = oscillator_gains(env)
-    fits, flt, pulsed_cpu = pump_and_filter(env)
+
+    # The band sweep and the pulsed pump run side by side
+    future_gains = runner.pool.submit(oscillator_gains, runner)
+    future_fits = runner.pool.submit(pump_and_filter, runner)
+    gains = future_gains.result()
+    fits, flt = future_fits.result()
+    runner.pool.shutdown()
 
     # Build the loop at each integer ratio with the register table's code N - 1
     loops = {}
@@ -134,7 +121,7 @@ def main():
     print(f"c2_pf = {flt.c2 * 1e12:.4f}")
     print(f"r3_kohm = {flt.r3 / 1e3:.4f}")
     print(f"c3_pf = {flt.c3 * 1e12:.4f}")
-    log(f"CPU: tuning {tuning_cpu:.0f} s, pulsed pump and filter {pulsed_cpu:.0f} s")
+    runner.report(started)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 # Pulsed pump and DAC
 
-import os
-import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -107,36 +103,13 @@ def steps_file(steps):
     return "\n".join(lines) + "\n"
 
 
-def bench_deck(env):
-    # Put the deck on this corner's header and netlist in place of the blocks' own files
-    lines = (ROOT / "benches" / "pumpdac.sp").read_text().splitlines()
-    body = [line for line in lines[1:]
-            if not re.match(r"\.include\s+(spice/|/opt/pdk|\$PDK_ROOT)", line, re.IGNORECASE)]
-    return "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}"] + body) + "\n"
-
-
-def run_ngspice(env, name, text):
-    # Run one deck and stop on any simulator error
-    deck = env["dir"] / f"{name}.sp"
-    deck.write_text(text)
-    before = os.times()
-    wall = time.time()
-    with open(env["dir"] / f"{name}.log", "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"],
-                                stdout=output, stderr=subprocess.STDOUT)
-    after = os.times()
-    text = (env["dir"] / f"{name}.log").read_text(errors="replace")
-    failed = re.search(r"^(Error|.*simulation interrupted|.*Timestep too small|.*no such vector|.*measure .* failed)",
-                       text, re.MULTILINE | re.IGNORECASE)
-    if result.returncode != 0 or failed:
-        tail = "\n".join(text.splitlines()[-30:])
-        sys.exit(f"pumpdac: ngspice failed on {deck.name} (exit {result.returncode})\n{tail}")
+def finished(text):
+    # The log scan, and every level's steps run to their end
+    reversals = bench.scan_errors(text)
     for level in LEVELS:
         if f"out at {level} V done" not in text:
-            sys.exit(f"pumpdac: ngspice did not finish the steps with out at {level} V")
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    log(f"ngspice on {name}.sp: {time.time() - wall:.0f} s wall, {cpu:.0f} s CPU")
-    return cpu
+            raise measure.MeasureError(f"ngspice did not finish the steps with out at {level} V")
+    return reversals
 
 
 def measure_level(env, level, steps):
@@ -234,7 +207,12 @@ def main():
     steps = plan()
     log(f"{len(steps)} reference cycles at each of {', '.join(f'{level} V' for level in LEVELS)} on out")
     (env["dir"] / "pumpdac_steps.sp").write_text(steps_file(steps))
-    cpu = run_ngspice(env, "pumpdac", bench_deck(env))
+    runner = bench.Runner(env, "pumpdac", folders=False)
+    try:
+        runner.run("pumpdac", runner.deck(ROOT / "benches" / "pumpdac.sp"), scan=finished)
+    except bench.SimulationError as error:
+        sys.exit(f"pumpdac: {error}")
+    cpu = runner.cpu["pumpdac"]
 
     results = {}
     for level in LEVELS:

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 # Reference spur bench
 
-import os
 import subprocess
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,17 +17,21 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 F_GAIN = 800e6
 HARMONICS = 5
+# Bands swept for the gain and the lock points: 800 MHz lies in band 8 at ff_cold, 10 at tt and 11 at ss_hot
+BANDS = range(6, 14)
 PARALLEL = 2
 RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_datapath.sv"]
 TRIM_GAIN = 177
 
 # Words, search blocks and measured cycles
 # The divider's phase repeats every 8 cycles at 15.75, so a search block and the record hold
-# whole periods and the mean divider edge of a block carries no fractional phase. The integer
-# word's blocks are short, so it takes a second Newton step.
+# whole periods and the mean divider edge of a block carries no fractional phase. The units
+# match in this bench, so the rotation adds no longer period. The integer word's blocks are
+# short, so it takes a second Newton step. A record of 8 cycles in place of 16 saves a quarter
+# of the run.
 WORDS = {
-    "fractional": {"word": 15.75, "block": 8, "blocks": 2, "cycles": 16},
-    "integer": {"word": 16.0, "block": 3, "blocks": 3, "cycles": 16},
+    "fractional": {"word": 15.75, "block": 8, "blocks": 2, "cycles": 8},
+    "integer": {"word": 16.0, "block": 3, "blocks": 3, "cycles": 8},
 }
 
 # Run plan in reference cycles
@@ -64,68 +65,9 @@ def log(message):
     print(f"refspur: {message}", flush=True)
 
 
-class Runner:
-    """Runs ngspice decks, at most PARALLEL at a time, each in its own folder, and adds up their CPU time."""
-
-    def __init__(self, env):
-        self.env = env
-        self.cpu = {}
-        self.running = {}
-        self.stopping = False
-        self.lock = threading.Lock()
-        self.pool = ThreadPoolExecutor(max_workers=PARALLEL)
-
-    def stop(self):
-        # Stop the runs still going once one has failed
-        with self.lock:
-            self.stopping = True
-            for process in self.running.values():
-                if process.poll() is None:
-                    process.kill()
-
-    def run(self, name, text, pauses=None):
-        folder = self.env["dir"] / name
-        folder.mkdir(exist_ok=True)
-        deck = folder / f"{name}.sp"
-        deck.write_text(text)
-        log(f"{name}: started")
-        wall = time.time()
-        with open(folder / f"{name}.log", "w") as output:
-            with self.lock:
-                if self.stopping:
-                    raise RuntimeError(f"{name} not started, another run failed")
-                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                           stdout=output, stderr=subprocess.STDOUT)
-                self.running[name] = process
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-        cpu = usage.ru_utime + usage.ru_stime
-        with self.lock:
-            self.cpu[name] = cpu
-            del self.running[name]
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        code = process.returncode
-        tail = "\n".join(text.splitlines()[-20:])
-        try:
-            if pauses is None:
-                reversals, errors = loopcheck.scan_log(text)
-                if errors:
-                    raise measure.MeasureError("\n".join(f"{number}: {line}" for number, line in errors[:20]))
-            else:
-                reversals = refspur.scan_paused_log(text, pauses)
-        except measure.MeasureError as error:
-            raise RuntimeError(f"ngspice failed on {name} (exit {code})\n{error}\n{tail}") from None
-        if code != 0:
-            raise RuntimeError(f"ngspice failed on {name} (exit {code})\n{tail}")
-        log(f"{name}: {time.time() - wall:.0f} s wall, {cpu:.0f} s CPU")
-        if reversals:
-            # The shim goes on from its later time after a rejected step, which moves a logic
-            # event by at most that step.
-            log(f"{name}: {reversals} rejected steps reached the logic after it had moved on")
-        return folder
-
-    def submit(self, name, text, pauses=None):
-        return self.pool.submit(self.run, name, text, pauses)
+def paused(count):
+    # Log scan of a run paused by stop conditions count times
+    return lambda text: loopcheck.scan_paused_log(text, count)
 
 
 # Filter load
@@ -148,9 +90,13 @@ def load_at(load, vctrl):
 # Oscillator gain
 
 def oscillator_table(runner):
-    # Sweep the bands at this corner with the oscillator bench's own deck
-    folder = runner.run("tuning", bench.bench_deck(runner.env, ROOT / "benches" / "vco.sp"))
-    return tuning.read_table(folder / "tuning.csv")
+    # Sweep the bands about 800 MHz at this corner with the oscillator bench's own deck
+    deck = bench.fill_deck(runner.env, ROOT / "benches" / "vco.sp", replace={"foreach band": tuning.sweep_line(BANDS)})
+    folder = runner.run("tuning", deck)
+    table = tuning.read_table(folder / "tuning.csv", first_band=min(BANDS))
+    for target in [setting["word"] * F_REF for setting in WORDS.values()] + [F_GAIN]:
+        tuning.check_sweep(table, target)
+    return table
 
 
 # Deck
@@ -189,34 +135,8 @@ def pump_instance(connections):
 
 
 def fill_deck(env, deck, values, connections):
-    # Fill a deck's parameters, take the cells from the corner's netlist and place the pump side
-    lines = (ROOT / "benches" / deck).read_text().splitlines()
-    filled = [lines[0], f".include {env['header']}", f".include {env['netlist']}"]
-    found = set()
-    skipping = False
-    for line in lines[1:]:
-        if skipping and line.startswith("+"):
-            continue
-        skipping = False
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if keyword == ".include":
-            if fields[1] == "spice/pll_analog.sp":
-                filled.append(f".include {ROOT / fields[1]}")
-            continue
-        if keyword == "xpump":
-            filled += pump_instance(connections)
-            skipping = True
-            continue
-        if keyword == ".param" and len(fields) >= 4 and fields[2] == "=" and fields[1] in values:
-            filled.append(f".param {fields[1]} = {values[fields[1]]}")
-            found.add(fields[1])
-            continue
-        filled.append(line)
-    missing = set(values) - found
-    if missing:
-        raise RuntimeError(f"{deck} has no .param line for {', '.join(sorted(missing))}")
-    return "\n".join(filled) + "\n"
+    # Fill a deck's parameters on the corner's netlist and place the pump side by its ports
+    return bench.fill_deck(env, ROOT / "benches" / deck, values, {"xpump": "\n".join(pump_instance(connections))})
 
 
 def word_bits(word):
@@ -344,13 +264,7 @@ def analyse(env, name, setting, folder, kvco, capacitors, transfer):
 
 
 def main():
-    env = bench.environment("refspur")
-    runner = Runner(env)
-    try:
-        run_bench(env, runner)
-    except (RuntimeError, measure.MeasureError, tuning.TuningError, subprocess.CalledProcessError) as error:
-        runner.stop()
-        sys.exit(f"refspur: {error}")
+    bench.run("refspur", run_bench, parallel=PARALLEL, errors=(subprocess.CalledProcessError,))
 
 
 def run_bench(env, runner):
@@ -380,7 +294,8 @@ def run_bench(env, runner):
         c_ring, transfers[name] = load_at(load, vctrl)
         log(f"{name}: N.f = {setting['word']}, band {band}, vctrl {vctrl:.3f} V, ring input {c_ring * 1e15:.1f} fF, "
             f"filter transfer {abs(transfers[name][0]):.0f} Ohm at 50 MHz")
-        futures[name] = runner.submit(name, deck_for(env, setting, vctrl, c_ring, capacitors), setting["blocks"])
+        futures[name] = runner.submit(name, deck_for(env, setting, vctrl, c_ring, capacitors),
+                                      scan=paused(setting["blocks"]))
     results = {name: analyse(env, name, WORDS[name], future.result(), kvco, capacitors, transfers[name])
                for name, future in futures.items()}
     runner.pool.shutdown()
@@ -398,9 +313,7 @@ def run_bench(env, runner):
             print(f"{prefix}_h{k}_uv = {amplitude * 1e6:.4f}")
     print(f"lock_offset_ps = {fractional['offset'] * 1e12:.2f}")
     print(f"lock_offset_integer_ps = {integer['offset'] * 1e12:.2f}")
-    total = sum(runner.cpu.values())
-    log("CPU by run: " + ", ".join(f"{name} {cpu:.0f} s" for name, cpu in runner.cpu.items())
-        + f"; {total / 60:.1f} min of ngspice CPU, {(time.time() - started) / 60:.1f} min wall")
+    runner.report(started)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* Static phase error of the detector, pump and DAC
+* Zero of the net charge of the detector, pump and DAC at one pump code
 .include spice/bias.sp
 .include spice/refdelay.sp
 .include spice/pfd.sp
@@ -12,8 +12,14 @@
 * between cycles at the same offset and its slope came out half of the pump current.
 .option reltol=1e-4
 .param tref=20n
+* pump code of this run; the bench runs codes 15 and 9 as two ngspice processes on the same mismatch draw
+.param code = 15
+* cycles of the search
+.param cycles = 3
 .csparam vsup = {vdd}
 .csparam period = {tref}
+.csparam code = {code}
+.csparam n_cycles = {cycles}
 .csparam maxstep = 50p
 .csparam limit = 2.5n
 
@@ -45,55 +51,29 @@ Xwen_inv clear_src 0 0 vdd vdd wen sky130_fd_sc_hd__inv_1
 Xtie_hi vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 Xtie_lo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
-* pump code, bits 1 and 2 dropped from code 15 to code 9 at the start of the fourth cycle
-Vcode1 code1_src 0 pwl(0 {vdd} 61.2n {vdd} 61.3n 0)
-Vcode2 code2_src 0 pwl(0 {vdd} 61.2n {vdd} 61.3n 0)
-Xcode0 vdd 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
-Xcode1 code1_src 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
-Xcode2 code2_src 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-Xcode3 vdd 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+* pump code, its bits through kit buffers
+Vbit0 bit0 0 {vdd*(code - 2*floor(code/2))}
+Vbit1 bit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vbit2 bit2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vbit3 bit3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Xcode0 bit0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+Xcode1 bit1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+Xcode2 bit2 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+Xcode3 bit3 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
 * unit enables at DAC code 0, the rotation's reset value
-Xen0 vdd 0 0 vdd vdd en0 sky130_fd_sc_hd__buf_2
-Xen1 vdd 0 0 vdd vdd en1 sky130_fd_sc_hd__buf_2
-Xen2 vdd 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_2
-Xen3 vdd 0 0 vdd vdd en3 sky130_fd_sc_hd__buf_2
-Xen4 vdd 0 0 vdd vdd en4 sky130_fd_sc_hd__buf_2
-Xen5 vdd 0 0 vdd vdd en5 sky130_fd_sc_hd__buf_2
-Xen6 vdd 0 0 vdd vdd en6 sky130_fd_sc_hd__buf_2
-Xen7 vdd 0 0 vdd vdd en7 sky130_fd_sc_hd__buf_2
-Xen8 vdd 0 0 vdd vdd en8 sky130_fd_sc_hd__buf_2
-Xen9 vdd 0 0 vdd vdd en9 sky130_fd_sc_hd__buf_2
-Xen10 vdd 0 0 vdd vdd en10 sky130_fd_sc_hd__buf_2
-Xen11 vdd 0 0 vdd vdd en11 sky130_fd_sc_hd__buf_2
-Xen12 vdd 0 0 vdd vdd en12 sky130_fd_sc_hd__buf_2
-Xen13 vdd 0 0 vdd vdd en13 sky130_fd_sc_hd__buf_2
-Xen14 vdd 0 0 vdd vdd en14 sky130_fd_sc_hd__buf_2
-Xen15 vdd 0 0 vdd vdd en15 sky130_fd_sc_hd__buf_2
-Xen16 0 0 0 vdd vdd en16 sky130_fd_sc_hd__buf_2
-Xen17 0 0 0 vdd vdd en17 sky130_fd_sc_hd__buf_2
-Xen18 0 0 0 vdd vdd en18 sky130_fd_sc_hd__buf_2
-Xen19 0 0 0 vdd vdd en19 sky130_fd_sc_hd__buf_2
-Xen20 0 0 0 vdd vdd en20 sky130_fd_sc_hd__buf_2
-Xen21 0 0 0 vdd vdd en21 sky130_fd_sc_hd__buf_2
-Xen22 0 0 0 vdd vdd en22 sky130_fd_sc_hd__buf_2
-Xen23 0 0 0 vdd vdd en23 sky130_fd_sc_hd__buf_2
-Xen24 0 0 0 vdd vdd en24 sky130_fd_sc_hd__buf_2
-Xen25 0 0 0 vdd vdd en25 sky130_fd_sc_hd__buf_2
-Xen26 0 0 0 vdd vdd en26 sky130_fd_sc_hd__buf_2
-Xen27 0 0 0 vdd vdd en27 sky130_fd_sc_hd__buf_2
-Xen28 0 0 0 vdd vdd en28 sky130_fd_sc_hd__buf_2
-Xen29 0 0 0 vdd vdd en29 sky130_fd_sc_hd__buf_2
-Xen30 0 0 0 vdd vdd en30 sky130_fd_sc_hd__buf_2
-Xen31 0 0 0 vdd vdd en31 sky130_fd_sc_hd__buf_2
+* The enables hold still in this bench, so one kit buffer drives each level; the
+* static load of 16 unit gates on a buffer changes nothing.
+Xen_hi vdd 0 0 vdd vdd en_hi sky130_fd_sc_hd__buf_2
+Xen_lo 0 0 0 vdd vdd en_lo sky130_fd_sc_hd__buf_2
 
 * blocks under test
 Xbias vdd 0 on ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias
 Xrefdelay vdd 0 ref_in ib_dly ref_pfd win refdelay
 Xpfd vdd 0 ref_pfd div clear up upb dn dnb pfd
 Xcp vdd 0 ib_cp on code0 code1 code2 code3 vctrl psrc nsrc dump cp_bias
-Xdac vdd 0 up upb dn dnb win wen en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13
-+ en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
+Xdac vdd 0 up upb dn dnb win wen en_hi en_hi en_hi en_hi en_hi en_hi en_hi en_hi en_hi en_hi en_hi en_hi en_hi en_hi
++ en_hi en_hi en_lo en_lo en_lo en_lo en_lo en_lo en_lo en_lo en_lo en_lo en_lo en_lo en_lo en_lo en_lo en_lo
 + ib_dac psrc nsrc dump out dac_array
 Xfilter vdd 0 out vctrl off on off vmid filter
 
@@ -113,11 +93,13 @@ Cw_ref ref_pfd 0 10f
 .control
 set num_threads=1
 
-* one transient of five cycles, code 15 in the first three and code 9 in the last two
+* one transient of a few cycles: Newton steps with the nominal pump current, then the
+* secant through the last two cycles
 let half = vsup/2
-let cycles = 5
+let cycles = n_cycles
 let tstop = 1n + cycles*period
 let delay = 4.5n
+let nominal = (code + 1)*10u*1e3
 
 * stop at the end of every cycle to place the next divider edge
 let tnext = 1n + period
@@ -140,18 +122,18 @@ while k < cycles
   let offset = (t_div - t_ref)*1e12
   let charge = (q_end - q_begin)*1e15
   let drains_start = v_drains
-  let code = 15
-  if k > 2
-    let code = 9
-  end
   echo cycle $&k, code $&code: offset $&offset ps, charge $&charge fC, psrc - nsrc $&drains_start V
+  if k = 0
+    * the reference path's delay, which the mismatch draw alone sets; both codes' runs must agree
+    let ref_delay = (t_ref - 2n)*1e12
+    echo ref_delay_ps = $&ref_delay
+  end
 
   * take a Newton step with the nominal pump current
-  let nominal = (code + 1)*10u*1e3
   let target = offset - charge/nominal
 
-  * take the secant through the last two points of a code, its slope held to 0.5 to 3 times nominal
-  if (k = 2) | (k = 4)
+  * take the secant through the last two cycles, its slope held to 0.5 to 3 times nominal
+  if k = cycles - 1
     let slope = nominal
     if abs(offset - offset_last) > 1
       let slope = (charge - charge_last)/(offset - offset_last)
@@ -170,12 +152,6 @@ while k < cycles
       let zero = -limit*1e12
     end
     echo code $&code: zero at $&zero ps, slope $&slope fC/ps
-    if k = 2
-      let error16 = zero
-      let target = zero
-    else
-      let error10 = zero
-    end
   end
   let offset_last = offset
   let charge_last = charge
@@ -201,14 +177,7 @@ while k < cycles
   let k = k + 1
 end
 
-* signed errors and the figure
-echo phase_error_n16_ps = $&error16
-echo phase_error_n10_ps = $&error10
-let worst = abs(error16)
-if abs(error10) > worst
-  let worst = abs(error10)
-end
-echo phase_error_ps = $&worst
+echo charge_zero_ps = $&zero
 .endc
 
 .end

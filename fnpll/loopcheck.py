@@ -76,6 +76,50 @@ def scan_log(text):
     return reversals, errors
 
 
+# A transient paused by a stop condition reports each pause like an error.
+PAUSE = re.compile(r"condition met: stop\s+when")
+PAUSE_REPORT = re.compile(r"^\s*doAnalyses:")
+PAUSE_END = re.compile(r"simulation interrupted")
+
+
+def scan_paused_log(text, pauses):
+    """Count the shim's time reversals in the log of a transient paused by stop conditions.
+
+    Each pause prints its condition, a doAnalyses line and 'simulation
+    interrupted'. Those lines are expected exactly pauses times. Any other
+    error line fails, as does another number of pauses.
+    """
+    if not text.strip():
+        raise MeasureError("empty simulator log")
+    reversals = 0
+    found = 0
+    pausing = False
+    errors = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        reversals += len(SHIM_REVERSAL.findall(line))
+        rest = SHIM_REVERSAL.sub("", line)
+
+        # Take out the pause's own report
+        # After an operating point found by gmin stepping, the report of the first pause repeats
+        # the error of the search's first attempt in place of 'pause requested'.
+        if PAUSE.search(rest):
+            found += 1
+            pausing = True
+            continue
+        if pausing and PAUSE_REPORT.search(rest):
+            continue
+        if pausing and PAUSE_END.search(rest):
+            pausing = False
+            continue
+        if SIMULATOR_ERROR.search(rest):
+            errors.append(f"{number}: {line.strip()}")
+    if errors:
+        raise MeasureError("simulator errors:\n" + "\n".join(errors[:20]))
+    if found != pauses or pausing:
+        raise MeasureError(f"{found} pauses in the log, expected {pauses}, each closed by 'simulation interrupted'")
+    return reversals
+
+
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 MIM_FARAD_PER_UM2 = 2e-15
 

@@ -1,17 +1,12 @@
 # Reference ripple and spur
 
-import re
 from pathlib import Path
 
 import numpy as np
 
-from fnpll.loopcheck import SHIM_REVERSAL, SIMULATOR_ERROR
 from fnpll.measure import MeasureError, read_whole_text
 
 POINTS_PER_CYCLE = 400
-PAUSE = re.compile(r"condition met: stop\s+when")
-PAUSE_REPORT = re.compile(r"^\s*doAnalyses:")
-PAUSE_END = re.compile(r"simulation interrupted")
 CODE_COLUMNS = ["cycle", "edge_ns", "ratio", "phase", "units"]
 LOAD_COLUMNS = ["vctrl", "f_hz", "transfer_re", "transfer_im", "c_ring_f"]
 PHASE_ONE = 2 ** 20
@@ -192,44 +187,6 @@ def read_load(path, f_ref, harmonics):
     if len(levels) < 2:
         raise MeasureError(f"{path}: fewer than two control voltages")
     return levels, capacitance, np.array(transfer)
-
-
-def scan_paused_log(text, pauses):
-    """Count the shim's time reversals in the log of a transient paused by stop conditions.
-
-    Each pause prints its condition, a doAnalyses line and 'simulation
-    interrupted'. Those lines are expected exactly pauses times. Any other
-    error line fails, as does another number of pauses.
-    """
-    if not text.strip():
-        raise MeasureError("empty simulator log")
-    reversals = 0
-    found = 0
-    pausing = False
-    errors = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        reversals += len(SHIM_REVERSAL.findall(line))
-        rest = SHIM_REVERSAL.sub("", line)
-
-        # Take out the pause's own report
-        # After an operating point found by gmin stepping, the report of the first pause repeats
-        # the error of the search's first attempt in place of 'pause requested'.
-        if PAUSE.search(rest):
-            found += 1
-            pausing = True
-            continue
-        if pausing and PAUSE_REPORT.search(rest):
-            continue
-        if pausing and PAUSE_END.search(rest):
-            pausing = False
-            continue
-        if SIMULATOR_ERROR.search(rest):
-            errors.append(f"{number}: {line.strip()}")
-    if errors:
-        raise MeasureError("simulator errors:\n" + "\n".join(errors[:20]))
-    if found != pauses or pausing:
-        raise MeasureError(f"{found} pauses in the log, expected {pauses}, each closed by 'simulation interrupted'")
-    return reversals
 
 
 def read_codes(path):

@@ -40,11 +40,12 @@ def _read_csv(path):
     return lines[0], header, rows
 
 
-def read_table(path):
+def read_table(path, first_band=0):
     """Read tuning.csv into {band: {"vctrl", "f_hz"[, "power_w"]}} with vctrl ascending.
 
-    Bands must run from 0 without a gap, each with at least two control
-    voltages, and every frequency must be positive and rise with vctrl.
+    Bands must run from first_band (0 for the whole bank) without a gap, each with
+    at least two control voltages, and every frequency must be positive and
+    rise with vctrl.
     """
     path = Path(path)
     first, header, parsed = _read_csv(path)
@@ -68,8 +69,8 @@ def read_table(path):
     # Group by band
     table = {}
     bands = sorted({int(band) for band in data[:, 0]})
-    if bands != list(range(len(bands))):
-        raise TuningError(f"{path}: bands {bands} do not run from 0 without a gap")
+    if bands != list(range(first_band, first_band + len(bands))):
+        raise TuningError(f"{path}: bands {bands} do not run from {first_band} without a gap")
     for band in bands:
         part = data[data[:, 0] == band]
         part = part[np.argsort(part[:, 1])]
@@ -126,6 +127,27 @@ def choose_band(table, f_target, centre=CENTRE, window=WINDOW):
     if best is None:
         raise TuningError(f"no band reaches {f_target / 1e6:.1f} MHz within {window[0]} to {window[1]} V")
     return best
+
+
+def sweep_line(bands):
+    """The oscillator bench's band loop narrowed to these bands, fastest first."""
+    return "foreach band " + " ".join(str(band) for band in sorted(bands, reverse=True))
+
+
+def check_sweep(table, f_target, centre=CENTRE, window=WINDOW):
+    """Fail if f_target's band lies at an edge of a narrowed sweep.
+
+    Adjacent bands sit about half the window apart in vctrl, so a band two steps from the chosen
+    one reaches f_target, if at all, near an end of the window, farther from the centre than the
+    chosen band. A chosen band with a swept band on each side is then the one that the whole
+    sweep would give.
+    """
+    band, _ = choose_band(table, f_target, centre, window)
+    lowest, highest = min(table), max(table)
+    if (band == lowest and band > 0) or (band == highest and band < 15):
+        raise TuningError(f"{f_target / 1e6:.1f} MHz falls in band {band}, at the edge of the bands swept "
+                          f"({lowest} to {highest}); sweep more bands")
+    return band
 
 
 def gain_at(table, f_target, centre=CENTRE, window=WINDOW):

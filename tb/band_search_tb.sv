@@ -35,17 +35,7 @@ module band_search_tb;
     .preset (preset), .clear (clear), .window_off (window_off)
   );
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // Band edges at a corner
   real scale = 1.0;
@@ -221,7 +211,7 @@ module band_search_tb;
     $display("divider edges counted with vctrl more than 2 mV from vmid: %0d", unsettled_edges);
     check(unsettled_edges == 0, "count windows must open after vctrl has settled");
     $display("searches: %0d", searches);
-    $display("%0d passed, %0d failed", passed, failed);
+    report();
     $finish;
   end
 

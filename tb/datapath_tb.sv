@@ -28,17 +28,7 @@ module datapath_tb;
   wire [4:0]  ratio = dout[4:0];
   wire [31:0] enable = dout[36:5];
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   function automatic int count_ones(input logic [31:0] value);
     int total = 0;
@@ -505,7 +495,7 @@ module datapath_tb;
 
     check(unknown_outputs == 0, "no unknown output after reset");
     $display("unknown outputs: %0d", unknown_outputs);
-    $display("%0d passed, %0d failed", passed, failed);
+    report();
     $finish;
   end
 

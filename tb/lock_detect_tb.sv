@@ -28,17 +28,7 @@ module lock_detect_tb;
     .lock (lock), .loss (loss), .slip (slip)
   );
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // Reference, comparison edge and window
   // ref_pfd comes 2.5 ns after clk_ref and the window spans 0 to 5 ns, as the delay line gives them.
@@ -297,7 +287,7 @@ module lock_detect_tb;
 
     $display("unknown outputs: %0d", unknown_count);
     check(unknown_count == 0, "no unknown output after reset");
-    $display("%0d passed, %0d failed", passed, failed);
+    report();
     $finish;
   end
 

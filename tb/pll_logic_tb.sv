@@ -38,17 +38,7 @@ module pll_logic_tb;
     .clk_ref (clk_ref), .clk_div (clk_div), .sample (sample), .up (up), .dn (dn), .win (win)
   );
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // Register access
   task automatic write_register(input logic [2:0] where, input logic [31:0] value);
@@ -398,7 +388,7 @@ module pll_logic_tb;
     cold_start("no lock in integer mode", 12.25, 32'h00b1_0001, 5.0, 1, 2, status);
     check(status[2], "no lock in integer mode: trim reported failed");
 
-    $display("%0d passed, %0d failed", passed, failed);
+    report();
     $finish;
   end
 

@@ -43,17 +43,7 @@ module regs_tb;
     .clk_div (clk_div), .rst_div_n (rst_div_n), .word_div (word_div)
   );
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // Reference clock
   always begin
@@ -275,7 +265,7 @@ module regs_tb;
     check(div_changes > 50, "crossing carries many words");
     check(longest <= 13, "crossing settles within 13 reference cycles");
 
-    $display("%0d passed, %0d failed", passed, failed);
+    report();
     $finish;
   end
 

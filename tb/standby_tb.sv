@@ -30,17 +30,7 @@ module standby_tb;
     .ratio_offset (ratio_offset), .ratio_offset_valid (ratio_offset_valid), .dphi_offset (dphi_offset)
   );
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   function automatic bit near(input real a, input real b);
     return a - b < SLACK && b - a < SLACK;
@@ -338,7 +328,7 @@ module standby_tb;
     check(restore_errors == 0, "restore steps toward zero");
     $display("unknown outputs: %0d", unknown_bits);
     check(unknown_bits == 0, "no unknown output after reset");
-    $display("%0d passed, %0d failed", passed, failed);
+    report();
     $finish;
   end
 

@@ -49,17 +49,7 @@ module trim_tb;
     .clk_ref (clk_ref), .clk_div (clk_div), .sample (sample), .up (up), .dn (dn), .win (win)
   );
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // Dither of every edge and comparison
   // In integer mode the divider's shift in VCO periods is the running sum of p - N, so each edge's dither is known from the ratios that it latched.
@@ -265,7 +255,7 @@ module trim_tb;
     trim_case("static charge beyond the offset range", 12, 5.0, 0.1, 250.0, 1);
     $display("unknown outputs: %0d", unknown_outputs);
     check(unknown_outputs == 0, "no unknown output after reset");
-    $display("%0d passed, %0d failed", passed, failed);
+    report();
     $finish;
   end
 

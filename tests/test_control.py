@@ -32,7 +32,7 @@ def run_bench(name, build_dir):
     build = build_dir / f"{name}_tb.vvp"
     sources = [ROOT / ("tb" if source == "cycle_loop.sv" else "rtl") / source for source in BENCHES[name]]
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(build), str(ROOT / "tb" / f"{name}_tb.sv")] + [str(path) for path in sources],
+        ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(build), str(ROOT / "tb" / f"{name}_tb.sv")] + [str(path) for path in sources],
         capture_output=True, text=True,
     )
     assert compile_run.returncode == 0, compile_run.stderr

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from fnpll.loopcheck import scan_paused_log
 from fnpll.measure import MeasureError
 from fnpll.refspur import (
     charge_ripple,
@@ -11,7 +12,6 @@ from fnpll.refspur import (
     mean_cycle_charge,
     read_codes,
     read_load,
-    scan_paused_log,
     sideband_dbc,
     worst_sideband,
 )

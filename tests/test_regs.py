@@ -21,7 +21,7 @@ def bench_log(tmp_path_factory):
     # Compile the testbench and the block
     build = tmp_path_factory.mktemp("regs") / "regs_tb.vvp"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(build), str(ROOT / "tb" / "regs_tb.sv")]
+        ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(build), str(ROOT / "tb" / "regs_tb.sv")]
         + [str(ROOT / "rtl" / name) for name in SOURCES],
         capture_output=True, text=True,
     )

@@ -26,7 +26,7 @@ def bench_log(tmp_path_factory):
     # Compile the testbench, the trim and the datapath
     build = tmp_path_factory.mktemp("trim") / "trim_tb.vvp"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(build)] + [str(ROOT / name) for name in TESTBENCH]
+        ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(build)] + [str(ROOT / name) for name in TESTBENCH]
         + [str(ROOT / "rtl" / name) for name in SOURCES],
         capture_output=True, text=True,
     )

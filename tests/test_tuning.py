@@ -9,11 +9,13 @@ from fnpll.tuning import (
     choose_band,
     frequency_span,
     gain_at,
+    check_sweep,
     least_overlap,
     power_at,
     read_pushing,
     read_table,
     supply_pushing,
+    sweep_line,
 )
 
 HEADER = "band,vctrl,f_hz,power_w"
@@ -25,10 +27,10 @@ def write_table(path, rows, header=HEADER):
     return path
 
 
-def linear_rows(starts, width=0.25, slope_power=1e-3):
+def linear_rows(starts, width=0.25, slope_power=1e-3, first=0):
     """Bands whose frequency rises linearly from start by width x start over 0.5 to 1.3 V."""
     rows = []
-    for band, start in enumerate(starts):
+    for band, start in enumerate(starts, start=first):
         for vctrl in (0.5, 0.9, 1.3):
             freq = start * (1 + width * (vctrl - 0.5) / 0.8)
             rows.append((band, vctrl, freq, slope_power * vctrl))
@@ -133,6 +135,36 @@ def test_choose_band_out_of_range_fails(tmp_path):
         choose_band(table, 800e6)
     with pytest.raises(TuningError, match="no band"):
         choose_band(table, 300e6)
+
+
+# Narrowed sweeps
+
+def test_sweep_line_runs_fastest_first():
+    assert sweep_line(range(6, 14)) == "foreach band 13 12 11 10 9 8 7 6"
+
+
+def test_narrowed_table_starts_at_its_first_band(tmp_path):
+    path = write_table(tmp_path / "tuning.csv", linear_rows([600e6, 660e6, 726e6], first=6))
+    assert sorted(read_table(path, first_band=6)) == [6, 7, 8]
+    with pytest.raises(TuningError, match="from 0"):
+        read_table(path)
+
+
+@pytest.mark.parametrize("target, band", [(760e6, 7), (640e6, None), (880e6, None)])
+def test_check_sweep_needs_a_band_on_each_side(tmp_path, target, band):
+    # Bands 6 to 8 start at 600, 660 and 726 MHz and rise by 25 % over the window
+    table = read_table(write_table(tmp_path / "tuning.csv", linear_rows([600e6, 660e6, 726e6], first=6)), first_band=6)
+    if band is None:
+        with pytest.raises(TuningError, match="edge of the bands swept"):
+            check_sweep(table, target)
+    else:
+        assert check_sweep(table, target) == band
+
+
+def test_check_sweep_takes_the_bank_ends(tmp_path):
+    # Band 0 is the bank's own end, so nothing lies beyond it
+    table = read_table(write_table(tmp_path / "tuning.csv", linear_rows([600e6, 660e6])))
+    assert check_sweep(table, 640e6) == 0
 
 
 def test_gain_and_power_at_target(tmp_path):

@@ -1,0 +1,17 @@
+// Check counters
+
+int passed = 0;
+int failed = 0;
+
+task automatic check(input bit ok, input string what);
+  if (ok) begin
+    passed++;
+  end else begin
+    failed++;
+    $display("FAIL %s", what);
+  end
+endtask
+
+task automatic report();
+  $display("%0d passed, %0d failed", passed, failed);
+endtask

@@ -22,7 +22,7 @@ The preset step runs first. The transistor run and the settling run then run sid
 
 | Step | Run | Deck | What it does |
 |---|---|---|---|
-| 1 | preset | `preset` | Runs the oscillator bench's own deck at the corner and reads its tuning table. The band and control voltage for each wanted frequency come from `fnpll.tuning.choose_band`. |
+| 1 | preset | `preset` | Runs the oscillator bench's own deck at the corner over bands 6 to 13, which hold 800 MHz at every corner with a band to spare on each side, and reads its tuning table. The band and control voltage for each wanted frequency come from `fnpll.tuning.choose_band`, and the bench stops if a chosen band lies at an end of the sweep. |
 | 2 | transistor | `transistor_probe` | Integer ratio 16, detector held clear for 27 ns. Finds the first two divider edges and the delay from the reference source to ref_pfd, and checks that the up sources' servoed gate (`xcp.vbp`) has drifted by no more than 2 mV over the 10 ns before the planned release. |
 | 3 | transistor | `transistor` | The same loop started in lock at 800 MHz. The reference is placed so that the second divider edge is compared with the reference 0.5 ns late, and the detector is released 12 ns after the ref_pfd edge before it, when both of its inputs are low. It runs ten reference cycles and more. |
 | 2 | settling | `settling_op` | A 2 ps transient without device bypass. Its first point, the operating point with the preset control voltage, is written as nodesets for the next two decks (see the note on the false operating point). |

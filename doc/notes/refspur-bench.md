@@ -8,10 +8,10 @@ The bench starts four ngspice processes a corner, at most two at a time, each in
 
 | Run | Deck | Gives |
 |---|---|---|
-| tuning | `benches/vco.sp`, the oscillator bench's own deck | band and vctrl of each word (`fnpll.tuning.choose_band`), and the gain at 800 MHz (`gain_at`) |
+| tuning | `benches/vco.sp`, the oscillator bench's own deck, over bands 6 to 13 | band and vctrl of each word (`fnpll.tuning.choose_band`), and the gain at 800 MHz (`gain_at`); the bench stops if a chosen band lies at an end of the sweep |
 | load | `benches/refspur_load.sp` | at vctrl 0.5, 0.7, 0.9, 1.1 and 1.3 V, the transfer from a current into out to vctrl at 50 to 250 MHz, and the ring's control input capacitance |
-| fractional | `benches/refspur.sp` at N.f = 15.75 (787.5 MHz) | lock search and 16 measured cycles |
-| integer | `benches/refspur.sp` at N.f = 16.0 (800 MHz) | lock search and 16 measured cycles |
+| fractional | `benches/refspur.sp` at N.f = 15.75 (787.5 MHz) | lock search and 8 measured cycles |
+| integer | `benches/refspur.sp` at N.f = 16.0 (800 MHz) | lock search and 8 measured cycles |
 
 The load run holds the whole pump side idle (detector held clear, reference low, pump code 15, units at code 0) with the real ring on vctrl behind a sense source and stopped by its en input. Only the ring's control stage has its gate on vctrl, and that stage's source, drain and bias do not move with the ring's swing, so the stopped ring loads vctrl as the running one does. At tt the input is 31 fF at 0.9 V and 50 to 55 fF at the ends of the control window.
 
@@ -36,7 +36,7 @@ At 15.75 the divider's phase repeats every 8 cycles and spans −1.25 to +1.5 VC
 ## Method
 
 1. **Lock search.** Blocks of cycles run at one reference phase each, after one cycle of warm-up: two blocks of 8 cycles at 15.75 and three of 3 cycles at 16.0. After the first block the reference source is moved so that ref_pfd meets the block's mean divider edge, which takes out the delay line's spread. After each later block it is moved by a Newton step, the block's mean charge over the nominal pump current N × 10 µA. The reference is moved with `alter` while the transient is paused in the low half of the reference, where it is low under both phases. The charge is the drawn C2, C1 and C3 (from the netlist) times their node voltages, so at the capacitor corners it is scaled by the kit's corner, which moves the Newton step and the correction of step 4 by a few percent of their size and not the zero.
-2. **Record.** One cycle after the last step, 16 reference cycles are measured. At 15.75 they hold two whole periods of the divider's phase.
+2. **Record.** One cycle after the last step, 8 reference cycles are measured. At 15.75 they hold one whole period of the divider's phase. The units match in this bench, so the rotation adds no longer period. A record of 16 cycles gave −59.4 dBc at tt against −59.2 dBc from 8, and took a quarter more time (CI run and development run, schematic).
 3. **Ripple.** vctrl is resampled evenly over the record and fitted by least squares with an offset, a straight line and a cosine and sine at each of harmonics 1 to 5 (`fnpll.refspur.harmonic_phasors`).
 4. **Net charge.** In lock the loop holds the mean charge a cycle at zero. The record's own mean, from the filter's charge, enters once a cycle at the comparison, and its ripple through the load run's transfer is taken out of each harmonic (`charge_ripple`). The bench fails if the mean exceeds 5 fC a cycle (see the note on the net charge left by the lock search).
 5. **Sideband.** Each harmonic k of peak amplitude A_k gives 20 log10(KVCO × A_k / (2 k × 50 MHz)) in narrowband FM, with the gain at 800 MHz. The worst of the five is printed.

@@ -1,6 +1,6 @@
 # Static phase error bench
 
-The spe bench (`benches/spe.sp`) finds the untrimmed static phase error of the detector, the pump and the DAC array under mismatch. It is the phase offset between ref_pfd and the divider edge at which the net charge that reaches the loop filter over one reference cycle is zero. The DAC sits at code 0 (its 16-unit source against 16 enabled units during the window, as in lock with cancellation on and no fractional error). The search runs at pump code 15 (N = 16) and at pump code 9 (N = 10), and the figure `phase_error_ps` is the larger magnitude of the two. The row static_phase_error holds it to 200 ps in 16 mismatch samples at tt, ss_hot and ff_cold.
+The spe bench (`benches/spe.py` with the deck `benches/spe.sp`) finds the untrimmed static phase error of the detector, the pump and the DAC array under mismatch. It is the phase offset between ref_pfd and the divider edge at which the net charge that reaches the loop filter over one reference cycle is zero. The DAC sits at code 0 (its 16-unit source against 16 enabled units during the window, as in lock with cancellation on and no fractional error). The search runs at pump code 15 (N = 16) and at pump code 9 (N = 10), and the figure `phase_error_ps` is the larger magnitude of the two. The row static_phase_error holds it to 200 ps in 16 mismatch samples at tt, ss_hot and ff_cold.
 
 ## Testbench
 
@@ -11,8 +11,8 @@ Every block is the project's own schematic, instantiated by name and wired as in
 | bias | enabled by a tied kit buffer, ib_vco and ib_buf end in low-Vt PMOS diodes |
 | refdelay | ref_in from a 50 MHz pulse source (100 ps edges) through 50 Ω and a kit `buf_2` |
 | pfd | div from a pulse source (100 ps edges) through 50 Ω and a kit `buf_2`, clear from a `buf_2` |
-| cp_bias | enabled, code0 to code3 from `buf_2` cells tied to their levels |
-| dac_array | en0 to en15 high and en16 to en31 low, each from a tied `buf_2` |
+| cp_bias | enabled, code0 to code3 from `buf_2` cells driven from the code's bits |
+| dac_array | en0 to en15 high from one tied `buf_2`, en16 to en31 low from another |
 | filter | the whole filter, iso and preset low, started at 0.9 V |
 
 The wire loads of the analog top (10 fF on div and ref_pfd, 20 fF on out and win) are added. The real filter is used in place of a large capacitor on out, so the pump and the units see the swing of out that they see in lock. The charge that the filter receives is taken from its node voltages weighted by the nominal capacitors, which the deck holds as `c2_weight`, `c1_weight` and `c3_weight`. At the skewed corners all three capacitors move together, which scales the logged charge but does not move its zero. The weights must follow the filter, because a wrong ratio of C2 to C1 turns the charge still on C2 at the end of the cycle into an error.
@@ -21,23 +21,25 @@ The enabled units are those of the rotation's reset value (units 0 to 15). At co
 
 ## Method
 
-The whole search is one transient of five reference cycles (1 to 101 ns), started from the operating point. The clear input is released at 1 ns, before the first reference edge, while both detector inputs are low, so the first comparison is a real one. Each cycle runs from 1 ns before its reference edge to 1 ns before the next, and its charge is the change of the weighted filter charge over that span. The offset is measured at vdd/2 between ref_pfd and div at the detector's inputs, not taken from the source delay.
+The bench runs the search at pump code 15 and at pump code 9 as two ngspice processes side by side, one deck each with its code as a parameter. Both decks hold the same circuit, so signoff's seed gives them the same mismatch draw. The bench checks this by the delay from the reference source to ref_pfd in the first cycle, which the draw alone sets and which must agree within 0.5 ps.
 
-The transient is paused at the end of every cycle (`stop when time > ...`, then `resume`). While it is paused, the divider source's delay is changed with `alter` so that the next comparison lands on the next target offset. The pause falls 1 ns before the next reference edge, where the divider is low under the old and the new delay, so the source does not jump. The pump code is dropped from 15 to 9 by the code sources (through their kit buffers) 0.2 ns after the start of the fourth cycle.
+Each search is one transient of three reference cycles (1 to 61 ns), started from the operating point. The clear input is released at 1 ns, before the first reference edge, while both detector inputs are low, so the first comparison is a real one. Each cycle runs from 1 ns before its reference edge to 1 ns before the next, and its charge is the change of the weighted filter charge over that span. The offset is measured at vdd/2 between ref_pfd and div at the detector's inputs, not taken from the source delay.
 
-| Cycle | Code | Divider edge placed at | Used for |
-|---|---|---|---|
-| 0 | 15 | source delay 4.5 ns | Newton step only, because it holds the first comparison after the operating point |
-| 1 | 15 | Newton step from cycle 0 | first point |
-| 2 | 15 | Newton step from cycle 1 | second point, gives the zero at N = 16 |
-| 3 | 9 | the zero at N = 16 | first point after the code change |
-| 4 | 9 | Newton step from cycle 3 | second point, gives the zero at N = 10 |
+The transient is paused at the end of every cycle but the last (`stop when time > ...`, then `resume`). While it is paused, the divider source's delay is changed with `alter` so that the next comparison lands on the next target offset. The pause falls 1 ns before the next reference edge, where the divider is low under the old and the new delay, so the source does not jump.
 
-A Newton step uses the nominal pump current, (code + 1) × 10 µA, as the slope. The zero of each code is taken from its second point with the slope of the secant through its two points. That slope is held between 0.5 and 3 times nominal, so two points that land close together cannot throw the zero far away. Because the second point already sits within about 15 ps of the zero, an error of the slope moves the result little. If no zero lies within ±2.5 ns, the zero and every target stop at that bound.
+| Cycle | Divider edge placed at | Used for |
+|---|---|---|
+| 0 | source delay 4.5 ns | Newton step only, because it holds the first comparison after the operating point |
+| 1 | Newton step from cycle 0 | first point |
+| 2 | Newton step from cycle 1 | second point, gives the zero |
 
-Every cycle is logged with its offset, its charge and psrc − nsrc at its start. The signed zeros are printed as `phase_error_n16_ps` and `phase_error_n10_ps`. A positive value means that the divider edge lags ref_pfd. The mismatch drawn for the sample holds for every cycle and both codes, because everything runs in one transient.
+A Newton step uses the nominal pump current, (code + 1) × 10 µA, as the slope. The zero is taken from the second point with the slope of the secant through the two points. That slope is held between 0.5 and 3 times nominal, so two points that land close together cannot throw the zero far away. Because the second point already sits within about 15 ps of the zero, an error of the slope moves the result little. If no zero lies within ±2.5 ns, the zero and every target stop at that bound.
+
+Every cycle is logged with its offset, its charge and psrc − nsrc at its start. The bench prints the signed zeros as `phase_error_n16_ps` and `phase_error_n10_ps`, and the larger magnitude as `phase_error_ps`. A positive value means that the divider edge lags ref_pfd.
 
 The deck runs with KLU, trap, a 50 ps step limit and `reltol=1e-4`. The tight relative tolerance matters more than the step limit (see Failures met).
+
+Until the last CI run before this change, one transient of five cycles held both codes: three at code 15, then two at code 9 from the zero at N = 16, with the code dropped by its sources at the start of the fourth cycle. At N = 16 the two give the same zeros within 1 ps. At N = 10 the single transient read up to 10 ps lower (tt, samples 1 and 2, development runs), because its first cycle at code 9 came right after the code change, while psrc − nsrc was still falling from 0.68 V to the 0.48 V that a run at code 9 holds from its start. The two processes take a third less wall time a sample, which the planted fault needs (see Run time).
 
 ## Results
 
@@ -115,9 +117,11 @@ These come from `signoff sim signoff/pll.toml spe --corner tt --samples 2` on a 
 
 ## Run time
 
-One sample is one transient of 101 ns. Measured on the ngspice processes of the runs under Results (`signoff sim signoff/pll.toml spe --corner CORNER --samples 2`, schematic) and of a repeat of the ff_cold pair, it costs 55 to 66 s of CPU at tt, 45 to 58 s at ss_hot and 65 to 67 s at ff_cold. The spread follows the load on the machine more than the sample. The earlier search cost about 142 s at tt and 180 s at ff_cold at the default tolerance, and 200 to 240 s at ff_cold with `reltol=1e-4`. A corner with the row's 16 samples costs 12 to 18 minutes of CPU, the row at three corners about 50 minutes, and the planted fault replica_swap, which reruns the row at every corner, as much again.
+A sample is two processes of 61 ns each. In development runs on a loaded machine (`signoff sim signoff/pll.toml spe --corner tt --samples 2`, schematic) each process took 31 to 37 s of CPU and a sample 37 to 42 s of wall time. The five-cycle transient of the single process took 55 to 67 s. With a kit buffer on each DAC enable the array's inputs cost about a sixth of the time, so the enables, which hold still here, come from one buffer for each level. The 120 devices that this removes move every later device's mismatch draw, so the samples are new draws.
 
-Most of the saving comes from running the whole search as one transient, which drops the six extra starts from the operating point and their first cycles, and from two points a code in place of three or four. KLU saves about a fifth more. The tight tolerance gives back about 40 %.
+The planted fault replica_swap reruns the row, 48 samples, and signoff gives each planted fault its share of the jobs, so the fault's wall time follows the wall time of a sample.
+
+A 1 ns step limit in place of 50 ps saved no time in the three-cycle transient, and it moved the reference path's delay by 2 to 5 ps and the zero at N = 10 by 4 to 5 ps (tt, samples 1 and 2, development runs as above). The deck keeps 50 ps.
 
 ## Failures met
 
@@ -126,5 +130,7 @@ Most of the saving comes from running the whole search as one transient, which d
 **Relative tolerance.** At the default `reltol` (1e-3) the charge of one cycle drifted by several femtocoulombs between cycles at the same offset, and its slope against the offset came out about half of the pump current. In the earlier search, which started every point from the operating point, this showed up as a scatter of about ±1.5 to 3 fC about a straight line (10 to 30 ps at N = 10), and a plain secant through two close points wandered by up to 250 ps. This was seen in a transient of seven cycles at ff_cold with the divider held at one offset for three cycles, 120 ps later for two, and back for two, run by ngspice on a deck that signoff wrote for ff_cold (schematic). At the default tolerance the first three cycles gave 22.6, 29.1 and 33.4 fC and the slope was 0.10 fC/ps. With `reltol=1e-4` they gave 26.0, 25.5 and 26.3 fC, repeated cycles agreed within 0.6 fC, and the slope was 0.19 fC/ps, close to the pump current. The deck therefore sets `reltol=1e-4`, which costs about 40 % more CPU time a cycle (98 s against 71 s for that transient). With it, the earlier search and this deck agree within 3.5 ps on the samples under Results, while the earlier search at the default tolerance is up to 21 ps away.
 
 **Step limit.** With a step limit of 100 ps at the default `reltol` the charge of one cycle came out 7 fC away from the one with a 10 ps limit, and `.option bypass=1` gave charges of hundreds of femtocoulombs and wrong edges. At `reltol=1e-4` a 100 ps limit moved the charges of the same seven-cycle transient by up to 0.6 fC (6 ps at N = 10) and saved 21 % of the CPU time (77 s against 98 s). In this deck it moved the zeros of the tt and ff_cold samples under Results by up to 3.5 ps (tt, sample 2, from −30.1 / −65.4 to −26.6 / −63.7 ps) and saved about 10 to 20 % of the CPU time. The deck therefore keeps 50 ps. These figures come from the schematic, by `signoff sim signoff/pll.toml spe --corner CORNER --samples 2` with the step limit set to 100 ps.
+
+**Title and figure names.** The shared log scan of the command benches fails a run on any line with "error" in it, anywhere in the line, so that a message of the Icarus shim in the middle of a line is not missed. The deck's title and its final echo first named the static phase error, which ngspice prints back, and the scan failed both runs. The title now names the zero of the net charge, and the deck prints `charge_zero_ps`. The bench names the figures.
 
 **Sign function.** The first clamp of the search at ±2.5 ns used `sgn()`, which the control language of ngspice does not have. The clean runs never reached the clamp, but the faulty pump did, and every run of the fault stopped on the error, which signoff counts as a crash and not as a catch. The clamp now uses two comparisons.

@@ -13,7 +13,7 @@ DATAPATH_RTL := rtl/mash111.sv rtl/cancel.sv rtl/aux_sdm2.sv rtl/dwa.sv rtl/data
 LOGIC_RTL := rtl/regs.sv rtl/word_sync.sv rtl/band_search.sv rtl/lock_detect.sv rtl/standby.sv rtl/trim.sv \
              $(DATAPATH_RTL) rtl/pll_logic.sv
 
-.PHONY: all build rtl model synth test signoff check loop clean
+.PHONY: all build rtl model synth test signoff check loop refspur-integer clean
 
 all: build
 
@@ -48,6 +48,16 @@ build/model/vco.osdi: model/vco.va
 # signoff sim exits non-zero while a row of the bench is unmet, open rows included.
 loop: build
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
+
+# Reference spur at the integer word as well, at every corner, with each corner's log in runs/
+refspur-integer: build
+	@mkdir -p runs/refspur_integer
+	@status=0; for corner in tt ss_hot ff_cold; do \
+	  echo "make: refspur_integer at $$corner"; \
+	  $(SIGNOFF) sim signoff/pll.toml refspur_integer --corner $$corner --out runs/refspur_integer/$$corner \
+	    > runs/refspur_integer/$$corner.log 2>&1 || status=1; \
+	  grep -E "^(refspur|row) " runs/refspur_integer/$$corner.log || status=1; \
+	done; exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q tests

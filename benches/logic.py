@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import measure  # noqa: E402
+from fnpll import bench, measure, pulsed  # noqa: E402
 
 TWIN = "model/loop_twin.sv"
 CASES_TB = "tb/logic_tb.sv"
@@ -36,6 +36,14 @@ T_STOP = 1.4e-6
 STEP_LIMIT_PCT = 10.0
 LEAST_COMPARISONS = 60
 THRESHOLD = 0.9
+
+# Pulsed pump and DAC at tt, both codes with out at vmid
+PULSED_CODES = (9, 15)
+PULSED_LEVEL = 0.9
+PUMP_UNIT = 10e-6
+WINDOW = 5e-9
+T_RESET = 0.25e-9
+TRIM_CASES = ((3.75, 10.001), (3.75, 15.999), (5.0, 12.3), (6.25, 13.7))
 
 CASE_START = re.compile(r"^case (.+?)$")
 CASE_END = re.compile(r"^case (.+): (\d+) checks, (\d+) failures$")
@@ -181,6 +189,58 @@ def twin_frequency_error(cycles, f_target):
     return 0.5 * (times[1:] + times[:-1]), (np.diff(phases) / np.diff(times) / f_target - 1.0) * 1e6
 
 
+# Twin from the pulsed fit
+
+def code_ratio(at_9, at_15, code):
+    """A side's ratio at a pump code, linear in the code between codes 9 and 15 and held beyond, as the twin takes it."""
+    return at_9 + (at_15 - at_9) * min(max((code - 9) / 6.0, 0.0), 1.0)
+
+
+def twin_values(fits):
+    """The twin's pump ratios, unit current (mA, over a 5 ns window) and source scale from the pulsed fit.
+
+    The source scale puts the twin's charge at DAC code 0 and zero error on the fitted one at code 9,
+    less what the detector's reset overlap gives with the fitted up and down currents.
+    """
+    if 9 not in fits or 15 not in fits:
+        raise BenchError("the pulsed fit needs pump codes 9 and 15")
+    (up_9, down_9), (up_15, down_15) = fits[9].ratios(), fits[15].ratios()
+    unit = fits[9].unit
+    overlap = PUMP_UNIT * 10 * (up_9 - down_9) * T_RESET
+    values = {"up_ratio_9": up_9, "up_ratio_15": up_15, "dn_ratio_9": down_9, "dn_ratio_15": down_15,
+              "i_unit": 1e3 * unit / WINDOW, "source_scale": 1.0 + (fits[9].standing - overlap) / (16 * unit)}
+    for name, value in values.items():
+        if not np.isfinite(value) or value <= 0:
+            raise BenchError(f"twin value {name} = {value} from the pulsed fit is not a positive number")
+    return values
+
+
+def fitted_gain(values, window_ns, ratio_value):
+    """Trim gain in 1/256 that the twin's pulsed charges ask for at a window and word."""
+    code = int(np.floor(ratio_value)) - 1
+    scale = 0.5 * (code_ratio(values["up_ratio_9"], values["up_ratio_15"], code)
+                   + code_ratio(values["dn_ratio_9"], values["dn_ratio_15"], code))
+    return 256.0 * PUMP_UNIT * 1e3 * scale * T_REF * 1e9 / (8.0 * values["i_unit"] * window_ns)
+
+
+def check_gains(values, figures):
+    """Compare the testbench's fitted gains with the ones worked out here, and return them by case."""
+    gains = {}
+    for window, ratio_value in TRIM_CASES:
+        name = f"fitted_{round(1000 * window)}ps_{round(1000 * ratio_value)}"
+        expected = fitted_gain(values, window, ratio_value)
+        if name not in figures:
+            raise BenchError(f"the testbench printed no {name}")
+        if abs(figures[name] - expected) > 0.01 * expected:
+            raise BenchError(f"{name} = {figures[name]} in the testbench against {expected:.2f} from the pulsed fit")
+        gains[(window, ratio_value)] = expected
+    return gains
+
+
+def plusargs(values):
+    return [f"+{name}={value:.8g}" for name, value in values.items()]
+
+
 # Simulator runs
 
 def run(command, cwd, name, stream=False):
@@ -216,7 +276,7 @@ def compile_design(work, top, testbench, output):
         raise BenchError(f"iverilog failed on {top}\n{result.stdout}{result.stderr}")
 
 
-def model_deck():
+def model_deck(pump_values=None):
     # Take the model deck's circuit, set the phase step run and write the waveforms with their names
     text = (ROOT / MODEL_DECK).read_text()
     circuit, found, _ = text.partition(".control")
@@ -239,13 +299,23 @@ def model_deck():
     missing = set(values) - seen
     if missing:
         raise BenchError(f"{MODEL_DECK} sets no {', '.join(sorted(missing))}")
+
+    # Give the pump and DAC the twin's charges after the instance's last line
+    if pump_values:
+        starts = [index for index, line in enumerate(lines) if line.split()[:1] == ["Xpump"]]
+        if len(starts) != 1:
+            raise BenchError(f"{MODEL_DECK} has {len(starts)} Xpump instances, expected one")
+        end = starts[0] + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        lines.insert(end, "+ " + " ".join(f"{name}={value:.6g}" for name, value in pump_values.items()))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "pre_osdi vco.osdi",
               "tran 5p $&tstop 0 10p", "wrdata step.txt v(outp) v(div) v(ref_pfd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start_model(work):
-    # Build the oscillator and the datapath into the model's own folder and start ngspice there
+def model_run(runner, work, pump_values):
+    # Build the oscillator and the datapath into the model's own folder and run the phase step there
     folder = work / "model"
     folder.mkdir(exist_ok=True)
     result = subprocess.run(["openvaf", str(ROOT / OSCILLATOR), "-o", str(folder / "vco.osdi")],
@@ -253,26 +323,10 @@ def start_model(work):
     if result.returncode != 0:
         raise BenchError(f"openvaf failed\n{result.stdout}{result.stderr}")
     compile_design(folder, "pll_logic_ivl", None, "pll_logic.vvp")
-    (folder / "step.sp").write_text(model_deck())
-    output = open(folder / "step.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", "step.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    return process, output, folder
+    return runner.submit("model", model_deck(pump_values))
 
 
-def finish_model(process, output, folder):
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    output.close()
-    text = (folder / "step.log").read_text(errors="replace")
-    failed = re.search(r"^(Error|.*simulation interrupted|.*Timestep too small|.*no such vector)",
-                       text, re.MULTILINE | re.IGNORECASE)
-    if process.returncode != 0 or failed:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise BenchError(f"ngspice failed on the model's phase step (exit {process.returncode})\n{tail}")
-    return usage.ru_utime + usage.ru_stime
-
-
-def step_comparison(work, folder):
+def step_comparison(work, folder, arguments):
     # Measure the model's run, then run the twin through the same start and phase step
     data = measure.read_wrdata(folder / "step.txt", ["v(outp)", "v(div)", "v(ref_pfd)"])
     osc = measure.rising_edges(data["time"], data["v(outp)"], THRESHOLD)
@@ -284,7 +338,7 @@ def step_comparison(work, folder):
     t_ref0 = T_DIV0 + T_LATE - PFD_DELAY
     arguments = [f"+n_int={N_INT}", f"+frac={WORD_START}", f"+gain={TRIM_GAIN}", "+cancel=1",
                  f"+t_ref0={t_ref0 * 1e9:.6f}", f"+t_compare={T_COMPARE * 1e9:.3f}", f"+t_stop={T_STOP * 1e9:.3f}",
-                 f"+divider_delay={delay * 1e9:.6f}"]
+                 f"+divider_delay={delay * 1e9:.6f}"] + arguments
     text, cpu = run(["vvp", "-n", str(work / "step.vvp")] + arguments, work, "twin_step")
     if not re.search(r"^step done: ", text, re.MULTILINE):
         raise BenchError("the twin's phase step did not finish")
@@ -310,33 +364,39 @@ def step_comparison(work, folder):
     return max(phase_pct, frequency_pct), phase_pct, frequency_pct, cpu
 
 
-def bench():
-    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
-    work.mkdir(parents=True, exist_ok=True)
+def logic_bench(env, runner):
+    work = env["dir"]
     for tool in ("iverilog", "vvp", "ngspice", "openvaf"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} not found")
     wall = time.time()
 
-    # Start the model's phase step, which runs while the cases run
+    # Compile the testbenches, then fit the pump and DAC from their own pulsed run at this corner
     log("compiling the testbenches and the model's logic")
     compile_design(work, "logic_tb", CASES_TB, "cases.vvp")
     compile_design(work, "logic_step_tb", STEP_TB, "step.vvp")
-    log(f"ngspice: {MODEL_DECK} with a {T_LATE * 1e9:.1f} ns phase step at N.f = "
-        f"{N_INT + WORD_START / 2 ** 20:.4f}, cancellation on")
-    model, output, folder = start_model(work)
+    log(f"corner {env['corner']}: pulsed pump and DAC for the twin, figures from the schematic")
+    fits, _ = pulsed.run_short(runner, "pulsed", [(PULSED_LEVEL, PULSED_CODES)], log)
+    values = twin_values(fits)
+    arguments = plusargs(values)
+    log("twin from the pulsed fit: " + ", ".join(f"{name} {value:.5f}" for name, value in values.items()))
 
-    # Run the cases
-    try:
-        text, cases_cpu = run(["vvp", "-n", str(work / "cases.vvp")], work, "cases", stream=True)
-    except BenchError:
-        model.kill()
-        raise
+    # Start the model's phase step with the twin's pump and DAC, and run the cases beside it
+    code = N_INT - 1
+    pump_values = {"up_scale": code_ratio(values["up_ratio_9"], values["up_ratio_15"], code),
+                   "dn_scale": code_ratio(values["dn_ratio_9"], values["dn_ratio_15"], code),
+                   "iunit": values["i_unit"] * 1e-3, "source_scale": values["source_scale"]}
+    log(f"ngspice: {MODEL_DECK} with a {T_LATE * 1e9:.1f} ns phase step at N.f = "
+        f"{N_INT + WORD_START / 2 ** 20:.4f}, cancellation on, pump code {code} "
+        + ", ".join(f"{name} {value:.5g}" for name, value in pump_values.items()))
+    model = model_run(runner, work, pump_values)
+    text, cases_cpu = run(["vvp", "-n", str(work / "cases.vvp")] + arguments, work, "cases", stream=True)
     checks, failures, cases, figures = parse_cases(text)
+    gains = check_gains(values, figures)
 
     # Compare the twin with the model
-    model_cpu = finish_model(model, output, folder)
-    step_pct, phase_pct, frequency_pct, step_cpu = step_comparison(work, folder)
+    folder = model.result()
+    step_pct, phase_pct, frequency_pct, step_cpu = step_comparison(work, folder, arguments)
     checks += 1
     if step_pct > STEP_LIMIT_PCT:
         failures += 1
@@ -344,6 +404,10 @@ def bench():
 
     for name, count, failed in cases:
         log(f"{name}: {count} checks, {failed} failures")
+    for (window, ratio_value), gain in gains.items():
+        trimmed = figures[f"trim_{round(1000 * window)}ps_{round(1000 * ratio_value)}"]
+        log(f"trim with a {window:.2f} ns window at {ratio_value}: {trimmed:.0f} against {gain:.1f} "
+            f"from the pulsed fit ({100 * (trimmed - gain) / gain:+.1f} %)")
     print(f"failures = {failures}")
     print(f"checks = {checks}")
     print(f"twin_step_error_pct = {step_pct:.3f}")
@@ -351,16 +415,11 @@ def bench():
     print(f"twin_step_frequency_error_pct = {frequency_pct:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:g}")
-    log(f"CPU: cases {cases_cpu:.0f} s, model {model_cpu:.0f} s, twin step {step_cpu:.1f} s; "
-        f"{time.time() - wall:.0f} s wall")
-
-
-def main():
-    try:
-        bench()
-    except (BenchError, measure.MeasureError) as error:
-        sys.exit(f"logic: {error}")
+    for name, value in values.items():
+        print(f"twin_{name} = {value:.6g}")
+    log(f"CPU: pulsed run {runner.cpu['pulsed']:.0f} s, cases {cases_cpu:.0f} s, model {runner.cpu['model']:.0f} s, "
+        f"twin step {step_cpu:.1f} s; {time.time() - wall:.0f} s wall")
 
 
 if __name__ == "__main__":
-    main()
+    bench.run("logic", logic_bench)

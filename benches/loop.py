@@ -335,7 +335,8 @@ def run_bench():
     log(f"corner {env['corner']}, {env['vdd']} V")
     wall = time.time()
     compile_logic(env)
-    runner = bench.Runner(env, "loop", parallel=2, folders=False)
+    # Keep the normal priority, because these runs set the length of a sign-off run
+    runner = bench.Runner(env, "loop", parallel=2, folders=False, nice=0)
     table, preset_cpu = oscillator_table(runner)
 
     results = run_both(runner, table)

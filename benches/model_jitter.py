@@ -13,15 +13,18 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import bench, linear, measure, noise, tuning  # noqa: E402
+from fnpll import bench, linear, measure, noise, pulsed, tuning  # noqa: E402
 
 CAVEAT = "estimate from simulated sensitivities and device noise"
 F_REF = 50e6
 T_REF = 1 / F_REF
 WORDS = (10.02, 15.99)
+# Bands swept: 10.02 and 15.99 lie in bands 5 and 10 at tt
+BANDS = range(2, 13)
 F_LOW = 10e3
 F_HIGH = 25e6
-PARALLEL = 2
+# The pulsed pump and DAC runs go beside the two ring runs once the tuning sweep has given vctrl.
+PARALLEL = 3
 
 # Ring kicks
 # The spacing's golden-ratio fraction spreads the kicks over the cycle whatever the exact period.
@@ -44,13 +47,10 @@ RING_NODES = 8
 F_NODE = 1e4
 F_SPECTRUM = (1e3, 1e8)
 
-# Logic and nominal charges
+# Logic, and the detector's reset and DAC window for the pump's noise
 RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_datapath.sv"]
-TRIM_GAIN = 177
 LOGIC_CYCLES = 8192
-UNIT_CURRENT = 7.25e-6
 WINDOW = 5e-9
-PUMP_STEP = 10e-6
 PFD_RESET = 300e-12
 
 # Reference path
@@ -69,9 +69,13 @@ def log(message):
 # Operating points
 
 def oscillator_table(runner):
-    # Sweep the bands at this corner with the oscillator bench's own deck
-    folder = runner.run("tuning", runner.deck(ROOT / "benches" / "vco.sp", "* oscillator tuning"))
-    return tuning.read_table(folder / "tuning.csv")
+    # Sweep the bands about both words at this corner with the oscillator bench's own deck
+    deck = runner.fill(ROOT / "benches" / "vco.sp", replace={"foreach band": tuning.sweep_line(BANDS)})
+    folder = runner.run("tuning", deck)
+    table = tuning.read_table(folder / "tuning.csv", first_band=min(BANDS))
+    for word in WORDS:
+        tuning.check_sweep(table, word * F_REF)
+    return table
 
 
 def operating_points(table):
@@ -289,10 +293,23 @@ def analyse_loop_noise(folder, temp):
 
 # Quantization residual from the logic
 
-def logic_sequence(env, word, vvp):
+def pump_code(word):
+    # Pump code of the register table's default, N - 1
+    return int(word) - 1
+
+
+def trim_code(fit):
+    # Gain that the trim settles on, in 1/256, from the fitted pump slope and unit charge
+    gain = int(round(256 * fit.gain()))
+    if not 128 <= gain <= 255:
+        raise RuntimeError(f"fitted gain {gain}/256 at pump code {fit.code} is outside the trim's 128 to 255")
+    return gain
+
+
+def logic_sequence(env, word, vvp, gain):
     n_int = int(word)
     frac = int(round((word - n_int) * 2 ** 20))
-    output = subprocess.run(["vvp", "-n", str(vvp), f"+n={n_int}", f"+frac={frac}", f"+gain={TRIM_GAIN}",
+    output = subprocess.run(["vvp", "-n", str(vvp), f"+n={n_int}", f"+frac={frac}", f"+gain={gain}",
                              f"+cycles={LOGIC_CYCLES}"], capture_output=True, text=True)
     (env["dir"] / f"logic_{word}.txt").write_text(output.stdout)
     if output.returncode != 0 or "done" not in output.stdout:
@@ -303,14 +320,30 @@ def logic_sequence(env, word, vvp):
         raise RuntimeError(f"logic run at N.f = {word} gave {len(rows)} cycles, not {LOGIC_CYCLES}")
     data = np.array(rows, dtype=float)
     ratio, phase, units = data[:, 1], data[:, 2] / 2 ** 20, data[:, 3]
-    log(f"logic at N.f = {word}: ratio {ratio.min():.0f} to {ratio.max():.0f} (mean {ratio.mean():.5f}), "
-        f"divider phase {phase.min():.2f} to {phase.max():.2f} periods, units {units.min():.0f} to {units.max():.0f}")
+    log(f"logic at N.f = {word}, g = {gain}/256: ratio {ratio.min():.0f} to {ratio.max():.0f} "
+        f"(mean {ratio.mean():.5f}), divider phase {phase.min():.2f} to {phase.max():.2f} periods, "
+        f"units {units.min():.0f} to {units.max():.0f}")
     return phase, units
 
 
 # Budget
 
-def budget(word, point, isf, ring, loop_data, phase, units):
+def quantization_source(loop, residual, dipole):
+    # Phase density of the per-cycle charges and their dipoles through the pump transfer
+    frequency, current = noise.charge_psd(residual, dipole, F_REF)
+    keep = frequency > 0
+    frequency, current = frequency[keep], current[keep]
+    # Hold the end bins out to the band's edges
+    if frequency[0] > F_LOW:
+        frequency = np.concatenate(([F_LOW], frequency))
+        current = np.concatenate(([current[0]], current))
+    if frequency[-1] < F_HIGH:
+        frequency = np.concatenate((frequency, [F_HIGH]))
+        current = np.concatenate((current, [current[-1]]))
+    return frequency, current * np.abs(linear.pump_transfer(loop, frequency)) ** 2
+
+
+def budget(word, point, isf, ring, loop_data, fit, result, phase, units):
     f_out = point["f_out"]
     entry = loop_data[word]
     icp = 0.5 * (entry["up_current"] + entry["down_current"])
@@ -327,8 +360,7 @@ def budget(word, point, isf, ring, loop_data, phase, units):
     sources["bias"] = (grid, noise.supply_phase_noise(grid, supply, isf["hz_per_amp"]) * oscillator)
 
     # Pump and DAC current, each on for its share of the cycle
-    residual, dipole, timing = noise.charge_sequences(phase, units, 1 / f_out, PUMP_STEP * int(word),
-                                                      UNIT_CURRENT * WINDOW)
+    residual, dipole, timing = noise.fitted_charge_sequences(phase, units, 1 / f_out, fit.charges, fit.slope)
     duty_up = (PFD_RESET + np.mean(np.maximum(timing, 0))) / T_REF
     duty_down = (PFD_RESET + np.mean(np.maximum(-timing, 0))) / T_REF
     duty_window = WINDOW / T_REF
@@ -359,20 +391,19 @@ def budget(word, point, isf, ring, loop_data, phase, units):
     reference = np.abs(linear.reference_transfer(loop, grid)) ** 2
     sources["reference"] = (grid, (2 * np.pi * F_REF) ** 2 * timing_grid * reference)
 
-    # Quantization residual and charge doublet with nominal charges
-    frequency, current = noise.charge_psd(residual, dipole, F_REF)
-    keep = frequency > 0
-    frequency, current = frequency[keep], current[keep]
-    # Hold the end bins out to the band's edges
-    if frequency[0] > F_LOW:
-        frequency = np.concatenate(([F_LOW], frequency))
-        current = np.concatenate(([current[0]], current))
-    if frequency[-1] < F_HIGH:
-        frequency = np.concatenate((frequency, [F_HIGH]))
-        current = np.concatenate((current, [current[-1]]))
-    sources["quantization"] = (frequency, current * np.abs(linear.pump_transfer(loop, frequency)) ** 2)
-    log(f"N.f = {word}: residual charge {np.std(residual) * 1e15:.2f} fC rms, pump charge "
-        f"{np.std(PUMP_STEP * int(word) * timing) * 1e15:.1f} fC rms, dipole {np.std(dipole) * 1e24:.2f} fC ns rms")
+    # Quantization residual and charge doublet with the pulsed charges
+    sources["quantization"] = quantization_source(loop, residual, dipole)
+    left = pulsed.residual(result, fit.code, timing)
+    log(f"N.f = {word}: charge left a cycle {np.std(residual) * 1e15:.2f} fC rms, pump charge "
+        f"{np.std(fit.slope * timing) * 1e15:.1f} fC rms, dipole {np.std(dipole) * 1e24:.2f} fC ns rms, "
+        f"timing offset {np.mean(timing) * 1e12:+.1f} ps; the pulsed curves leave {left * 1e15:.3f} fC rms "
+        f"after cancellation by an exact code")
+
+    # Same sequence on straight lines of the fitted slope and unit, for the curves' share
+    straight, straight_dipole, _ = noise.charge_sequences(phase, units, 1 / f_out, fit.slope, fit.unit)
+    lines = noise.jitter_seconds(*quantization_source(loop, straight, straight_dipole), f_out, F_LOW, F_HIGH)
+    log(f"N.f = {word}: straight lines of the fitted slope and unit would leave {np.std(straight) * 1e15:.2f} fC rms "
+        f"and {lines * 1e12:.2f} ps of quantization jitter")
 
     # Spot values at 1 MHz
     spot = 1e6
@@ -387,7 +418,7 @@ def budget(word, point, isf, ring, loop_data, phase, units):
     # Integrate each source
     contributions = {name: noise.jitter_seconds(f, psd, f_out, F_LOW, F_HIGH) for name, (f, psd) in sources.items()}
     total = float(np.sqrt(sum(value ** 2 for value in contributions.values())))
-    return {"sources": sources, "contributions": contributions, "total": total, "f_out": f_out}
+    return {"sources": sources, "contributions": contributions, "total": total, "f_out": f_out, "residual": left}
 
 
 def write_spectra(env, word, result):
@@ -405,22 +436,15 @@ def write_spectra(env, word, result):
     log(f"wrote {path.name}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Jitter budget at one corner, run through signoff.")
-    parser.add_argument("--linearity", action="store_true",
-                        help=f"add a copy with kicks of twice the charge at N.f = {LINEARITY_WORD}")
-    arguments = parser.parse_args()
-    env = bench.environment("model_jitter")
+def jitter(env, runner, arguments):
     started = time.time()
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C; every figure here is an {CAVEAT}")
-    runner = bench.Runner(env, "model_jitter", parallel=PARALLEL)
 
-    # Logic sequences while the tuning sweep runs
+    # Compile the logic while the tuning sweep runs
     future_table = runner.pool.submit(oscillator_table, runner)
     vvp = env["dir"] / "logic_codes.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "logic_codes", "-o", str(vvp), str(ROOT / "benches" / "logic_codes.sv")]
                    + [str(ROOT / "rtl" / name) for name in RTL], check=True)
-    sequences = {word: logic_sequence(env, word, vvp) for word in WORDS}
     points = operating_points(future_table.result())
 
     # Ring kicks at both words, then the loop's own noise
@@ -434,6 +458,10 @@ def main():
         (env["dir"] / name / "ring_isf_params.sp").write_text(params)
         isf_runs[word] = (runner.submit(name, runner.deck(ROOT / "benches" / "ring_isf.sp", f"* {name}", [cell])),
                           linearity, t_supply)
+    # Pulsed pump and DAC at each word's pump code with out at its vctrl
+    # Each word has a transient of its own, because a step of out within one transient settles over several cycles.
+    runs = [(points[word]["vctrl"], [pump_code(word)]) for word in WORDS]
+    future_pulsed = runner.pool.submit(pulsed.run_short, runner, "pulsed", runs, log)
     (env["dir"] / "loop_noise").mkdir(exist_ok=True)
     (env["dir"] / "loop_noise" / "loop_noise_params.sp").write_text(loop_noise_params(points))
     future_loop = runner.submit("loop_noise", runner.deck(ROOT / "benches" / "loop_noise.sp", "* loop_noise"))
@@ -450,12 +478,26 @@ def main():
         noise_runs[word] = runner.submit(name, runner.deck(ROOT / "benches" / "ring_noise.sp", f"* {name}", [cell]))
     loop_data = analyse_loop_noise(future_loop.result(), env["temp"])
 
+    # Logic at the gain that the trim reaches with the pulsed charges
+    codes, pulsed_runs = future_pulsed.result()
+    fits = {}
+    sequences = {}
+    for word in WORDS:
+        fit = fits[word] = codes[pump_code(word)]
+        up, down = fit.ratios()
+        log(f"N.f = {word}: pulsed pump code {fit.code} with out at {fit.level:.3f} V, up {fit.up * 1e3:.4f} and "
+            f"down {fit.down * 1e3:.4f} fC/ps ({up:.3f} and {down:.3f} of (code + 1) x 10 uA), "
+            f"DAC {fit.unit * 1e15:.3f} fC a unit, {fit.standing * 1e15:+.3f} fC at code 0, "
+            f"{fit.memory * 1e15:+.4f} fC for each code of the cycle before, g = {fit.gain():.4f}")
+        sequences[word] = logic_sequence(env, word, vvp, trim_code(fit))
+
     # Add up the sources at each word
     results = {}
     for word in WORDS:
         coefficients, frequency, supply = analyse_ring_noise(noise_runs[word].result(), isf[word])
         ring = {"coefficients": coefficients, "frequency": frequency, "supply": supply}
-        results[word] = budget(word, points[word], isf[word], ring, loop_data, *sequences[word])
+        results[word] = budget(word, points[word], isf[word], ring, loop_data, fits[word],
+                               pulsed_runs[fits[word].level], *sequences[word])
         write_spectra(env, word, results[word])
     runner.pool.shutdown()
 
@@ -467,17 +509,33 @@ def main():
     worse, _ = noise.worst({word: result["total"] for word, result in results.items()})
     log(f"jitter_ps and each source below come from N.f = {worse} ({results[worse]['f_out'] / 1e6:.1f} MHz), "
         f"the worse word; {CAVEAT}")
-    log("left out: the detector and divider's own noise, the reference source's noise, the window's timing "
-        "noise, the pulsed pump and DAC residual of the fitted model (nominal charges with the doublet)")
+    log("left out: the detector and divider's own noise, the reference source's noise, the window's timing noise")
     print(f"jitter_ps = {results[worse]['total'] * 1e12:.3f}")
     for name, value in results[worse]["contributions"].items():
         print(f"jitter_{name}_ps = {value * 1e12:.3f}")
     for word, result in results.items():
         print(f"jitter_{int(round(result['f_out'] / 1e6))}mhz_ps = {result['total'] * 1e12:.3f}")
     print(f"worse_word = {worse}")
+    for word, result in results.items():
+        fit = fits[word]
+        tag = f"n{round(word)}"
+        print(f"residual_{tag}_fc = {result['residual'] * 1e15:.3f}")
+        print(f"up_slope_{tag}_fc_ps = {fit.up * 1e3:.5f}")
+        print(f"down_slope_{tag}_fc_ps = {fit.down * 1e3:.5f}")
+        print(f"dac_unit_{tag}_fc = {fit.unit * 1e15:.3f}")
+        print(f"standing_{tag}_fc = {fit.standing * 1e15:.3f}")
+        print(f"trim_gain_{tag} = {trim_code(fit)}")
     if LINEARITY_WORD in isf and "linearity" in isf[LINEARITY_WORD]:
         print(f"isf_linearity_pct = {100 * isf[LINEARITY_WORD]['linearity']:.2f}")
     runner.report(started)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Jitter budget at one corner, run through signoff.")
+    parser.add_argument("--linearity", action="store_true",
+                        help=f"add a copy with kicks of twice the charge at N.f = {LINEARITY_WORD}")
+    arguments = parser.parse_args()
+    bench.run("model_jitter", lambda env, runner: jitter(env, runner, arguments), parallel=PARALLEL)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ from fnpll import bench, linear, measure, tuning  # noqa: E402
 
 F_REF = 50e6
 RATIOS = range(10, 17)
+# Bands swept: 500 MHz lies in band 3 at ff_cold, 5 at tt and 7 at ss_hot, 800 MHz in band 8, 10 and 11
+BANDS = range(2, 13)
 BANDWIDTH_RATIO = 13
 PUMP_CODES = (9, 15)
 FILTER_FIT_LIMIT = 0.03
@@ -26,8 +28,11 @@ def log(message):
 def oscillator_gains(runner):
     # Sweep the bands with the oscillator bench's own deck and read the gain at each N x 50 MHz
     env = runner.env
-    runner.run("tuning", bench.bench_deck(env, ROOT / "benches" / "vco.sp"))
-    table = tuning.read_table(env["dir"] / "tuning.csv")
+    deck = bench.fill_deck(env, ROOT / "benches" / "vco.sp", replace={"foreach band": tuning.sweep_line(BANDS)})
+    runner.run("tuning", deck)
+    table = tuning.read_table(env["dir"] / "tuning.csv", first_band=min(BANDS))
+    for ratio in RATIOS:
+        tuning.check_sweep(table, ratio * F_REF)
     gains = {}
     for ratio in RATIOS:
         band, vctrl = tuning.choose_band(table, ratio * F_REF)

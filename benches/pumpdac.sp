@@ -1,6 +1,8 @@
 * Pulsed pump and DAC
 * The bench script writes pumpdac_steps.sp into the run folder: the divider, pump code, unit
-* enable and clear sources for every reference cycle, and the stop time.
+* enable and clear sources for every reference cycle, and the stop time. A bench that fits the
+* loop sets the levels of out in the foreach line, and its pump codes may differ from one
+* transient to the next through the parameter run.
 .include spice/bias.sp
 .include spice/refdelay.sp
 .include spice/pfd.sp
@@ -12,7 +14,7 @@
 * Tighten reltol to 1e-4, because at the default the delay line's edges moved by up to 100 ps
 * and the charge of a cycle by several fC against a run at 1e-4.
 .option reltol=1e-4
-.param vout=0.9 div_shift=0
+.param vout=0.9 div_shift=0 run=0
 .csparam vsup = {vdd}
 .csparam maxstep = 100p
 
@@ -113,14 +115,17 @@ echo "divider moved by $shift s"
 destroy all
 
 * Run every step at each level of out, each from its own operating point
+let index = 0
 foreach level 0.5 0.9 1.3
   alterparam vout = $level
   alterparam div_shift = $shift
+  alterparam run = $&index
   reset
   tran 5p $&tstop 0 $&maxstep
   wrdata pumpdac_{$level}.txt v(ref_pfd) v(div) i(vhold) v(psrc) v(nsrc) v(dump)
   echo "out at $level V done"
   destroy all
+  let index = index + 1
 end
 .endc
 .end

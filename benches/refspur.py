@@ -264,11 +264,15 @@ def analyse(env, name, setting, folder, kvco, capacitors, transfer):
 
 
 def main():
-    bench.run("refspur", run_bench, parallel=PARALLEL, errors=(subprocess.CalledProcessError,))
+    # The integer word's run shows the DAC's share of the spur; CI leaves it out to save time
+    names = ["fractional", "integer"] if "--integer" in sys.argv[1:] else ["fractional"]
+    bench.run("refspur", lambda env, runner: run_bench(env, runner, names), parallel=PARALLEL,
+              errors=(subprocess.CalledProcessError,))
 
 
-def run_bench(env, runner):
+def run_bench(env, runner, names):
     started = time.time()
+    words = {name: WORDS[name] for name in names}
     log(f"corner {env['corner']}, {env['vdd']} V")
     capacitors = weights(env)
     log("filter capacitors from the netlist: " + ", ".join(
@@ -277,7 +281,7 @@ def run_bench(env, runner):
     # Sweep the bands, and meanwhile measure the filter's load and compile the logic
     future_table = runner.pool.submit(oscillator_table, runner)
     future_load = runner.pool.submit(load_response, runner)
-    for name, setting in WORDS.items():
+    for name, setting in words.items():
         compile_logic(env["dir"] / name, setting["word"])
     load = future_load.result()
     log("ring control input at 50 MHz: " + ", ".join(
@@ -289,7 +293,7 @@ def run_bench(env, runner):
     # Pump side in lock at each word
     futures = {}
     transfers = {}
-    for name, setting in WORDS.items():
+    for name, setting in words.items():
         band, vctrl = tuning.choose_band(table, setting["word"] * F_REF)
         c_ring, transfers[name] = load_at(load, vctrl)
         log(f"{name}: N.f = {setting['word']}, band {band}, vctrl {vctrl:.3f} V, ring input {c_ring * 1e15:.1f} fF, "
@@ -301,18 +305,20 @@ def run_bench(env, runner):
     runner.pool.shutdown()
 
     # Report
-    fractional, integer = results["fractional"], results["integer"]
-    log(f"spur_dbc is the worst sideband at N.f = {WORDS['fractional']['word']} (harmonic "
-        f"{fractional['harmonic']}), spur_integer_dbc at N.f = {WORDS['integer']['word']} "
-        f"(harmonic {integer['harmonic']}), both with the DAC and the logic's own codes")
-    print(f"spur_dbc = {fractional['worst']:.2f}")
-    print(f"spur_integer_dbc = {integer['worst']:.2f}")
+    log(f"spur_dbc is the worst sideband at N.f = {WORDS['fractional']['word']}, with the DAC and the logic's own "
+        f"codes (harmonic {results['fractional']['harmonic']})")
+    print(f"spur_dbc = {results['fractional']['worst']:.2f}")
+    if "integer" in results:
+        log(f"spur_integer_dbc is the worst sideband at N.f = {WORDS['integer']['word']}, DAC at code 0 "
+            f"(harmonic {results['integer']['harmonic']})")
+        print(f"spur_integer_dbc = {results['integer']['worst']:.2f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    for name, prefix in (("fractional", "ripple"), ("integer", "ripple_integer")):
+    for name, tag in (("fractional", ""), ("integer", "_integer")):
+        if name not in results:
+            continue
         for k, amplitude in enumerate(results[name]["amplitudes"], start=1):
-            print(f"{prefix}_h{k}_uv = {amplitude * 1e6:.4f}")
-    print(f"lock_offset_ps = {fractional['offset'] * 1e12:.2f}")
-    print(f"lock_offset_integer_ps = {integer['offset'] * 1e12:.2f}")
+            print(f"ripple{tag}_h{k}_uv = {amplitude * 1e6:.4f}")
+        print(f"lock_offset{tag}_ps = {results[name]['offset'] * 1e12:.2f}")
     runner.report(started)
 
 

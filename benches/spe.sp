@@ -8,9 +8,10 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=trap klu
 
-* Tighten reltol to 1e-4, because at the default the charge of a cycle drifted by several fC
-* between cycles at the same offset and its slope came out half of the pump current.
-.option reltol=1e-4
+* Tighten reltol, because at the default the charge of a cycle drifted by several fC between
+* cycles at the same offset and its slope came out half of the pump current. 3e-4 moves the
+* zeros by at most 3.2 ps from 1e-4 and saves a sixth to a third of the time.
+.option reltol=3e-4
 .param tref=20n
 * pump code of this run; the bench runs codes 15 and 9 as two ngspice processes on the same mismatch draw
 .param code = 15

@@ -24,6 +24,8 @@ VARIABLES = {
 
 INCLUDE = re.compile(r"\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+# Project files of subcircuits that join the blocks and are no cell of their own
+TOPS = {"pll_analog"}
 KIT_LIBRARY = re.compile(r"(/opt/pdk|\$PDK_ROOT)/", re.IGNORECASE)
 
 
@@ -49,8 +51,8 @@ def fill_deck(env, path, values=None, replace=None, title=None, extra=()):
     """A bench deck on this corner's header and netlist, its parameters filled and some lines replaced.
 
     The netlist's blocks and the kit's library come from the netlist, so that every corner and
-    layout reaches the deck; any other project file is included by its full path, and a file of
-    the run folder as it stands. values fills the lines '.param NAME = ...'; replace swaps the line
+    layout reaches the deck; a block that the netlist lacks is an error. Any other project file
+    is included by its full path, and a file of the run folder as it stands. values fills the lines '.param NAME = ...'; replace swaps the line
     of instance NAME, of '.model NAME' or of a control line that starts with the key's words
     ('foreach band'), with its continuation lines, for the given text. A value
     or a replacement that finds no line is an error.
@@ -74,6 +76,9 @@ def fill_deck(env, path, values=None, replace=None, title=None, extra=()):
             include = fields[1]
             if KIT_LIBRARY.match(include) or Path(include).stem.lower() in cells:
                 continue
+            if include.startswith("spice/") and Path(include).stem.lower() not in TOPS:
+                raise RuntimeError(f"{Path(path).name} includes {include}, a block that the bench's cell list "
+                                   "does not give it")
             filled.append(f".include {root / include}" if (root / include).is_file() else line)
             continue
         if keyword == ".param" and len(fields) >= 4 and fields[2] == "=" and fields[1] in values:
@@ -102,6 +107,12 @@ def fill_deck(env, path, values=None, replace=None, title=None, extra=()):
 def bench_deck(env, path, title=None, extra=()):
     # Put a bench deck on this corner's header and netlist in place of its own includes
     return fill_deck(env, path, title=title, extra=extra)
+
+
+# Scheduling priority of the command benches' ngspice runs
+# The loop bench's two long runs set the length of a sign-off run, so every other bench's runs
+# take a lower priority and fill the cores that the loop leaves.
+BESIDE_LOOP = 10
 
 
 class FalseStart(RuntimeError):
@@ -145,10 +156,11 @@ class Runner:
     bench's folder. Once a run fails, the runs still going are stopped.
     """
 
-    def __init__(self, env, bench, parallel=1, folders=True):
+    def __init__(self, env, bench, parallel=1, folders=True, nice=BESIDE_LOOP):
         self.env = env
         self.bench = bench
         self.folders = folders
+        self.nice = nice
         self.cpu = {}
         self.running = {}
         self.stopping = False
@@ -157,6 +169,10 @@ class Runner:
 
     def log(self, message):
         print(f"{self.bench}: {message}", flush=True)
+
+    def lower_priority(self):
+        if self.nice:
+            os.nice(self.nice)
 
     def deck(self, path, title=None, extra=()):
         return bench_deck(self.env, path, title, extra)
@@ -185,8 +201,8 @@ class Runner:
             with self.lock:
                 if self.stopping:
                     raise SimulationError(f"{name} not started, another run failed")
-                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                           stdout=output, stderr=subprocess.STDOUT)
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                           stderr=subprocess.STDOUT, preexec_fn=self.lower_priority)
                 self.running[name] = process
             # This child's own CPU time, since other runs go on beside it
             if early_check is None:
@@ -240,10 +256,10 @@ class Runner:
                  + f"; {self.total() / 60:.1f} min of ngspice CPU, {(time.time() - started) / 60:.1f} min wall")
 
 
-def run(name, body, parallel=1, folders=True, errors=()):
+def run(name, body, parallel=1, folders=True, errors=(), nice=BESIDE_LOOP):
     """Run a command bench's body(env, runner) at signoff's corner; a failure stops every run and exits."""
     env = environment(name)
-    runner = Runner(env, name, parallel, folders)
+    runner = Runner(env, name, parallel, folders, nice)
     try:
         body(env, runner)
     except (RuntimeError, measure.MeasureError, tuning.TuningError) + tuple(errors) as error:

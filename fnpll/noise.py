@@ -238,6 +238,41 @@ def charge_sequences(dphi, units, t_vco, i_pump, q_unit, units_balanced=16):
     return q_pump + q_dac, q_pump * timing / 2, timing
 
 
+def fitted_charge_sequences(dphi, units, t_vco, charges, slope, units_balanced=16, tolerance=1e-21):
+    """Per-cycle residual charge, charge dipole and timing error from fitted charge curves.
+
+    dphi and units are as for charge_sequences. charges(timing, codes) gives
+    the pump's and the DAC's charge of each cycle (C) for timing errors (s) and
+    DAC codes (units less units_balanced). A constant timing offset is found
+    so that the mean charge is zero, as a locked loop settles, by Newton steps
+    on slope (the pump's charge per second of error). The pump's charge above
+    its charge at zero error sits half the timing error after the comparison,
+    and the DAC's on it.
+    """
+    dphi = np.asarray(dphi, dtype=float)
+    units = np.asarray(units, dtype=float)
+    if dphi.shape != units.shape or len(dphi) < 16:
+        raise NoiseError("phase errors and codes must be equal and at least 16 long")
+    if not slope > 0:
+        raise NoiseError(f"pump slope {slope} is not positive")
+    codes = units - units_balanced
+    timing = dphi * t_vco
+    timing = timing - np.mean(timing)
+
+    # Settle the mean charge to zero
+    for _ in range(50):
+        pump, dac = charges(timing, codes)
+        mean = float(np.mean(pump + dac))
+        if abs(mean) < tolerance:
+            break
+        timing = timing - mean / slope
+    else:
+        raise NoiseError(f"the mean charge did not settle to zero ({mean * 1e15:.3g} fC left)")
+
+    zero, _ = charges(np.zeros_like(timing), np.zeros_like(codes))
+    return pump + dac, (pump - zero) * timing / 2, timing
+
+
 def sequence_psd(values, rate, segments=4):
     """One-sided density of a per-cycle sequence, Welch with a Hann window and half overlap."""
     values = np.asarray(values, dtype=float)

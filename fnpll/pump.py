@@ -178,6 +178,22 @@ def curve(errors, charges):
     return errors, charges
 
 
+def _timing(timing):
+    timing = np.asarray(timing, dtype=float)
+    if timing.ndim != 1 or len(timing) < 16 or not np.all(np.isfinite(timing)):
+        raise PumpError("the timing sequence must be finite and 16 or more long")
+    return timing
+
+
+def continued(errors, charges, timing):
+    """Pump charge at each timing from a sorted curve, continued on its end slopes past its ends."""
+    low = (charges[1] - charges[0]) / (errors[1] - errors[0])
+    high = (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+    pump = np.interp(timing, errors, charges)
+    pump = np.where(timing < errors[0], charges[0] + low * (timing - errors[0]), pump)
+    return np.where(timing > errors[-1], charges[-1] + high * (timing - errors[-1]), pump)
+
+
 def cancellation_residual(pump_errors, pump_charges, dac_codes, dac_charges, timing, codes_per_second,
                           memory=0.0):
     """Rms charge a cycle (C) left by cancellation, from the curves' departure from straight lines.
@@ -193,16 +209,8 @@ def cancellation_residual(pump_errors, pump_charges, dac_codes, dac_charges, tim
     """
     errors, charges = curve(pump_errors, pump_charges)
     codes, dac = curve(dac_codes, dac_charges)
-    timing = np.asarray(timing, dtype=float)
-    if timing.ndim != 1 or len(timing) < 16 or not np.all(np.isfinite(timing)):
-        raise PumpError("the timing sequence must be finite and 16 or more long")
-
-    # Pump charge, continued on the end slopes
-    low = (charges[1] - charges[0]) / (errors[1] - errors[0])
-    high = (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
-    pump = np.interp(timing, errors, charges)
-    pump = np.where(timing < errors[0], charges[0] + low * (timing - errors[0]), pump)
-    pump = np.where(timing > errors[-1], charges[-1] + high * (timing - errors[-1]), pump)
+    timing = _timing(timing)
+    pump = continued(errors, charges, timing)
 
     # DAC charge at the cancelling code
     code = np.clip(timing * codes_per_second, codes[0], codes[-1])
@@ -211,3 +219,41 @@ def cancellation_residual(pump_errors, pump_charges, dac_codes, dac_charges, tim
     slope, offset = np.polyfit(timing, total, 1)
     remainder = total - (offset + slope * timing)
     return float(np.sqrt(np.mean(remainder ** 2)))
+
+
+def curve_charges(pump_errors, pump_charges, dac_codes, dac_charges, timing, codes, memory=0.0):
+    """Pump and DAC charge (C) of each cycle from the measured curves.
+
+    The pump takes its curve at the cycle's timing (s), continued on its end
+    slopes. Its steps ran at DAC code 0, so the curve holds the DAC's charge at
+    code 0, and the DAC part is its measured codes, interpolated at the
+    cycle's code, less the charge at code 0, plus memory (C) for each code of
+    the cycle before. A code outside the measured ones fails, because the
+    curve would have to be guessed there.
+    """
+    errors, charges = curve(pump_errors, pump_charges)
+    measured, dac = curve(dac_codes, dac_charges)
+    timing = _timing(timing)
+    codes = np.asarray(codes, dtype=float)
+    if codes.shape != timing.shape or not np.all(np.isfinite(codes)):
+        raise PumpError("codes and timing must be finite and of equal length")
+    if min(codes.min(), 0) < measured[0] or max(codes.max(), 0) > measured[-1]:
+        raise PumpError(f"codes {codes.min():.0f} to {codes.max():.0f} and 0 are not all within the measured "
+                        f"{measured[0]:.0f} to {measured[-1]:.0f}")
+    previous = np.concatenate([[0.0], codes[:-1]])
+    moved = np.interp(codes, measured, dac) - np.interp(0.0, measured, dac)
+    return continued(errors, charges, timing), moved + memory * previous
+
+
+def trim_gain(slope, code, unit, period):
+    """Cancellation gain g that matches the DAC to the pump.
+
+    The datapath asks for 8 (code + 1) / N.f x g units a VCO period of phase
+    error, and the pump gives slope x period / N.f for it, so g = slope x
+    period / (8 (code + 1) x unit).
+    """
+    if slope <= 0 or unit <= 0 or period <= 0:
+        raise PumpError(f"slope {slope}, unit {unit} and period {period} must be positive")
+    if code < 0 or code > 15:
+        raise PumpError(f"pump code {code} is outside 0 to 15")
+    return slope * period / (8 * (code + 1) * unit)

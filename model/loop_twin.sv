@@ -33,14 +33,37 @@ module loop_twin (
   real pfd_delay = -1.0;
 
   // Detector, pump and DAC
-  // Design values, as in model/behavioural.sp: reset delay 250 ps, (code + 1) x 10 uA, 7.25 uA a unit.
+  // Design values of model/behavioural.sp unless the run gives the pulsed fit: reset delay 250 ps,
+  // (code + 1) x 10 uA times each side's ratio, and 7.25 uA a unit while a 5 ns window is open.
+  // The ratios are fitted at pump codes 9 and 15, and other codes take them linear in the code
+  // between those two and held beyond.
   real t_reset = 0.25;
   real i_pump = 0.010;
+  real up_ratio_9 = 1.0;
+  real up_ratio_15 = 1.0;
+  real dn_ratio_9 = 1.0;
+  real dn_ratio_15 = 1.0;
   real up_scale = 1.0;
   real dn_scale = 1.0;
   real i_unit = 0.00725;
   real source_scale = 1.0;
   real vdd = 1.8;
+  integer fitted_values = 0;
+
+  initial begin
+    fitted_values += $value$plusargs("up_ratio_9=%f", up_ratio_9);
+    fitted_values += $value$plusargs("up_ratio_15=%f", up_ratio_15);
+    fitted_values += $value$plusargs("dn_ratio_9=%f", dn_ratio_9);
+    fitted_values += $value$plusargs("dn_ratio_15=%f", dn_ratio_15);
+    fitted_values += $value$plusargs("i_unit=%f", i_unit);
+    fitted_values += $value$plusargs("source_scale=%f", source_scale);
+  end
+
+  function real code_ratio(input real at_9, input real at_15, input integer code);
+    real x;
+    x = (code < 9) ? 0.0 : (code > 15) ? 1.0 : (code - 9) / 6.0;
+    code_ratio = at_9 + (at_15 - at_9) * x;
+  endfunction
 
   // Filter
   // spice/filter.sp as fitted at tt by model_peaking, and the preset switch's gon of model/behavioural.sp.
@@ -404,6 +427,8 @@ module loop_twin (
     real room;
     current_pump = 0.0;
     current_dac = 0.0;
+    up_scale = code_ratio(up_ratio_9, up_ratio_15, pump_code);
+    dn_scale = code_ratio(dn_ratio_9, dn_ratio_15, pump_code);
     if ((up_set || dn_set) && pump_en === 1'b1)
       current_pump = i_pump * (pump_code + 1) * (up_scale * up_set - dn_scale * dn_set);
     if (window_open && window_enable === 1'b1)

@@ -32,8 +32,8 @@
       end
   endfunction
 
-  function integer trim_value_for(input real window);
-    trim_value_for = $rtoi(gain_wanted(window) + 0.5);
+  function integer trim_value_for(input real window, input real ratio_value);
+    trim_value_for = $rtoi(gain_wanted(window, ratio_value) + 0.5);
   endfunction
 
   // Lock with the band and trim given, for the cases that start in lock
@@ -41,7 +41,7 @@
     integer cycles, chosen;
     chosen = band_for_both(ratio_value);
     power_up(5.0, 0.1, -1);
-    start_loop(ratio_value, mode_of(1, chosen, 1, trim_value_for(5.0)));
+    start_loop(ratio_value, mode_of(1, chosen, 1, trim_value_for(5.0, ratio_value)));
     wait_ready(cycles_most, cycles, status);
     if (status[3])
       settle(2000, cycles, status);
@@ -60,7 +60,7 @@
         if (target >= 10.0 * F_REF && target <= 16.0 * F_REF) begin
           expected = lower + side;
           power_up(5.0, 0.1, -1);
-          start_loop(target / F_REF, mode_of(0, 0, 1, trim_value_for(5.0)));
+          start_loop(target / F_REF, mode_of(0, 0, 1, trim_value_for(5.0, target / F_REF)));
           wait_ready(8000, cycles, status);
           check(status[3] && status[0], $sformatf("%.2f MHz: no lock within %0d cycles", 1e3 * target, cycles));
           check(!status[1], $sformatf("%.2f MHz: band search failed", 1e3 * target));
@@ -125,7 +125,7 @@
     check(control >= 0.5 && control <= 1.3, $sformatf("vctrl %.3f V at N.f", control));
     measure_frequency(ratio_value, 50, ppm);
     check(magnitude(ppm) <= 100.0, $sformatf("%.1f ppm after the cold start", ppm));
-    gain_target = gain_wanted(5.0);
+    gain_target = gain_wanted(5.0, ratio_value);
     check(magnitude(status[23:16] - gain_target) <= 0.05 * gain_target,
           $sformatf("trim %0d, %.1f wanted", status[23:16], gain_target));
     $display("  bands %0d for the trim (vctrl %.3f V) and %0d for N.f (vctrl %.3f V), trim %0d (%.1f wanted), %.1f ppm, ready after %0d cycles",
@@ -179,7 +179,7 @@
   // Trim at one window, then run the fractional word
   // With the band given, the fraction reaches the loop after the trim as a word change, and lock detection starts again for N.f.
   task case_trim(input real window, input real ratio_value, input integer run_cycles);
-    real fitted_pump, fitted_unit, fitted, ppm, ready_ppm, residual_allowed;
+    real fitted_pump, fitted_unit, fitted, own, ppm, ready_ppm, residual_allowed;
     integer cycles, trim_cycles, chosen, gain;
     logic [31:0] status;
     start_case($sformatf("trim with a %.2f ns window at %.3f", window, ratio_value));
@@ -225,20 +225,22 @@
 
     fitted_pump = pump_error_sum / pump_error_square;
     fitted_unit = -dac_code_sum / dac_code_square;
-    fitted = 256.0 * fitted_pump * T_REF / (8.0 * $floor(ratio_value) * fitted_unit);
+    own = 256.0 * fitted_pump * T_REF / (8.0 * $floor(ratio_value) * fitted_unit);
+    fitted = gain_wanted(window, ratio_value);
     check(lock_losses == 0, $sformatf("lock lost %0d times after ready", lock_losses));
     check(magnitude(ppm) <= 100.0, $sformatf("%.1f ppm over the fractional run", ppm));
-    check(magnitude(gain - fitted) <= 0.05 * fitted, $sformatf("trim %0d against %.1f fitted", gain, fitted));
+    check(magnitude(gain - fitted) <= 0.05 * fitted, $sformatf("trim %0d against %.1f from the pulsed fit", gain, fitted));
     residual_allowed = 6.0 * 1000.0 * fitted_unit;
     check(residual_largest <= residual_allowed, $sformatf("residual charge up to %.1f fC, a wrap of the code leaves about 32 units",
                                                          residual_largest));
-    $display("  trim %0d (g = %.3f), fitted %.1f from %.2f uA and %.2f fC a code (%.1f %%), %.1f ppm",
-             gain, gain / 256.0, fitted, 1e3 * fitted_pump, 1e3 * fitted_unit, 100.0 * (gain - fitted) / fitted, ppm);
+    $display("  trim %0d (g = %.3f), %.1f from the pulsed fit (%+.1f %%), %.1f from the twin's own charges (%.2f uA and %.2f fC a code), %.1f ppm",
+             gain, gain / 256.0, fitted, 100.0 * (gain - fitted) / fitted, own, 1e3 * fitted_pump, 1e3 * fitted_unit, ppm);
     $display("  code %0d to %0d in the datapath, %0d to %0d at the DAC, ratio %0d to %0d, largest residual %.1f fC over %0d cycles",
              internal_low, internal_high, code_low, code_high, ratio_min, ratio_max, residual_largest, charge_cycles);
     $display("  trim ended %0d cycles after the first lock, ready and locked at N.f %0d cycles later, %.1f ppm over the 50 cycles after ready",
              trim_cycles, cycles, ready_ppm);
     $display("figure trim_%0dps_%0d = %0d", $rtoi(1000.0 * window), $rtoi(1000.0 * ratio_value), gain);
+    $display("figure fitted_%0dps_%0d = %.2f", $rtoi(1000.0 * window), $rtoi(1000.0 * ratio_value), fitted);
     end_case();
   endtask
 
@@ -395,7 +397,7 @@
     integer attempts, edges, found, relock, held, lead, lead_seen, target, request_edges;
     start_case($sformatf("standby with %s", which));
     lock_at(ratio_value, 8000, status);
-    mode = mode_of(1, band_for_both(ratio_value), 1, trim_value_for(5.0));
+    mode = mode_of(1, band_for_both(ratio_value), 1, trim_value_for(5.0, ratio_value));
 
     // Enter standby until the kept phase is the one wanted
     // The last attempt stays asleep whatever it kept, so that the rest of the case still runs.
@@ -498,7 +500,7 @@
 
     // The first comparisons see only the ring's start-up, because the remainder stays in the code
     // Three codes are in the datapath's pipeline when the ring stops, so three comparisons are judged.
-    pump = 1000.0 * twin.i_pump * (twin.pump_code + 1);
+    pump = 1000.0 * twin.i_pump * (twin.pump_code + 1) * twin.up_scale;
     period = T_REF / ratio_value;
     expected = baseline + pump * twin.start_delay;
     tolerance = 0.25 * pump * period;

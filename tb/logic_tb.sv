@@ -144,9 +144,12 @@ module logic_tb;
     magnitude = (x < 0.0) ? -x : x;
   endfunction
 
-  // Gain that cancels the pump with the twin's own charges, in 1/256
-  function real gain_wanted(input real window);
-    gain_wanted = 256.0 * twin.i_pump * 0.5 * (twin.up_scale + twin.dn_scale) * T_REF / (8.0 * twin.i_unit * window);
+  // Gain that cancels the pump with the twin's charges at the word's pump code (N - 1), in 1/256
+  function real gain_wanted(input real window, input real ratio_value);
+    integer code;
+    code = $floor(ratio_value) - 1;
+    gain_wanted = 256.0 * twin.i_pump * 0.5 * (twin.code_ratio(twin.up_ratio_9, twin.up_ratio_15, code)
+                  + twin.code_ratio(twin.dn_ratio_9, twin.dn_ratio_15, code)) * T_REF / (8.0 * twin.i_unit * window);
   endfunction
 
   // Ratio taken by the divider
@@ -385,7 +388,17 @@ module logic_tb;
   `include "logic_cases.sv"
 
   initial begin
-    $display("logic bench: twin on the vco bench's tt table, filter, pump and DAC design values");
+    #0.001;
+    if (twin.fitted_values == 6)
+      $display("logic bench: twin on the vco bench's tt table and the filter's design values, pump and DAC from the pulsed fit");
+    else if (twin.fitted_values == 0)
+      $display("logic bench: twin on the vco bench's tt table, filter, pump and DAC design values");
+    else begin
+      $display("logic bench stopped: %0d of the 6 pulsed values given", twin.fitted_values);
+      $finish;
+    end
+    $display("  pump ratios up %.4f and %.4f, down %.4f and %.4f at codes 9 and 15, unit %.4f uA over 5 ns, source %.5f",
+             twin.up_ratio_9, twin.up_ratio_15, twin.dn_ratio_9, twin.dn_ratio_15, 1e3 * twin.i_unit, twin.source_scale);
     run_cases();
     $display("logic bench: %0d checks, %0d failures", checks, failures);
     $display("logic bench done");

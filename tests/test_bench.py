@@ -75,13 +75,20 @@ def test_fill_deck_keeps_other_files(tmp_path, monkeypatch):
     # A project file that is no cell comes by its full path, a run-folder file as it stands
     monkeypatch.chdir(tmp_path)
     (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "top.sp").write_text("* top\n")
+    (tmp_path / "spice" / "pll_analog.sp").write_text("* top\n")
     deck = tmp_path / "probe.sp"
-    deck.write_text("* Probe\n.include spice/top.sp\n.include steps.sp\n")
+    deck.write_text("* Probe\n.include spice/pll_analog.sp\n.include steps.sp\n")
     text = bench.fill_deck(corner(tmp_path), deck, title="* renamed", extra=["/extra.sp"])
     lines = text.splitlines()
     assert lines[0] == "* renamed"
-    assert lines[3:] == [".include /extra.sp", f".include {tmp_path / 'spice' / 'top.sp'}", ".include steps.sp"]
+    assert lines[3:] == [".include /extra.sp", f".include {tmp_path / 'spice' / 'pll_analog.sp'}", ".include steps.sp"]
+
+
+def test_fill_deck_fails_on_a_block_missing_from_the_netlist(tmp_path):
+    deck = tmp_path / "probe.sp"
+    deck.write_text("* Probe\n.include spice/vco.sp\n.include spice/pfd.sp\n")
+    with pytest.raises(RuntimeError, match="spice/pfd.sp"):
+        bench.fill_deck(corner(tmp_path), deck)
 
 
 def test_fill_deck_fills_parameters_and_replaces_lines(tmp_path):
@@ -174,3 +181,18 @@ def test_run_passes_other_errors_on(tmp_path, monkeypatch):
 
     with pytest.raises(KeyError):
         bench.run("probe", body)
+
+
+def test_runner_lowers_the_priority_of_its_runs(tmp_path, monkeypatch):
+    # The stand-in prints its own niceness, which `nice` gives without a command
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\necho niceness $(nice)\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    base = os.nice(0)
+    for nice in (bench.BESIDE_LOOP, 0):
+        runner = bench.Runner(corner(tmp_path), "probe", nice=nice)
+        log = runner.run(f"run{nice}", "* probe\n.end\n") / f"run{nice}.log"
+        assert f"niceness {min(base + nice, 19)}" in log.read_text()

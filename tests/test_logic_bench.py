@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
+from fnpll import pulsed  # noqa: E402
 
 GOOD = """logic bench: twin on the vco bench's tt table
 case rotation
@@ -167,3 +168,74 @@ def test_refused_values_case_runs(tmp_path):
     checks, failures, cases, _ = logic.parse_cases(run.stdout)
     assert [name for name, _, _ in cases] == ["refused register values"]
     assert checks >= 40 and failures == 0
+
+
+# Twin from the pulsed fit
+
+def code_fit(code, up, down, unit=37.5e-15, standing=-1.3e-15):
+    # A fit with only the figures that the twin takes
+    empty = np.zeros(3)
+    return pulsed.CodeFit(code, 0.9, up * (code + 1) * 10e-6, down * (code + 1) * 10e-6, standing, unit, standing,
+                          0.0, empty, empty, empty, empty)
+
+
+def test_code_ratio_is_linear_between_the_fitted_codes_and_held_beyond():
+    assert logic.code_ratio(1.0, 1.6, 12) == pytest.approx(1.3)
+    assert logic.code_ratio(1.6, 1.0, 12) == pytest.approx(1.3)
+    assert logic.code_ratio(1.0, 1.6, 5) == pytest.approx(1.0)
+    assert logic.code_ratio(1.0, 1.6, 15) == pytest.approx(1.6)
+
+
+def test_twin_values_from_known_fits():
+    values = logic.twin_values({9: code_fit(9, 1.08, 1.10), 15: code_fit(15, 1.06, 1.10)})
+    print(values)
+    assert values["up_ratio_9"] == pytest.approx(1.08) and values["dn_ratio_15"] == pytest.approx(1.10)
+    assert values["i_unit"] == pytest.approx(37.5e-15 / 5e-9 * 1e3)
+    # The reset overlap gives 100 uA x (1.08 - 1.10) x 250 ps = -0.5 fC of the -1.3 fC at code 0
+    assert values["source_scale"] == pytest.approx(1 + (-1.3e-15 + 0.5e-15) / (16 * 37.5e-15))
+    with pytest.raises(logic.BenchError):
+        logic.twin_values({9: code_fit(9, 1.08, 1.10)})
+    with pytest.raises(logic.BenchError):
+        logic.twin_values({9: code_fit(9, 1.08, 1.10, unit=-37.5e-15), 15: code_fit(15, 1.06, 1.10)})
+
+
+def test_fitted_gain_of_the_design_twin():
+    # Design values: 7.25 uA a unit and the pump at (code + 1) x 10 uA, as the earlier trim cases wanted
+    design = {"up_ratio_9": 1.0, "up_ratio_15": 1.0, "dn_ratio_9": 1.0, "dn_ratio_15": 1.0, "i_unit": 0.00725,
+              "source_scale": 1.0}
+    print(f"design gains {logic.fitted_gain(design, 5.0, 12.3):.2f} and {logic.fitted_gain(design, 3.75, 10.001):.2f}")
+    assert logic.fitted_gain(design, 5.0, 12.3) == pytest.approx(176.55, abs=0.01)
+    assert logic.fitted_gain(design, 3.75, 10.001) == pytest.approx(235.40, abs=0.01)
+    faster = dict(design, up_ratio_15=1.2, dn_ratio_15=1.2)
+    assert logic.fitted_gain(faster, 5.0, 16.0) == pytest.approx(1.2 * 176.55, abs=0.01)
+    assert logic.fitted_gain(faster, 5.0, 13.0) == pytest.approx(1.1 * 176.55, abs=0.01)
+
+
+def test_check_gains_wants_the_testbench_to_agree():
+    design = {"up_ratio_9": 1.0, "up_ratio_15": 1.0, "dn_ratio_9": 1.0, "dn_ratio_15": 1.0, "i_unit": 0.00725,
+              "source_scale": 1.0}
+    figures = {f"fitted_{round(1000 * window)}ps_{round(1000 * ratio)}": logic.fitted_gain(design, window, ratio)
+               for window, ratio in logic.TRIM_CASES}
+    assert logic.check_gains(design, figures)[(5.0, 12.3)] == pytest.approx(176.55, abs=0.01)
+    with pytest.raises(logic.BenchError):
+        logic.check_gains(design, dict(figures, fitted_5000ps_12300=170.0))
+    with pytest.raises(logic.BenchError):
+        logic.check_gains(design, {name: value for name, value in figures.items() if "6250" not in name})
+
+
+def test_model_deck_gives_the_pump_the_twin_values():
+    deck = logic.model_deck({"up_scale": 1.07, "dn_scale": 1.1, "iunit": 7.5e-6, "source_scale": 0.998})
+    lines = deck.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("Xpump"))
+    end = start + 1
+    while lines[end].startswith("+ en"):
+        end += 1
+    print("\n".join(lines[start:end + 2]))
+    assert lines[end].endswith("pumpdac")
+    assert lines[end + 1] == "+ up_scale=1.07 dn_scale=1.1 iunit=7.5e-06 source_scale=0.998"
+    assert "up_scale" not in logic.model_deck()
+
+
+def test_plusargs_keep_the_values_exact():
+    arguments = logic.plusargs({"i_unit": 0.0075123456789, "source_scale": 0.99812})
+    assert arguments == ["+i_unit=0.0075123457", "+source_scale=0.99812"]

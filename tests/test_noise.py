@@ -188,6 +188,60 @@ def test_charge_sequences_settle_a_constant_offset():
         noise.charge_sequences(dphi[:4], np.full(4, 16.0), 1e-9, 100e-6, 25e-15)
 
 
+def straight_charges(i_up, i_down, q_unit, standing=0.0):
+    # Charge curves of a pump with its own slope each way and a DAC line
+    def charges(timing, codes):
+        return standing + np.where(timing >= 0, i_up, i_down) * timing, -q_unit * codes
+    return charges
+
+
+def test_fitted_sequences_agree_with_straight_charges():
+    dphi = np.sin(np.arange(64) * 0.7) * 1.5
+    t_vco = 1.25e-9
+    units = 16 + np.round(dphi * 100e-6 * t_vco / 25e-15)
+    residual, dipole, timing = noise.fitted_charge_sequences(dphi, units, t_vco, straight_charges(100e-6, 100e-6, 25e-15),
+                                                             100e-6)
+    expected, expected_dipole, expected_timing = noise.charge_sequences(dphi, units, t_vco, 100e-6, 25e-15)
+    print(f"residual {np.std(residual) * 1e15:.3f} fC rms against {np.std(expected) * 1e15:.3f} fC")
+    assert residual == pytest.approx(expected, abs=1e-21)
+    assert timing == pytest.approx(expected_timing, abs=1e-16)
+    assert dipole == pytest.approx(expected_dipole, rel=1e-6, abs=1e-32)
+
+
+@pytest.mark.parametrize("i_up, i_down", [(105e-6, 95e-6), (95e-6, 105e-6)])
+def test_fitted_sequences_settle_a_split_pump_and_a_standing_charge(i_up, i_down):
+    dphi = np.tile([0.8, -0.8, 1.6, -1.6], 8)
+    units = np.full(32, 16.0)
+    charges = straight_charges(i_up, i_down, 25e-15, standing=-2e-15)
+    residual, dipole, timing = noise.fitted_charge_sequences(dphi, units, 1e-9, charges, 100e-6)
+    print(f"up {i_up * 1e6:.0f} uA, down {i_down * 1e6:.0f} uA: offset {np.mean(timing) * 1e12:+.2f} ps")
+    assert np.mean(residual) == pytest.approx(0.0, abs=1e-21)
+    # The pump makes up the standing charge, and the stronger side moves the lock point against itself
+    shift = np.mean(timing)
+    pump = np.mean(np.where(dphi * 1e-9 + shift >= 0, i_up, i_down) * (dphi * 1e-9 + shift))
+    assert pump == pytest.approx(2e-15, rel=1e-6)
+    assert np.sign(shift) == (1 if i_up < i_down else -1)
+    # The dipole counts the pump's charge above its charge at zero error, half the timing after the comparison
+    assert dipole[0] == pytest.approx(i_up * timing[0] ** 2 / 2 if timing[0] >= 0 else i_down * timing[0] ** 2 / 2)
+
+
+def test_fitted_sequences_refuse_bad_input():
+    dphi = np.zeros(32)
+    charges = straight_charges(100e-6, 100e-6, 25e-15)
+    with pytest.raises(noise.NoiseError):
+        noise.fitted_charge_sequences(dphi[:8], np.full(8, 16.0), 1e-9, charges, 100e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.fitted_charge_sequences(dphi, np.full(31, 16.0), 1e-9, charges, 100e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.fitted_charge_sequences(dphi, np.full(32, 16.0), 1e-9, charges, -100e-6)
+
+    # Charges that do not move with the timing never settle
+    def stuck(timing, codes):
+        return np.full_like(timing, 1e-15), np.zeros_like(codes)
+    with pytest.raises(noise.NoiseError):
+        noise.fitted_charge_sequences(dphi, np.full(32, 16.0), 1e-9, stuck, 100e-6)
+
+
 def test_sequence_psd_of_white_noise():
     values = np.random.default_rng(1).normal(0.0, 3.0, 65536)
     frequency, psd = noise.sequence_psd(values, 50e6, segments=16)

@@ -8,10 +8,12 @@ from fnpll.pump import (
     cancellation_residual,
     chord_error,
     code_ratio,
+    curve_charges,
     cycle_charges,
     dac_fit,
     mash_phase,
     pump_side,
+    trim_gain,
     wrong_signs,
     zero_charge,
 )
@@ -180,3 +182,49 @@ def test_residual_carries_the_dac_memory():
     assert residual == pytest.approx(memory * np.std(left), rel=0.02)
     assert cancellation_residual(errors, UP * errors, codes, -unit * codes, timing, UP / unit, -memory) == \
         pytest.approx(residual, rel=1e-6)
+
+
+def test_curve_charges_from_the_measured_points():
+    errors = np.array([-1e-9, -300e-12, 0, 300e-12, 1e-9])
+    pump = np.where(errors > 0, UP * errors, DOWN * errors) + STANDING
+    codes = np.array([-16, -8, 0, 8, 16])
+    dac = STANDING - 36.25e-15 * codes
+    dac[1] += 1e-15
+    timing = np.array([2e-9, -150e-12] + [0.0] * 14)
+    steps = np.array([4.0, -4.0] + [0.0] * 14)
+    pump_part, dac_part = curve_charges(errors, pump, codes, dac, timing, steps, memory=0.1e-15)
+    print(f"pump {pump_part[0] * 1e15:.2f} and {pump_part[1] * 1e15:.2f} fC, DAC {dac_part[0] * 1e15:.2f} and "
+          f"{dac_part[1] * 1e15:.2f} fC")
+    # Past the last point on the end slope, between points on the chord
+    assert pump_part[0] == pytest.approx(STANDING + UP * 2e-9, rel=1e-9)
+    assert pump_part[1] == pytest.approx(STANDING - DOWN * 150e-12, rel=1e-9)
+    # The DAC part counts from code 0, whose charge the pump's curve holds
+    assert dac_part[0] == pytest.approx(-4 * 36.25e-15, rel=1e-9)
+    assert dac_part[1] == pytest.approx(4 * 36.25e-15 + 0.5e-15 + 4 * 0.1e-15, rel=1e-9)
+    assert dac_part[2] == pytest.approx(-4 * 0.1e-15, rel=1e-9)
+
+
+def test_curve_charges_refuses_codes_past_the_measured_ones():
+    errors = np.array([-1e-9, 0, 1e-9])
+    codes = np.array([-8, 0, 8])
+    timing = np.zeros(16)
+    with pytest.raises(PumpError):
+        curve_charges(errors, UP * errors, codes, -codes * 1e-15, timing, np.full(16, 12.0))
+    with pytest.raises(PumpError):
+        curve_charges(errors, UP * errors, codes, -codes * 1e-15, timing[:8], np.zeros(8))
+    with pytest.raises(PumpError):
+        curve_charges(errors, UP * errors, codes, -codes * 1e-15, timing, np.full(16, np.nan))
+    with pytest.raises(PumpError):
+        curve_charges(errors, UP * errors, np.array([4, 8, 16]), np.zeros(3), timing, np.full(16, 8.0))
+
+
+def test_trim_gain_matches_the_design_values():
+    # (code + 1) x 10 uA against 7.25 uA for 5 ns gives the design's 176.6 / 256
+    gain = trim_gain(100e-6, 9, 7.25e-6 * 5e-9, 20e-9)
+    print(f"design gain {256 * gain:.2f} / 256")
+    assert 256 * gain == pytest.approx(176.55, abs=0.01)
+    assert trim_gain(160e-6, 15, 36.25e-15, 20e-9) == pytest.approx(gain)
+    assert trim_gain(110e-6, 9, 36.25e-15, 20e-9) == pytest.approx(1.1 * gain)
+    for arguments in ((0.0, 9, 36e-15, 20e-9), (100e-6, 9, -36e-15, 20e-9), (100e-6, 16, 36e-15, 20e-9)):
+        with pytest.raises(PumpError):
+            trim_gain(*arguments)

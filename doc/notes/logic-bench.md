@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench (`benches/logic.py`, bench `logic` of `signoff/pll.toml`) closes the band search, lock detection, trim and standby of `pll_logic` around a per-cycle twin of the behavioural loop model, and prints `failures` and `checks` for the rows logic_bench and logic_checks. It has no corners, because it simulates the RTL around the model and no process, supply or temperature enters it. A trim takes 4096 cycles and a cold start over 10,000, far more than the ngspice model gives in minutes (about 30 s of CPU per microsecond), so the cases run in Icarus around `model/loop_twin.sv`. In the same run the bench checks the twin against the ngspice model on a phase step.
+The logic bench (`benches/logic.py`, bench `logic` of `signoff/pll.toml`) closes the band search, lock detection, trim and standby of `pll_logic` around a per-cycle twin of the behavioural loop model, and prints `failures` and `checks` for the rows logic_bench and logic_checks. It runs at tt. Its first step is a short pulsed run of the pump and DAC on the schematic, through signoff's header and netlists, and the twin takes its pump and DAC charges from that fit (see the note Logic bench twin from the pulsed pump and DAC). The rest of the bench simulates the RTL around the model, which no process, supply or temperature changes. A trim takes 4096 cycles and a cold start over 10,000, far more than the ngspice model gives in minutes (about 30 s of CPU per microsecond), so the cases run in Icarus around `model/loop_twin.sv`. In the same run the bench checks the twin against the ngspice model on a phase step.
 
 ## The twin
 
@@ -10,8 +10,8 @@ The logic bench (`benches/logic.py`, bench `logic` of `signoff/pll.toml`) closes
 |---|---|---|
 | Reference and delay line | ref_in, ref_pfd at half the window, window from ref_in for W | 20 ns; W = 5 ns or the case's window |
 | Detector | tri-state, reset 250 ps after the later edge, clear holds it idle | treset of the pfd model |
-| Pump | (code + 1) × 10 µA × up or down scale while up or dn is high | design value, scales 1 |
-| DAC | (16 − units) × 7.25 µA while the window is open and wen is high | design value |
+| Pump | (code + 1) × 10 µA × up or down ratio while up or dn is high, the ratios linear in the code between codes 9 and 15 and held beyond | fitted at codes 9 and 15 from the bench's pulsed run at tt with out at 0.9 V (up 1.0803 and 1.0599, down 1.1061 and 1.0994 in the run of Results) |
+| DAC | (16 × source scale − units) × unit current while the window is open and wen is high | the same fit, the unit charge over 5 ns (7.4965 µA, 37.48 fC) and the source scale that puts the charge at code 0 and zero error on the fitted one (0.99896) |
 | Headroom | the pumpdac model's switch factor at the voltage of out | `model/behavioural.sp` |
 | Filter | R1 6.5 kΩ, C1 77.5 pF, C2 7.7 pF, R3 4.8 kΩ, C3 0.83 pF, iso opens R1, preset ties out to vmid through 100 Ω | `spice/filter.sp` as fitted at tt by model_peaking, the gon of the behavioural filter |
 | Oscillator | each band's curve through vctrl 0.5, 0.9 and 1.3 V, linear between and beyond the points, floor 10 MHz | `signoff sim signoff/pll.toml vco --corner tt` on the schematic (fmin 275.7 MHz, fmax 1468.6 MHz) |
@@ -19,17 +19,17 @@ The logic bench (`benches/logic.py`, bench `logic` of `signoff/pll.toml`) closes
 | Divider | output rises at the oscillator edge that ends the latched ratio, high for three periods, ratios below 4 counted as faults | behavioural divider |
 | Sampler | divider output sampled 100 ps after ref_pfd, or held at 0 or 1 | offset of the review's trim case |
 
-The twin runs the band table unless you set `linear_law`, which gives the f0 + kvco (vctrl − v0) law of `model/vco.va` for the comparison with the model. No pulsed pump and DAC bench is in the tree yet, so the pump and DAC are design values. Once one is, set `up_scale`, `dn_scale` and `source_scale` from it.
+The twin runs the band table unless you set `linear_law`, which gives the f0 + kvco (vctrl − v0) law of `model/vco.va` for the comparison with the model. The fitted values reach the twin as plusargs of vvp (`up_ratio_9`, `up_ratio_15`, `dn_ratio_9`, `dn_ratio_15`, `i_unit` and `source_scale`). Without them the twin runs on the design values of `model/behavioural.sp`, and with only some of them the testbench stops. The pump's and DAC's currents flow at their own times through the closed-form filter, so the twin carries the charge doublet with the fitted charges.
 
 ## Phase step against the model
 
-The bench runs `model/loop_model.sp` once in ngspice (with `model/behavioural.sp`, `model/vco.va` through OpenVAF and the datapath through d_cosim), with its own reference placed 0.5 ns late at the first comparison (150 ns), N.f = 15.99, g = 177, cancellation on and no word step, for 1.4 µs. The twin runs the same datapath (`pll_datapath`) from the same reset and start-up in `tb/logic_step_tb.sv`, with the model's law and a divider delay taken from the model's own run (the divider edge against the oscillator edge before it). Two responses are compared over the 63 comparisons after the step: the phase error of every comparison, against the model's largest (about 1.9 ns, mostly the modulator's own pattern), and the oscillator's frequency error over every reference cycle, against the model's largest, as the loop bench compares the model with the transistors. `twin_step_error_pct` is the larger of the two, and it counts as one check that fails above 10 %.
+The bench runs `model/loop_model.sp` once in ngspice (with `model/behavioural.sp`, `model/vco.va` through OpenVAF and the datapath through d_cosim), with its own reference placed 0.5 ns late at the first comparison (150 ns), N.f = 15.99, g = 177, cancellation on and no word step, for 1.4 µs. Its `Xpump` instance takes the twin's pump and DAC at pump code 14 (`up_scale`, `dn_scale`, `iunit` and `source_scale`). The twin runs the same datapath (`pll_datapath`) from the same reset and start-up in `tb/logic_step_tb.sv`, with the model's law and a divider delay taken from the model's own run (the divider edge against the oscillator edge before it). Two responses are compared over the 63 comparisons after the step: the phase error of every comparison, against the model's largest (about 1.9 ns, mostly the modulator's own pattern), and the oscillator's frequency error over every reference cycle, against the model's largest, as the loop bench compares the model with the transistors. `twin_step_error_pct` is the larger of the two, and it counts as one check that fails above 10 %.
 
 | Figure | Value | Run |
 |---|---|---|
-| twin_step_phase_error_pct | 0.47 % (8.9 ps of 1891 ps) | `signoff sim` of the logic bench, model against twin |
-| twin_step_frequency_error_pct | 1.32 % of 6109 ppm | same run |
-| twin_step_error_pct | 1.32 % | same run |
+| twin_step_phase_error_pct | 0.66 % (12.4 ps of 1871 ps) | development run of the logic bench under Results, model against twin |
+| twin_step_frequency_error_pct | 1.17 % of 6793 ppm | same run |
+| twin_step_error_pct | 1.17 % | same run |
 | model divider delay | 34.4 ps | same run, behavioural divider |
 
 ## Testbench
@@ -41,7 +41,7 @@ The bench runs `model/loop_model.sp` once in ngspice (with `model/behavioural.sp
 | barrel shifter | 8000 cycles at 12.3456, band and trim given | every window enables one run of units that starts where the last one ended, every unit used within one of the others |
 | alternating writes | lock at 15.999, then 200 writes of 16.0 and 15.999 at gaps of 1 to 37 cycles (R15) | every ratio taken by the divider within 7 to 19, no loss of lock, the last word held |
 | refused values | lock at 12.5, then words 16.5, 9.9, just above 16.0 and with bit 31 set, and pump tables with each entry zero | value held, STATUS[4] or [5] set and cleared by a write of 1, lock kept, frequency within 100 ppm |
-| trim | 3.75 ns window at 10.001 and 15.999, 5 ns at 12.3, 6.25 ns at 13.7, sampler 100 ps late, band given (R4, R5) | no loss of lock from the first lock to the end of the trim, ready and lock at N.f with the frequency within 100 ppm over the next 50 cycles, no fail flag, g not 128 or 255, then 1500 fractional cycles: g within 5 % of the g fitted from the twin's pump and DAC charges, datapath code within −16 to +16, no residual charge above six units (a wrapped code leaves about 32), every ratio within 7 to 19, rotation, no loss of lock from ready on, frequency within 100 ppm |
+| trim | 3.75 ns window at 10.001 and 15.999, 5 ns at 12.3, 6.25 ns at 13.7, sampler 100 ps late, band given (R4, R5) | no loss of lock from the first lock to the end of the trim, ready and lock at N.f with the frequency within 100 ppm over the next 50 cycles, no fail flag, g not 128 or 255, then 1500 fractional cycles: g within 5 % of the g that the pulsed fit asks for at the word's pump code and the case's window, datapath code within −16 to +16, no residual charge above six units (a wrapped code leaves about 32), every ratio within 7 to 19, rotation, no loss of lock from ready on, frequency within 100 ppm |
 | calibration that cannot succeed | N.f = 12.0 with a 3.07 ns window (g wanted 1.12), a 7.91 ns window (0.44), and the sampler stuck high, band given | fail flag, no loss of lock from the first lock to 500 cycles after ready, frequency within 100 ppm |
 | cold start | 10.98 and 13.999, every step of the sequence (S2) | two band searches, the first for N × 50 MHz and the second for N.f, each ending in the band nearest its target, vctrl within 0.5 to 1.3 V during the trim and at N.f, trim within 5 % of its target, frequency within 100 ppm |
 | standby | 12.002 entered with the kept remainder near +0.5 and near −0.5, and 15.99 entered right after the divider edge with the largest \|Δφ\| of the next 256, which must be 1.5 or more (S3, R6) | loop controls held and no divider edge over 1 µs asleep; after the wake, lock again, the first three comparisons leave the charge of the ring's start-up and no more (within a quarter VCO period), no loss of lock, frequency within 100 ppm from 1.5 µs to 2.5 µs |
@@ -53,32 +53,33 @@ The standby case at 15.99 aims its entry (see the note Standby entry at the larg
 
 ## Results
 
-These figures come from `signoff sim signoff/pll.toml logic --corner tt` with the present RTL, twin and model (Icarus and ngspice, no kit models).
+These figures come from a development run of `signoff sim signoff/pll.toml logic --corner tt`, with the pulsed run on the schematic and the cases in Icarus around the twin (model).
 
 | Case | Result |
 |---|---|
 | barrel shifter | 8000 windows, each unit used 3999 or 4000 times, every run where expected |
 | alternating writes | ratio 13 to 19, no loss of lock |
-| refused values | 48 checks pass, 4.6 ppm after the writes |
-| trim 3.75 ns at 10.001 | g 234 against 235.4 fitted, code −13 to 14, largest residual 50.2 fC, ready 96 cycles after the trim (STATUS read every 32 cycles), −2.7 ppm over the 50 cycles after ready |
-| trim 3.75 ns at 15.999 | g 235 against 235.4, code −13 to 12, largest residual 53.2 fC, ready after 128 cycles, 19.2 ppm |
-| trim 5 ns at 12.3 | g 176 against 176.6, code −10 to 10, ready after 96 cycles, 25.9 ppm |
-| trim 6.25 ns at 13.7 | g 142 against 141.2 (+0.5 %), code −9 to 8, ready after 128 cycles, 1.4 ppm |
-| 3.07 ns, 7.91 ns, sampler stuck | fail flag with g at 255, at 128 and at its start value 177, no loss of lock, 5.4, −6.5 and 3.9 ppm |
-| cold start 10.98 | bands 5 for 500 MHz and 6 for 549 MHz, vctrl 0.968 V during the trim and 0.941 V at N.f, g 176 |
-| cold start 13.999 | bands 8 and 9, vctrl 0.796 V and 0.671 V, g 177 |
-| standby | kept phases 0.4861, −0.4839 and −1.7199 (the largest of its 256 edges, found at the first attempt), the first three comparisons leave 24.8, 27.0 and 37.8 fC against 36.5, 36.5 and 45.2 fC for the start-up delay, lock again 63 cycles after each wake, −3.3, 1.6 and −13.1 ppm from 1.5 µs to 2.5 µs |
-| band boundaries | the nearer band in all 10 cold starts, vctrl 0.708 to 1.081 V |
+| refused values | 48 checks pass, 4.0 ppm after the writes |
+| trim 3.75 ns at 10.001 | g 246 against 248.9 from the pulsed fit (−1.2 %), code −15 to 14, largest residual 50.4 fC, ready 96 cycles after the trim (STATUS read every 32 cycles), −2.8 ppm over the 50 cycles after ready |
+| trim 3.75 ns at 15.999 | g 243 against 246.3 (−1.3 %), code −14 to 13, largest residual 54.0 fC, ready after 128 cycles, 26.3 ppm |
+| trim 5 ns at 12.3 | g 183 against 185.9 (−1.6 %), code −11 to 11, ready after 96 cycles, 19.3 ppm |
+| trim 6.25 ns at 13.7 | g 148 against 148.4 (−0.3 %), code −9 to 9, ready after 128 cycles, 9.0 ppm |
+| 3.07 ns, 7.91 ns, sampler stuck | fail flag with g at 255, at 128 and at its start value 177, no loss of lock, −3.0, 4.8 and 3.1 ppm |
+| cold start 10.98 | bands 5 for 500 MHz and 6 for 549 MHz, vctrl 0.967 V during the trim and 0.941 V at N.f, g 184 against 186.7 |
+| cold start 13.999 | bands 8 and 9, vctrl 0.795 V and 0.671 V, g 182 against 185.5 |
+| standby | kept phases 0.4861, −0.4839 and −1.7199 (the largest of its 256 edges, found at the first attempt), the first three comparisons leave 22.9, 40.6 and 47.9 fC on average against 38.5, 38.5 and 47.4 fC for the start-up delay, lock again 63 cycles after each wake, −20.9, −11.1 and −8.6 ppm from 1.5 µs to 2.5 µs |
+| band boundaries | the nearer band in all 10 cold starts, vctrl 0.707 to 1.081 V |
 
-In all, 30,370 checks and no failure. The trim values are also printed as figures (`trim_3750ps_10001` and so on). The fitted pump slope equals its design value exactly (100, 150, 120 and 130 µA), because the twin's pump has no nonlinearity, and the unit charge is 7.25 µA × W.
+In all, 30,370 checks and no failure. The trim values are also printed as figures (`trim_3750ps_10001` and so on), with the gains that the pulsed fit asks for (`fitted_3750ps_10001` and so on) and the twin's values (`twin_up_ratio_9` and so on). The bench fails if a gain that the testbench prints differs by more than 1 % from the one worked out in Python from the fit. The testbench's own fit of the twin's charges in each trim case (109.25, 162.15, 130.53 and 141.16 µA, and 28.11, 28.11, 37.48 and 46.85 fC a code) gives 248.7, 246.1, 185.7 and 148.3, within 0.1 % of the pulsed fit's gains, because the twin's pump is one straight line each way.
 
-The bench took 45 s of wall time with two processes: the cases took 44 s of CPU in vvp and the model's phase step 37 s of CPU in ngspice, run side by side. The twin's phase step takes well under a second.
+The bench took 329 s of wall time. The pulsed run took 274 s of CPU in ngspice and comes first, because the twin and the model need its values. The cases then took 54 s of CPU in vvp and the model's phase step 43 s of CPU in ngspice, run side by side. The twin's phase step takes well under a second. The machine carried 6 to 20 runnable processes on its 8 cores at the time.
 
-With the planted fault `pointer_held` (`tests/faults/pointer_held.patch`, the rotation pointer held in `rtl/dwa.sv`) applied to a copy of the tree, the same command printed `failures = 13244` against 0 without it, 7552 of them in the barrel shifter case and 1372 to 1494 in each trim case.
+With the planted fault `pointer_held` (`tests/faults/pointer_held.patch`, the rotation pointer held in `rtl/dwa.sv`) applied to a copy of the tree, the same command printed `failures = 13306` against 0 without it, 7571 of them in the barrel shifter case and 1376 to 1493 in each trim case.
 
 ## Limits
 
-- The pump and DAC are linear and matched. The nonlinearity that the pulsed deck shows (see the note Peaking and bandwidth bench) is not in the twin.
+- The pump's charge per picosecond is one straight line each way. The pump's bend, the step of about 1 fC within 20 ps of zero error and the DAC's memory of the code before are not in the twin.
+- The pump and DAC are fitted at tt with out at 0.9 V. Away from 0.9 V the twin moves them only by the behavioural model's switch factor.
 - The oscillator has no start-up transient beyond its fixed delay, no supply pushing and no noise.
 - The window and ref_pfd scale together, as the delay line's taps do.
 - Only the typical table of the vco bench is used. A band search at the corners would need their tables.

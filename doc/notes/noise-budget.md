@@ -2,7 +2,7 @@
 
 The jitter row (model_jitter.jitter_ps, at most 15 ps rms from 10 kHz to 25 MHz at tt) is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the `model_jitter` bench measures how sensitive each part of the loop is and how much noise its devices make, and adds the sources up in the sampled linear loop of `fnpll/linear.py`. Every figure below that is called jitter or phase noise is such an estimate, never the jitter of a noiseless run.
 
-The sensitivities and device noise come from the schematic (transistors with junction areas and estimated wire loads, kit models at the corner). The loop that carries them to the output is the linear model, with its pump current, filter and oscillator gain taken from simulations that the bench runs at its own corner.
+The sensitivities, the device noise and the pump's and DAC's charges come from the schematic (transistors with junction areas and estimated wire loads, kit models at the corner). The loop that carries them to the output is the linear model, with its pump current, filter and oscillator gain taken from simulations that the bench runs at its own corner.
 
 ## Running the bench
 
@@ -10,7 +10,7 @@ The sensitivities and device noise come from the schematic (transistors with jun
 signoff sim signoff/pll.toml model_jitter --corner tt --out build/sim/model_jitter
 ```
 
-`benches/model_jitter.py` runs these simulations, at most two ngspice processes at a time:
+`benches/model_jitter.py` runs these simulations, at most three ngspice processes at a time:
 
 | Run | Deck | What it gives |
 |---|---|---|
@@ -18,9 +18,10 @@ signoff sim signoff/pll.toml model_jitter --corner tt --out build/sim/model_jitt
 | isf_WORD | `benches/ring_isf.sp` with `benches/ring_cell.sp` | impulse sensitivity of node a2, frequency per ring supply current, node voltages over one cycle |
 | ring_noise_WORD | `benches/ring_noise.sp` with `benches/ring_cell.sp` | noise current into a2 at 16 frozen points of the cycle, noise current into the ring supply |
 | loop_noise | `benches/loop_noise.sp` | pump and DAC currents and their noise, filter impedance, starve current noise of the delay line |
-| logic | `benches/logic_codes.sv` in Icarus | divider phase and DAC units at each comparison, 8192 reference cycles a word |
+| pulsed | `benches/pumpdac.sp` with the short plan of `fnpll/pulsed.py` | pump and DAC charge per cycle at pump code 9 with out at the vctrl of N.f = 10.02 and at code 14 with out at the vctrl of 15.99, one transient each |
+| logic | `benches/logic_codes.sv` in Icarus | divider phase and DAC units at each comparison at the trim gain of the pulsed fit, 8192 reference cycles a word |
 
-It prints `jitter_ps`, the worse of the two words, and the share of each source at that word (`jitter_ring_ps`, `jitter_bias_ps`, `jitter_pump_ps`, `jitter_resistor_ps`, `jitter_reference_ps`, `jitter_quantization_ps`), the total at each word (`jitter_501mhz_ps`, `jitter_800mhz_ps`) and `worse_word`, and with `--linearity` also `isf_linearity_pct`. The run folder keeps `phase_noise_WORD.csv`, the single-sideband phase noise of each source at the output, from which `doc/plots.py --jitter FOLDER` draws `doc/img/phase_noise.png`.
+It prints `jitter_ps`, the worse of the two words, and the share of each source at that word (`jitter_ring_ps`, `jitter_bias_ps`, `jitter_pump_ps`, `jitter_resistor_ps`, `jitter_reference_ps`, `jitter_quantization_ps`), the total at each word (`jitter_501mhz_ps`, `jitter_800mhz_ps`) and `worse_word`, and with `--linearity` also `isf_linearity_pct`. For each word (tag `n10` or `n16`) it prints `residual_TAG_fc`, the rms charge that the pulsed curves leave after cancellation by an exact code, and the fit it used (`up_slope_TAG_fc_ps`, `down_slope_TAG_fc_ps`, `dac_unit_TAG_fc`, `standing_TAG_fc` and `trim_gain_TAG`). The run folder keeps `phase_noise_WORD.csv`, the single-sideband phase noise of each source at the output, from which `doc/plots.py --jitter FOLDER` draws `doc/img/phase_noise.png`.
 
 ## Method
 
@@ -52,9 +53,9 @@ The delay line's starve devices carry no current at rest, so a copy of one of th
 
 ### Quantization residual and charge doublet
 
-`benches/logic_codes.sv` runs the logic (`rtl/`) in Icarus with an ideal divider whose edges sit on the reference grid plus the divider's own phase, as in a loop locked at ref_pfd, at trim gain 177. For each comparison it prints the presented ratio, the divider's phase error in VCO periods and the number of DAC units enabled for that comparison's window. The pump then moves 10 µA × N times the timing error, centred half that error after the comparison, and the DAC moves (16 − units) × 7.25 µA × 5 ns centred on the comparison. A constant timing offset makes the mean residual zero, as the locked loop does. The residual charge and its dipole (charge times its distance from the comparison, which is the charge doublet) form one current spectrum, taken through the pump transfer.
+The pulsed run (see the note Short pulsed plan) gives, at each word's pump code (the datapath's N − 1) and with out at the word's vctrl, the pump's charge against timing error at 0, ±20, ±300 and ±1000 ps, the DAC's charge at codes −16, −8, 0, +8 and +16, and the DAC's memory of the code before. From these the bench fits the up and down charge per second (mean S), the unit charge Q and the charge at code 0 and zero error (the standing charge). The trim gain is the one that cancels the fitted pump with the fitted unit, g = S × 20 ns / (8 (code + 1) Q), rounded to 1/256, which is where the trim settles.
 
-These are nominal charges. The pulsed pump and DAC bench that would give the fitted residual (finding R17 of the review of the first loop) is not built yet.
+`benches/logic_codes.sv` runs the logic (`rtl/`) in Icarus at that gain, with an ideal divider whose edges sit on the reference grid plus the divider's own phase, as in a loop locked at ref_pfd. For each comparison it prints the presented ratio, the divider's phase error in VCO periods and the number of DAC units enabled for that comparison's window. Each cycle's charge is the pump's measured curve at the cycle's timing error (interpolated between the steps and continued on the end slopes), plus the DAC's measured curve at the cycle's code counted from code 0, plus the memory times the code before. A constant timing offset, found by Newton steps on S, makes the mean charge zero, as the locked loop does, so the standing charge and the difference of the up and down slopes set that offset. The pump's charge above its charge at zero error is centred half the timing error after the comparison and the DAC's charge on the comparison. The residual charge and its dipole (charge times its distance from the comparison, which is the charge doublet) form one current spectrum, taken through the pump transfer.
 
 ### Sum
 
@@ -62,7 +63,7 @@ The ring and supply phase noise go through the oscillator transfer, the pump, DA
 
 ## Results at tt
 
-In the CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone) with the resized filter, the bench printed jitter_ps = 12.29 (at N.f = 10.02; 10.78 at 15.99), with 3.44 ps from the ring devices, 9.31 from the ring supply current, 2.57 from the pump and DAC, 0.60 from R1 and R3, 3.28 from the reference path and 5.91 from the quantization residual and doublet, all estimates from simulated sensitivities and device noise. The tables below come from a development run on the earlier filter (C2 2.5 pF, C1 120 pF).
+A development run of `signoff sim signoff/pll.toml model_jitter --corner tt` with the pulsed charges printed jitter_ps = 12.63 (at N.f = 10.02; 11.45 at 15.99), with 3.44 ps from the ring devices, 9.31 from the ring supply current, 2.57 from the pump and DAC, 0.60 from R1 and R3, 3.28 from the reference path and 6.59 from the quantization residual and doublet (6.11 at 15.99). The pulsed curves left 0.64 fC rms after cancellation at N.f = 10.02 and 1.16 fC rms at 15.99. Sensitivities, device noise and pulsed charges come from the schematic and the loop from the sampled linear model, and all these jitter figures are estimates from simulated sensitivities and device noise. The run took 15.4 minutes of ngspice CPU (253 s of it the pulsed run) and 7.0 minutes of wall time with three processes. The CI run before the pulsed charges (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone), with nominal charges and the fixed trim gain of 177, printed 12.29 ps (10.78 at 15.99), 5.91 ps of it from quantization (4.73 at 15.99). The note Jitter budget on the pulsed pump and DAC gives the change source by source. The tables below come from a development run on the earlier filter (C2 2.5 pF, C1 120 pF) with nominal charges.
 
 From `signoff sim signoff/pll.toml model_jitter --corner tt` on the ring with the filtered current floor and the redesigned bias block. Sensitivities, device noise, pump current and filter come from the schematic, and the loop from the linear model. All jitter figures are estimates from simulated sensitivities and device noise.
 
@@ -90,7 +91,7 @@ From `signoff sim signoff/pll.toml model_jitter --corner tt` on the ring with th
 | quantization residual and doublet | 9.6 | 8.4 | 18.1 |
 | total | 14.1 | 12.4 | 42.0 |
 
-The row holds with 0.9 ps to spare at N.f = 10.02. The bench took 10.9 minutes of ngspice CPU and 7.6 minutes of wall time at tt on a shared machine. The last column is the bench on the first ring (current floor of 112 times the bias current, gain of 0.41 f per volt) with the redesigned bias block, run with 24 kicks and a step of 1/200 of the period.
+On that filter the row held with 0.9 ps to spare at N.f = 10.02, and the bench took 10.9 minutes of ngspice CPU and 7.6 minutes of wall time at tt on a shared machine. The last column is the bench on the first ring (current floor of 112 times the bias current, gain of 0.41 f per volt) with the redesigned bias block, run with 24 kicks and a step of 1/200 of the period.
 
 The kicks of 4 fC differ from twice the 2 fC ones by 5.0 % of the largest shift (`--linearity`, N.f = 15.99, same ring, 14.4 minutes of ngspice CPU). The time step was checked on the same ring: a rerun of the first seven kicks at N.f = 15.99 with a step of 1/100 of the period moved single sensitivities by up to 8 % of the largest against 1/200, and the whole bench at 1/200 with 24 kicks gave 14.09 ps against the 14.08 ps above.
 
@@ -101,14 +102,14 @@ The kicks of 4 fC differ from twice the 2 fC ones by 5.0 % of the largest shift 
 The architecture's budget (Architecture, section Model and noise budget) gave the ring 5 ps, the pump and resistors 3, the reference path 2, the quantization residual 4 and the doublet 4 ps. Two sources are over that:
 
 - The ring's supply current noise gives 8 to 9 ps. The bias block's share is now negligible behind the floor filter, and what remains is the noise of the floor's last device XNfs, the control stage and the tail mirror (XPtd, XPtail), which moves the ring's frequency through its frequency per supply current. On the first ring, whose floor was the bias current multiplied by 112 without a filter (finding R12), this source gave 38 ps.
-- The quantization residual and doublet give 8 to 10 ps. With cancellation the residual is the DAC's own step (one unit is 0.18 of a VCO period) shaped by the second-order auxiliary modulator, 26 fC rms. Alone it gives 7.3 and 7.5 ps (N.f = 10.02 and 15.99), and the doublet alone (the pump's charge centroid half the divider error after the comparison, the DAC's on it) 6.1 and 3.7 ps. With the units held at 16 (cancellation off) the same sequences give 40 and 38 ps. These splits come from the bench's quantization step run again on its own data (model). Both parts rise with the loop bandwidth. On the first ring, with twice the gain (finding R13), they gave 18 ps. Below this, the unit would have to be smaller or the auxiliary modulator of higher order.
+- The quantization residual and doublet give 6.6 and 6.1 ps (N.f = 10.02 and 15.99, development run with the pulsed charges). With cancellation the charge left a cycle is mostly the DAC's own step (one unit is 0.18 of a VCO period) shaped by the second-order auxiliary modulator, 26.6 and 26.8 fC rms. Straight lines of the fitted pump slope and unit give 6.29 and 4.89 ps on the same sequences, and what the pulsed curves leave after cancellation (0.64 and 1.16 fC rms) adds the rest, because it is not shaped out of the loop's band. On the earlier filter with nominal charges, the residual alone gave 7.3 and 7.5 ps and the doublet alone (the pump's charge centroid half the divider error after the comparison, the DAC's on it) 6.1 and 3.7 ps, and with the units held at 16 (cancellation off) the same sequences gave 40 and 38 ps. Those splits come from the bench's quantization step run again on its own data (model). Both parts rise with the loop bandwidth. On the first ring, with twice the gain (finding R13), they gave 18 ps. Below this, the unit would have to be smaller or the auxiliary modulator of higher order.
 
 ## Left out
 
 - The phase detector's and the divider's own noise, and the kit buffers on the reference path.
 - The reference source's own noise.
 - The timing noise of the DAC window (tap 8 of the delay line), which moves the DAC's charge by its code times the unit current.
-- The pulsed pump and DAC residual (finding R17): the charges are nominal, with the doublet, and the trim gain is the fixed 177.
+- The DAC's departure from its curve between the measured codes, and a memory longer than one cycle.
 - The correlation between the bias block's noise in the pump, the DAC, the delay line and the ring, which are added in power.
 - The stage devices' noise into the ring supply, and any difference of stage 1 from the other stages.
 - Noise folded by the sampled detector from above half the reference rate, except the delay line's white floor.

@@ -1,6 +1,6 @@
 # Pulsed pump and DAC bench
 
-The pumpdac bench (`benches/pumpdac.py` with the deck `benches/pumpdac.sp`) measures the charge that the detector, the pump and the DAC array deliver to out in one reference cycle, against the phase error and against the DAC code. It is the source of the pump and DAC figures that the loop model, the jitter budget and the spur budget take from the transistors. No row of the specification reads it yet.
+The pumpdac bench (`benches/pumpdac.py` with the deck `benches/pumpdac.sp`) measures the charge that the detector, the pump and the DAC array deliver to out in one reference cycle, against the phase error and against the DAC code. The jitter budget and the logic bench run the same deck with a short plan at their own corner and take their pump and DAC charges from it (see the note Short pulsed plan). No row of the specification reads the pumpdac bench itself.
 
 ## Testbench
 
@@ -33,11 +33,13 @@ All steps run in one ngspice process. A short transient first finds the fourth i
 
 The phase error is the divider edge less the ref_pfd edge at the detector's inputs, both at vdd/2, so a late divider is positive. The DAC code n enables units 0 to 15 + n. The pump code, the enables and clear change 7.5 ns after each comparison, on the reference's falling edge, as the logic changes them. A cycle's charge is the integral of the current into out from 6 ns before its ref_pfd edge to 14 ns after it.
 
+The plan, the steps file, the measurement of each cycle and the fits are in `fnpll/pulsed.py`, which the short plan shares. The deck's parameter `run` is the index of the transient in its loop, so a steps file can choose each pump code bit by transient. The pumpdac bench writes plain bits, so its three transients run the same steps.
+
 The deck runs with KLU, trap, a 100 ps step limit and `reltol=1e-4`. At the default tolerance and a 200 ps limit the delay line's edges moved by up to 100 ps and the charge of a cycle by several femtocoulombs against a run at `reltol=1e-4` and 50 ps.
 
 ## Figures
 
-The fitting is in `fnpll/pump.py`. Each figure is printed for each level of out, with the tag `v05`, `v09` or `v13`.
+The fits are in `fnpll/pulsed.py` and `fnpll/pump.py`. Each figure is printed for each level of out, with the tag `v05`, `v09` or `v13`.
 
 | Figure | Meaning |
 |---|---|
@@ -75,7 +77,7 @@ The worst chords all come from the steps at ±20 ps. From 100 ps to 1 ns the cho
 
 The charge per picosecond runs 1 to 11 % above (code + 1) × 10 µA at tt, within 5.5 % of it at ss_hot and 7 to 19 % above it at ff_cold. It follows the bias block's output current over the corners and the pump's own excess of 5 to 10 % at tt (Charge pump, Results).
 
-The residual is largest with out at 0.5 V, where the up slope is 3 to 5 % below the down slope. For the jitter and spur budgets, take the residual at the control voltage of the word being judged. Across the control window it is 0.5 to 2.4 fC rms, where finding R17 of the design review estimated 2.5 fC rms. These are charges on the schematic, and any jitter worked out from them is an estimate from simulated charges and the loop's sensitivity.
+The residual is largest with out at 0.5 V, where the up slope is 3 to 5 % below the down slope, so a budget must take it at the control voltage of the word being judged. Across the control window it is 0.5 to 2.4 fC rms, where finding R17 of the design review estimated 2.5 fC rms. The jitter budget takes it from its own short run at each word's pump code and vctrl. In a development run of `signoff sim signoff/pll.toml model_jitter --corner tt` on the schematic, that gave 0.64 fC rms at N.f = 10.02 (pump code 9, out at 0.974 V) and 1.16 fC rms at 15.99 (pump code 14, out at 0.819 V), over the logic's own timing sequence (see the note Jitter budget on the pulsed pump and DAC). These are charges on the schematic, and any jitter worked out from them is an estimate from simulated sensitivities and device noise.
 
 ## Run time
 

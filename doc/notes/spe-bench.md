@@ -37,7 +37,7 @@ A Newton step uses the nominal pump current, (code + 1) × 10 µA, as the slope.
 
 Every cycle is logged with its offset, its charge and psrc − nsrc at its start. The bench prints the signed zeros as `phase_error_n16_ps` and `phase_error_n10_ps`, and the larger magnitude as `phase_error_ps`. A positive value means that the divider edge lags ref_pfd.
 
-The deck runs with KLU, trap, a 50 ps step limit and `reltol=1e-4`. The tight relative tolerance matters more than the step limit (see Failures met).
+The deck runs with KLU, trap, a 50 ps step limit and `reltol=3e-4`. The tight relative tolerance matters more than the step limit (see Failures met).
 
 Until the last CI run before this change, one transient of five cycles held both codes: three at code 15, then two at code 9 from the zero at N = 16, with the code dropped by its sources at the start of the fourth cycle. At N = 16 the two give the same zeros within 1 ps. At N = 10 the single transient read up to 10 ps lower (tt, samples 1 and 2, development runs), because its first cycle at code 9 came right after the code change, while psrc − nsrc was still falling from 0.68 V to the 0.48 V that a run at code 9 holds from its start. The two processes take a third less wall time a sample, which the planted fault needs (see Run time).
 
@@ -117,7 +117,7 @@ These come from `signoff sim signoff/pll.toml spe --corner tt --samples 2` on a 
 
 ## Run time
 
-A sample is two processes of 61 ns each. In development runs on a loaded machine (`signoff sim signoff/pll.toml spe --corner tt --samples 2`, schematic) each process took 31 to 37 s of CPU and a sample 37 to 42 s of wall time. The five-cycle transient of the single process took 55 to 67 s. With a kit buffer on each DAC enable the array's inputs cost about a sixth of the time, so the enables, which hold still here, come from one buffer for each level. The 120 devices that this removes move every later device's mismatch draw, so the samples are new draws.
+A sample is two processes of 61 ns each. In development runs on a loaded machine (`signoff sim signoff/pll.toml spe --corner tt --samples 2`, schematic) each process took 31 to 37 s of CPU and a sample 37 to 42 s of wall time at `reltol=1e-4`, and 20 to 23 s and about 25 s at `3e-4`. The five-cycle transient of the single process took 55 to 67 s. With a kit buffer on each DAC enable the array's inputs cost about a sixth of the time, so the enables, which hold still here, come from one buffer for each level. The 120 devices that this removes move every later device's mismatch draw, so the samples are new draws.
 
 The planted fault replica_swap reruns the row, 48 samples, and signoff gives each planted fault its share of the jobs, so the fault's wall time follows the wall time of a sample.
 
@@ -130,6 +130,17 @@ A 1 ns step limit in place of 50 ps saved no time in the three-cycle transient, 
 **Relative tolerance.** At the default `reltol` (1e-3) the charge of one cycle drifted by several femtocoulombs between cycles at the same offset, and its slope against the offset came out about half of the pump current. In the earlier search, which started every point from the operating point, this showed up as a scatter of about ±1.5 to 3 fC about a straight line (10 to 30 ps at N = 10), and a plain secant through two close points wandered by up to 250 ps. This was seen in a transient of seven cycles at ff_cold with the divider held at one offset for three cycles, 120 ps later for two, and back for two, run by ngspice on a deck that signoff wrote for ff_cold (schematic). At the default tolerance the first three cycles gave 22.6, 29.1 and 33.4 fC and the slope was 0.10 fC/ps. With `reltol=1e-4` they gave 26.0, 25.5 and 26.3 fC, repeated cycles agreed within 0.6 fC, and the slope was 0.19 fC/ps, close to the pump current. The deck therefore sets `reltol=1e-4`, which costs about 40 % more CPU time a cycle (98 s against 71 s for that transient). With it, the earlier search and this deck agree within 3.5 ps on the samples under Results, while the earlier search at the default tolerance is up to 21 ps away.
 
 **Step limit.** With a step limit of 100 ps at the default `reltol` the charge of one cycle came out 7 fC away from the one with a 10 ps limit, and `.option bypass=1` gave charges of hundreds of femtocoulombs and wrong edges. At `reltol=1e-4` a 100 ps limit moved the charges of the same seven-cycle transient by up to 0.6 fC (6 ps at N = 10) and saved 21 % of the CPU time (77 s against 98 s). In this deck it moved the zeros of the tt and ff_cold samples under Results by up to 3.5 ps (tt, sample 2, from −30.1 / −65.4 to −26.6 / −63.7 ps) and saved about 10 to 20 % of the CPU time. The deck therefore keeps 50 ps. These figures come from the schematic, by `signoff sim signoff/pll.toml spe --corner CORNER --samples 2` with the step limit set to 100 ps.
+
+**Relative tolerance, second look.** With the search in two processes, the CPU time of the row and of its planted fault set most of CI's length, so `reltol=3e-4` was tried against `1e-4`. On tt samples 1 and 2 and ff_cold samples 1 and 2 (`signoff sim signoff/pll.toml spe --corner CORNER --samples 2`, schematic, development runs on a loaded machine) the zeros moved by −1.5 to +1.4 ps at N = 16 and by −3.2 to +1.3 ps at N = 10, and each process took 20 to 23 s of CPU against 31 to 37 s at tt and 37 to 43 s against 45 to 50 s at ff_cold. The deck now uses `3e-4`.
+
+| Corner, sample | reltol 1e-4 (ps) | reltol 3e-4 (ps) |
+|---|---|---|
+| tt, 1 | +52.1 / +37.4 | +53.5 / +38.7 |
+| tt, 2 | +20.8 / +7.3 | +22.1 / +7.2 |
+| ff_cold, 1 | +34.0 / +25.8 | +32.5 / +23.5 |
+| ff_cold, 2 | +10.4 / +2.2 | +9.2 / −1.0 |
+
+Each entry gives the zero at N = 16 and then at N = 10.
 
 **Title and figure names.** The shared log scan of the command benches fails a run on any line with "error" in it, anywhere in the line, so that a message of the Icarus shim in the middle of a line is not missed. The deck's title and its final echo first named the static phase error, which ngspice prints back, and the scan failed both runs. The title now names the zero of the net charge, and the deck prints `charge_zero_ps`. The bench names the figures.
 

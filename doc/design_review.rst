@@ -25,7 +25,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The first filter (C1 70 pF, C2 5 pF, R1 6 kΩ, R3 11 kΩ) peaked by 3.3 dB at ff_cold with N = 10 and by 4.35 dB at ss_hot with N = 16 and the pump 25 % high.
      - serious
      - R1 7 kΩ, C1 120 pF, C2 2.5 pF, R3 6 kΩ, C3 1 pF in the plan. After the ring's gain was repaired (R13) the filter became R1 6.5 kΩ, C1 77 pF, C2 7.7 pF, R3 4.8 kΩ, C3 0.83 pF (doc/notes/filter-design.md).
-     - Row peaking (model_peaking, sampled loop with the ring's gain, the pulsed pump and the filter fitted at each corner) at every corner over N = 10 to 16. In CI: worst 2.09 dB at tt, 2.13 dB at ss_hot, 2.25 dB at ff_cold, model fitted from the schematic; a development run with the pump 25 % off gave 2.63 dB (doc/notes/model-peaking.md). The fault filter_resistor (R1 drawn in plain poly) gives 10.6 to 14.6 dB.
+     - Row peaking (model_peaking, sampled loop with the ring's gain, the pulsed pump and the filter fitted at each corner) at every corner over N = 10 to 16. In CI: worst 2.09 dB at tt, 2.13 dB at ss_hot, 2.24 dB at ff_cold, model fitted from the schematic; a development run with the pump 25 % off gave 2.63 dB (doc/notes/model-peaking.md). The fault filter_resistor (R1 drawn in plain poly) gives 10.6 to 14.6 dB.
    * - R3
      - A band span of 360 to 1150 MHz at tt tops out near 765 MHz at ss_hot and starts near 530 MHz at ff_cold, because a plain ring's speed moves from 0.66 to 1.38 of typical.
      - serious
@@ -35,12 +35,12 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The start-up trim could not converge, because the sampler's threshold sits at the static phase error plus its own offset and the echo that it correlated is small against the auxiliary modulator's spread.
      - serious
      - Two phases with one sampler, a DAC offset servo and then sign-sign LMS of g on undithered cycles.
-     - Row logic_bench (the logic bench, RTL in Icarus around a per-cycle twin of the behavioural model, whose phase-step response agrees with the ngspice model's within 1.3 % of its peak) with windows of 3.75, 5 and 6.25 ns and a 100 ps sampler offset: the trim (rtl/trim.sv) ends at g = 234, 235, 176 and 142 against 235.4, 235.4, 176.6 and 141.2 fitted from the unit and pump charges. The twin takes the pump and DAC charges from their design values, not yet from the pulsed bench, and has no charge doublet.
+     - Row logic_bench (the logic bench, RTL in Icarus around a per-cycle twin of the behavioural model, whose phase-step response agrees with the ngspice model's within 1.2 % of its peak) with windows of 3.75, 5 and 6.25 ns and a 100 ps sampler offset: the trim (rtl/trim.sv) ends at g = 246, 243, 183 and 148 against 248.9, 246.3, 185.9 and 148.4 fitted from the pulsed pump and DAC run that the logic bench makes at tt on the schematic. The twin takes its pump ratios, unit current and source scale from that run and carries the charge doublet (doc/notes/logic-twin-pulsed.md).
    * - R5
      - At a 3.75 ns window the unit charge fell short of one code's worth, so g rose above its range, and a ±16 clip plus a ±1 correction wrapped a five-bit field from +16 to −16.
      - serious
      - Unit charge 1.45 times nominal (7.25 µA for 5 ns), clip to −15 to +14 before the auxiliary modulator, whose output is −1 to +2, and a six-bit code.
-     - Datapath testbench at 10.001 and 15.999 with g = 0.69 and 1.0 (tests/test_rtl.py), and row logic_bench with the trim at a 3.75 ns window at both words: the code stays within ±16 and never wraps, and the trim ends at g = 234 and 235, away from its range ends. The trim's offset code is added ahead of the clip. Run in Icarus.
+     - Datapath testbench at 10.001 and 15.999 with g = 0.69 and 1.0 (tests/test_rtl.py), and row logic_bench with the trim at a 3.75 ns window at both words: the code stays within ±16 and never wraps, and the trim ends at g = 246 and 243, away from its range ends. The trim's offset code is added ahead of the clip. Run in Icarus.
    * - R6
      - Wake kept Δφ but restarted the divider aligned to the reference, so the DAC cancelled an error that the divider no longer had, and relock took 1.6 to 2.1 µs.
      - serious
@@ -55,7 +55,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The static phase error is set by the DAC's standing charge (16 units each way at code 0), not by the pump, so 2 % imbalance is 100 ps at N = 10.
      - minor
      - The matched source is biased by the pump's replica loop, and the budget is 1.5 % imbalance.
-     - Row static_phase_error (spe bench, 16 samples at every corner, fault replica_swap). In CI on the schematic, the worst of 16 samples is 139.0 ps at tt, 138.8 ps at ss_hot and 138.3 ps at ff_cold, up from 85.9, 98.7 and 114.2 ps before the window gate and the pump switch drivers were added (doc/notes/spe-bench.md).
+     - Row static_phase_error (spe bench, 16 samples at every corner, fault replica_swap). In CI on the schematic, the worst of 16 samples is 98.4 ps at tt, 105.4 ps at ss_hot and 116.0 ps at ff_cold. The bench now runs pump codes 15 and 9 as two processes on one mismatch draw, with one kit buffer for each enable level, which moved every later device's draw, so these are new draws; the CI run before gave 139.0, 138.8 and 138.3 ps (doc/notes/spe-bench.md).
    * - R9
      - The divider output period is as short as 7 × 1.99 ns at N.f = 10.05, shorter than the 20 ns that the logic was to be timed at.
      - minor
@@ -65,7 +65,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The charge doublet grows as Tvco², so jitter at N = 10 is about 11 ps against 8.5 ps near 800 MHz.
      - minor
      - Budget both ends, and report the worse of N.f = 10.02 and 15.99.
-     - Row jitter (model_jitter), the worse of N.f = 10.02 and 15.99. In CI at tt: 12.3 ps at 10.02 and 10.8 ps at 15.99, an estimate from simulated sensitivities and device noise (doc/notes/noise-budget.md).
+     - Row jitter (model_jitter), the worse of N.f = 10.02 and 15.99. In CI at tt: 12.6 ps at 10.02 and 11.5 ps at 15.99, with the pump and DAC charges fitted from the bench's own pulsed run, an estimate from simulated sensitivities and device noise (doc/notes/noise-budget.md, doc/notes/jitter-pulsed-charges.md).
    * - R11
      - Nothing held vctrl in the window during band search, and vctrl is 0 V at power-up.
      - minor
@@ -105,7 +105,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The ring's gain was 0.41 × f per volt at tt against the 0.22 that the filter was sized for, so the closed-loop bandwidth was 3.7 to 5.9 MHz at tt against 2.5 MHz, and the plan's method gave 3.21 dB of peaking at N = 16.
      - serious
      - A gentle control stage and a decoded bank of 15 capacitors on every ring node (steps of 10.3 to 10.8 %) take the range from the bands. The bias current now holds within −8.2 % and +7.6 % over corners and crossings, so the bank no longer has to cover a −30 % to +46 % spread. The filter was resized for the measured gain (R2).
-     - vco bench rows and kvco_800_mhz_v in CI: 174 MHz/V at tt (0.218 × f per volt), 150 at ss_hot, 215 at ff_cold, on the schematic. Rows peaking and bandwidth (model_peaking) in CI: 2.31 MHz at N = 13 and tt, peaking at most 2.25 dB at every corner.
+     - vco bench rows and kvco_800_mhz_v in CI: 174 MHz/V at tt (0.218 × f per volt), 150 at ss_hot, 215 at ff_cold, on the schematic. Rows peaking and bandwidth (model_peaking) in CI: 2.31 MHz at N = 13 and tt, peaking at most 2.24 dB at every corner.
    * - R14
      - The ten-cycle transistor run did not start in lock. d_cosim's outputs sit at 0 at the operating point, so the pump code stepped from 0 to 15 and the up source's gate took about 30 ns to settle, and the first comparison had the wrong sign at every corner.
      - serious
@@ -125,7 +125,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Pulsed, the pump delivers 8 to 10 % less than its DC current, and the residual after cancellation is about 2.5 fC rms.
      - minor
      - Fit the model's pump from a pulsed bench and carry the residual into the jitter and spur budgets.
-     - model_peaking fits the pump from a pulsed deck (benches/pump_pulsed.sp). The pumpdac bench (no row reads it) measures the charge against phase error from −1 to +1 ns and against DAC code from −16 to +16 with out at 0.5, 0.9 and 1.3 V. After the pump switches were made to overlap at their edges, the chord slope holds within 5 % from 100 ps to 1 ns at every corner, and the residual after cancellation is 0.5 to 2.4 fC rms a cycle, worst at out = 0.5 V where the up slope is 3 to 5 % below the down slope, on the schematic in development runs (doc/notes/pump-pulsed-bench.md, doc/notes/pump-idle-drains.md). Within 20 ps of zero the chord is not yet linear, and model_jitter does not yet use the measured residual, listed in signoff/pending (pump-idle-drains, jitter-residual).
+     - model_peaking fits the pump from a pulsed deck (benches/pump_pulsed.sp). The pumpdac bench (no row reads it) measures the charge against phase error from −1 to +1 ns and against DAC code from −16 to +16 with out at 0.5, 0.9 and 1.3 V. After the pump switches were made to overlap at their edges, the chord slope holds within 5 % from 100 ps to 1 ns at every corner, and the residual after cancellation is 0.5 to 2.4 fC rms a cycle, worst at out = 0.5 V where the up slope is 3 to 5 % below the down slope, on the schematic in development runs (doc/notes/pump-pulsed-bench.md, doc/notes/pump-idle-drains.md). model_jitter and the logic bench run a short pulsed plan of the same deck at tt and take the pump slopes, the DAC unit, the standing charge and the residual from it (0.64 and 1.16 fC rms at N.f = 10.02 and 15.99, doc/notes/jitter-pulsed-charges.md). Within 20 ps of zero the chord is not yet linear, listed in signoff/pending (pump-idle-drains). The spur budget (model_spur) is not built yet.
    * - R18
      - At the crossings the window was 3.07 and 7.91 ns, so the cancellation gain needed fell outside the trim range of 0.5 to 1.0.
      - minor

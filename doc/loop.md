@@ -54,29 +54,31 @@ The filter's capacitances are read from the corner's netlist (drawn area of each
 
 ## Simulator log
 
-Every ngspice log is scanned by `fnpll.loopcheck.scan_log`, which matches an error anywhere in a line, because the Icarus shim writes its messages into the middle of ngspice's lines. The shim's time-reversal message is counted and printed for each run (see the note on rejected steps). Every other error, a non-zero exit or an empty log stops the bench.
+Every ngspice log is scanned by `fnpll.loopcheck.scan_log` through the runner that the command benches share (`fnpll.bench.Runner`), which matches an error anywhere in a line, because the Icarus shim writes its messages into the middle of ngspice's lines. The shim's time-reversal message is counted and printed for each run (see the note on rejected steps). Every other error, a non-zero exit or an empty log stops the bench.
 
 ## Results
 
-These figures come from the schematic netlists, in one CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone, every bench of the configuration sharing the 8 cores, so wall times are longer than on an idle machine).
+These figures come from the schematic netlists, in one CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone, every bench of the configuration sharing the 8 cores, so CPU and wall times are longer than on an idle machine).
 
 | Corner | lock_ppm (settling) | power_mw (transistor) | Count errors | Wrong signs | CPU: preset, transistor run, settling run | Wall time |
 |---|---|---|---|---|---|---|
-| tt | 19.7 | 6.40 | 0 | 0 | 166 s, 1101 s, 1165 s | 23.8 min |
-| ss_hot | 10.6 | 5.89 | 0 | 0 | 136 s, 878 s, 1092 s | 22.3 min |
-| ff_cold | 23.4 | 7.08 | 0 | 0 | 239 s, 1291 s, 1153 s | 26.9 min |
+| tt | 25.4 | 6.40 | 0 | 0 | 126 s, 1353 s, 1584 s | 29.3 min |
+| ss_hot | 17.3 | 5.89 | 0 | 0 | 98 s, 1122 s, 1417 s | 26.1 min |
+| ff_cold | 51.2 | 7.08 | 0 | 0 | 168 s, 1587 s, 1553 s | 29.8 min |
 
-The other benches of the same CI run took this much ngspice CPU a corner (tt, ss_hot, ff_cold):
+The preset now sweeps bands 6 to 13 only. Its tuning curve of the chosen band differs from the whole sweep's by up to 0.3 MHz, and lock_ppm moved with it from 19.7, 10.6 and 23.4 in the CI run before. The figure is the fitted frequency error of a loop that is still settling after a word step, so it follows small changes of the start. It holds the row with half of its margin to spare at ff_cold.
+
+The other benches of the same CI run took this much ngspice CPU a corner (tt, ss_hot, ff_cold). They run at a lower priority than the loop bench and wait for its cores, so their wall times hold the loop's run.
 
 | Bench | CPU a corner | Wall time a corner |
 |---|---|---|
-| refspur | 14.2, 13.0, 16.1 min on two processes | 11.9, 11.3, 13.2 min |
-| model_peaking | 301, 266, 414 s | about 6 to 8 min |
-| model_jitter | 11.3 min at tt only | 8.3 min |
-| spe | about 50 to 70 s a sample, 16 samples | |
-| logic | 72 s at tt only (Icarus and one ngspice run) | 49 s |
+| refspur | 9.4, 8.7, 11.8 min on two processes | 34, 32, 36 min |
+| model_peaking | 7.2, 6.3, 9.3 min on two processes | 20, 19, 22 min |
+| model_jitter | 21.1 min at tt only, on three processes | 28 min |
+| spe | 68 to 89 s a sample on two processes, 16 samples | 1.8 min a sample on average |
+| logic | 297 s of ngspice (the pulsed run) and 102 s of Icarus at tt only | 24 min |
 
-That CI run took 71 minutes of wall time on 8 cores, over the 60 minutes that CI is held to: 41 minutes for the rows and 28 minutes for the three planted faults, against 36 and 14 minutes in the run before the refspur bench and the pointer_held fault were added. The replica_swap fault reruns all 48 spe samples, and at the end of the run only two of them were left to run side by side. Shortening the spe and refspur decks is the next step.
+That CI run took 55 minutes of wall time on 8 cores: 41 minutes for the rows and 12 for the three planted faults. The run before these changes took 71 minutes. The note on the sign-off run time gives the cause and the changes. The margin to the 60 minutes that CI is held to is small, and the sum of the CPU time sets it, with the spe bench's 96 samples (the row and its planted fault) and the loop bench's runs as the largest parts.
 
 At every corner the servoed gate of the up sources had drifted by less than 2 mV over the 10 ns before the release, and every comparison over 50 ps had the right sign (the bench logs give each comparison's error and charge).
 

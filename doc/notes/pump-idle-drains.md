@@ -39,4 +39,4 @@ From 100 ps to 1 ns the chords now hold within 5 % of each other at every corner
 
 The change also parted the up and down slopes. They agreed within 1.5 % before at every corner and level, and now the up slope is lower than the down slope by up to 3.6 % at code 9 and 5.0 % at code 15, with out at 0.5 V. That difference sets most of the residual after cancellation (see the note on the pulsed pump and DAC bench). The first sizing of the inverters kept the slopes within 2.8 % and gave a lower residual in the same bench (1.7 fC rms at tt and 1.5 fC at ss_hot, against 2.4 and 2.2 fC now), but left the bend at ss_hot given in the table of attempts.
 
-The static phase error row still holds. The spe bench (`signoff sim signoff/pll.toml spe --corner CORNER`, 16 samples, schematic) gives a worst magnitude of 139.0 ps at tt, 138.8 ps at ss_hot and 138.3 ps at ff_cold, all from sample 3, against the limit of 200 ps. The samples are not the draws behind the earlier figures, because the window gate added devices to the array and so moved every later device's draw.
+The static phase error row still holds. The spe bench of that time (`signoff sim signoff/pll.toml spe --corner CORNER`, 16 samples, schematic, one transient for both pump codes) gave a worst magnitude of 139.0 ps at tt, 138.8 ps at ss_hot and 138.3 ps at ff_cold, all from sample 3, against the limit of 200 ps. The samples are not the draws behind the earlier figures, because the window gate added devices to the array and so moved every later device's draw.

@@ -4,7 +4,7 @@ The refspur bench (`benches/refspur.py`) gives the row reference_spur. It runs t
 
 ## Runs
 
-The bench starts four ngspice processes a corner, at most two at a time, each in its own folder under `$SIGNOFF_DIR`. The two lock runs wait for the tuning run, because they start at the lock voltage of their word.
+The bench starts three ngspice processes a corner (four with `--integer`), at most two at a time, each in its own folder under `$SIGNOFF_DIR`. The two lock runs wait for the tuning run, because they start at the lock voltage of their word.
 
 | Run | Deck | Gives |
 |---|---|---|
@@ -56,7 +56,7 @@ The bench fails on any simulator error other than its own pauses, on a record th
 
 ## Results
 
-All figures come from the schematic through `signoff sim signoff/pll.toml refspur --corner CORNER`, on the tree with the DAC window gate (`wen`) and the pump's present idle steering. The worst sideband was the first harmonic at every corner.
+The figures in the table come from the schematic through `signoff sim signoff/pll.toml refspur --corner CORNER`, on the tree with the DAC window gate (`wen`) and the pump's present idle steering, with the 16-cycle record and both words in one bench. The worst sideband was the first harmonic at every corner.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -72,6 +72,8 @@ All figures come from the schematic through `signoff sim signoff/pll.toml refspu
 | ripple taken out at 50 MHz, 15.75 and 16.0 (µV) | 6.8, 1.6 | 4.4, 7.8 | 67.3, 16.4 |
 | CPU: tuning, load, fractional, integer (s) | 180, 27, 314, 217 | 138, 16, 246, 212 | 204, 69, 415, 292 |
 | wall time (min) | 8.2 | 6.4 | 10.4 |
+
+In the latest CI run (8-cycle record, bands 6 to 13, the fractional word only) spur_dbc was −59.2, −64.1 and −54.6 dBc at tt, ss_hot and ff_cold, with 9.4, 8.7 and 11.8 min of ngspice CPU. The CI run of the commit that brought in the shared runner, which still ran the integer word, gave spur_integer_dbc of −77.4, −77.0 and −72.9 dBc. `make refspur-integer` runs both words at every corner (bench refspur_integer, no row).
 
 The fractional word's ripple at 50 MHz is six to ten times the integer word's at every corner, so the DAC's charge, spread over the window against the pump's short pulse, sets the figure. The row holds with 19 dB to spare at ff_cold, where the gain and the filter's transfer are both highest. The lock offsets are within 32 ps of ref_pfd, against the 200 ps of the static phase error row. Near lock the charge is not linear in the phase error at ss_hot and ff_cold (at 16.0 and ss_hot it moved by 2.1 fC from +6.1 to −12.2 ps and by 0.02 fC from −12.2 to −14.1 ps), as the peaking bench found for short pump pulses (Peaking and bandwidth bench, Results), so the Newton steps leave up to 2.3 fC a cycle and the correction takes out up to 8 % of the ripple.
 

@@ -43,7 +43,7 @@ Until the last CI run before this change, one transient of five cycles held both
 
 ## Results
 
-In the latest CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone, with the DAC window gate and the pump switch drivers) the worst of 16 samples was 139.0 ps at tt, 138.8 ps at ss_hot and 138.3 ps at ff_cold, each from sample 3, on the schematic. The 98 devices of the gate shift every later device's mismatch draw, so the samples are not the same draws as before. The CI run before those changes gave 85.9 ps at tt, 98.7 ps at ss_hot and 114.2 ps at ff_cold, and the planted fault replica_swap was caught. The development runs follow.
+In the latest CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone, with the two processes, the shared enable buffers and `reltol=3e-4`) the worst of 16 samples was 98.4 ps at tt, 105.4 ps at ss_hot and 116.0 ps at ff_cold, on the schematic, and the planted fault replica_swap was caught. The 120 devices fewer move every later device's mismatch draw, so these are new draws. The CI run before, with one transient for both codes, gave 139.0 ps at tt, 138.8 ps at ss_hot and 138.3 ps at ff_cold, each from sample 3, after the 98 devices of the window gate had shifted the draws in the same way. The CI run before those changes gave 85.9 ps at tt, 98.7 ps at ss_hot and 114.2 ps at ff_cold. The development runs follow.
 
 The figures in the next two tables come from the schematic, by `signoff sim signoff/pll.toml spe --corner CORNER --samples 4`, with the seeds of signoff's samples 1 to 4. They were made with the earlier versions of three blocks: the pump with its legs switched at their gates, the delay line before its ramps moved to gate capacitors, and the filter with C2 = 2.5 pF, C1 = 120 pF and C3 = 1 pF (weights 2.5, 120 and 1 pF). They were also made with the earlier search at the default `reltol`, which leaves an error of up to about 20 ps at N = 10 (see Failures met). The runs with the current blocks and this deck are given at the end of this section.
 
@@ -119,7 +119,7 @@ These come from `signoff sim signoff/pll.toml spe --corner tt --samples 2` on a 
 
 A sample is two processes of 61 ns each. In development runs on a loaded machine (`signoff sim signoff/pll.toml spe --corner tt --samples 2`, schematic) each process took 31 to 37 s of CPU and a sample 37 to 42 s of wall time at `reltol=1e-4`, and 20 to 23 s and about 25 s at `3e-4`. The five-cycle transient of the single process took 55 to 67 s. With a kit buffer on each DAC enable the array's inputs cost about a sixth of the time, so the enables, which hold still here, come from one buffer for each level. The 120 devices that this removes move every later device's mismatch draw, so the samples are new draws.
 
-The planted fault replica_swap reruns the row, 48 samples, and signoff gives each planted fault its share of the jobs, so the fault's wall time follows the wall time of a sample.
+The planted fault replica_swap reruns the row, 48 samples, and signoff gives each planted fault its share of the jobs, so the fault's wall time follows the wall time of a sample. In the latest CI run, with every core busy, a sample took 68 to 89 s of CPU on its two processes.
 
 A 1 ns step limit in place of 50 ps saved no time in the three-cycle transient, and it moved the reference path's delay by 2 to 5 ps and the zero at N = 10 by 4 to 5 ps (tt, samples 1 and 2, development runs as above). The deck keeps 50 ps.
 

@@ -125,7 +125,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Pulsed, the pump delivers 8 to 10 % less than its DC current, and the residual after cancellation is about 2.5 fC rms.
      - minor
      - Fit the model's pump from a pulsed bench and carry the residual into the jitter and spur budgets.
-     - model_peaking fits the pump from a pulsed deck (benches/pump_pulsed.sp). The pumpdac bench (no row reads it) measures the charge against phase error from −1 to +1 ns and against DAC code from −16 to +16 with out at 0.5, 0.9 and 1.3 V. After the pump switches were made to overlap at their edges, the chord slope holds within 5 % from 100 ps to 1 ns at every corner, and the residual after cancellation is 0.5 to 2.4 fC rms a cycle, worst at out = 0.5 V where the up slope is 3 to 5 % below the down slope, on the schematic in development runs (doc/notes/pump-pulsed-bench.md, doc/notes/pump-idle-drains.md). model_jitter and the logic bench run a short pulsed plan of the same deck at tt and take the pump slopes, the DAC unit, the standing charge and the residual from it (0.64 and 1.16 fC rms at N.f = 10.02 and 15.99, doc/notes/jitter-pulsed-charges.md). Within 20 ps of zero the chord is not yet linear, listed in signoff/pending (pump-idle-drains). The spur budget (model_spur) is not built yet.
+     - model_peaking fits the pump from a pulsed deck (benches/pump_pulsed.sp). The pumpdac bench (no row reads it) measures the charge against phase error from −1 to +1 ns and against DAC code from −16 to +16 with out at 0.5, 0.9 and 1.3 V. After the pump switches were made to overlap at their edges, the chord slope holds within 5 % from 100 ps to 1 ns at every corner, and the residual after cancellation is 0.5 to 2.4 fC rms a cycle, worst at out = 0.5 V where the up slope is 3 to 5 % below the down slope, on the schematic in development runs (doc/notes/pump-pulsed-bench.md, doc/notes/pump-idle-drains.md). model_jitter and the logic bench run a short pulsed plan of the same deck at tt and take the pump slopes, the DAC unit, the standing charge and the residual from it (0.64 and 1.12 fC rms at N.f = 10.02 and 15.99 in CI at tt on the schematic, doc/notes/jitter-pulsed-charges.md). Within 20 ps of zero the chord is not yet linear, listed in signoff/pending (pump-idle-drains). The spur budget (model_spur) is not built yet.
    * - R18
      - At the crossings the window was 3.07 and 7.91 ns, so the cancellation gain needed fell outside the trim range of 0.5 to 1.0.
      - minor

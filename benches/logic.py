@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import bench, measure, pulsed  # noqa: E402
+from fnpll import bench, measure, pulsed, pump  # noqa: E402
 
 TWIN = "model/loop_twin.sv"
 CASES_TB = "tb/logic_tb.sv"
@@ -220,7 +220,8 @@ def fitted_gain(values, window_ns, ratio_value):
     code = int(np.floor(ratio_value)) - 1
     scale = 0.5 * (code_ratio(values["up_ratio_9"], values["up_ratio_15"], code)
                    + code_ratio(values["dn_ratio_9"], values["dn_ratio_15"], code))
-    return 256.0 * PUMP_UNIT * 1e3 * scale * T_REF * 1e9 / (8.0 * values["i_unit"] * window_ns)
+    unit = values["i_unit"] * 1e-3 * window_ns * 1e-9
+    return 256.0 * pump.trim_gain(scale * (code + 1) * PUMP_UNIT, code, unit, T_REF)
 
 
 def check_gains(values, figures):

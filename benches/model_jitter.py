@@ -456,7 +456,7 @@ def jitter(env, runner, arguments):
         name = f"isf_{word}"
         (env["dir"] / name).mkdir(exist_ok=True)
         (env["dir"] / name / "ring_isf_params.sp").write_text(params)
-        isf_runs[word] = (runner.submit(name, runner.deck(ROOT / "benches" / "ring_isf.sp", f"* {name}", [cell])),
+        isf_runs[word] = (runner.submit(name, runner.fill(ROOT / "benches" / "ring_isf.sp", title=f"* {name}", extra=[cell])),
                           linearity, t_supply)
     # Pulsed pump and DAC at each word's pump code with out at its vctrl
     # Each word has a transient of its own, because a step of out within one transient settles over several cycles.
@@ -464,7 +464,7 @@ def jitter(env, runner, arguments):
     future_pulsed = runner.pool.submit(pulsed.run_short, runner, "pulsed", runs, log)
     (env["dir"] / "loop_noise").mkdir(exist_ok=True)
     (env["dir"] / "loop_noise" / "loop_noise_params.sp").write_text(loop_noise_params(points))
-    future_loop = runner.submit("loop_noise", runner.deck(ROOT / "benches" / "loop_noise.sp", "* loop_noise"))
+    future_loop = runner.submit("loop_noise", runner.fill(ROOT / "benches" / "loop_noise.sp", title="* loop_noise"))
 
     # Ring noise at the frozen points of each word's cycle
     isf = {}
@@ -475,7 +475,7 @@ def jitter(env, runner, arguments):
         name = f"ring_noise_{word}"
         (env["dir"] / name).mkdir(exist_ok=True)
         (env["dir"] / name / "ring_noise_params.sp").write_text(ring_noise_params(points[word], isf[word]["snapshot"]))
-        noise_runs[word] = runner.submit(name, runner.deck(ROOT / "benches" / "ring_noise.sp", f"* {name}", [cell]))
+        noise_runs[word] = runner.submit(name, runner.fill(ROOT / "benches" / "ring_noise.sp", title=f"* {name}", extra=[cell]))
     loop_data = analyse_loop_noise(future_loop.result(), env["temp"])
 
     # Logic at the gain that the trim reaches with the pulsed charges

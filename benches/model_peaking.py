@@ -45,7 +45,7 @@ def oscillator_gains(runner):
 def pump_and_filter(runner):
     # Pulse the pump at codes 9 and 15, and sweep the filter, in one ngspice process
     env = runner.env
-    runner.run("pulsed", bench.bench_deck(env, ROOT / "benches" / "pump_pulsed.sp"))
+    runner.run("pulsed", runner.fill(ROOT / "benches" / "pump_pulsed.sp"))
     vdd = env["vdd"]
 
     fits = {}

@@ -41,7 +41,7 @@ def charges(env, runner):
     steps = pulsed.plan(SEGMENTS, gated=True)
     log(f"{len(steps)} reference cycles at each of {', '.join(f'{level} V' for level in LEVELS)} on out")
     (env["dir"] / pulsed.STEPS_FILE).write_text(pulsed.steps_file([steps]))
-    runner.run("pumpdac", runner.deck(ROOT / pulsed.DECK), scan=pulsed.finished(LEVELS))
+    runner.run("pumpdac", runner.fill(ROOT / pulsed.DECK), scan=pulsed.finished(LEVELS))
     cpu = runner.cpu["pumpdac"]
 
     results = {}

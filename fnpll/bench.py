@@ -22,7 +22,6 @@ VARIABLES = {
     "temp": ("SIGNOFF_TEMP", float),
 }
 
-INCLUDE = re.compile(r"\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 # Project files of subcircuits that join the blocks and are no cell of their own
 TOPS = {"pll_analog"}
@@ -52,10 +51,10 @@ def fill_deck(env, path, values=None, replace=None, title=None, extra=()):
 
     The netlist's blocks and the kit's library come from the netlist, so that every corner and
     layout reaches the deck; a block that the netlist lacks is an error. Any other project file
-    is included by its full path, and a file of the run folder as it stands. values fills the lines '.param NAME = ...'; replace swaps the line
-    of instance NAME, of '.model NAME' or of a control line that starts with the key's words
-    ('foreach band'), with its continuation lines, for the given text. A value
-    or a replacement that finds no line is an error.
+    is included by its full path, and a file of the run folder as it stands. values fills the
+    lines '.param NAME = ...'. replace swaps the line of instance NAME, of '.model NAME' or of a
+    control line that starts with the key's words ('foreach band'), with its continuation lines,
+    for the given text. A value or a replacement that finds no line is an error.
     """
     values = values or {}
     replace = {name.lower(): text for name, text in (replace or {}).items()}
@@ -102,11 +101,6 @@ def fill_deck(env, path, values=None, replace=None, title=None, extra=()):
     if missing:
         raise RuntimeError(f"{Path(path).name} has no .param, .model or instance line for {', '.join(sorted(missing))}")
     return "\n".join(filled) + "\n"
-
-
-def bench_deck(env, path, title=None, extra=()):
-    # Put a bench deck on this corner's header and netlist in place of its own includes
-    return fill_deck(env, path, title=title, extra=extra)
 
 
 # Scheduling priority of the command benches' ngspice runs
@@ -174,11 +168,8 @@ class Runner:
         if self.nice:
             os.nice(self.nice)
 
-    def deck(self, path, title=None, extra=()):
-        return bench_deck(self.env, path, title, extra)
-
-    def fill(self, path, values=None, replace=None):
-        return fill_deck(self.env, path, values, replace)
+    def fill(self, path, values=None, replace=None, title=None, extra=()):
+        return fill_deck(self.env, path, values, replace, title, extra)
 
     def stop(self):
         with self.lock:

@@ -59,13 +59,13 @@ def corner(tmp_path):
     return {"header": "/h.sp", "netlist": str(netlist), "dir": run}
 
 
-def test_bench_deck_swaps_the_includes(tmp_path):
+def test_fill_deck_swaps_the_includes(tmp_path):
     deck = tmp_path / "probe.sp"
     deck.write_text("* Probe deck\n.include spice/vco.sp\n.INCLUDE spice/bias.sp\n"
                     ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
                     "R1 a 0 1k\n.end\n")
     env = corner(tmp_path)
-    text = bench.bench_deck(env, deck)
+    text = bench.fill_deck(env, deck)
     lines = text.splitlines()
     assert lines[:3] == ["* Probe deck", ".include /h.sp", f".include {env['netlist']}"]
     assert lines[3:] == ["R1 a 0 1k", ".end"]

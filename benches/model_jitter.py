@@ -298,14 +298,6 @@ def pump_code(word):
     return int(word) - 1
 
 
-def trim_code(fit):
-    # Gain that the trim settles on, in 1/256, from the fitted pump slope and unit charge
-    gain = int(round(256 * fit.gain()))
-    if not 128 <= gain <= 255:
-        raise RuntimeError(f"fitted gain {gain}/256 at pump code {fit.code} is outside the trim's 128 to 255")
-    return gain
-
-
 def logic_sequence(env, word, vvp, gain):
     n_int = int(word)
     frac = int(round((word - n_int) * 2 ** 20))
@@ -489,7 +481,7 @@ def jitter(env, runner, arguments):
             f"down {fit.down * 1e3:.4f} fC/ps ({up:.3f} and {down:.3f} of (code + 1) x 10 uA), "
             f"DAC {fit.unit * 1e15:.3f} fC a unit, {fit.standing * 1e15:+.3f} fC at code 0, "
             f"{fit.memory * 1e15:+.4f} fC for each code of the cycle before, g = {fit.gain():.4f}")
-        sequences[word] = logic_sequence(env, word, vvp, trim_code(fit))
+        sequences[word] = logic_sequence(env, word, vvp, fit.trim_code())
 
     # Add up the sources at each word
     results = {}
@@ -524,7 +516,7 @@ def jitter(env, runner, arguments):
         print(f"down_slope_{tag}_fc_ps = {fit.down * 1e3:.5f}")
         print(f"dac_unit_{tag}_fc = {fit.unit * 1e15:.3f}")
         print(f"standing_{tag}_fc = {fit.standing * 1e15:.3f}")
-        print(f"trim_gain_{tag} = {trim_code(fit)}")
+        print(f"trim_gain_{tag} = {fit.trim_code()}")
     if LINEARITY_WORD in isf and "linearity" in isf[LINEARITY_WORD]:
         print(f"isf_linearity_pct = {100 * isf[LINEARITY_WORD]['linearity']:.2f}")
     runner.report(started)

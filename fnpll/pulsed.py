@@ -302,6 +302,13 @@ class CodeFit:
         """Trim gain g that cancels this pump with this DAC, its charge scaled by window_scale."""
         return pump.trim_gain(self.slope, self.code, self.unit * window_scale, T_REF)
 
+    def trim_code(self):
+        """Gain that the trim settles on, in 1/256 within its range of 128 to 255."""
+        gain = int(round(256 * self.gain()))
+        if not 128 <= gain <= 255:
+            raise PulsedError(f"fitted gain {gain}/256 at pump code {self.code} is outside the trim's 128 to 255")
+        return gain
+
     def charges(self, timing, codes):
         """Pump and DAC charge of each cycle from the measured curves, the DAC's from code 0."""
         return pump.curve_charges(self.pump_errors, self.pump_charges, self.dac_codes, self.dac_charges,

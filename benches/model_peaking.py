@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import bench, linear, measure, tuning  # noqa: E402
+from fnpll import bench, linear, pulsed, tuning  # noqa: E402
 
 F_REF = 50e6
 RATIOS = range(10, 17)
@@ -16,8 +16,8 @@ RATIOS = range(10, 17)
 BANDS = range(2, 13)
 BANDWIDTH_RATIO = 13
 PUMP_CODES = (9, 15)
+PULSED_LEVEL = 0.9
 FILTER_FIT_LIMIT = 0.03
-SETTLE_TIME = 50e-9
 
 
 def log(message):
@@ -42,36 +42,27 @@ def oscillator_gains(runner):
     return gains
 
 
-def pump_and_filter(runner):
-    # Pulse the pump at codes 9 and 15, and sweep the filter, in one ngspice process
-    env = runner.env
-    runner.run("pulsed", runner.fill(ROOT / "benches" / "pump_pulsed.sp"))
-    vdd = env["vdd"]
+def pump(runner):
+    # Pulse the pump at codes 9 and 15 with out at mid-rail, the short plan of the pulsed pump and DAC deck
+    fits, _ = pulsed.run_short(runner, "pulsed", [(PULSED_LEVEL, PUMP_CODES)], log)
+    for code, fit in fits.items():
+        up, down = fit.ratios()
+        log(f"code {code}: {fit.slope * 1e6:.1f} uA ({fit.slope / ((code + 1) * 10e-6):.3f} of (code + 1) x 10 uA), "
+            f"up {fit.up * 1e6:.1f} ({up:.3f}), down {fit.down * 1e6:.1f} uA ({down:.3f}), "
+            f"charge at zero error {fit.zero * 1e15:+.2f} fC")
+    return fits
 
-    fits = {}
-    for code in PUMP_CODES:
-        data = measure.read_wrdata(env["dir"] / f"pulsed_{code}.txt", ["v(ref_pfd)", "v(div)", "i(vhold)"])
-        ref_edges = measure.rising_edges(data["time"], data["v(ref_pfd)"], 0.5 * vdd)
-        div_edges = measure.rising_edges(data["time"], data["v(div)"], 0.5 * vdd)
 
-        # Skip the cycles in which the bias settles; current into vhold's positive node is current into out
-        settled = linear.comparison_charges(data["time"], data["i(vhold)"], ref_edges[ref_edges > SETTLE_TIME],
-                                            div_edges)
-        for error, charge in settled:
-            log(f"code {code}: error {error * 1e12:+7.1f} ps, charge {charge * 1e15:+8.2f} fC")
-        fit = linear.fit_pump([error for error, _ in settled], [charge for _, charge in settled])
-        fits[code] = fit
-        log(f"code {code}: {fit.current * 1e6:.1f} uA ({fit.current / ((code + 1) * 10e-6):.3f} of "
-            f"(code + 1) x 10 uA), up {fit.up * 1e6:.1f}, down {fit.down * 1e6:.1f} uA, "
-            f"offset {fit.offset * 1e15:+.2f} fC, worst residual {fit.residual * 1e15:.2f} fC")
-
-    frequency, admittance, transfer = linear.read_filter_sweep(env["dir"] / "filter_ac.txt")
+def loop_filter(runner):
+    # Sweep the filter alone and fit its elements
+    runner.run("filter_ac", runner.fill(ROOT / "benches" / "filter_ac.sp"))
+    frequency, admittance, transfer = linear.read_filter_sweep(runner.env["dir"] / "filter_ac.txt")
     flt, worst = linear.fit_filter(frequency, admittance, transfer)
     log(f"filter fit: R1 {flt.r1 / 1e3:.3f} kOhm, C1 {flt.c1 * 1e12:.2f} pF, C2 {flt.c2 * 1e12:.3f} pF, "
         f"R3 {flt.r3 / 1e3:.3f} kOhm, C3 {flt.c3 * 1e12:.3f} pF, worst error {100 * worst:.2f} %")
     if worst > FILTER_FIT_LIMIT:
         raise RuntimeError(f"the filter fit is off by {100 * worst:.1f} % somewhere in the sweep")
-    return fits, flt
+    return flt
 
 
 def main():
@@ -82,11 +73,13 @@ def run_bench(env, runner):
     started = time.time()
     log(f"corner {env['corner']}, {env['vdd']} V")
 
-    # The band sweep and the pulsed pump run side by side
+    # The band sweep and the pulsed pump run side by side, the filter's sweep after the first of them
     future_gains = runner.pool.submit(oscillator_gains, runner)
-    future_fits = runner.pool.submit(pump_and_filter, runner)
+    future_fits = runner.pool.submit(pump, runner)
+    future_filter = runner.pool.submit(loop_filter, runner)
     gains = future_gains.result()
-    fits, flt = future_fits.result()
+    fits = future_fits.result()
+    flt = future_filter.result()
     runner.pool.shutdown()
 
     # Build the loop at each integer ratio with the register table's code N - 1
@@ -118,7 +111,7 @@ def run_bench(env, runner):
     print(f"phase_margin_deg = {linear.phase_margin_deg(middle):.2f}")
     print(f"kvco_n13_mhz_v = {gains[BANDWIDTH_RATIO] / 1e6:.2f}")
     for code, fit in fits.items():
-        print(f"icp_code{code}_ua = {fit.current * 1e6:.2f}")
+        print(f"icp_code{code}_ua = {fit.slope * 1e6:.2f}")
         print(f"icp_code{code}_up_ua = {fit.up * 1e6:.2f}")
         print(f"icp_code{code}_down_ua = {fit.down * 1e6:.2f}")
     print(f"r1_kohm = {flt.r1 / 1e3:.4f}")

@@ -1,8 +1,8 @@
 * Pulsed pump and DAC
-* The bench script writes pumpdac_steps.sp into the run folder: the divider, pump code, unit
-* enable and clear sources for every reference cycle, and the stop time. A bench that fits the
-* loop sets the levels of out in the foreach line, and its pump codes may differ from one
-* transient to the next through the parameter run.
+* The bench script writes the steps file into the run folder and includes it by the run's name in
+* place of pumpdac_steps.sp: the divider, pump code, unit enable and clear sources for every
+* reference cycle, and the stop time. It also sets the levels of out in the foreach line, and the
+* pump codes may differ from one transient to the next through the parameter run.
 .include spice/bias.sp
 .include spice/refdelay.sp
 .include spice/pfd.sp

@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 # Keep numpy on one thread
@@ -21,7 +22,8 @@ F_REF = 50e6
 RATIOS = linear.TABLE_RATIOS
 CODES = range(9, 16)
 PUMP_CODES = (9, 15)
-SETTLE_TIME = 50e-9
+# model_peaking sweeps bands 2 to 12
+FIRST_BAND = 2
 RESET_TABLE = [ratio - 1 for ratio in RATIOS]
 FILTER_ELEMENTS = ("r1", "c1", "c2", "r3", "c3")
 FILTER_UNITS = (1e3, 1e-12, 1e-12, 1e3, 1e-12)
@@ -64,6 +66,13 @@ def fail(message):
     sys.exit(f"settling_table: {message}")
 
 
+@dataclass(frozen=True)
+class PumpCurrent:
+    """Charge per second of phase error that the bench fitted at one pump code (A)."""
+
+    current: float
+
+
 class Run:
     """Fitted blocks of one model_peaking run folder."""
 
@@ -83,18 +92,16 @@ class Run:
                 raise linear.LinearError(f"{folder}/command.log does not print {name}")
 
         # Read the oscillator gain at each ratio
-        table = tuning.read_table(folder / "tuning.csv")
+        table = tuning.read_table(folder / "tuning.csv", first_band=FIRST_BAND)
         self.gains = {ratio: tuning.gain_at(table, ratio * F_REF) for ratio in RATIOS}
 
-        # Fit the pump as the bench does
+        # Take the pump line through the currents that the bench fitted from its pulsed run
         self.fits = {}
         for code in PUMP_CODES:
-            data = measure.read_wrdata(folder / f"pulsed_{code}.txt", ["v(ref_pfd)", "v(div)", "i(vhold)"])
-            ref_edges = measure.rising_edges(data["time"], data["v(ref_pfd)"], 0.5 * self.vdd)
-            div_edges = measure.rising_edges(data["time"], data["v(div)"], 0.5 * self.vdd)
-            settled = linear.comparison_charges(data["time"], data["i(vhold)"],
-                                                ref_edges[ref_edges > SETTLE_TIME], div_edges)
-            self.fits[code] = linear.fit_pump([error for error, _ in settled], [charge for _, charge in settled])
+            name = f"icp_code{code}_ua"
+            if name not in self.printed:
+                raise linear.LinearError(f"{folder}/command.log does not print {name}")
+            self.fits[code] = PumpCurrent(self.printed[name] * 1e-6)
 
         # Fit the filter, which the loops use unless a design is moved in
         self.filter, _ = linear.fit_filter(*linear.read_filter_sweep(folder / "filter_ac.txt"))

@@ -454,79 +454,10 @@ def fit_filter(frequency, admittance, transfer):
     return flt, worst
 
 
-def comparison_charges(time, current, ref_edges, div_edges, before=6e-9, after=14e-9):
-    """Phase error (s) and charge into out (C) of each comparison.
-
-    The error is the divider edge less the nearest ref_pfd edge, so a late
-    divider is positive. The charge is the integral of current into out over
-    one reference period, from before ahead of the ref_pfd edge to after it.
-    Comparisons whose window runs past the record are left out.
-    """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
-    if len(time) < 2 or time.shape != current.shape:
-        raise LinearError("time and current must be equal arrays of two or more points")
-    if len(ref_edges) == 0 or len(div_edges) == 0:
-        raise LinearError("no ref_pfd or divider edge")
-    cumulative = np.concatenate([[0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
-    results = []
-    for reference in ref_edges:
-        if reference - before < time[0] or reference + after > time[-1]:
-            continue
-        nearest = div_edges[np.argmin(np.abs(div_edges - reference))]
-        charge = np.interp(reference + after, time, cumulative) - np.interp(reference - before, time, cumulative)
-        results.append((float(nearest - reference), float(charge)))
-    return results
-
-
-@dataclass(frozen=True)
-class PumpFit:
-    """Charge per comparison against phase error: current in A, offset in C, residual in C."""
-
-    current: float
-    up: float
-    down: float
-    offset: float
-    residual: float
-
-
-def fit_pump(errors, charges, least=100e-12):
-    """Fit the charge per comparison against phase error, up and down slopes apart.
-
-    errors in s, charges in C. Each slope is a line through the comparisons of
-    its sign and those near zero. current is the mean of the two slopes in A,
-    offset the mean charge near zero in C. Every sign needs errors of least
-    or more.
-    """
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if errors.shape != charges.shape or not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)):
-        raise LinearError("errors and charges must be finite arrays of equal length")
-    late, early = errors >= least, errors <= -least
-    near = np.abs(errors) < 0.25 * least
-    if np.count_nonzero(late) < 2 or np.count_nonzero(early) < 2 or not np.any(near):
-        raise LinearError(f"the pump fit needs two errors of each sign beyond {least * 1e12:.0f} ps "
-                          "and one near zero")
-
-    # Fit each side through the comparisons near zero
-    up, up_offset = np.polyfit(errors[late | near], charges[late | near], 1)
-    down, down_offset = np.polyfit(errors[early | near], charges[early | near], 1)
-    if up <= 0 or down <= 0:
-        raise LinearError(f"pump charge falls with a late divider (up {up * 1e6:.1f} uA, "
-                          f"down {down * 1e6:.1f} uA): wrong sign")
-    offset = float(np.mean(charges[near]))
-    model = np.where(errors >= 0, up_offset + up * errors, down_offset + down * errors)
-    used = late | early | near
-    residual = float(np.max(np.abs(charges[used] - model[used])))
-    return PumpFit(float(0.5 * (up + down)), float(up), float(down), offset, residual)
-
-
 def pump_current_for_code(fits, code):
     """Pump current in A at code, on the line through (code + 1) of the fitted codes.
 
-    fits maps two or more codes to their PumpFit.
+    fits maps two or more codes to a fit with a current in A (fnpll.pulsed.CodeFit).
     """
     if len(fits) < 2:
         raise LinearError("pump current needs fits at two or more codes")

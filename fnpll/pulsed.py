@@ -30,7 +30,8 @@ PLACED = 8e-12
 CHORD_FROM = 12e-12
 
 # Short plan of the benches that fit the loop at their own corner
-SHORT_ERRORS = (0, 20, -20, 300, -300, 1000, -1000)
+# Dense near zero, so that the interpolated curve follows the pumpdac bench's dense sweep within about 0.6 fC at tt.
+SHORT_ERRORS = (0, 10, -10, 20, -20, 50, -50, 100, -100, 300, -300, 1000, -1000)
 SHORT_DAC = (-8, 8, 16, -16)
 
 RESIDUAL_CYCLES = 20000
@@ -185,8 +186,11 @@ def measure_run(path, vdd, steps, label, log):
     return errors, charges
 
 
-def fit(steps, errors, charges, label, log):
-    """Pump sides of every code, the DAC line of every segment that has DAC steps, and the gated cycles."""
+def fit(steps, errors, charges, label, log, need_dac=True):
+    """Pump sides of every code, the DAC line of every segment that has DAC steps, and the gated cycles.
+
+    Without need_dac, a plan may lack DAC steps.
+    """
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if len(errors) != len(steps) or len(charges) != len(steps):
@@ -202,19 +206,22 @@ def fit(steps, errors, charges, label, log):
     for code in dict.fromkeys(codes[kinds == "pump"]):
         code = int(code)
         chosen = (kinds == "pump") & (codes == code)
-        up = pump.pump_side(errors[chosen], charges[chosen], +1)
-        down = pump.pump_side(errors[chosen], charges[chosen], -1)
-        zero = pump.zero_charge(errors[chosen], charges[chosen], up.slope, down.slope)
+        late, early = chosen & (planned >= 0), chosen & (planned <= 0)
+        up = pump.pump_side(errors[late], charges[late], +1)
+        down = pump.pump_side(errors[early], charges[early], -1)
+        planned_zero = chosen & (planned == 0)
+        zero = pump.zero_charge(errors[planned_zero], charges[planned_zero], up.slope, down.slope)
         bends = [pump.chord_error(errors[chosen], charges[chosen], zero, side.slope, sign, CHORD_FROM)
                  for side, sign in ((up, +1), (down, -1))]
+        departure = pump.line_departure(errors[chosen], charges[chosen], zero, up.slope, down.slope)
         wrong += pump.wrong_signs(charges[chosen], zero, np.sign(planned[chosen]))
-        result["pump"][code] = {"up": up, "down": down, "zero": zero, "bends": bends,
+        result["pump"][code] = {"up": up, "down": down, "zero": zero, "bends": bends, "departure": departure,
                                 "errors": errors[chosen], "charges": charges[chosen]}
         log(f"{label}, pump code {code}: up {up.slope * 1e3:.4f} fC/ps "
             f"({pump.code_ratio(up.slope, code):.3f} of (code + 1) x 10 uA, chords within "
             f"{100 * bends[0]:.1f} %), down {down.slope * 1e3:.4f} fC/ps "
             f"({pump.code_ratio(down.slope, code):.3f}, within {100 * bends[1]:.1f} %), "
-            f"charge at zero error {zero * 1e15:+.2f} fC")
+            f"charge at zero error {zero * 1e15:+.2f} fC, at most {departure * 1e15:.2f} fC off the two lines")
 
     # DAC line at zero error, code 0 from the pump's own zero step, each moved to zero along the pump's slope
     previous = np.concatenate([[0.0], dacs[:-1]])
@@ -241,7 +248,7 @@ def fit(steps, errors, charges, label, log):
         log(f"{label}: DAC {dac.unit * 1e15:.3f} fC a unit, largest departure from the line "
             f"{dac.deviation * 1e15:.3f} fC, code 0 {standing * 1e15:+.3f} fC, "
             f"{memory * 1e15:+.4f} fC in a cycle for each code of the cycle before")
-    if not result["dac"]:
+    if need_dac and not result["dac"]:
         raise PulsedError("the plan has no DAC steps")
 
     # Window gated and detector cleared while the enables step
@@ -251,6 +258,36 @@ def fit(steps, errors, charges, label, log):
             f"{', '.join(f'{q * 1e15:+.4f}' for q in result['gated'])} fC")
     result["wrong"] = wrong
     return result
+
+
+def lock_offsets(steps, errors, charges):
+    """Phase error (s) at which each pump code's charge is zero: its charge at zero error over its mean slope.
+
+    The sides are fitted as in fit, but a side may be flat or reversed, as a broken pump's is,
+    so that such a pump still gives a figure. Returns {code: (offset, zero charge, up, down)}.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if len(errors) != len(steps) or len(charges) != len(steps):
+        raise PulsedError(f"{len(errors)} errors and {len(charges)} charges for {len(steps)} steps")
+    kinds = np.array([entry["kind"] for entry in steps])
+    codes = np.array([entry["code"] for entry in steps])
+    planned = np.array([entry["error"] for entry in steps])
+    offsets = {}
+    for code in dict.fromkeys(codes[kinds == "pump"]):
+        chosen = (kinds == "pump") & (codes == code)
+        late, early = chosen & (planned >= 0), chosen & (planned <= 0)
+        up = pump.pump_side(errors[late], charges[late], +1, positive=False).slope
+        down = pump.pump_side(errors[early], charges[early], -1, positive=False).slope
+        slope = 0.5 * (up + down)
+        if slope <= 0:
+            raise PulsedError(f"pump code {code}: mean slope {slope * 1e6:.1f} uA, so the charge has no zero to lock on")
+        planned_zero = chosen & (planned == 0)
+        zero = pump.zero_charge(errors[planned_zero], charges[planned_zero], up, down)
+        offsets[int(code)] = (-zero / slope, zero, up, down)
+    if not offsets:
+        raise PulsedError("the plan has no pump steps")
+    return offsets
 
 
 def dac_of(result, code):
@@ -295,6 +332,11 @@ class CodeFit:
     def slope(self):
         return 0.5 * (self.up + self.down)
 
+    @property
+    def current(self):
+        """The mean slope as a pump current (A), for the loop's fits."""
+        return self.slope
+
     def ratios(self):
         return pump.code_ratio(self.up, self.code), pump.code_ratio(self.down, self.code)
 
@@ -326,33 +368,81 @@ def code_fits(result, levels):
     return fits
 
 
-def run_short(runner, name, runs, log):
-    """Run the short plan in one ngspice process and fit it.
+def run_folder(runner, name):
+    # Folder in which the runner starts the deck of that name
+    return runner.env["dir"] / name if runner.folders else runner.env["dir"]
 
-    runs lists (out level, pump codes) for the transients of the deck's loop, each from its own
-    operating point after one shared probe. Each run needs as many codes as the others. Returns
-    {pump code: CodeFit} over all runs and the fitted run of each level. The run folder keeps the
-    deck, its log, the steps and the records.
+
+def deck_text(runner, name, texts):
+    """The deck that runs the given levels of out, with the steps file of the run called name."""
+    text = runner.fill(DECK, replace={"foreach level": "foreach level " + " ".join(texts)})
+    include = f".include {STEPS_FILE}\n"
+    if text.count(include) != 1:
+        raise PulsedError(f"{DECK} does not include {STEPS_FILE} exactly once")
+    return text.replace(include, f".include {name}_steps.sp\n")
+
+
+def run_transients(runner, name, runs, log, separate=False):
+    """Run the steps of each level of out and read each cycle's phase error (s) and charge (C).
+
+    runs lists (level text, steps). Together, every level is a transient of one ngspice process
+    after one shared probe. Separate, each level is a process of its own with its own probe, run
+    through the runner's pool. Returns {level text: (errors, charges)}.
+    """
+    texts = [text for text, _ in runs]
+    if not runs or len(set(texts)) != len(texts):
+        raise PulsedError(f"levels {texts} are empty or repeat, and each transient writes its own record by its level")
+    groups = [(f"{name}_{text}", [(text, steps)]) for text, steps in runs] if separate else [(name, list(runs))]
+
+    # Write every group's steps, then start the groups
+    started = []
+    for group, members in groups:
+        folder = run_folder(runner, group)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{group}_steps.sp").write_text(steps_file([steps for _, steps in members]))
+        levels = [text for text, _ in members]
+        deck = deck_text(runner, group, levels)
+        if separate:
+            started.append((group, members, runner.submit(group, deck, scan=finished(levels))))
+        else:
+            started.append((group, members, None))
+            runner.run(group, deck, scan=finished(levels))
+
+    # Read each level's record once its process is done
+    measured = {}
+    for group, members, future in started:
+        if future is not None:
+            future.result()
+        for text, steps in members:
+            path = run_folder(runner, group) / f"pumpdac_{text}.txt"
+            measured[text] = measure_run(path, runner.env["vdd"], steps, f"{name}, out {text} V", log)
+    return measured
+
+
+def run_short(runner, name, runs, log, separate=False):
+    """Run the short plan and fit it.
+
+    runs lists (out level, pump codes) for the transients, each from its own operating point.
+    Each run needs as many codes as the others. By default every transient goes into one ngspice
+    process after one shared probe. With separate, each is a process of its own, submitted to the
+    runner's pool; a caller that itself runs in a thread of that pool must leave separate off,
+    because it would wait on workers that its own task may hold. Returns {pump code: CodeFit} over
+    all runs and the fitted run of each level. The run folders keep the decks, their logs, the
+    steps and the records.
     """
     levels = [f"{level:.4f}" for level, _ in runs]
     if len(set(levels)) != len(levels):
         raise PulsedError(f"levels {levels} repeat, and each transient writes its own record by its level")
     plans = [short_plan(codes) for _, codes in runs]
-    folder = runner.env["dir"] / name
-    folder.mkdir(exist_ok=True)
-    (folder / STEPS_FILE).write_text(steps_file(plans))
     log(f"{name}: {len(plans[0])} reference cycles in each of " + ", ".join(
         f"pump code {', '.join(str(code) for code in codes)} with out at {text} V"
         for text, (_, codes) in zip(levels, runs)))
-    runner.run(name, runner.fill(DECK, replace={"foreach level": "foreach level " + " ".join(levels)}),
-               scan=finished(levels))
+    measured = run_transients(runner, name, list(zip(levels, plans)), log, separate)
 
     fits = {}
     results = {}
     for text, (level, codes), steps in zip(levels, runs, plans):
-        label = f"{name}, out {text} V"
-        errors, charges = measure_run(folder / f"pumpdac_{text}.txt", runner.env["vdd"], steps, label, log)
-        results[level] = fit(steps, errors, charges, label, log)
+        results[level] = fit(steps, *measured[text], f"{name}, out {text} V", log)
         for code, value in code_fits(results[level], {code: level for code in codes}).items():
             if code in fits:
                 raise PulsedError(f"{name}: pump code {code} runs twice")

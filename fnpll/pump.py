@@ -59,12 +59,13 @@ class Side:
     offset: float
 
 
-def pump_side(errors, charges, sign, least=20e-12):
+def pump_side(errors, charges, sign, least=20e-12, positive=True):
     """Fit the charge of the errors of one sign (+1 late, -1 early) and the steps near zero.
 
     The slope is a least-squares line through every step of that sign and the
     steps within half of least of zero. The side needs a step near zero and
-    two steps of least or more.
+    two steps of least or more. With positive, a slope that is not positive
+    fails.
     """
     errors, charges = _finite_pair(errors, charges, "errors and charges")
     if sign not in (1, -1):
@@ -76,7 +77,7 @@ def pump_side(errors, charges, sign, least=20e-12):
                         f"of {least * 1e12:.0f} ps or more")
     used = near | (sign * errors > 0)
     slope, offset = np.polyfit(errors[used], charges[used], 1)
-    if slope <= 0:
+    if positive and slope <= 0:
         raise PumpError(f"the charge falls as the divider moves later on the "
                         f"{'late' if sign > 0 else 'early'} side ({slope * 1e6:.1f} uA): wrong sign")
     return Side(float(slope), float(offset))
@@ -105,6 +106,21 @@ def chord_error(errors, charges, zero, slope, sign, least=20e-12):
         raise PumpError("no step of that sign to take a chord to, or a slope that is not positive")
     chords = (charges[side] - zero) / errors[side]
     return float(np.max(np.abs(chords / slope - 1)))
+
+
+def line_departure(errors, charges, zero, up, down):
+    """Largest distance (C) of the steps from two lines through the zero-error charge.
+
+    A late step is taken against the line of slope up and an early one
+    against down, so the figure is the bend that two straight sides miss.
+    """
+    errors, charges = _finite_pair(errors, charges, "errors and charges")
+    if len(errors) == 0:
+        raise PumpError("no step to compare with the lines")
+    if up <= 0 or down <= 0:
+        raise PumpError(f"slopes {up} and {down} must be positive")
+    lines = zero + np.where(errors >= 0, up, down) * errors
+    return float(np.max(np.abs(charges - lines)))
 
 
 def code_ratio(slope, code):

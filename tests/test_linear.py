@@ -1,6 +1,7 @@
 # Linear loop tests
 
 import math
+from collections import namedtuple
 import subprocess
 import sys
 from pathlib import Path
@@ -13,16 +14,13 @@ from fnpll.linear import (
     LinearError,
     Loop,
     bandwidth_hz,
-    PumpFit,
     clip_share,
     closed_loop,
-    comparison_charges,
     continuous_bandwidth_hz,
     continuous_peaking_db,
     crossover_hz,
     error_after,
     fit_filter,
-    fit_pump,
     frequency_error,
     frequency_step,
     mash_phase_error,
@@ -335,65 +333,15 @@ def test_filter_sweep_garbled(tmp_path):
     print("garbled sweeps fail")
 
 
-# Pump fit
+# Pump line
 
-ICP_UP, ICP_DOWN, STANDING = 104e-6, 96e-6, 3e-15
-
-
-def pulsed_record(errors, window=5e-9):
-    # One comparison every 20 ns: the pump's pulse after the later edge, and a standing charge over the window
-    period = 20e-9
-    ref_edges = 10e-9 + period * np.arange(len(errors))
-    div_edges = ref_edges + np.array(errors)
-    time = np.arange(0, ref_edges[-1] + 20e-9, 1e-12)
-    current = np.zeros_like(time)
-    for reference, error in zip(ref_edges, errors):
-        start, stop = reference + min(error, 0), reference + max(error, 0)
-        sign = ICP_UP if error > 0 else -ICP_DOWN
-        current += sign * ((time >= start) & (time < stop))
-        current += STANDING / window * ((time >= reference - window / 2) & (time < reference + window / 2))
-    return time, current, ref_edges, div_edges
-
-
-def test_charges_and_fit_known():
-    errors = [0, 0, 200e-12, 200e-12, -200e-12, -200e-12, 400e-12, -400e-12]
-    results = comparison_charges(*pulsed_record(errors))
-    print("comparisons: " + ", ".join(f"{e * 1e12:+.0f} ps {q * 1e15:+.2f} fC" for e, q in results))
-    assert [round(error * 1e12) for error, _ in results] == [round(e * 1e12) for e in errors]
-    assert results[6][1] == pytest.approx(STANDING + ICP_UP * 400e-12, rel=1e-3)
-    assert results[7][1] == pytest.approx(STANDING - ICP_DOWN * 400e-12, rel=1e-3)
-    fit = fit_pump(*zip(*results))
-    print(f"fit: {fit.current * 1e6:.2f} uA, up {fit.up * 1e6:.2f}, down {fit.down * 1e6:.2f}, "
-          f"offset {fit.offset * 1e15:.2f} fC")
-    assert fit.up == pytest.approx(ICP_UP, rel=2e-3)
-    assert fit.down == pytest.approx(ICP_DOWN, rel=2e-3)
-    assert fit.current == pytest.approx(0.5 * (ICP_UP + ICP_DOWN), rel=0.01)
-    assert fit.offset == pytest.approx(STANDING, abs=0.5e-15)
-
-
-def test_swapped_sign_fails():
-    errors = [0, 0, 200e-12, 200e-12, -200e-12, -200e-12]
-    time, current, ref_edges, div_edges = pulsed_record(errors)
-    results = comparison_charges(time, -current, ref_edges, div_edges)
-    with pytest.raises(LinearError):
-        fit_pump(*zip(*results))
-    print("a pump that discharges for a late divider fails the fit")
-
-
-def test_pump_fit_needs_both_signs():
-    with pytest.raises(LinearError):
-        fit_pump([0, 200e-12, 300e-12, 400e-12], [0, 20e-15, 30e-15, 40e-15])
-    with pytest.raises(LinearError):
-        fit_pump([0, 200e-12, -200e-12], [0, 20e-15])
-    with pytest.raises(LinearError):
-        comparison_charges([0, 1e-9], [0, 0], [], [0.5e-9])
-    print("one-sided or mismatched pump records fail")
+Current = namedtuple("Current", "current")
 
 
 @pytest.mark.parametrize("codes", [(9, 15), (15, 9)])
 def test_pump_current_for_code_in_both_orders(codes):
     currents = {9: 100e-6, 15: 160e-6}
-    fits = {code: PumpFit(currents[code], currents[code], currents[code], 0.0, 0.0) for code in codes}
+    fits = {code: Current(currents[code]) for code in codes}
     value = pump_current_for_code(fits, 12)
     print(f"codes {codes}: code 12 gives {value * 1e6:.2f} uA")
     assert value == pytest.approx(130e-6, rel=1e-9)

@@ -1,9 +1,11 @@
 # Pulsed plan and fit tests
 
+from concurrent.futures import Future
+
 import numpy as np
 import pytest
 
-from fnpll import pulsed
+from fnpll import linear, pulsed
 from fnpll.measure import MeasureError
 
 UP, DOWN = 108e-6, 111e-6
@@ -40,9 +42,11 @@ def test_short_plan_runs_the_dac_with_the_first_code():
     one = pulsed.short_plan([9])
     two = pulsed.short_plan([9, 15])
     print(f"short plans: {len(one)} cycles for one code, {len(two)} for two")
-    assert [entry["kind"] for entry in one] == ["settle"] * 3 + ["pump"] * 7 + ["dac"] * 4 + ["memory"]
+    assert [entry["kind"] for entry in one] == ["settle"] * 3 + ["pump"] * 13 + ["dac"] * 4 + ["memory"]
     assert one[3]["error"] == 0
-    assert len(two) == 23 and two[15]["kind"] == "settle" and two[15]["code"] == 15
+    assert sorted(entry["error"] for entry in one if entry["kind"] == "pump") == sorted(
+        [0] + [sign * size for size in (10, 20, 50, 100, 300, 1000) for sign in (1, -1)])
+    assert len(two) == 35 and two[21]["kind"] == "settle" and two[21]["code"] == 15
     assert sum(entry["kind"] == "dac" for entry in two) == 4
     assert [entry["dac"] for entry in one if entry["kind"] == "dac"][-1] == -16
 
@@ -157,6 +161,90 @@ def test_fit_refuses_garbled_runs():
         pulsed.fit(without, errors, charges, "no memory", quiet)
 
 
+def test_fit_without_dac_steps_only_when_asked():
+    steps = pulsed.plan((pulsed.Segment(9, (0, 300, -300, 1000, -1000)),))
+    errors, charges = charges_of(steps)
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.fit(steps, errors, charges, "no DAC", quiet)
+    result = pulsed.fit(steps, errors, charges, "no DAC", quiet, need_dac=False)
+    assert result["dac"] == {}
+    assert result["pump"][9]["zero"] == pytest.approx(STANDING, abs=1e-20)
+
+
+def test_zero_charge_comes_from_the_steps_planned_at_zero():
+    # A step of 1 fC on the late side: the 10 ps steps land within 10 ps of zero and must not move the zero charge
+    errors_ps = (0, 10, -10, 20, -20, 100, -100, 300, -300, 1000, -1000)
+    steps = pulsed.plan((pulsed.Segment(9, errors_ps, pulsed.SHORT_DAC),))
+    errors, charges = charges_of(steps)
+    landed = errors - np.sign(errors) * 0.5e-12
+    charges = charges + np.where((np.array([entry["kind"] for entry in steps]) == "pump") & (landed > 0), 1e-15, 0)
+    result = pulsed.fit(steps, landed, charges, "step", quiet)
+    print(f"zero {result['pump'][9]['zero'] * 1e15:+.4f} fC, standing {STANDING * 1e15:+.4f} fC")
+    assert result["pump"][9]["zero"] == pytest.approx(STANDING, abs=1e-20)
+
+
+def offset_plan():
+    return pulsed.plan((pulsed.Segment(9, (0, 300, -300, 1000, -1000)),
+                        pulsed.Segment(15, (0, 300, -300, 1000, -1000))))
+
+
+@pytest.mark.parametrize("zeros", [(+2e-15, -5e-15), (-5e-15, +2e-15)])
+def test_lock_offsets_of_each_code(zeros):
+    steps = offset_plan()
+    errors, charges = charges_of(steps, up=100e-6, down=120e-6, standing=0.0, memory=0.0)
+    codes = np.array([entry["code"] for entry in steps])
+    charges = charges + np.where(codes == 9, zeros[0], zeros[1])
+    offsets = pulsed.lock_offsets(steps, errors, charges)
+    print({code: f"{value[0] * 1e12:+.2f} ps" for code, value in offsets.items()})
+    # The charge is zero where the divider is early by the charge over the mean slope
+    assert offsets[9][0] == pytest.approx(-zeros[0] / 110e-6, rel=1e-6)
+    assert offsets[15][0] == pytest.approx(-zeros[1] / 110e-6, rel=1e-6)
+    assert offsets[9][1:] == pytest.approx((zeros[0], 100e-6, 120e-6), rel=1e-6)
+    assert max(abs(value[0]) for value in offsets.values()) == pytest.approx(5e-15 / 110e-6, rel=1e-6)
+
+
+def test_lock_offsets_of_a_dead_up_side():
+    # Up sources off: the up side is flat and a little reversed, and the figure must still come out
+    steps = offset_plan()
+    errors, charges = charges_of(steps, up=-0.5e-6, down=110e-6, standing=-32e-15, memory=0.0)
+    offsets = pulsed.lock_offsets(steps, errors, charges)
+    print(f"dead up side: {offsets[9][0] * 1e12:+.1f} ps")
+    assert offsets[9][0] == pytest.approx(32e-15 / (0.5 * (110e-6 - 0.5e-6)), rel=1e-6)
+    with pytest.raises(MeasureError):
+        pulsed.fit(steps, errors, charges, "dead", quiet, need_dac=False)
+
+    # A pump whose mean slope is reversed has no lock point
+    errors, charges = charges_of(steps, up=-120e-6, down=100e-6, memory=0.0)
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.lock_offsets(steps, errors, charges)
+
+
+def test_lock_offsets_refuse_garbled_input():
+    steps = offset_plan()
+    errors, charges = charges_of(steps)
+    with pytest.raises(MeasureError):
+        pulsed.lock_offsets(steps, errors[:-1], charges[:-1])
+    broken = charges.copy()
+    broken[4] = np.nan
+    with pytest.raises(MeasureError):
+        pulsed.lock_offsets(steps, errors, broken)
+    settling = [entry for entry in steps if entry["kind"] == "settle"]
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.lock_offsets(settling, errors[:len(settling)], charges[:len(settling)])
+
+
+def test_code_fits_give_the_loop_its_pump_current():
+    steps = pulsed.short_plan([9, 15])
+    errors, charges = charges_of(steps)
+    codes = np.array([entry["code"] for entry in steps])
+    charges = np.where(codes == 15, 1.6 * charges, charges)
+    fits = pulsed.code_fits(pulsed.fit(steps, errors, charges, "loop", quiet), {9: 0.9, 15: 0.9})
+    assert fits[9].current == fits[9].slope == pytest.approx(0.5 * (UP + DOWN), rel=1e-6)
+    assert fits[15].current == pytest.approx(0.8 * (UP + DOWN), rel=1e-6)
+    # Code 12 lies halfway along the line through code + 1
+    assert linear.pump_current_for_code(fits, 12) == pytest.approx(0.65 * (UP + DOWN), rel=1e-6)
+
+
 def test_gain_and_charges_of_a_fit():
     steps = pulsed.short_plan([9, 15])
     fit = pulsed.code_fits(pulsed.fit(steps, *charges_of(steps), "known", quiet), {9: 0.9, 15: 0.9})[9]
@@ -236,38 +324,86 @@ def test_measure_run_refuses_a_misplaced_or_garbled_record(tmp_path):
 
 
 class FakeRunner:
-    # Stands in for the bench runner: keeps the deck's text and writes a record for every level
-    def __init__(self, folder, up, down):
+    # Stands in for the bench runner: keeps each deck's text and writes a record for every level of its loop
+    def __init__(self, folder, plans, up, down, folders=True):
         self.env = {"dir": folder, "vdd": 1.8}
-        self.up, self.down = up, down
+        self.folders = folders
+        self.plans, self.up, self.down = plans, up, down
         self.texts = {}
+        self.scans = {}
+        self.submitted = []
 
     def fill(self, path, values=None, replace=None):
-        self.replace = replace
-        return "deck"
+        return f"* deck\n.include {pulsed.STEPS_FILE}\n{replace['foreach level']}\n"
 
     def run(self, name, text, scan=None):
-        line = self.replace["foreach level"]
-        for index, level in enumerate(line.split()[2:]):
-            steps = self.plans[index]
-            _, charges = charges_of(steps, self.up[index], self.down[index])
-            record(self.env["dir"] / name / f"pumpdac_{level}.txt", steps, charges)
-        self.scan = scan
-        return self.env["dir"] / name
+        folder = self.env["dir"] / name if self.folders else self.env["dir"]
+        self.texts[name] = text
+        self.scans[name] = scan
+        assert (folder / f"{name}_steps.sp").is_file()
+        for level in text.splitlines()[2].split()[2:]:
+            steps = self.plans[level]
+            _, charges = charges_of(steps, self.up[level], self.down[level])
+            record(folder / f"pumpdac_{level}.txt", steps, charges)
+        return folder
+
+    def submit(self, name, text, scan=None):
+        self.submitted.append(name)
+        future = Future()
+        future.set_result(self.run(name, text, scan))
+        return future
+
+
+def two_levels(tmp_path, folders=True):
+    plans = {"0.9744": pulsed.short_plan([9]), "0.8187": pulsed.short_plan([14])}
+    return FakeRunner(tmp_path, plans, up={"0.9744": 108e-6, "0.8187": 165e-6},
+                      down={"0.9744": 111e-6, "0.8187": 160e-6}, folders=folders)
 
 
 def test_run_short_fits_each_transient(tmp_path):
-    runner = FakeRunner(tmp_path, up=(108e-6, 165e-6), down=(111e-6, 160e-6))
-    runner.plans = [pulsed.short_plan([9]), pulsed.short_plan([14])]
+    runner = two_levels(tmp_path)
     fits, results = pulsed.run_short(runner, "pulsed", [(0.9744, [9]), (0.8187, [14])], print)
-    steps = (tmp_path / "pulsed" / pulsed.STEPS_FILE).read_text()
-    assert runner.replace == {"foreach level": "foreach level 0.9744 0.8187"}
+    steps = (tmp_path / "pulsed" / "pulsed_steps.sp").read_text()
+    assert runner.submitted == []
+    assert "foreach level 0.9744 0.8187" in runner.texts["pulsed"]
+    assert ".include pulsed_steps.sp" in runner.texts["pulsed"]
     assert "(run==1)" in steps
     assert fits[9].level == 0.9744 and fits[14].level == 0.8187
     assert fits[9].up == pytest.approx(108e-6, rel=1e-3) and fits[14].down == pytest.approx(160e-6, rel=1e-3)
     assert fits[14].unit == pytest.approx(UNIT, rel=1e-3)
     assert set(results) == {0.9744, 0.8187}
     with pytest.raises(MeasureError):
-        runner.scan("out at 0.9744 V done\n")
+        runner.scans["pulsed"]("out at 0.9744 V done\n")
     with pytest.raises(pulsed.PulsedError):
         pulsed.run_short(runner, "again", [(0.9, [9]), (0.9, [14])], quiet)
+
+
+@pytest.mark.parametrize("folders", [True, False])
+def test_run_short_apart_gives_each_level_its_own_process(tmp_path, folders):
+    runner = two_levels(tmp_path, folders)
+    fits, _ = pulsed.run_short(runner, "pulsed", [(0.9744, [9]), (0.8187, [14])], print, separate=True)
+    print(f"submitted {runner.submitted}")
+    assert runner.submitted == ["pulsed_0.9744", "pulsed_0.8187"]
+    for name, level in (("pulsed_0.9744", "0.9744"), ("pulsed_0.8187", "0.8187")):
+        folder = tmp_path / name if folders else tmp_path
+        assert f"foreach level {level}\n" in runner.texts[name]
+        assert f".include {name}_steps.sp" in runner.texts[name]
+        assert "run==" not in (folder / f"{name}_steps.sp").read_text()
+    assert fits[9].up == pytest.approx(108e-6, rel=1e-3) and fits[14].up == pytest.approx(165e-6, rel=1e-3)
+    assert fits[9].down == pytest.approx(111e-6, rel=1e-3) and fits[14].down == pytest.approx(160e-6, rel=1e-3)
+
+
+def test_run_transients_refuses_a_deck_without_its_steps(tmp_path):
+    runner = two_levels(tmp_path)
+    runner.fill = lambda path, values=None, replace=None: "* deck\n"
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.run_transients(runner, "pulsed", [("0.9744", pulsed.short_plan([9]))], quiet)
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.run_transients(two_levels(tmp_path), "pulsed", [], quiet)
+
+
+def test_run_transients_fails_on_a_missing_record(tmp_path):
+    runner = two_levels(tmp_path)
+    runner.plans["0.9744"] = pulsed.short_plan([9])[:8]
+    with pytest.raises(MeasureError):
+        pulsed.run_transients(runner, "pulsed", [("0.9744", pulsed.short_plan([9]))], quiet)

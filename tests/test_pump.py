@@ -11,6 +11,7 @@ from fnpll.pump import (
     curve_charges,
     cycle_charges,
     dac_fit,
+    line_departure,
     mash_phase,
     pump_side,
     trim_gain,
@@ -98,10 +99,34 @@ def test_chords_find_a_bent_curve():
         chord_error(errors, bent, 0.0, side.slope, -1)
 
 
+@pytest.mark.parametrize("up, down", [(UP, DOWN), (DOWN, UP)])
+def test_line_departure_of_a_bump_on_either_side(up, down):
+    # Two straight sides from a zero-error charge, with a 0.8 fC bump at +50 ps or at -50 ps
+    errors = np.array([0, 20e-12, -20e-12, 50e-12, -50e-12, 300e-12, -300e-12])
+    lines = -1.2e-15 + np.where(errors >= 0, up, down) * errors
+    assert line_departure(errors, lines, -1.2e-15, up, down) < 1e-21
+    for at, size in ((3, 0.8e-15), (4, -0.8e-15)):
+        bumped = lines.copy()
+        bumped[at] += size
+        found = line_departure(errors, bumped, -1.2e-15, up, down)
+        print(f"bump of {size * 1e15:+.1f} fC at {errors[at] * 1e12:+.0f} ps: {found * 1e15:.4f} fC")
+        assert found == pytest.approx(0.8e-15, rel=1e-9)
+    # Taking a side's slope for the other reads the difference of the slopes out at 300 ps
+    swapped = line_departure(errors, lines, -1.2e-15, down, up)
+    assert swapped == pytest.approx(abs(up - down) * 300e-12, rel=1e-9)
+    with pytest.raises(PumpError):
+        line_departure([], [], 0.0, up, down)
+    with pytest.raises(PumpError):
+        line_departure(errors, np.where(errors > 0, np.nan, lines), 0.0, up, down)
+    with pytest.raises(PumpError):
+        line_departure(errors, lines, 0.0, -up, down)
+
+
 def test_pump_side_rejects_wrong_sign_and_one_side():
     errors = np.array([0, 100e-12, 300e-12, -100e-12, -300e-12])
     with pytest.raises(PumpError):
         pump_side(errors, -UP * errors, +1)
+    assert pump_side(errors, -UP * errors, +1, positive=False).slope == pytest.approx(-UP, rel=1e-9)
     with pytest.raises(PumpError):
         pump_side(errors[:3], UP * errors[:3], -1)
     with pytest.raises(PumpError):

@@ -19,7 +19,7 @@ For each word the bench takes, from its pulsed transient, the up and down charge
 
 1. The trim gain is the one that cancels the fitted pump with the fitted unit, g = S × 20 ns / (8 (code + 1) Q), with S the mean of the up and down charge per second and Q the unit charge, rounded to 1/256. This is where the trim settles, within the 5 % that the logic bench allows for its bias (see the note Logic bench twin from the pulsed pump and DAC).
 2. The logic (`benches/logic_codes.sv`) runs 8192 comparisons at the word with that gain and prints the divider's phase error and the DAC units of each comparison.
-3. Each cycle's charge is the pump's measured curve at the cycle's timing error (interpolated between the steps of 0, ±20, ±300 and ±1000 ps and continued on the end slopes) plus the DAC's measured curve at the cycle's code, counted from code 0 because the pump's curve holds the charge at code 0, plus the memory times the code before (`noise.fitted_charge_sequences`).
+3. Each cycle's charge is the pump's measured curve at the cycle's timing error (interpolated between the short plan's steps of 0, ±10, ±20, ±50, ±100, ±300 and ±1000 ps and continued on the end slopes) plus the DAC's measured curve at the cycle's code, counted from code 0 because the pump's curve holds the charge at code 0, plus the memory times the code before (`noise.fitted_charge_sequences`).
 4. A constant timing offset, found by Newton steps on the mean slope, brings the mean charge to zero, as the locked loop does. The standing charge and the difference of the up and down slopes set that offset.
 5. The pump's charge above its charge at zero error sits half the timing error after the comparison and the DAC's on it, which gives the charge doublet. Charge and dipole go through the pump transfer as before.
 
@@ -27,12 +27,12 @@ The bench prints `residual_n10_fc` and `residual_n16_fc`, the rms charge that th
 
 ## Results at tt
 
-The nominal and pulsed columns come from `signoff sim signoff/pll.toml model_jitter --corner tt` on the same tree, before and after the change. Sensitivities, device noise and the pulsed charges come from the schematic, and the loop from the sampled linear model. The ring, bias, resistor and reference sources do not depend on the change.
+The nominal and pulsed columns come from `signoff sim signoff/pll.toml model_jitter --corner tt` on the same tree, before and after the change, when the short plan still ran errors of 0, ±20, ±300 and ±1000 ps only. The present plan's curve follows the dense sweep of the pumpdac bench more closely near zero (see the note Pulsed charge through zero error), and the bench has not been rerun on it here. Sensitivities, device noise and the pulsed charges come from the schematic, and the loop from the sampled linear model. The ring, supply mirror, resistor and reference sources do not depend on the change.
 
 | Jitter, 10 kHz to 25 MHz (ps rms) | N.f = 10.02, nominal | N.f = 10.02, pulsed | N.f = 15.99, nominal | N.f = 15.99, pulsed |
 |---|---|---|---|---|
 | ring devices | 3.44 | 3.44 | 2.86 | 2.86 |
-| bias (ring supply current) | 9.31 | 9.31 | 8.23 | 8.23 |
+| ring supply mirror | 9.31 | 9.31 | 8.23 | 8.23 |
 | pump and DAC current | 2.57 | 2.57 | 2.17 | 2.18 |
 | R1 and R3 | 0.60 | 0.60 | 0.51 | 0.51 |
 | reference path | 3.28 | 3.28 | 3.59 | 3.59 |

@@ -3,14 +3,17 @@
 The model_peaking bench (`benches/model_peaking.py`) judges the rows peaking and bandwidth. At each corner it simulates the blocks on transistors through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, fits the loop's parameters, and evaluates the sampled linear loop of `fnpll/linear.py` at every integer ratio from 10 to 16. It uses two ngspice processes.
 
 1. The oscillator bench's own deck (`benches/vco.sp`) gives the tuning table, as the loop bench does. For each N the band is chosen by `fnpll.tuning.choose_band` at N × 50 MHz (control voltage nearest 0.9 V), and `gain_at` gives the gain in Hz/V there.
-2. `benches/pump_pulsed.sp` holds the bias block, the delay line, the PFD, cp_bias and the DAC array with its units at code 0 (16 units enabled), with out and the pump's vctrl input held at 0.9 V. The reference and the divider edges come through 50 Ω and kit `buf_2` cells with 100 ps edges. The deck first sweeps the filter alone (AC, 1 kHz to 1 GHz, out at 0.9 V, C1 connected), then runs a 65 ns probe and moves the divider edges so that they meet ref_pfd, and then runs pump codes 9 and 15. Each code gets five cycles in phase, then two cycles at each of +200, −200, +400 and −400 ps.
+2. The short plan of the pulsed pump and DAC deck (`benches/pumpdac.sp` through `fnpll.pulsed.run_short`, see the note Short pulsed plan) runs pump codes 9 and 15 in one transient with out held at 0.9 V (vmid), as the logic bench does. The ratios' vctrl lies at 0.67 to 0.99 V at tt, and the pumpdac bench at tt puts the mean slope 4 % lower at 0.5 V than at 0.9 V and under 1 % higher at 1.3 V, so one level stands for every ratio within about 2 %. The deck drives wen through a kit inverter, so the bench's cell list in `signoff/pll.toml` names `sky130_fd_sc_hd__inv_1` too (without it ngspice stopped on an unknown subcircuit).
+3. The filter's own AC deck (`benches/filter_ac.sp`) sweeps the filter alone from 1 kHz to 1 GHz with out at 0.9 V and C1 connected.
+
+The band sweep and the pulsed run take the two processes side by side, and the filter's sweep (under a second of CPU) follows the first to finish.
 
 ## Fits
 
 | Parameter | How it is fitted |
 |---|---|
 | KVCO at N | slope of the chosen band's curve at N × 50 MHz |
-| Pump current | charge into out over each reference cycle (6 ns before to 14 ns after the ref_pfd edge) against the measured phase error at the PFD inputs, after the first 50 ns. The up and down slopes are fitted apart, each through the comparisons in phase, and Icp is their mean. A line through (code + 1) at codes 9 and 15 gives Icp at code N − 1. The fit fails if a late divider removes charge. |
+| Pump current | charge into out over each reference cycle (6 ns before to 14 ns after the ref_pfd edge) against the measured phase error at the PFD inputs, by the short plan's fit: the up and down slopes apart, each a line through the steps of its sign from 10 ps to 1 ns and the zero-error step, and Icp their mean. A line through (code + 1) at codes 9 and 15 gives Icp at code N − 1. The fit fails if a late divider removes charge. |
 | R1, C1, C2, R3, C3 | least squares on the admittance at out and the transfer to vctrl, relative error. The bench fails if the fit is off by more than 3 % anywhere in the sweep. |
 
 The pump is fitted from pulses, not from its DC current, because pulsed it delivers a charge that differs from its DC current by several percent and depends on the pulse width.
@@ -37,28 +40,29 @@ For comparison the bench prints peaking_continuous_db and bandwidth_continuous_m
 
 In the CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone) the bench printed peaking_db = 2.00, 2.10 and 2.21 at tt, ss_hot and ff_cold, and bandwidth_mhz = 2.47 at tt (2.08 and 2.85 at the other corners), model figures on parameters fitted from the schematic. The planted fault filter_resistor was caught in the same run. The table below comes from the development runs.
 
-The figures below come from `signoff sim` runs of model_peaking at tt, ss_hot and ff_cold on the tree with the present filter, the redesigned ring, the bandgap bias and the redesigned delay line. They are model figures on parameters fitted from the schematic.
+The figures below come from `signoff sim signoff/pll.toml model_peaking --corner CORNER` after the bench moved to the short pulsed plan and the filter's own AC deck, with the tt run before that change beside them. They are model figures on parameters fitted from the schematic.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| peaking_db (at N) | 2.03 (10) | 2.13 (16) | 2.12 (10) |
-| bandwidth_mhz | 2.42 | 2.09 | 2.85 |
-| peaking_continuous_db | 2.66 | 2.91 | 2.61 |
-| bandwidth_continuous_mhz | 2.57 | 2.19 | 3.06 |
-| crossover_mhz, phase_margin_deg | 1.42, 51.5 | 1.22, 49.9 | 1.67, 52.5 |
-| kvco_n13_mhz_v | 144.0 | 121.7 | 175.9 |
-| icp_code9_ua (up, down) | 113.8 (106.9, 120.7) | 101.2 (103.8, 98.6) | 127.6 (122.4, 132.9) |
-| icp_code15_ua (up, down) | 179.1 (167.6, 190.6) | 162.6 (173.4, 151.8) | 194.9 (205.3, 184.5) |
-| R1 (kΩ), C1 (pF), C2 (pF) | 6.52, 77.5, 7.70 | 7.60, 86.6, 8.62 | 5.59, 68.8, 6.84 |
-| R3 (kΩ), C3 (pF) | 4.82, 0.828 | 5.59, 0.932 | 4.16, 0.730 |
-| CPU, vco deck + pulsed deck (s) | 181 + 85 | 166 + 89 | 230 + 109 |
+| Figure | tt, before | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| peaking_db (at N) | 2.091 (10) | 2.070 (10) | 2.107 (16) | 2.215 (10) |
+| bandwidth_mhz | 2.309 | 2.337 | 2.070 | 2.673 |
+| peaking_continuous_db | 2.558 | 2.575 | 2.862 | 2.510 |
+| bandwidth_continuous_mhz | 2.449 | 2.478 | 2.168 | 2.874 |
+| crossover_mhz, phase_margin_deg | 1.354, 51.92 | 1.369, 51.81 | 1.210, 50.07 | 1.573, 52.94 |
+| kvco_n13_mhz_v | 143.69 | 143.69 | 120.96 | 176.13 |
+| icp_code9_ua (up, down) | 106.74 (78.47, 135.01) | 109.23 (107.92, 110.55) | 101.38 (100.21, 102.55) | 116.03 (114.79, 117.26) |
+| icp_code15_ua (up, down) | 171.34 (151.76, 190.93) | 172.66 (169.57, 175.75) | 160.50 (157.94, 163.07) | 183.68 (180.83, 186.53) |
+| R1 (kΩ), C1 (pF), C2 (pF) | 6.515, 77.51, 7.705 | 6.515, 77.51, 7.705 | 7.602, 86.64, 8.617 | 5.591, 68.82, 6.836 |
+| R3 (kΩ), C3 (pF) | 4.824, 0.828 | 4.824, 0.828 | 5.589, 0.932 | 4.161, 0.730 |
+| CPU, vco deck + pulsed run (s) | 131 + 140 | 139 + 294 | 84 + 272 | 177 + 286 |
+| Wall time (min) | 2.4 | 5.0 | 4.6 | 4.8 |
 
-The peaking row holds at every corner with about 0.9 dB to spare, and the bandwidth row (tt) is at 2.42 MHz. Before the delay line was redesigned the same bench gave 2.00, 1.98 and 2.20 dB and 2.51 MHz at tt. With the ring of the first loop (0.41 f per volt at tt) and the first filter it gave 4.83 MHz at tt, outside the bandwidth row, and 1.10 dB of sampled peaking against 3.16 dB from the continuous model with half a period.
+The peaking row holds at every corner with at least 0.78 dB to spare, and the bandwidth row (tt) is at 2.34 MHz. The filter fit matches its sweep within 0.01 % at every corner, against the bench's limit of 3 %. The pump's mean current hardly moved at tt (109.2 µA against 106.7 µA at code 9), because the old deck's error at the default tolerance pivoted the two slopes about its in-phase cycles in opposite directions (see the note Pulsed charge through zero error). Its up and down slopes now agree within 3.7 %. The pulsed run is now the longer of the two processes, so the bench's wall time is about the pulsed run's.
 
-The pump delivers 12 to 28 % more than (code + 1) × 10 µA at tt and ff_cold, and 1 to 2 % more at ss_hot. Its charge is not linear in the phase error. At ss_hot and code 15 the charge moves by 49 fC from 0 to +214 ps but only 22 fC from +214 to +416 ps, so the first 200 ps of an up pulse carry about 1.4 times the code's current and the next 200 ps about 0.7 times. At code 9 the same ratios are 1.5 and 0.5. The down side bends less (1.0 and 0.9 times at code 15). This points at the charge held on the idle source drain (note *Closed loop: first pump pulse after release*). The fit draws each slope through all the comparisons of its sign, so for errors under 200 ps the loop gain at ss_hot is higher than the bench assumes. The DAC's standing charge at code 0 shows as the offset (+1 to −9 fC). With the planted filter fault (R1 in plain poly, near 1 kΩ at tt) the bench gave 12.5, 10.6 and 14.6 dB of peaking at tt, ss_hot and ff_cold (fault check by `signoff run` before the delay line change).
+The pump delivers 8 to 9 % more than (code + 1) × 10 µA at tt, 15 to 16 % more at ff_cold and 0.3 to 1.4 % more at ss_hot, with out at 0.9 V. Before the deck's tolerance was corrected, this note read a bend of the charge within 200 ps from the old deck's cycles (1.4 and 0.7 times the code's current over the first and second 200 ps at ss_hot). That bend was the old deck's error. The dense sweep of the pumpdac bench puts the charge within 1.9 fC of two straight lines from −1 to +1 ns at every corner.
 
 ## Limits
 
-- The pump is fitted at out = 0.9 V with the DAC at code 0. Its gain at other control voltages and DAC codes is not measured here.
+- The pump is fitted at out = 0.9 V with the DAC at code 0. The pumpdac bench gives its slope at 0.5 and 1.3 V and its DAC codes.
 - The loop takes no noise. The noise transfers of `fnpll/linear.py` serve the jitter budget.
-- The bench spends most of its time in the oscillator bench's deck, which sweeps all 16 bands where N = 10 to 16 needs about half of them. A corner takes 4.3 to 5.7 minutes of CPU.
+- The pulsed run (35 reference cycles at `reltol=1e-4`) takes most of the time, and the oscillator bench's deck, which sweeps bands 2 to 12, the rest. A corner takes 5.9 to 7.7 minutes of CPU.

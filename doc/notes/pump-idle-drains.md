@@ -40,3 +40,7 @@ From 100 ps to 1 ns the chords now hold within 5 % of each other at every corner
 The change also parted the up and down slopes. They agreed within 1.5 % before at every corner and level, and now the up slope is lower than the down slope by up to 3.6 % at code 9 and 5.0 % at code 15, with out at 0.5 V. That difference sets most of the residual after cancellation (see the note on the pulsed pump and DAC bench). The first sizing of the inverters kept the slopes within 2.8 % and gave a lower residual in the same bench (1.7 fC rms at tt and 1.5 fC at ss_hot, against 2.4 and 2.2 fC now), but left the bend at ss_hot given in the table of attempts.
 
 The static phase error row still holds. The spe bench of that time (`signoff sim signoff/pll.toml spe --corner CORNER`, 16 samples, schematic, one transient for both pump codes) gave a worst magnitude of 139.0 ps at tt, 138.8 ps at ss_hot and 138.3 ps at ff_cold, all from sample 3, against the limit of 200 ps. The samples are not the draws behind the earlier figures, because the window gate added devices to the array and so moved every later device's draw.
+
+## Dense sweep
+
+The pumpdac bench later swept the error every 10 ps within ±100 ps and out to ±1 ns (see the note Pulsed charge through zero error). On that sweep the charge lies within 1.9 fC of two straight lines through its zero-error charge at every corner, level and code, and the chords from 100 ps to 1 ns hold within 6.2 % at tt, 8.3 % at ss_hot and 4.9 % at ff_cold, the widest with out at 1.3 V. The up slope is still 3.4 to 5.3 % below the down slope with out at 0.5 V. The step of about 1 fC within 20 ps of zero is as large as the deck's own error at `reltol=1e-4`. Reruns of the steps near zero at `reltol=1e-5` (pump code 15, tt with out at 0.9 V and ss_hot with out at 1.3 V) run straight through zero, with local slopes within 6 % of each other from −10 to +10 ps. The deck therefore does not show whether a step of that size remains, and the pending row stays open until a run at the tighter tolerance covers every corner and level.

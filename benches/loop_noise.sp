@@ -7,10 +7,15 @@
 .csparam vsup = {vdd}
 
 * supply, tie cells and bias block
+* The bias enable and wen have tie cells of their own, as in the analog top, so that the units'
+* pass gates and pull-downs can't hold a shared enable net between the rails.
 Vdd vdd 0 {vdd}
+Xtie_bias vdd 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
+Xtie_wen vdd 0 0 vdd vdd wen sky130_fd_sc_hd__buf_2
 Xtie_hi vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 Xtie_lo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
-Xbias vdd 0 on ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias
+.nodeset v(bias_en)={vdd} v(wen)={vdd} v(on)={vdd} v(off)=0
+Xbias vdd 0 bias_en ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias
 XPvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XPbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
@@ -34,7 +39,7 @@ Xb_win win_src 0 0 vdd vdd win sky130_fd_sc_hd__buf_2
 
 * pump and DAC at code 0 (16 units) with out held at the control voltage
 Xcp vdd 0 ib_cp on code0 code1 code2 code3 vctrl psrc nsrc dump cp_bias
-Xdac vdd 0 up upb dn dnb win on
+Xdac vdd 0 up upb dn dnb win wen
 + on on on on on on on on on on on on on on on on
 + off off off off off off off off off off off off off off off off
 + ib_dac psrc nsrc dump out dac_array

@@ -39,8 +39,11 @@ Rref ref_src ref_drv 50
 Xref_buf ref_drv 0 0 vbench vbench ref_in sky130_fd_sc_hd__buf_2
 
 * tie cells and bench-timed controls
+* The bias enable has a tie cell of its own, as in the analog top.
+Xtie_bias vdd 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 Xtie_hi vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 Xtie_lo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
+.nodeset v(bias_en)={vdd}
 Vring ring_src 0 pwl(0 0 1n 0 1.1n {vdd})
 Xring_buf ring_src 0 0 vdd vdd ring_on sky130_fd_sc_hd__buf_2
 Vrstb rstb_src 0 pwl(0 0 3n 0 3.1n {vdd})
@@ -63,7 +66,7 @@ Xband_buf3 band3_src 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
 Xpll vdd 0 ref_in clk_out div band0 band1 band2 band3 code0 code1 code2 code3 p0 p1 p2 p3 p4
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ on on ring_on on rstb clear wen off on off sample pll_analog
++ bias_en on ring_on on rstb clear wen off on off sample pll_analog
 Ctree clk_out 0 0.5p
 
 * preset control voltage

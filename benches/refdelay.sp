@@ -27,11 +27,18 @@ Rdiv div_src div_drv 50
 Xdiv_buf div_drv vss vss vdd vdd div sky130_fd_sc_hd__buf_2
 
 * tie cells
+* The bias enable and wen each have their own, as in the analog top. On one shared tie cell the
+* units' pass gates and pull-downs held that net at 0.84 V at ff, 1.71 V and 125 C, with the bias off.
+Xtie_bias vdd vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
+Xtie_wen vdd vss vss vdd vdd wen sky130_fd_sc_hd__buf_2
 Xtie_hi vdd vss vss vdd vdd on sky130_fd_sc_hd__buf_2
 Xtie_lo vss vss vss vdd vdd off sky130_fd_sc_hd__buf_2
 
+* start the enables at their logic levels
+.nodeset v(bias_en)={vdd} v(wen)={vdd} v(on)={vdd} v(off)=0
+
 * bias and delay line
-Xbias vdd vss on ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias
+Xbias vdd vss bias_en ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias
 Xdut vdly vss ref_in ib_dly ref_pfd win refdelay
 
 * other bias outputs, ended as their users end them
@@ -42,7 +49,7 @@ Cvmid vmid vss 2.5p $ filter preset
 * detector on ref_pfd, DAC array on win at code 0 with out held at 0.9 V, pump at code 9
 Xpfd vdd vss ref_pfd div off up upb dn dnb pfd
 Xcp vdd vss ib_cp on on off off on vctrl psrc nsrc dump cp_bias
-Xdac vdd vss up upb dn dnb win on
+Xdac vdd vss up upb dn dnb win wen
 + on on on on on on on on on on on on on on on on
 + off off off off off off off off off off off off off off off off
 + ib_dac psrc nsrc dump vctrl dac_array

@@ -33,6 +33,8 @@ Xrefdelay vdd vss ref_in ib_dly ref_pfd win refdelay
 
 The testbench `benches/refdelay.sp` is a deck bench of `signoff/pll.toml`. It holds the bias block and the delay line on their own supplies. The reference comes from a 50 MHz pulse source with 100 ps edges through 50 Ω and a kit `buf_2`. ref_pfd drives the PFD, whose divider input gets an edge 2.5 ns after each reference edge. win drives the DAC array at code 0 (16 units enabled), with the pump currents from cp_bias at code 9 and out held at 0.9 V. The two nets carry the wire loads of the analog top (10 fF on ref_pfd and 20 fF on win), and the bias outputs that have no user in the deck end in low-Vt PMOS diodes.
 
+The bias enable and wen each have a tie cell of their own, as in the analog top, and the tie outputs start at their logic levels through `.nodeset`. With one tie cell for the bias enable, wen and the unit enables, the operating point at ff, 1.71 V and 125 °C left that net at 0.836 V and the bias off, and the bench printed no delay (see *Bias left off by a shared tie cell*).
+
 The deck runs 100 ns and takes every time at vdd/2. Each figure is the mean over reference cycles 2 to 5, and the four cycles agree to within 1 ps.
 
 | Figure | Meaning |
@@ -42,21 +44,23 @@ The deck runs 100 ns and takes every time at vdd/2. Each figure is the mean over
 | centre_error_ns | middle of win less the ref_pfd rising edge |
 | power_uw | mean power from the line's own supply over three cycles, including the 10 µA through ib |
 
-Run it at a corner with `signoff sim signoff/pll.toml refdelay --corner tt`, and at the supply and temperature crossings with `--corner ss_hot --at temp=-40 --at vdd=1.71` or `--corner ff_cold --at temp=125 --at vdd=1.71`. For the passive crossings (ss_hot with res and cap low, ff_cold with res and cap high) you need a scratch configuration with its own corners that does not include the locked limits file. One corner takes 55 to 81 s of CPU.
+Run it at a corner with `signoff sim signoff/pll.toml refdelay --corner tt`, and at the supply and temperature crossings with `--corner ss_hot --at temp=-40 --at vdd=1.71` or `--corner ff_cold --at temp=125 --at vdd=1.71`. For the passive crossings (ss_hot with res and cap low, ff_cold with res and cap high) you need a scratch configuration with its own corners that does not include the locked limits file. One corner takes 81 to 119 s of CPU (user and system time of `signoff sim`, on a machine shared with other simulations).
 
 ## Results
 
-Every figure below comes from the refdelay testbench on the schematic (junction areas and estimated wire loads, no layout), run with `signoff sim` as described above. The trim gain is 3.45 ns / W with the nominal charges.
+Every figure below comes from the refdelay testbench on the schematic (junction areas and estimated wire loads, no layout), with the tie cells described under Testbench. The trim gain is 3.45 ns / W with the nominal charges.
 
-| Condition | Window (ns) | Delay (ns) | Centre error (ns) | Power (µW) | Trim gain |
-|---|---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 5.01 | 2.61 | +0.11 | 126 | 0.69 |
-| ss_hot (ss, 1.71 V, 125 °C, res and cap high) | 5.19 | 2.75 | +0.13 | 113 | 0.66 |
-| ff_cold (ff, 1.89 V, −40 °C, res and cap low) | 5.00 | 2.56 | +0.12 | 143 | 0.69 |
-| ss, 1.71 V, −40 °C, res and cap high | 5.59 | 2.94 | +0.14 | 104 | 0.62 |
-| ff, 1.71 V, 125 °C, res and cap low | 4.41 | 2.32 | +0.10 | 137 | 0.78 |
-| ss_hot with res and cap low | 4.83 | 2.57 | +0.13 | 117 | 0.71 |
-| ff_cold with res and cap high | 5.58 | 2.84 | +0.12 | 140 | 0.62 |
+| Condition | Window (ns) | Delay (ns) | Centre error (ns) | Power (µW) | Trim gain | Run |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 5.01 | 2.61 | +0.11 | 126 | 0.69 | `--corner tt` |
+| ss_hot (ss, 1.71 V, 125 °C, res and cap high) | 5.19 | 2.75 | +0.13 | 113 | 0.66 | `--corner ss_hot` |
+| ff_cold (ff, 1.89 V, −40 °C, res and cap low) | 5.00 | 2.56 | +0.12 | 143 | 0.69 | `--corner ff_cold` |
+| ss, 1.71 V, −40 °C, res and cap high | 5.59 | 2.93 | +0.14 | 104 | 0.62 | `--corner ss_hot --at temp=-40` |
+| ff, 1.71 V, 125 °C, res and cap low | 4.41 | 2.32 | +0.10 | 137 | 0.78 | `--corner ff_cold --at temp=125 --at vdd=1.71` |
+| ss_hot with res and cap low | 4.83 | 2.57 | +0.13 | 117 | 0.71 | scratch configuration, ss_hot's corner with res and cap low |
+| ff_cold with res and cap high | 5.58 | 2.84 | +0.12 | 139 | 0.62 | scratch configuration, ff_cold's corner with res and cap high |
+
+Each run is `signoff sim signoff/pll.toml refdelay` with the options given, or `signoff sim` of the scratch configuration for the passive crossings. Before the bias enable had its own tie cell, the crossing at ff, 1.71 V and 125 °C gave no delay, and its row above came from a run started by hand with the enables at vdd.
 
 The window stays within −12 % and +12 % of its 5.01 ns at tt, and the trim gain within 0.62 to 0.78. The centre of the window sits 0.10 to 0.14 ns after the ref_pfd edge everywhere, because win starts one NAND and one inverter after ref_in. The delay is 0.11 ns longer than 2.5 ns at tt because the four gates of the ref_pfd path add to the four stages.
 
@@ -64,13 +68,13 @@ What is left of the spread is mostly the bias current (−8.2 % to +7.6 %, see *
 
 ## Oxide corner
 
-Note that the kit's models apply the oxide corner only to the overlap part of the gate capacitance, and the intrinsic part keeps the nominal oxide at every corner, so the table above carries almost none of the oxide spread. To cover it, the testbench was also run with every gate capacitor 3.7 % wider at ff (thin oxide) and 3.7 % narrower at ss (thick oxide), at the four conditions nearest the ends of the range (schematic, `signoff sim` as above):
+Note that the kit's models apply the oxide corner only to the overlap part of the gate capacitance, and the intrinsic part keeps the nominal oxide at every corner, so the table above carries almost none of the oxide spread. To cover it, the testbench was also run with every gate capacitor 3.7 % wider at ff (thin oxide) and 3.7 % narrower at ss (thick oxide), at the four conditions nearest the ends of the range. Each run used a copy of the tree with the widths edited in `spice/refdelay.sp` and a scratch configuration with the four conditions as corners (schematic, `signoff sim`, with the tie cells described under Testbench):
 
 | Condition | Gate capacitors | Window (ns) | Centre error (ns) |
 |---|---|---|---|
-| ff_cold with res and cap high | w = 2.28 µm | 5.79 | +0.13 |
-| ff, 1.71 V, 125 °C, res and cap low | w = 2.28 µm | 4.56 | +0.10 |
-| ss_hot with res and cap low | w = 2.12 µm | 4.68 | +0.13 |
-| ss, 1.71 V, −40 °C, res and cap high | w = 2.12 µm | 5.41 | +0.14 |
+| ff_cold with res and cap high | w = 2.28 µm | 5.80 | +0.13 |
+| ff, 1.71 V, 125 °C, res and cap low | w = 2.28 µm | 4.57 | +0.10 |
+| ss_hot with res and cap low | w = 2.12 µm | 4.67 | +0.13 |
+| ss, 1.71 V, −40 °C, res and cap high | w = 2.12 µm | 5.40 | +0.14 |
 
-Together with the table above, the window stays within 4.41 and 5.79 ns whichever way the oxide moves, and the trim gain within 0.60 and 0.78.
+Together with the table above, the window stays within 4.41 and 5.80 ns whichever way the oxide moves, and the trim gain within 0.60 and 0.78.

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import bench, loopcheck, measure, refspur, tuning  # noqa: E402
+from fnpll import bench, loopcheck, measure, pulsed, refspur, tuning  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -21,7 +21,11 @@ HARMONICS = 5
 BANDS = range(6, 14)
 PARALLEL = 2
 RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_datapath.sv"]
-TRIM_GAIN = 177
+
+# Trim gain of the integer word
+# At an integer word the DAC stays at code 0 whatever the gain, so that run keeps the trim's start
+# value and does not wait for the pulsed fit, which gives the fractional word its gain.
+INTEGER_GAIN = 177
 
 # Words, search blocks and measured cycles
 # The divider's phase repeats every 8 cycles at 15.75, so a search block and the record hold
@@ -51,8 +55,17 @@ CHARGE_LIMIT = 5e-15
 # Nets on the pump side's ports in each deck
 # The lock deck drives a net of each port's own name. The load deck holds the detector clear,
 # the reference low, the pump code at 15 and the units at DAC code 0.
-PUMP_TIES = {"vss": "0", "bias_en": "on", "pump_en": "on", "iso": "off", "isob": "on", "preset": "off",
-             "wen": "on", "sample": "sample"}
+PUMP_TIES = {"vss": "0", "bias_en": "bias_en", "pump_en": "on", "iso": "off", "isob": "on", "preset": "off",
+             "wen": "wen", "sample": "sample"}
+
+# Tie cells placed with the pump side in both decks
+# The bias enable and wen each get their own, as in the analog top. On the tie cell of the unit
+# enables, the units' pass gates and pull-downs can hold the net between the rails, with the bias off.
+ENABLE_TIES = [
+    "Xtie_bias vdd 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2",
+    "Xtie_wen vdd 0 0 vdd vdd wen sky130_fd_sc_hd__buf_2",
+    ".nodeset v(bias_en)={vdd} v(wen)={vdd}",
+]
 LOCK_NETS = {name: name for name in ["vdd", "ref_in", "clk_div", "vctrl", "ib_vco", "ib_buf", "clear"]
              + [f"code{k}" for k in range(4)] + [f"en{k}" for k in range(32)]}
 LOAD_NETS = {"vdd": "vdd", "vctrl": "vctrl", "ib_vco": "ib_vco", "ib_buf": "ib_buf", "ref_in": "off",
@@ -126,7 +139,7 @@ def pump_instance(connections):
     if unknown:
         raise RuntimeError(f"pll_pump has ports that the bench does not drive: {', '.join(unknown)}")
     nets = [connections.get(port, PUMP_TIES.get(port)) for port in ports]
-    lines = ["Xpump"]
+    lines = ENABLE_TIES + ["Xpump"]
     for net in nets + ["pll_pump"]:
         if len(lines[-1]) + len(net) > 96:
             lines.append("+")
@@ -144,15 +157,21 @@ def word_bits(word):
     return n_int, int(round((word - n_int) * 2 ** 20))
 
 
-def compile_logic(folder, word):
+def compile_logic(folder, word, gain):
     # The path stays lower case in the run folder, because ngspice lowers sim_args
     n_int, frac = word_bits(word)
     folder.mkdir(exist_ok=True)
     parameters = [f"-Prefspur_logic.N_INT={n_int}", f"-Prefspur_logic.FRAC={frac}",
-                  f"-Prefspur_logic.GAIN={TRIM_GAIN}", f"-Prefspur_logic.T_BASE={T_BASE * 1e9:.4f}"]
+                  f"-Prefspur_logic.GAIN={gain}", f"-Prefspur_logic.T_BASE={T_BASE * 1e9:.4f}"]
     sources = [str(ROOT / "benches" / "refspur.sv")] + [str(ROOT / "rtl" / name) for name in RTL]
     subprocess.run(["iverilog", "-g2012", "-s", "refspur_logic", "-o", str(folder / "refspur_logic.vvp")]
                    + parameters + sources, check=True)
+
+
+def trim_gain(runner, code, vctrl):
+    # Gain that the trim settles at, from a short pulsed run of this corner's pump and DAC
+    fits, _ = pulsed.run_short(runner, "pulsed", [(vctrl, [code])], log)
+    return fits[code].trim_code()
 
 
 def plan(setting):
@@ -278,11 +297,9 @@ def run_bench(env, runner, names):
     log("filter capacitors from the netlist: " + ", ".join(
         f"{name.split('_')[0].upper()} {value * 1e12:.3f} pF" for name, value in capacitors.items()))
 
-    # Sweep the bands, and meanwhile measure the filter's load and compile the logic
+    # Sweep the bands, and meanwhile measure the filter's load
     future_table = runner.pool.submit(oscillator_table, runner)
     future_load = runner.pool.submit(load_response, runner)
-    for name, setting in words.items():
-        compile_logic(env["dir"] / name, setting["word"])
     load = future_load.result()
     log("ring control input at 50 MHz: " + ", ".join(
         f"{c * 1e15:.1f} fF at {v:.1f} V" for v, c in zip(load[0], load[1])))
@@ -290,16 +307,33 @@ def run_bench(env, runner, names):
     kvco = tuning.gain_at(table, F_GAIN)
     log(f"oscillator gain at {F_GAIN / 1e6:.0f} MHz: {kvco / 1e6:.1f} MHz/V")
 
-    # Pump side in lock at each word
-    futures = {}
+    # Lock point of each word
+    points = {}
     transfers = {}
     for name, setting in words.items():
         band, vctrl = tuning.choose_band(table, setting["word"] * F_REF)
         c_ring, transfers[name] = load_at(load, vctrl)
+        points[name] = (vctrl, c_ring)
         log(f"{name}: N.f = {setting['word']}, band {band}, vctrl {vctrl:.3f} V, ring input {c_ring * 1e15:.1f} fF, "
             f"filter transfer {abs(transfers[name][0]):.0f} Ohm at 50 MHz")
-        futures[name] = runner.submit(name, deck_for(env, setting, vctrl, c_ring, capacitors),
-                                      scan=paused(setting["blocks"]))
+
+    # Fit the trim's gain at the fractional word's pump code and lock voltage, the integer word beside it
+    code = int(WORDS["fractional"]["word"]) - 1
+    future_gain = runner.pool.submit(trim_gain, runner, code, points["fractional"][0])
+    futures = {}
+    if "integer" in words:
+        compile_logic(env["dir"] / "integer", WORDS["integer"]["word"], INTEGER_GAIN)
+        futures["integer"] = runner.submit("integer", deck_for(env, WORDS["integer"], *points["integer"], capacitors),
+                                           scan=paused(WORDS["integer"]["blocks"]))
+    gain = future_gain.result()
+    log(f"fractional: trim gain {gain}/256 (g = {gain / 256:.3f}) from the pulsed fit at pump code {code} "
+        f"with out at {points['fractional'][0]:.3f} V")
+
+    # Pump side in lock at the fractional word with that gain
+    compile_logic(env["dir"] / "fractional", WORDS["fractional"]["word"], gain)
+    futures["fractional"] = runner.submit("fractional",
+                                          deck_for(env, WORDS["fractional"], *points["fractional"], capacitors),
+                                          scan=paused(WORDS["fractional"]["blocks"]))
     results = {name: analyse(env, name, WORDS[name], future.result(), kvco, capacitors, transfers[name])
                for name, future in futures.items()}
     runner.pool.shutdown()
@@ -313,6 +347,7 @@ def run_bench(env, runner, names):
             f"(harmonic {results['integer']['harmonic']})")
         print(f"spur_integer_dbc = {results['integer']['worst']:.2f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"trim_gain = {gain}")
     for name, tag in (("fractional", ""), ("integer", "_integer")):
         if name not in results:
             continue

@@ -262,3 +262,48 @@ def test_scan_paused_log():
 def test_scan_paused_log_rejects_errors_and_lost_pauses(text, pauses):
     with pytest.raises(MeasureError):
         scan_paused_log(text, pauses)
+
+
+# Pump side instance of the bench's decks
+
+def bench_module():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "refspur.py"
+    spec = importlib.util.spec_from_file_location("refspur_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def instance_nets(lines):
+    # Ports of pll_pump against the nets of the written instance
+    start = next(index for index, line in enumerate(lines) if line.startswith("Xpump"))
+    fields = " ".join(line.lstrip("+") for line in lines[start:]).split()[1:-1]
+    return fields
+
+
+@pytest.mark.parametrize("nets", ["LOCK_NETS", "LOAD_NETS"])
+def test_bias_enable_and_wen_have_their_own_tie_cells(nets, monkeypatch):
+    from pathlib import Path
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    bench = bench_module()
+    lines = bench.pump_instance(getattr(bench, nets))
+    print("\n".join(lines))
+    ports = bench.subckt_ports(Path("spice/pll_analog.sp"), "pll_pump")
+    wired = dict(zip(ports, instance_nets(lines)))
+    assert wired["bias_en"] == "bias_en" and wired["wen"] == "wen"
+    assert sum(net in ("bias_en", "wen") for net in wired.values()) == 2
+    assert "Xtie_bias vdd 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2" in lines
+    assert "Xtie_wen vdd 0 0 vdd vdd wen sky130_fd_sc_hd__buf_2" in lines
+    assert any(line.startswith(".nodeset") and "v(bias_en)" in line and "v(wen)" in line for line in lines)
+
+
+def test_pump_instance_fails_on_an_undriven_port(monkeypatch):
+    from pathlib import Path
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    bench = bench_module()
+    nets = dict(bench.LOCK_NETS)
+    del nets["clear"]
+    with pytest.raises(RuntimeError, match="clear"):
+        bench.pump_instance(nets)

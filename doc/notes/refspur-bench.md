@@ -4,14 +4,17 @@ The refspur bench (`benches/refspur.py`) gives the row reference_spur. It runs t
 
 ## Runs
 
-The bench starts three ngspice processes a corner (four with `--integer`), at most two at a time, each in its own folder under `$SIGNOFF_DIR`. The two lock runs wait for the tuning run, because they start at the lock voltage of their word.
+The bench starts four ngspice processes a corner (five with `--integer`), at most two at a time, each in its own folder under `$SIGNOFF_DIR`. The lock runs wait for the tuning run, because they start at the lock voltage of their word, and the fractional one also waits for the pulsed run, which gives its logic the trim's gain.
 
 | Run | Deck | Gives |
 |---|---|---|
 | tuning | `benches/vco.sp`, the oscillator bench's own deck, over bands 6 to 13 | band and vctrl of each word (`fnpll.tuning.choose_band`), and the gain at 800 MHz (`gain_at`); the bench stops if a chosen band lies at an end of the sweep |
 | load | `benches/refspur_load.sp` | at vctrl 0.5, 0.7, 0.9, 1.1 and 1.3 V, the transfer from a current into out to vctrl at 50 to 250 MHz, and the ring's control input capacitance |
+| pulsed | `benches/pumpdac.sp` through `fnpll.pulsed.run_short`, the short plan at the fractional word's pump code (14) with out held at its lock voltage | the gain g in 1/256 that cancels this corner's pump with this corner's DAC (`CodeFit.trim_code`), which is the gain that the trim settles at |
 | fractional | `benches/refspur.sp` at N.f = 15.75 (787.5 MHz) | lock search and 8 measured cycles |
 | integer | `benches/refspur.sp` at N.f = 16.0 (800 MHz) | lock search and 8 measured cycles |
+
+The fractional word's logic runs at the gain from the pulsed run, so the DAC cancels the pump in the record as it does after the trim. The integer word keeps the trim's start value (g = 177), because at an integer word the DAC stays at code 0 whatever the gain, so its run starts beside the pulsed run.
 
 The load run holds the whole pump side idle (detector held clear, reference low, pump code 15, units at code 0) with the real ring on vctrl behind a sense source and stopped by its en input. Only the ring's control stage has its gate on vctrl, and that stage's source, drain and bias do not move with the ring's swing, so the stopped ring loads vctrl as the running one does. At tt the input is 31 fF at 0.9 V and 50 to 55 fF at the ends of the control window.
 
@@ -24,7 +27,8 @@ The load run holds the whole pump side idle (detector held clear, reference low,
 | divider edge | from the logic's ideal divider through a bridge with 100 ps edges, 50 Ω and a kit `buf_2` |
 | unit enables, pump code | from the logic through a bridge and a kit `buf_2` each |
 | clear | released at 10 ns through a `buf_2`, while both detector inputs are low |
-| bias_en, pump_en, wen | tied high through a `buf_2`; iso and preset low, isob high |
+| bias_en, wen | each tied high through a `buf_2` of its own and started at vdd by a nodeset, as the bench writes them with the pump side's instance (see the note on the bias left off by a shared tie cell); the load deck has the same two tie cells |
+| pump_en, isob | tied high through a `buf_2`; iso and preset low |
 | vctrl | the ring's control input as the capacitance from the load run at the lock voltage |
 | ib_vco, ib_buf | a copy of the ring's mirror input device, and the analog top's diode |
 | filter | preset to the lock voltage by `.ic` on out, the zero node, C1 and vctrl |
@@ -50,6 +54,7 @@ The bench fails on any simulator error other than its own pauses, on a record th
 | spur_dbc | worst sideband at N.f = 15.75, the row's figure |
 | spur_integer_dbc | worst sideband at N.f = 16.0 |
 | kvco_mhz_v | oscillator gain at 800 MHz used for both |
+| trim_gain | g in 1/256 from the pulsed run, at which the fractional word's logic runs |
 | ripple_h1_uv to ripple_h5_uv | peak ripple on vctrl at each harmonic, 15.75, after the net charge is taken out |
 | ripple_integer_h1_uv to ripple_integer_h5_uv | the same at 16.0 |
 | lock_offset_ps, lock_offset_integer_ps | mean divider edge less ref_pfd over the record, each edge less its fractional phase, positive for a late divider |
@@ -79,9 +84,27 @@ The fractional word's ripple at 50 MHz is six to ten times the integer word's at
 
 Three earlier tt runs with other search blocks (4 and 8 cycles, 24 measured cycles, two of them before the window gate) gave −58.9 to −59.0 dBc at 15.75 and −78.2 to −78.3 dBc at 16.0. The tt, ss_hot and ff_cold runs above were made one after the other while other simulations shared the machine, so their times vary with its load.
 
+### Trim gain from the pulsed run
+
+Until the pulsed run was added, the fractional word's logic ran at a fixed g of 177, while the trim settles at 184 to 187 at tt. Every run below is `signoff sim signoff/pll.toml refspur --corner CORNER` on the schematic, made on one machine while other simulations shared it, so their times vary with its load. The first column is the tree before the change.
+
+| Figure | tt, g = 177 | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| trim gain from the pulsed run | (177 fixed) | 184 (0.719) | 177 (0.691) | 187 (0.730) |
+| spur_dbc | −59.20 | −58.62 | −64.12 | −54.33 |
+| spur_dbc in the latest CI run, g = 177 | −59.2 | | −64.1 | −54.6 |
+| ripple at 50 MHz (µV) | 627.3 | 670.3 | 416.3 | 898.0 |
+| of it taken out for the net charge (µV) | 12.5 | 84.5 | 7.6 | 99.2 |
+| net charge left (fC a cycle) | +0.55 | −3.73 | −0.45 | +3.37 |
+| lock offset (ps) | +44.0 | +45.0 | +37.1 | +63.7 |
+| CPU: load, tuning, pulsed, fractional (s) | 20, 89, none, 304 | 41, 125, 261, 301 | 29, 111, 251, 362 | 72, 188, 286, 328 |
+| ngspice CPU, wall time (min) | 6.9, 6.7 | 12.1, 13.0 | 12.5, 12.1 | 14.6, 13.4 |
+
+The trimmed gain moves the sideband by +0.6 dB at tt and −0.3 dB at ff_cold, and ss_hot's gain is the old fixed value, so the row keeps 19 dB of margin or more. Part of each change may come from the lock search and not from the gain itself: with the new gains the two Newton steps leave up to 3.7 fC a cycle against the bench's 5 fC limit at tt and ff_cold, and the correction takes out 11 to 13 % of the ripple at 50 MHz there. The pulsed run adds 4 to 5 minutes of CPU to every corner and runs before the fractional lock run, so the bench's wall time grows by about as much.
+
 ## Run time
 
-A corner costs 10 to 16 minutes of CPU and 6 to 10 minutes of wall time, and the lock runs dominate. XSPICE sets trtol to 1 for the whole circuit, so every edge of the cycle is taken in small steps (about 400 points a cycle). Trial runs of the integer deck at tt settled the options:
+A corner costs 10 to 16 minutes of CPU and 6 to 10 minutes of wall time with both words and the 16-cycle record, and the lock runs dominate. The pulsed run for the trim gain adds 250 to 290 s of CPU a corner (see Trim gain from the pulsed run). XSPICE sets trtol to 1 for the whole circuit, so every edge of the cycle is taken in small steps (about 400 points a cycle). Trial runs of the integer deck at tt settled the options:
 
 | Option | Effect |
 |---|---|

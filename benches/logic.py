@@ -18,6 +18,7 @@ from fnpll import bench, measure, pulsed, pump  # noqa: E402
 
 TWIN = "model/loop_twin.sv"
 CASES_TB = "tb/logic_tb.sv"
+CASES_FILE = "tb/logic_cases.sv"
 STEP_TB = "tb/logic_step_tb.sv"
 MODEL_DECK = "model/loop_model.sp"
 MODEL_BLOCKS = "model/behavioural.sp"
@@ -44,6 +45,17 @@ PUMP_UNIT = 10e-6
 WINDOW = 5e-9
 T_RESET = 0.25e-9
 TRIM_CASES = ((3.75, 10.001), (3.75, 15.999), (5.0, 12.3), (6.25, 13.7))
+
+# Case groups, by what the twin's pump and DAC must be
+# The trim, calibration, cold-start and standby groups judge against the pump's and DAC's charges,
+# so they wait for the pulsed fit. The others judge the logic's own behaviour (unit rotation,
+# word writes, refused values, band choice), run on the twin's design values and go beside the
+# pulsed run.
+GROUPS_DESIGN = ("rotation", "words", "refused", "bands")
+GROUPS_FITTED = ("trim", "fails", "coldstart", "standby")
+TWIN_DESIGN = "logic bench: twin on the vco bench's tt table, filter, pump and DAC design values"
+TWIN_FITTED = "logic bench: twin on the vco bench's tt table and the filter's design values, pump and DAC from the pulsed fit"
+GROUP_CHOICE = re.compile(r'chosen_group\("(\w+)"\)')
 
 CASE_START = re.compile(r"^case (.+?)$")
 CASE_END = re.compile(r"^case (.+): (\d+) checks, (\d+) failures$")
@@ -114,6 +126,57 @@ def parse_cases(text):
     if any(count == 0 for count, _ in cases.values()):
         raise BenchError("a case made no check")
     return checks, failures, [(name,) + cases[name] for name in order], figures
+
+
+def testbench_groups(text):
+    """Group names that the testbench's run_cases offers to +only=, in order."""
+    groups = GROUP_CHOICE.findall(text)
+    if not groups:
+        raise BenchError(f"{CASES_FILE} offers no case group")
+    if len(set(groups)) != len(groups):
+        raise BenchError(f"{CASES_FILE} offers a group twice")
+    return groups
+
+
+def check_groups(offered, design, fitted):
+    """Fail unless the two lists of groups split the testbench's groups exactly."""
+    both = set(design) & set(fitted)
+    if both:
+        raise BenchError(f"groups {', '.join(sorted(both))} are in both runs")
+    left = [name for name in offered if name not in design and name not in fitted]
+    unknown = [name for name in list(design) + list(fitted) if name not in offered]
+    if left:
+        raise BenchError(f"the bench runs no group {', '.join(left)} of {CASES_FILE}")
+    if unknown:
+        raise BenchError(f"{CASES_FILE} has no group {', '.join(unknown)}")
+
+
+def combine_runs(runs):
+    """Checks, failures, cases and figures over several testbench logs, each checked for its twin line.
+
+    runs lists (group, log text, the twin line that the log must hold).
+    """
+    checks = failures = 0
+    cases = []
+    figures = {}
+    for group, text, twin in runs:
+        if twin not in text.splitlines():
+            raise BenchError(f"group {group} did not run on the twin it was given")
+        count, failed, group_cases, group_figures = parse_cases(text)
+        names = {case[0] for case in cases}
+        repeated = [case[0] for case in group_cases if case[0] in names]
+        if repeated:
+            raise BenchError(f"case {repeated[0]!r} runs twice")
+        shared = set(figures) & set(group_figures)
+        if shared:
+            raise BenchError(f"figure {sorted(shared)[0]} is printed by two groups")
+        checks += count
+        failures += failed
+        cases += group_cases
+        figures.update(group_figures)
+    if not runs:
+        raise BenchError("no group ran")
+    return checks, failures, cases, figures
 
 
 def divider_delay(osc_edges, div_edges, before):
@@ -365,19 +428,37 @@ def step_comparison(work, folder, arguments):
     return max(phase_pct, frequency_pct), phase_pct, frequency_pct, cpu
 
 
+def run_groups(work, groups, arguments, twin):
+    # Run each group in its own vvp process, one after another, and return their logs and CPU
+    runs = []
+    cpu = 0.0
+    for group in groups:
+        text, group_cpu = run(["vvp", "-n", str(work / "cases.vvp"), f"+only={group}"] + arguments, work,
+                              f"cases_{group}", stream=True)
+        runs.append((group, text, twin))
+        cpu += group_cpu
+    return runs, cpu
+
+
 def logic_bench(env, runner):
     work = env["dir"]
     for tool in ("iverilog", "vvp", "ngspice", "openvaf"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} not found")
     wall = time.time()
+    check_groups(testbench_groups((ROOT / CASES_FILE).read_text()), GROUPS_DESIGN, GROUPS_FITTED)
 
     # Compile the testbenches, then fit the pump and DAC from their own pulsed run at this corner
     log("compiling the testbenches and the model's logic")
     compile_design(work, "logic_tb", CASES_TB, "cases.vvp")
     compile_design(work, "logic_step_tb", STEP_TB, "step.vvp")
     log(f"corner {env['corner']}: pulsed pump and DAC for the twin, figures from the schematic")
-    fits, _ = pulsed.run_short(runner, "pulsed", [(PULSED_LEVEL, PULSED_CODES)], log)
+    future_fit = runner.pool.submit(pulsed.run_short, runner, "pulsed", [(PULSED_LEVEL, PULSED_CODES)], log)
+
+    # Run the groups that judge the logic alone on the design twin beside the pulsed run
+    log(f"groups {', '.join(GROUPS_DESIGN)} on the twin's design values, beside the pulsed run")
+    design_runs, design_cpu = run_groups(work, GROUPS_DESIGN, [], TWIN_DESIGN)
+    fits, _ = future_fit.result()
     values = twin_values(fits)
     arguments = plusargs(values)
     log("twin from the pulsed fit: " + ", ".join(f"{name} {value:.5f}" for name, value in values.items()))
@@ -391,8 +472,9 @@ def logic_bench(env, runner):
         f"{N_INT + WORD_START / 2 ** 20:.4f}, cancellation on, pump code {code} "
         + ", ".join(f"{name} {value:.5g}" for name, value in pump_values.items()))
     model = model_run(runner, work, pump_values)
-    text, cases_cpu = run(["vvp", "-n", str(work / "cases.vvp")] + arguments, work, "cases", stream=True)
-    checks, failures, cases, figures = parse_cases(text)
+    log(f"groups {', '.join(GROUPS_FITTED)} on the pulsed fit")
+    fitted_runs, fitted_cpu = run_groups(work, GROUPS_FITTED, arguments, TWIN_FITTED)
+    checks, failures, cases, figures = combine_runs(design_runs + fitted_runs)
     gains = check_gains(values, figures)
 
     # Compare the twin with the model
@@ -418,8 +500,8 @@ def logic_bench(env, runner):
         print(f"{name} = {value:g}")
     for name, value in values.items():
         print(f"twin_{name} = {value:.6g}")
-    log(f"CPU: pulsed run {runner.cpu['pulsed']:.0f} s, cases {cases_cpu:.0f} s, model {runner.cpu['model']:.0f} s, "
-        f"twin step {step_cpu:.1f} s; {time.time() - wall:.0f} s wall")
+    log(f"CPU: pulsed run {runner.cpu['pulsed']:.0f} s, cases {design_cpu:.0f} s beside it and {fitted_cpu:.0f} s "
+        f"after it, model {runner.cpu['model']:.0f} s, twin step {step_cpu:.1f} s; {time.time() - wall:.0f} s wall")
 
 
 if __name__ == "__main__":

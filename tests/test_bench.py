@@ -196,3 +196,99 @@ def test_runner_lowers_the_priority_of_its_runs(tmp_path, monkeypatch):
         runner = bench.Runner(corner(tmp_path), "probe", nice=nice)
         log = runner.run(f"run{nice}", "* probe\n.end\n") / f"run{nice}.log"
         assert f"niceness {min(base + nice, 19)}" in log.read_text()
+
+
+# Settling run of the closed-loop bench: the times it places for itself
+
+def loop_module():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import loop
+    return loop
+
+
+ALIGN_ROW = "2.737e-09 1.35736e-07 15 15 1.25079e-09 1.7326e-07 1.51023e-07 1.6576e-07 2.01023e-07 2.61023e-07 4"
+
+
+def write_alignment(folder, header=None, row=ALIGN_ROW, extra=""):
+    loop = loop_module()
+    path = folder / "settling_align.txt"
+    path.write_text(f"{header or ' '.join(loop.ALIGN_FIELDS)}\n{row}\n{extra}")
+    return path
+
+
+def test_alignment_read(tmp_path):
+    loop = loop_module()
+    values = loop.read_alignment(write_alignment(tmp_path))
+    print(values)
+    assert values["div_align"] == pytest.approx(173.26e-9)
+    assert values["latched"] == 15 and values["t_end"] == pytest.approx(261.023e-9) and values["pauses"] == 4
+
+
+@pytest.mark.parametrize("edit", [
+    {"header": "delay div_last"},
+    {"row": ALIGN_ROW.rsplit(" ", 1)[0]},
+    {"row": ALIGN_ROW.replace("1.7326e-07", "abc")},
+    {"row": ALIGN_ROW.replace("1.7326e-07", "nan")},
+    # release after the aligned divider edge
+    {"row": ALIGN_ROW.replace("1.6576e-07", "1.8e-07")},
+    {"extra": ALIGN_ROW + "\n"},
+    {"row": ALIGN_ROW[:-1] + "2.5"},
+    {"row": ALIGN_ROW[:-1] + "2"},
+])
+def test_alignment_read_fails_on_a_garbled_record(tmp_path, edit):
+    from fnpll.measure import MeasureError
+    loop = loop_module()
+    with pytest.raises(MeasureError):
+        loop.read_alignment(write_alignment(tmp_path, **edit))
+
+
+def test_alignment_read_fails_on_a_missing_record(tmp_path):
+    from fnpll.measure import MeasureError
+    loop = loop_module()
+    with pytest.raises(MeasureError):
+        loop.read_alignment(tmp_path / "settling_align.txt")
+
+
+def edge_waveform(time, edges, vdd=1.8, rise=30e-12, width=5e-9):
+    # Pulses of width with linear edges, each starting at its listed time less half a rise
+    import numpy as np
+    value = np.zeros_like(time)
+    for edge in edges:
+        start = edge - rise / 2
+        value = np.maximum(value, np.clip((time - start) / rise, 0, 1) * np.clip((start + width - time) / rise, 0, 1))
+    return vdd * value
+
+
+def aligned_data(div_edges, pfd_edges):
+    import numpy as np
+    time = np.arange(0, 300e-9, 1e-12)
+    return {"time": time, "v(div)": edge_waveform(time, div_edges), "v(xpump.ref_pfd)": edge_waveform(time, pfd_edges)}
+
+
+ALIGN = {"t_release": 165.76e-9, "div_align": 173.26e-9}
+
+
+def test_alignment_lateness_known():
+    loop = loop_module()
+    data = aligned_data([135.736e-9, 154.5e-9, 173.26e-9, 192e-9], [153.76e-9, 173.76e-9, 193.7e-9])
+    late = loop.alignment_lateness(data, ALIGN, 1.8)
+    print(f"late {late * 1e12:.2f} ps")
+    assert late == pytest.approx(0.5e-9, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("div_edges, pfd_edges", [
+    # reference early by 0.5 ns, the sign swapped
+    ([173.26e-9], [172.76e-9, 193.7e-9]),
+    # reference 0.6 ns late
+    ([173.26e-9], [173.86e-9]),
+    # divider edge 10 ps away from where the run placed it
+    ([173.27e-9], [173.77e-9]),
+    # no edges after the release
+    ([135.736e-9], [153.76e-9]),
+])
+def test_alignment_lateness_fails_off_the_placement(div_edges, pfd_edges):
+    loop = loop_module()
+    with pytest.raises(RuntimeError):
+        loop.alignment_lateness(aligned_data(div_edges, pfd_edges), ALIGN, 1.8)

@@ -239,3 +239,80 @@ def test_model_deck_gives_the_pump_the_twin_values():
 def test_plusargs_keep_the_values_exact():
     arguments = logic.plusargs({"i_unit": 0.0075123456789, "source_scale": 0.99812})
     assert arguments == ["+i_unit=0.0075123457", "+source_scale=0.99812"]
+
+
+# Case groups beside and after the pulsed run
+
+CASES_TEXT = """
+  task run_cases;
+    if (chosen_group("rotation")) case_rotation();
+    if (chosen_group("trim")) begin
+      case_trim(3.75, 10.001, 1500);
+    end
+  endtask
+"""
+
+
+def group_log(case, checks, failed, twin, figure=None):
+    # A one-case testbench log with its twin line
+    lines = [twin, f"case {case}"]
+    lines += [f"FAIL {case}: check {k}" for k in range(failed)]
+    if figure:
+        lines.append(f"figure {figure} = 123")
+    lines += [f"case {case}: {checks} checks, {failed} failures", f"logic bench: {checks} checks, {failed} failures",
+              "logic bench done"]
+    return "\n".join(lines) + "\n"
+
+
+def test_testbench_groups_read_in_order():
+    assert logic.testbench_groups(CASES_TEXT) == ["rotation", "trim"]
+    with pytest.raises(logic.BenchError):
+        logic.testbench_groups("task run_cases;\nendtask\n")
+    with pytest.raises(logic.BenchError):
+        logic.testbench_groups(CASES_TEXT + '    if (chosen_group("trim")) case_trim(5.0, 12.3, 1500);\n')
+
+
+def test_the_bench_splits_the_testbench_groups():
+    print("checking the split against tb/logic_cases.sv", flush=True)
+    offered = logic.testbench_groups((ROOT / logic.CASES_FILE).read_text())
+    logic.check_groups(offered, logic.GROUPS_DESIGN, logic.GROUPS_FITTED)
+    assert sorted(logic.GROUPS_DESIGN + logic.GROUPS_FITTED) == sorted(offered)
+
+
+@pytest.mark.parametrize("design, fitted", [
+    (("rotation",), ()),
+    ((), ("trim",)),
+    (("rotation", "trim"), ("trim",)),
+    (("trim",), ("rotation", "trim")),
+    (("rotation", "bands"), ("trim",)),
+    (("rotation",), ("trim", "bands")),
+])
+def test_a_group_left_out_twice_or_unknown_fails(design, fitted):
+    with pytest.raises(logic.BenchError):
+        logic.check_groups(["rotation", "trim"], design, fitted)
+
+
+def test_runs_add_up():
+    runs = [("rotation", group_log("rotation", 12, 0, logic.TWIN_DESIGN), logic.TWIN_DESIGN),
+            ("trim", group_log("trim at 10.001", 7, 2, logic.TWIN_FITTED, "trim_3750ps_10001"), logic.TWIN_FITTED)]
+    checks, failures, cases, figures = logic.combine_runs(runs)
+    assert (checks, failures) == (19, 2)
+    assert cases == [("rotation", 12, 0), ("trim at 10.001", 7, 2)]
+    assert figures == {"trim_3750ps_10001": 123.0}
+    assert logic.combine_runs(runs[::-1])[:2] == (19, 2)
+
+
+@pytest.mark.parametrize("runs", [
+    [],
+    [("trim", group_log("trim at 10.001", 7, 0, logic.TWIN_DESIGN), logic.TWIN_FITTED)],
+    [("rotation", group_log("rotation", 12, 0, logic.TWIN_FITTED), logic.TWIN_DESIGN)],
+    [("rotation", group_log("rotation", 12, 0, logic.TWIN_DESIGN), logic.TWIN_DESIGN),
+     ("words", group_log("rotation", 5, 0, logic.TWIN_DESIGN), logic.TWIN_DESIGN)],
+    [("trim", group_log("trim a", 7, 0, logic.TWIN_FITTED, "trim_x"), logic.TWIN_FITTED),
+     ("fails", group_log("trim b", 7, 0, logic.TWIN_FITTED, "trim_x"), logic.TWIN_FITTED)],
+    [("rotation", group_log("rotation", 12, 0, logic.TWIN_DESIGN).replace("logic bench done\n", ""),
+      logic.TWIN_DESIGN)],
+])
+def test_runs_that_do_not_add_up_fail(runs):
+    with pytest.raises(logic.BenchError):
+        logic.combine_runs(runs)

@@ -26,3 +26,16 @@ The first run with the lower priority stopped the logic bench at its 20-minute t
 The CI run on a clean clone of the commit that raised those time-outs took 55 minutes: 2 for the build and the tests, 41 for the rows and 12 for the planted faults (`.ci/run` with the locked limits beside it and an empty HOME). The loop bench started 10 minutes into the rows and ran for 26 to 30 minutes. Under a full machine the ngspice runs took 1.3 to 1.7 times the CPU time that they take alone (spe 68 to 89 s a sample against about 44 s), so the sum of CPU time still sets the length, and the margin to 60 minutes is small. The next savings are in the spe bench, whose 96 samples (the row and its planted fault) are about a third of the CPU time, and in the loop bench's probes, which repeat the first 27 and 200 ns of its runs.
 
 In that run refspur took 32 to 36 minutes of wall time against its time-out of 45, and the logic bench 24 against 40, so the time-outs of every lower-priority bench were raised to 60 minutes afterwards. That change was not run through CI.
+
+## Later changes to the benches' run time
+
+The runs below were made one bench at one corner with `signoff sim signoff/pll.toml BENCH --corner tt` on the schematic, on a machine whose 8 cores were shared with other simulations, so their CPU times vary by up to a fifth from run to run. No CI run was made with these changes.
+
+| Change | Effect at tt |
+|---|---|
+| The loop bench's settling run places its own reference while its transient is paused, in place of a 200 ns probe run (see the closed-loop bench guide) | the probe's 57 s of CPU and its start-up go, about 4 % of the settling run, which is the longer of the loop's two runs |
+| The loop bench's transistor probe stays, because a run that read its own edges would have to run two more reference cycles of the whole loop, which cost about as much as the probe | none |
+| The logic bench runs the case groups rotation, words, refused and bands on the twin's design values beside its pulsed run, and trim, fails, coldstart and standby on the pulsed fit after it | 19 s of vvp beside the pulsed run and 20 s after it; the bench took 322 s of wall time, with 253 s of CPU in the pulsed run and 26 s in the model's phase step |
+| The refspur bench fits its trim gain from a short pulsed run at its own pump code and lock voltage | 261 s more CPU at tt, in series with the fractional lock run, so about as much more wall time |
+
+Together these add CPU to a sign-off run, because the refspur bench's pulsed run at each of its three corners costs more than the loop and logic benches save.

@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench (`benches/logic.py`, bench `logic` of `signoff/pll.toml`) closes the band search, lock detection, trim and standby of `pll_logic` around a per-cycle twin of the behavioural loop model, and prints `failures` and `checks` for the rows logic_bench and logic_checks. It runs at tt. Its first step is a short pulsed run of the pump and DAC on the schematic, through signoff's header and netlists, and the twin takes its pump and DAC charges from that fit (see the note Logic bench twin from the pulsed pump and DAC). The rest of the bench simulates the RTL around the model, which no process, supply or temperature changes. A trim takes 4096 cycles and a cold start over 10,000, far more than the ngspice model gives in minutes (about 30 s of CPU per microsecond), so the cases run in Icarus around `model/loop_twin.sv`. In the same run the bench checks the twin against the ngspice model on a phase step.
+The logic bench (`benches/logic.py`, bench `logic` of `signoff/pll.toml`) closes the band search, lock detection, trim and standby of `pll_logic` around a per-cycle twin of the behavioural loop model, and prints `failures` and `checks` for the rows logic_bench and logic_checks. It runs at tt. It starts with a short pulsed run of the pump and DAC on the schematic, through signoff's header and netlists, and the twin takes its pump and DAC charges from that fit (see the note Logic bench twin from the pulsed pump and DAC). The case groups whose checks do not depend on those charges run beside the pulsed run on the twin's design values (see the note Logic bench run order). The rest of the bench simulates the RTL around the model, which no process, supply or temperature changes. A trim takes 4096 cycles and a cold start over 10,000, far more than the ngspice model gives in minutes (about 30 s of CPU per microsecond), so the cases run in Icarus around `model/loop_twin.sv`. In the same run the bench checks the twin against the ngspice model on a phase step.
 
 ## The twin
 
@@ -72,7 +72,7 @@ These figures come from a development run of `signoff sim signoff/pll.toml logic
 
 In all, 30,370 checks and no failure. The trim values are also printed as figures (`trim_3750ps_10001` and so on), with the gains that the pulsed fit asks for (`fitted_3750ps_10001` and so on) and the twin's values (`twin_up_ratio_9` and so on). The bench fails if a gain that the testbench prints differs by more than 1 % from the one worked out in Python from the fit. The testbench's own fit of the twin's charges in each trim case (109.25, 162.15, 130.53 and 141.16 µA, and 28.11, 28.11, 37.48 and 46.85 fC a code) gives 248.7, 246.1, 185.7 and 148.3, within 0.1 % of the pulsed fit's gains, because the twin's pump is one straight line each way.
 
-The bench took 329 s of wall time. The pulsed run took 274 s of CPU in ngspice and comes first, because the twin and the model need its values. The cases then took 54 s of CPU in vvp and the model's phase step 43 s of CPU in ngspice, run side by side. The twin's phase step takes well under a second. The machine carried 6 to 20 runnable processes on its 8 cores at the time.
+The bench took 329 s of wall time in that run. The pulsed run took 274 s of CPU in ngspice and came first, because the twin and the model need its values; four of the eight case groups now run beside it (note Logic bench run order). The cases then took 54 s of CPU in vvp and the model's phase step 43 s of CPU in ngspice, run side by side. The twin's phase step takes well under a second. The machine carried 6 to 20 runnable processes on its 8 cores at the time.
 
 With the planted fault `pointer_held` (`tests/faults/pointer_held.patch`, the rotation pointer held in `rtl/dwa.sv`) applied to a copy of the tree, the same command printed `failures = 13306` against 0 without it, 7571 of them in the barrel shifter case and 1376 to 1493 in each trim case.
 

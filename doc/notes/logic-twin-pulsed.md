@@ -4,7 +4,7 @@ The logic bench's twin of the loop (see the note Logic bench) takes its pump and
 
 ## Twin values
 
-`benches/logic.py` fits the run with `fnpll/pulsed.py` and passes the values to the twin as plusargs of vvp, for the cases and for the twin's phase step alike. The twin prints which values it runs on, and stops without a summary when only some of them are given.
+`benches/logic.py` fits the run with `fnpll/pulsed.py` and passes the values to the twin as plusargs of vvp, for the trim, fails, coldstart and standby cases and for the twin's phase step. The rotation, words, refused and bands groups run beside the pulsed run on the design values (note Logic bench run order). The twin prints which values it runs on, and stops without a summary when only some of them are given.
 
 | Twin value | From the pulsed fit |
 |---|---|

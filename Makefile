@@ -13,9 +13,34 @@ DATAPATH_RTL := rtl/mash111.sv rtl/cancel.sv rtl/aux_sdm2.sv rtl/dwa.sv rtl/data
 LOGIC_RTL := rtl/regs.sv rtl/word_sync.sv rtl/band_search.sv rtl/lock_detect.sv rtl/standby.sv rtl/trim.sv \
              $(DATAPATH_RTL) rtl/pll_logic.sv
 
-.PHONY: all build rtl model synth test signoff check loop refspur-integer clean
+.PHONY: all setup build rtl model synth test signoff check loop refspur-integer clean
 
-all: build
+all: setup build
+
+# Install the pinned Python packages and check the tools that the build and the benches call
+# It prints nothing when everything is in place, because make and make test run it first.
+TOOLS := ngspice iverilog vvp openvaf yosys $(SIGNOFF)
+MODULES := numpy scipy control matplotlib pytest
+
+setup:
+	@command -v $(PYTHON) >/dev/null 2>&1 || { echo "setup: $(PYTHON) is missing"; exit 1; }
+	@$(PYTHON) -c "import importlib.metadata as md, sys; \
+	  have = {d.metadata['Name'].lower(): d.version for d in md.distributions()}; \
+	  pins = [line.split('==') for line in open('requirements.txt').read().split()]; \
+	  sys.exit(any(have.get(name.lower()) != version for name, version in pins))" 2>/dev/null || { \
+	  echo "setup: installing the Python packages pinned in requirements.txt"; \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt \
+	    || { echo "setup: pip could not install requirements.txt"; exit 1; }; }
+	@missing=""; \
+	for tool in $(TOOLS); do command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; done; \
+	missing="$$missing $$($(PYTHON) -c 'import importlib.util, sys; \
+	  print(" ".join("python:" + name for name in sys.argv[1:] if importlib.util.find_spec(name) is None))' $(MODULES))"; \
+	[ -d "$$PDK_ROOT/sky130A" ] || missing="$$missing \$$PDK_ROOT/sky130A"; \
+	missing=$$(echo $$missing); \
+	if [ -n "$$missing" ]; then \
+	  echo "setup: missing: $$missing"; \
+	  echo "setup: README.md, Building and checking, lists what the build and the benches need"; exit 1; \
+	fi
 
 build: rtl model
 
@@ -46,11 +71,11 @@ build/model/vco.osdi: model/vco.va
 
 # Run the typical closed loop
 # signoff sim exits non-zero while a row of the bench is unmet, open rows included.
-loop: build
+loop: setup build
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 
 # Reference spur at the integer word as well, at every corner, with each corner's log in runs/
-refspur-integer: build
+refspur-integer: setup build
 	@mkdir -p runs/refspur_integer
 	@status=0; for corner in tt ss_hot ff_cold; do \
 	  echo "make: refspur_integer at $$corner"; \
@@ -59,7 +84,20 @@ refspur-integer: build
 	  grep -E "^(refspur|row) " runs/refspur_integer/$$corner.log || status=1; \
 	done; exit $$status
 
-test: build
+# Full fractional spur sweep at one corner, with its log and summary in runs/spur_sweep/
+SPUR_CORNER ?= tt
+.PHONY: spur-sweep
+spur-sweep: setup build
+	@mkdir -p runs/spur_sweep
+	@echo "make: model_spur_sweep at $(SPUR_CORNER)"; status=0; \
+	$(SIGNOFF) sim signoff/pll.toml model_spur_sweep --corner $(SPUR_CORNER) --out runs/spur_sweep/$(SPUR_CORNER) \
+	  > runs/spur_sweep/$(SPUR_CORNER).log 2>&1 || status=1; \
+	grep -E "^model_spur_sweep " runs/spur_sweep/$(SPUR_CORNER).log || status=1; \
+	cp runs/spur_sweep/$(SPUR_CORNER)/spec/model_spur_sweep/$(SPUR_CORNER)/spur_summary.csv \
+	  runs/spur_sweep/summary_$(SPUR_CORNER).csv || status=1; \
+	exit $$status
+
+test: setup build
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole

@@ -1,4 +1,4 @@
-// Logic code sequence for the jitter bench
+// Logic code sequences for the jitter and spur benches
 `timescale 1ns/1ps
 
 module logic_codes;
@@ -16,6 +16,7 @@ module logic_codes;
   int g = 177;
   int count = 4096;
   int skip = 64;
+  int cancel = 1;
 
   logic        clk_div = 1'b0;
   logic        clk_ref = 1'b0;
@@ -23,8 +24,9 @@ module logic_codes;
   logic [4:0]  n_int;
   logic [19:0] frac;
   logic [7:0]  gain;
+  logic        cancel_en;
 
-  wire [47:0] din = {7'd0, 4'd0, gain, frac, n_int, 1'b1, rst_n, clk_ref, clk_div};
+  wire [47:0] din = {7'd0, 4'd0, gain, frac, n_int, cancel_en, rst_n, clk_ref, clk_div};
   wire [47:0] dout;
 
   pll_datapath dut (.din(din), .dout(dout));
@@ -91,7 +93,7 @@ module logic_codes;
   always @(negedge clk_ref) begin
     #0.1;
     if (anchored && cycles > skip && cycles <= skip + count)
-      $display("%0d %0d %0d %0d", cycles, p_latched, phase_next + lag, count_ones(enable));
+      $display("%0d %0d %0d %0d %08h", cycles, p_latched, phase_next + lag, count_ones(enable), enable);
     if (anchored && cycles > skip + count) begin
       $display("done");
       $finish;
@@ -103,12 +105,14 @@ module logic_codes;
     void'($value$plusargs("frac=%d", f_word));
     void'($value$plusargs("gain=%d", g));
     void'($value$plusargs("cycles=%d", count));
+    void'($value$plusargs("cancel=%d", cancel));
     n_int = 5'(n);
     frac = 20'(f_word);
     gain = 8'(g);
+    cancel_en = cancel != 0;
     t_vco = T_REF / (n + real'(f_word) / real'(ONE));
     lag = RESET_LAG * f_word;
-    $display("cycle ratio phase units");
+    $display("cycle ratio phase units enables");
     #(10 * T_REF + 7.0);
     rst_n = 1'b1;
   end

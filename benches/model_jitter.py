@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,18 +12,21 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fnpll import bench, linear, measure, noise, pulsed, tuning  # noqa: E402
+from fnpll import bench, linear, measure, noise, pulsed, sequences, tuning  # noqa: E402
 
 CAVEAT = "estimate from simulated sensitivities and device noise"
 F_REF = 50e6
 T_REF = 1 / F_REF
 WORDS = (10.02, 15.99)
+# Near-integer words, each in the band and at the pump code of a ring word whose ring and pump runs it
+# reuses, so that each needs only its own logic sequence. The quantization term rises towards the integer.
+SHARED = {10.01: 10.02, 10.001: 10.02, 10 + 2 ** -10: 10.02}
 # Bands swept: 10.02 and 15.99 lie in bands 5 and 10 at tt
 BANDS = range(2, 13)
 F_LOW = 10e3
 F_HIGH = 25e6
-# The pulsed pump and DAC runs go beside the two ring runs once the tuning sweep has given vctrl.
-PARALLEL = 3
+# The pulsed pump and DAC run queues with the ring and loop noise runs once the tuning sweep has given vctrl.
+PARALLEL = 2
 
 # Ring kicks
 # The spacing's golden-ratio fraction spreads the kicks over the cycle whatever the exact period.
@@ -48,7 +50,6 @@ F_NODE = 1e4
 F_SPECTRUM = (1e3, 1e8)
 
 # Logic, and the detector's reset and DAC window for the pump's noise
-RTL = ["mash111.sv", "cancel.sv", "aux_sdm2.sv", "dwa.sv", "datapath.sv", "pll_datapath.sv"]
 LOGIC_CYCLES = 8192
 WINDOW = 5e-9
 PFD_RESET = 300e-12
@@ -73,14 +74,14 @@ def oscillator_table(runner):
     deck = runner.fill(ROOT / "benches" / "vco.sp", replace={"foreach band": tuning.sweep_line(BANDS)})
     folder = runner.run("tuning", deck)
     table = tuning.read_table(folder / "tuning.csv", first_band=min(BANDS))
-    for word in WORDS:
+    for word in list(WORDS) + list(SHARED):
         tuning.check_sweep(table, word * F_REF)
     return table
 
 
 def operating_points(table):
     points = {}
-    for word in WORDS:
+    for word in list(WORDS) + list(SHARED):
         f_out = word * F_REF
         band, vctrl = tuning.choose_band(table, f_out)
         curve = table[band]
@@ -92,6 +93,11 @@ def operating_points(table):
             "f_curve": float(np.interp(vctrl, curve["vctrl"], curve["f_hz"])),
         }
         log(f"N.f = {word}: band {band}, vctrl {vctrl:.3f} V, KVCO {points[word]['kvco'] / 1e6:.0f} MHz/V")
+    for word, ring_word in SHARED.items():
+        if points[word]["band"] != points[ring_word]["band"] or pump_code(word) != pump_code(ring_word):
+            raise RuntimeError(f"N.f = {word} lies in band {points[word]['band']} at pump code {pump_code(word)}, "
+                               f"not with N.f = {ring_word} in band {points[ring_word]['band']}, "
+                               "so it cannot reuse that word's runs")
     return points
 
 
@@ -299,23 +305,11 @@ def pump_code(word):
 
 
 def logic_sequence(env, word, vvp, gain):
-    n_int = int(word)
-    frac = int(round((word - n_int) * 2 ** 20))
-    output = subprocess.run(["vvp", "-n", str(vvp), f"+n={n_int}", f"+frac={frac}", f"+gain={gain}",
-                             f"+cycles={LOGIC_CYCLES}"], capture_output=True, text=True)
-    (env["dir"] / f"logic_{word}.txt").write_text(output.stdout)
-    if output.returncode != 0 or "done" not in output.stdout:
-        raise RuntimeError(f"logic run at N.f = {word} failed\n{output.stdout[-2000:]}{output.stderr[-2000:]}")
-    rows = [line.split() for line in output.stdout.splitlines()
-            if re.match(r"^\d+ \d+ -?\d+ \d+$", line)]
-    if len(rows) != LOGIC_CYCLES:
-        raise RuntimeError(f"logic run at N.f = {word} gave {len(rows)} cycles, not {LOGIC_CYCLES}")
-    data = np.array(rows, dtype=float)
-    ratio, phase, units = data[:, 1], data[:, 2] / 2 ** 20, data[:, 3]
-    log(f"logic at N.f = {word}, g = {gain}/256: ratio {ratio.min():.0f} to {ratio.max():.0f} "
-        f"(mean {ratio.mean():.5f}), divider phase {phase.min():.2f} to {phase.max():.2f} periods, "
-        f"units {units.min():.0f} to {units.max():.0f}")
-    return phase, units
+    sequence = sequences.run(vvp, word, gain, LOGIC_CYCLES, record=env["dir"] / f"logic_{word}.txt")
+    log(f"logic at N.f = {word}, g = {gain}/256: ratio {sequence.ratio.min():.0f} to {sequence.ratio.max():.0f} "
+        f"(mean {sequence.ratio.mean():.5f}), divider phase {sequence.phase.min():.2f} to "
+        f"{sequence.phase.max():.2f} periods, units {sequence.units.min():.0f} to {sequence.units.max():.0f}")
+    return sequence.phase, sequence.units
 
 
 # Budget
@@ -349,7 +343,7 @@ def budget(word, point, isf, ring, loop_data, fit, result, phase, units):
     oscillator = np.abs(linear.oscillator_transfer(loop, grid)) ** 2
     sources["ring"] = (grid, noise.ring_phase_noise(grid, ring["coefficients"]) * oscillator)
     supply = np.exp(np.interp(np.log(grid), np.log(ring["frequency"]), np.log(ring["supply"])))
-    sources["bias"] = (grid, noise.supply_phase_noise(grid, supply, isf["hz_per_amp"]) * oscillator)
+    sources["mirror"] = (grid, noise.supply_phase_noise(grid, supply, isf["hz_per_amp"]) * oscillator)
 
     # Pump and DAC current, each on for its share of the cycle
     residual, dipole, timing = noise.fitted_charge_sequences(phase, units, 1 / f_out, fit.charges, fit.slope)
@@ -413,6 +407,11 @@ def budget(word, point, isf, ring, loop_data, fit, result, phase, units):
     return {"sources": sources, "contributions": contributions, "total": total, "f_out": f_out, "residual": left}
 
 
+def word_tag(word):
+    # Figure name of a word, 10.001 as n10p001
+    return "n" + f"{word:.10g}".replace(".", "p")
+
+
 def write_spectra(env, word, result):
     # Phase noise by source on one grid, for the datasheet plot
     grid = noise.log_grid(F_LOW, F_HIGH, per_decade=40)
@@ -434,9 +433,7 @@ def jitter(env, runner, arguments):
 
     # Compile the logic while the tuning sweep runs
     future_table = runner.pool.submit(oscillator_table, runner)
-    vvp = env["dir"] / "logic_codes.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "logic_codes", "-o", str(vvp), str(ROOT / "benches" / "logic_codes.sv")]
-                   + [str(ROOT / "rtl" / name) for name in RTL], check=True)
+    vvp = sequences.compile_logic(env["dir"], ROOT)
     points = operating_points(future_table.result())
 
     # Ring kicks at both words, then the loop's own noise
@@ -471,26 +468,32 @@ def jitter(env, runner, arguments):
     loop_data = analyse_loop_noise(future_loop.result(), env["temp"])
 
     # Logic at the gain that the trim reaches with the pulsed charges
-    codes, pulsed_runs = future_pulsed.result()
+    pulsed_fits, pulsed_runs = future_pulsed.result()
     fits = {}
-    sequences = {}
+    codes = {}
     for word in WORDS:
-        fit = fits[word] = codes[pump_code(word)]
+        fit = fits[word] = pulsed_fits[pump_code(word)]
         up, down = fit.ratios()
         log(f"N.f = {word}: pulsed pump code {fit.code} with out at {fit.level:.3f} V, up {fit.up * 1e3:.4f} and "
             f"down {fit.down * 1e3:.4f} fC/ps ({up:.3f} and {down:.3f} of (code + 1) x 10 uA), "
             f"DAC {fit.unit * 1e15:.3f} fC a unit, {fit.standing * 1e15:+.3f} fC at code 0, "
             f"{fit.memory * 1e15:+.4f} fC for each code of the cycle before, g = {fit.gain():.4f}")
-        sequences[word] = logic_sequence(env, word, vvp, fit.trim_code())
+        codes[word] = logic_sequence(env, word, vvp, fit.trim_code())
+    for word, ring_word in SHARED.items():
+        fits[word] = fits[ring_word]
+        loop_data[word] = loop_data[ring_word]
+        codes[word] = logic_sequence(env, word, vvp, fits[word].trim_code())
 
-    # Add up the sources at each word
-    results = {}
+    # Add up the sources at each word, the near-integer words on their ring word's runs
+    rings = {}
     for word in WORDS:
         coefficients, frequency, supply = analyse_ring_noise(noise_runs[word].result(), isf[word])
-        ring = {"coefficients": coefficients, "frequency": frequency, "supply": supply}
-        results[word] = budget(word, points[word], isf[word], ring, loop_data, fits[word],
-                               pulsed_runs[fits[word].level], *sequences[word])
-        write_spectra(env, word, results[word])
+        rings[word] = {"coefficients": coefficients, "frequency": frequency, "supply": supply}
+    results = {}
+    for word in codes:
+        ring_word = SHARED.get(word, word)
+        results[word] = budget(word, points[word], isf[ring_word], rings[ring_word], loop_data, fits[word],
+                               pulsed_runs[fits[word].level], *codes[word])
     runner.pool.shutdown()
 
     # Report
@@ -498,17 +501,23 @@ def jitter(env, runner, arguments):
         parts = ", ".join(f"{name} {value * 1e12:.2f}" for name, value in result["contributions"].items())
         log(f"N.f = {word} ({result['f_out'] / 1e6:.1f} MHz): {result['total'] * 1e12:.2f} ps rms "
             f"from {F_LOW / 1e3:.0f} kHz to {F_HIGH / 1e6:.0f} MHz ({parts} ps)")
-    worse, _ = noise.worst({word: result["total"] for word, result in results.items()})
-    log(f"jitter_ps and each source below come from N.f = {worse} ({results[worse]['f_out'] / 1e6:.1f} MHz), "
-        f"the worse word; {CAVEAT}")
+    worst, _ = noise.worst({word: result["total"] for word, result in results.items()})
+    for word in dict.fromkeys(list(WORDS) + [worst]):
+        write_spectra(env, word, results[word])
+    log(f"jitter_ps and each source below come from N.f = {worst} ({results[worst]['f_out'] / 1e6:.2f} MHz), "
+        f"the worst word; {CAVEAT}")
     log("left out: the detector and divider's own noise, the reference source's noise, the window's timing noise")
-    print(f"jitter_ps = {results[worse]['total'] * 1e12:.3f}")
-    for name, value in results[worse]["contributions"].items():
+    print(f"jitter_ps = {results[worst]['total'] * 1e12:.3f}")
+    for name, value in results[worst]["contributions"].items():
         print(f"jitter_{name}_ps = {value * 1e12:.3f}")
-    for word, result in results.items():
-        print(f"jitter_{int(round(result['f_out'] / 1e6))}mhz_ps = {result['total'] * 1e12:.3f}")
-    print(f"worse_word = {worse}")
-    for word, result in results.items():
+    for word in WORDS:
+        print(f"jitter_{int(round(results[word]['f_out'] / 1e6))}mhz_ps = {results[word]['total'] * 1e12:.3f}")
+    for word in SHARED:
+        print(f"jitter_{word_tag(word)}_ps = {results[word]['total'] * 1e12:.3f}")
+        print(f"jitter_quantization_{word_tag(word)}_ps = {results[word]['contributions']['quantization'] * 1e12:.3f}")
+    print(f"worst_word = {worst:.10g}")
+    for word in WORDS:
+        result = results[word]
         fit = fits[word]
         tag = f"n{round(word)}"
         print(f"residual_{tag}_fc = {result['residual'] * 1e15:.3f}")

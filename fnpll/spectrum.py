@@ -95,8 +95,50 @@ def spur_level_dbc(edges, f_nominal, f_low, f_high):
     between bins. Two tones closer than about ten bins are taken as one.
     """
     frequency, bins, window_power = phase_spectrum(edges, f_nominal)
-    count = len(edges)
-    power = np.abs(bins) ** 2
+    return largest_tone(frequency, bins, len(edges), window_power, f_low, f_high)
+
+
+def sequence_spectrum(phase, rate):
+    """Windowed spectrum of a uniformly sampled phase sequence (rad) at rate samples a second.
+
+    The best-fit line is removed first. Returns the offset frequencies, the
+    complex bins and the window's sum of squares, as phase_spectrum does.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or len(phase) < MINIMUM_EDGES:
+        raise MeasureError(f"{phase.size} phase samples, need at least {MINIMUM_EDGES} in one row")
+    if not np.all(np.isfinite(phase)):
+        raise MeasureError("NaN or infinite phase sample")
+    if not (np.isfinite(rate) and rate > 0):
+        raise MeasureError(f"sample rate {rate!r} is not positive")
+
+    # Remove best-fit line
+    index = np.arange(len(phase), dtype=float)
+    slope, offset = np.polyfit(index, phase, 1)
+    flat = phase - slope * index - offset
+
+    # Window and transform
+    window = _blackman_harris(len(phase))
+    bins = np.fft.rfft(flat * window)
+    return np.fft.rfftfreq(len(phase), 1.0 / rate), bins, float(np.sum(window**2))
+
+
+def sequence_spur_dbc(phase, rate, f_low, f_high):
+    """Largest tone between f_low and f_high of a uniformly sampled phase sequence, as spur_level_dbc."""
+    frequency, bins, window_power = sequence_spectrum(phase, rate)
+    return largest_tone(frequency, bins, len(phase), window_power, f_low, f_high)
+
+
+def bin_levels_dbc(bins, count, window_power):
+    """Level of each bin of a count-point transform in dBc, scaled so that a tone's main lobe sums to its level."""
+    power = np.abs(np.asarray(bins)) ** 2
+    return 10 * np.log10(np.maximum(power / (count * window_power), 1e-300))
+
+
+def largest_tone(frequency, bins, count, window_power, f_low, f_high):
+    """Largest main lobe with its peak between f_low and f_high of a count-point windowed spectrum, as a Spur."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.abs(np.asarray(bins)) ** 2
     if not f_high > f_low:
         raise MeasureError("band top must be above its bottom")
     if f_high > frequency[-1]:
@@ -119,8 +161,48 @@ def spur_level_dbc(edges, f_nominal, f_low, f_high):
         lobe = slice(k - LOBE_BINS, k + LOBE_BINS + 1)
         total = np.sum(power[lobe])
         offsets.append(np.sum(frequency[lobe] * power[lobe]) / total)
-        beta = 2 * np.sqrt(total / (count * window_power))
-        levels.append(20 * np.log10(max(beta, 1e-30) / 2))
+        levels.append(_lobe_level(total, count, window_power))
 
     worst = int(np.argmax(levels))
     return Spur(float(offsets[worst]), float(levels[worst]))
+
+
+def _lobe_level(total, count, window_power):
+    # A tone of peak phase beta gives 20 log10(beta / 2) dBc
+    beta = 2 * np.sqrt(total / (count * window_power))
+    return 20 * np.log10(max(beta, 1e-30) / 2)
+
+
+def lobe_dbc(frequency, bins, count, window_power, offset_hz):
+    """Level of the main lobe centred on the bin nearest offset_hz, summed as largest_tone sums it."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.abs(np.asarray(bins)) ** 2
+    centre = int(np.argmin(np.abs(frequency - offset_hz)))
+    if centre <= LOBE_BINS or centre + LOBE_BINS >= len(power):
+        raise MeasureError(f"{offset_hz:g} Hz lies within {LOBE_BINS} bins of DC or of the spectrum's end")
+    return float(_lobe_level(np.sum(power[centre - LOBE_BINS:centre + LOBE_BINS + 1]), count, window_power))
+
+
+# Half-width in bins of the span that gives the floor around a lobe
+FLOOR_BINS = 128
+# Lower quartile of an exponentially distributed bin power, as a share of its mean
+QUARTILE_SHARE = np.log(4 / 3)
+
+
+def floor_dbc(frequency, bins, count, window_power, offset_hz):
+    """Level that noise alone would give a main lobe at offset_hz, from the bins around it.
+
+    The lower quartile of the bin powers within FLOOR_BINS of the offset, the lobe itself left
+    out, stands for the noise; tones among them raise it little. A lobe that reads far above this
+    holds a tone, and one that reads near it is mostly noise, whose summed level falls as the
+    record grows.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.abs(np.asarray(bins)) ** 2
+    centre = int(np.argmin(np.abs(frequency - offset_hz)))
+    around = np.r_[max(centre - FLOOR_BINS, 1):max(centre - LOBE_BINS, 1),
+                   min(centre + LOBE_BINS + 1, len(power)):min(centre + FLOOR_BINS + 1, len(power))]
+    if len(around) < FLOOR_BINS:
+        raise MeasureError(f"too few bins around {offset_hz:g} Hz to read the floor")
+    mean = np.percentile(power[around], 25) / QUARTILE_SHARE
+    return float(10 * np.log10(max(mean * (2 * LOBE_BINS + 1) / (count * window_power), 1e-300)))

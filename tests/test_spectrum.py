@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from fnpll.measure import MeasureError
+from fnpll import spectrum
 from fnpll.spectrum import excess_phase, read_edges, spur_level_dbc
 
 F_VCO = 800e6
@@ -108,6 +109,89 @@ def test_band_above_nyquist_raises():
 def test_too_few_edges_raises():
     with pytest.raises(MeasureError):
         spur_level_dbc(np.arange(20) / F_VCO, F_VCO, 1e6, 10e6)
+
+
+# Uniformly sampled phase
+
+RATE = 50e6
+
+
+def phase_tones(tones, count=16384, noise=0.0, seed=1):
+    """Phase sequence at RATE holding (offset, level in dBc) tones and white noise of rms noise."""
+    n = np.arange(count)
+    phase = sum(2 * 10 ** (level / 20) * np.sin(2 * np.pi * offset * n / RATE + 0.3)
+                for offset, level in tones)
+    return phase + noise * np.random.default_rng(seed).standard_normal(count)
+
+
+@pytest.mark.parametrize("offset, level", [(150e3, -45.0), (1.2345e6, -60.0), (2.4e6, -35.0)])
+def test_sequence_single_tone(offset, level):
+    spur = spectrum.sequence_spur_dbc(phase_tones([(offset, level)]), RATE, 100e3, 2.5e6)
+    print(f"tone {level:.0f} dBc at {offset / 1e3:.0f} kHz: measured {spur.level_dbc:.3f} dBc "
+          f"at {spur.offset_hz / 1e3:.2f} kHz")
+    assert spur.level_dbc == pytest.approx(level, abs=0.2)
+    assert spur.offset_hz == pytest.approx(offset, abs=5e3)
+
+
+@pytest.mark.parametrize("levels", [(-40.0, -50.0), (-50.0, -40.0)])
+def test_sequence_worst_tone_is_picked(levels):
+    offsets = (300e3, 1.9e6)
+    spur = spectrum.sequence_spur_dbc(phase_tones(list(zip(offsets, levels))), RATE, 100e3, 2.5e6)
+    worst = int(np.argmax(levels))
+    assert spur.level_dbc == pytest.approx(levels[worst], abs=0.2)
+    assert spur.offset_hz == pytest.approx(offsets[worst], abs=5e3)
+
+
+def test_sequence_ignores_a_phase_ramp():
+    ramp = 1e-3 * np.arange(16384)
+    spur = spectrum.sequence_spur_dbc(phase_tones([(700e3, -70.0)]) + ramp, RATE, 100e3, 2.5e6)
+    assert spur.level_dbc == pytest.approx(-70.0, abs=0.3)
+
+
+@pytest.mark.parametrize("phase, rate", [
+    (np.zeros(20), RATE),
+    (np.full(1000, np.nan), RATE),
+    (np.zeros((2, 500)), RATE),
+    (np.zeros(1000), 0.0),
+])
+def test_sequence_refuses_bad_input(phase, rate):
+    with pytest.raises(MeasureError):
+        spectrum.sequence_spur_dbc(phase, rate, 100e3, 2.5e6)
+
+
+def test_sequence_band_above_nyquist_raises():
+    with pytest.raises(MeasureError):
+        spectrum.sequence_spur_dbc(phase_tones([(1e6, -40.0)]), RATE, 100e3, 30e6)
+
+
+def test_floor_of_white_noise():
+    # White noise of variance s^2 gives each bin s^2 / count, so a lobe of 11 bins 11 s^2 / count
+    count = 16384
+    phase = phase_tones([(1e6, -40.0)], count, noise=1e-3)
+    frequency, bins, window_power = spectrum.sequence_spectrum(phase, RATE)
+    floor = spectrum.floor_dbc(frequency, bins, count, window_power, 1e6)
+    expected = 10 * np.log10(11 * 1e-6 / count)
+    print(f"floor {floor:.2f} dBc, expected {expected:.2f}")
+    assert floor == pytest.approx(expected, abs=1.5)
+
+
+def test_lobe_at_an_offset():
+    count = 16384
+    frequency, bins, window_power = spectrum.sequence_spectrum(
+        phase_tones([(600e3, -45.0), (1.5e6, -60.0)], count), RATE)
+    assert spectrum.lobe_dbc(frequency, bins, count, window_power, 1.5e6) == pytest.approx(-60.0, abs=0.2)
+    assert spectrum.lobe_dbc(frequency, bins, count, window_power, 600e3) == pytest.approx(-45.0, abs=0.2)
+    with pytest.raises(MeasureError):
+        spectrum.lobe_dbc(frequency, bins, count, window_power, 5e3)
+
+
+def test_bin_levels_sum_to_the_tone():
+    count = 16384
+    frequency, bins, window_power = spectrum.sequence_spectrum(phase_tones([(1e6, -50.0)], count), RATE)
+    levels = spectrum.bin_levels_dbc(bins, count, window_power)
+    centre = int(np.argmax(levels))
+    total = 10 * np.log10(np.sum(10 ** (levels[centre - 5:centre + 6] / 10)))
+    assert total == pytest.approx(-50.0, abs=0.1)
 
 
 # Edge files

@@ -14,14 +14,16 @@ signoff sim signoff/pll.toml model_jitter --corner tt --out build/sim/model_jitt
 
 | Run | Deck | What it gives |
 |---|---|---|
-| tuning | `benches/vco.sp` (the oscillator bench's own deck) | band, vctrl and KVCO for 501 MHz (N.f = 10.02) and 799.5 MHz (N.f = 15.99) |
+| tuning | `benches/vco.sp` (the oscillator bench's own deck) | band, vctrl and KVCO for 501 MHz (N.f = 10.02), 799.5 MHz (N.f = 15.99) and the near-integer words 10.01, 10.001 and 10 + 2⁻¹⁰ |
 | isf_WORD | `benches/ring_isf.sp` with `benches/ring_cell.sp` | impulse sensitivity of node a2, frequency per ring supply current, node voltages over one cycle |
 | ring_noise_WORD | `benches/ring_noise.sp` with `benches/ring_cell.sp` | noise current into a2 at 16 frozen points of the cycle, noise current into the ring supply |
 | loop_noise | `benches/loop_noise.sp` | pump and DAC currents and their noise, filter impedance, starve current noise of the delay line |
 | pulsed | `benches/pumpdac.sp` with the short plan of `fnpll/pulsed.py` | pump and DAC charge per cycle at pump code 9 with out at the vctrl of N.f = 10.02 and at code 14 with out at the vctrl of 15.99, one transient each |
-| logic | `benches/logic_codes.sv` in Icarus | divider phase and DAC units at each comparison at the trim gain of the pulsed fit, 8192 reference cycles a word |
+| logic | `benches/logic_codes.sv` in Icarus through `fnpll/sequences.py` | divider phase and DAC units at each comparison at the trim gain of the pulsed fit, 8192 reference cycles a word |
 
-It prints `jitter_ps`, the worse of the two words, and the share of each source at that word (`jitter_ring_ps`, `jitter_bias_ps`, `jitter_pump_ps`, `jitter_resistor_ps`, `jitter_reference_ps`, `jitter_quantization_ps`), the total at each word (`jitter_501mhz_ps`, `jitter_800mhz_ps`) and `worse_word`, and with `--linearity` also `isf_linearity_pct`. For each word (tag `n10` or `n16`) it prints `residual_TAG_fc`, the rms charge that the pulsed curves leave after cancellation by an exact code, and the fit it used (`up_slope_TAG_fc_ps`, `down_slope_TAG_fc_ps`, `dac_unit_TAG_fc`, `standing_TAG_fc` and `trim_gain_TAG`). The run folder keeps `phase_noise_WORD.csv`, the single-sideband phase noise of each source at the output, from which `doc/plots.py --jitter FOLDER` draws `doc/img/phase_noise.png`.
+It prints `jitter_ps`, the worst of the words, and the share of each source at that word (`jitter_ring_ps`, `jitter_mirror_ps`, `jitter_pump_ps`, `jitter_resistor_ps`, `jitter_reference_ps`, `jitter_quantization_ps`), the total at each word (`jitter_501mhz_ps`, `jitter_800mhz_ps`, and `jitter_n10p01_ps`, `jitter_n10p001_ps` and `jitter_n10p00097656_ps` with the quantization term of each as `jitter_quantization_TAG_ps`) and `worst_word`, and with `--linearity` also `isf_linearity_pct`. For each word (tag `n10` or `n16`) it prints `residual_TAG_fc`, the rms charge that the pulsed curves leave after cancellation by an exact code, and the fit it used (`up_slope_TAG_fc_ps`, `down_slope_TAG_fc_ps`, `dac_unit_TAG_fc`, `standing_TAG_fc` and `trim_gain_TAG`). The run folder keeps `phase_noise_WORD.csv` for N.f = 10.02, 15.99 and the worst word, the single-sideband phase noise of each source at the output, from which `doc/plots.py --jitter FOLDER` draws `doc/img/phase_noise.png`.
+
+The three near-integer words lie in the band of N.f = 10.02 at the same pump code, so they reuse that word's ring, loop noise and pulsed runs with their own tuning point and logic sequence, and the bench stops if one of them falls in another band. The quantization term grows towards the integer (6.64 to 6.85 ps against 6.56 ps at 10.02 in the review's word sweep), so the worst word is one of them.
 
 ## Method
 
@@ -37,9 +39,9 @@ The mean over the cycle of h times the flicker amplitude sets the flicker upconv
 
 The factor 8 assumes that every ring node sees the sensitivity and the noise of a2 shifted by its phase offset, which holds for the pseudo-differential stages 2 to 4. Stage 1 carries the enable gating in series with its a-side pull-up and b-side pull-down and is taken to be like the others. Holding vtop leaves out the noise that the stage devices put into the ring supply.
 
-### Ring supply current
+### Ring supply mirror
 
-The same frozen run takes the short-circuit noise current into the held vtop over 1 kHz to 100 MHz and keeps the share of the bias block and of every oscillator device outside the stages (the floor mirror, the control stage and the tail). After the kicks, the kicked copy takes a 20 µA step of current into vtop, and the change of its frequency against the free copy gives the ring's frequency per supply current. The phase noise is that gain squared times the current density, over f².
+The same frozen run takes the short-circuit noise current into the held vtop over 1 kHz to 100 MHz and keeps the share of the bias block and of every oscillator device outside the stages (the floor mirror, the control stage and the tail). Nearly all of it is the ring's own supply mirror (XPtd, XNfs and XPtail in `spice/vco.sp`), mostly white noise multiplied by the mirror's ratio, so the term is named after the mirror (`mirror`). After the kicks, the kicked copy takes a 20 µA step of current into vtop, and the change of its frequency against the free copy gives the ring's frequency per supply current. The phase noise is that gain squared times the current density, over f².
 
 ### Pump, DAC and filter
 
@@ -63,6 +65,8 @@ The ring and supply phase noise go through the oscillator transfer, the pump, DA
 
 ## Results at tt
 
+A development run of `signoff sim signoff/pll.toml model_jitter --corner tt` with the three near-integer words and the short pulsed plan of 21 cycles (errors of 0, ±10, ±20, ±50, ±100, ±300 and ±1000 ps) printed jitter_ps = 12.80 at N.f = 10.01, the worst word. The other words gave 12.78 (10.001), 12.69 (10 + 2⁻¹⁰), 12.63 (10.02) and 11.42 ps (15.99). At 10.01 the ring devices gave 3.45 ps, the ring supply mirror 9.34, the pump and DAC 2.58, R1 and R3 0.60, the reference path 3.28 and the quantization residual and doublet 6.85. The quantization term was 6.82 ps at 10.001 and 6.64 ps at 10 + 2⁻¹⁰. Sensitivities, device noise and pulsed charges come from the schematic and the loop from the sampled linear model, and every figure here is an estimate from simulated sensitivities and device noise. The run took 16.2 minutes of ngspice CPU (312 s of it the pulsed run) and 11.2 minutes of wall time on two processes.
+
 A development run of `signoff sim signoff/pll.toml model_jitter --corner tt` with the pulsed charges printed jitter_ps = 12.63 (at N.f = 10.02; 11.45 at 15.99), with 3.44 ps from the ring devices, 9.31 from the ring supply current, 2.57 from the pump and DAC, 0.60 from R1 and R3, 3.28 from the reference path and 6.59 from the quantization residual and doublet (6.11 at 15.99). The pulsed curves left 0.64 fC rms after cancellation at N.f = 10.02 and 1.16 fC rms at 15.99. Sensitivities, device noise and pulsed charges come from the schematic and the loop from the sampled linear model, and all these jitter figures are estimates from simulated sensitivities and device noise. The run took 15.4 minutes of ngspice CPU (253 s of it the pulsed run) and 7.0 minutes of wall time with three processes. The CI run before the pulsed charges (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone), with nominal charges and the fixed trim gain of 177, printed 12.29 ps (10.78 at 15.99), 5.91 ps of it from quantization (4.73 at 15.99). The note Jitter budget on the pulsed pump and DAC gives the change source by source. The tables below come from a development run on the earlier filter (C2 2.5 pF, C1 120 pF) with nominal charges.
 
 From `signoff sim signoff/pll.toml model_jitter --corner tt` on the ring with the filtered current floor and the redesigned bias block. Sensitivities, device noise, pump current and filter come from the schematic, and the loop from the linear model. All jitter figures are estimates from simulated sensitivities and device noise.
@@ -84,7 +88,7 @@ From `signoff sim signoff/pll.toml model_jitter --corner tt` on the ring with th
 | Jitter, 10 kHz to 25 MHz (ps rms) | N.f = 10.02 | N.f = 15.99 | First ring, N.f = 10.02 |
 |---|---|---|---|
 | ring devices | 2.7 | 2.2 | 1.7 |
-| bias (ring supply current) | 9.1 | 7.8 | 37.5 |
+| ring supply mirror | 9.1 | 7.8 | 37.5 |
 | pump and DAC current | 2.6 | 2.2 | 3.3 |
 | R1 and R3 | 0.6 | 0.5 | 0.8 |
 | reference path | 3.1 | 3.5 | 3.6 |
@@ -97,11 +101,13 @@ The kicks of 4 fC differ from twice the 2 fC ones by 5.0 % of the largest shift 
 
 ![Phase noise by source](../img/phase_noise.png)
 
+The plot comes from the development run with the near-integer words at tt (first paragraph of this section), at N.f = 10.01, 10.02 and 15.99. Its curves are estimates from simulated sensitivities and device noise.
+
 ## Where the budget goes
 
 The architecture's budget (Architecture, section Model and noise budget) gave the ring 5 ps, the pump and resistors 3, the reference path 2, the quantization residual 4 and the doublet 4 ps. Two sources are over that:
 
-- The ring's supply current noise gives 8 to 9 ps. The bias block's share is now negligible behind the floor filter, and what remains is the noise of the floor's last device XNfs, the control stage and the tail mirror (XPtd, XPtail), which moves the ring's frequency through its frequency per supply current. On the first ring, whose floor was the bias current multiplied by 112 without a filter (finding R12), this source gave 38 ps.
+- The ring's supply mirror gives 8 to 9 ps. The bias block's share is now negligible behind the floor filter, and what remains is the noise of the floor's last device XNfs, the control stage and the tail mirror (XPtd, XPtail), which moves the ring's frequency through its frequency per supply current. On the first ring, whose floor was the bias current multiplied by 112 without a filter (finding R12), this source gave 38 ps.
 - The quantization residual and doublet give 6.6 and 6.1 ps (N.f = 10.02 and 15.99, development run with the pulsed charges). With cancellation the charge left a cycle is mostly the DAC's own step (one unit is 0.18 of a VCO period) shaped by the second-order auxiliary modulator, 26.6 and 26.8 fC rms. Straight lines of the fitted pump slope and unit give 6.29 and 4.89 ps on the same sequences, and what the pulsed curves leave after cancellation (0.64 and 1.16 fC rms) adds the rest, because it is not shaped out of the loop's band. On the earlier filter with nominal charges, the residual alone gave 7.3 and 7.5 ps and the doublet alone (the pump's charge centroid half the divider error after the comparison, the DAC's on it) 6.1 and 3.7 ps, and with the units held at 16 (cancellation off) the same sequences gave 40 and 38 ps. Those splits come from the bench's quantization step run again on its own data (model). Both parts rise with the loop bandwidth. On the first ring, with twice the gain (finding R13), they gave 18 ps. Below this, the unit would have to be smaller or the auxiliary modulator of higher order.
 
 ## Left out

@@ -5,6 +5,7 @@ The plan was reviewed before any design work by readers who had the requirements
 They worked concrete cases by hand calculation and report only faults that they could show.
 A second reading of the plan added the cases S1 to S5.
 The first loop on transistors was reviewed after it landed, with short runs on the project's own netlists, which added the findings R12 to R20.
+The logic, model and corners were reviewed after they landed, with reruns of the model benches, a fresh clone set up from the README, and cases run against the landed logic and blocks, which added the findings R21 to R33.
 Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it, with its state in this tree.
 
 .. list-table::
@@ -45,7 +46,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Wake kept Δφ but restarted the divider aligned to the reference, so the DAC cancelled an error that the divider no longer had, and relock took 1.6 to 2.1 µs.
      - serious
      - The first ratio after release carries round(Δφ kept), the remainder stays in the code, and the release is clocked by ref_pfd.
-     - Row relock (model_relock) at 125 °C. The standby sequencer presents round(Δφ) as the first ratio's offset and releases on ref_pfd, and is joined to the datapath in rtl/pll_logic.sv. Row logic_bench enters standby at the cycle of largest |Δφ| (−1.72 VCO periods) and checks the first three comparisons after wake. model_relock is not built, listed in signoff/pending.
+     - Row relock (model_relock) at 125 °C. The standby sequencer presents round(Δφ) as the first ratio's offset and releases on ref_pfd, and is joined to the datapath in rtl/pll_logic.sv. Row logic_bench enters standby at the cycle of largest magnitude of Δφ (−1.72 VCO periods) and checks the first three comparisons after wake. model_relock is not built, listed in signoff/pending.
    * - R7
      - The transistor loop of several microseconds at a 25 ps step could take 35 to 70 minutes a corner, and the benches added up to about 240 CPU minutes.
      - serious
@@ -125,7 +126,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Pulsed, the pump delivers 8 to 10 % less than its DC current, and the residual after cancellation is about 2.5 fC rms.
      - minor
      - Fit the model's pump from a pulsed bench and carry the residual into the jitter and spur budgets.
-     - model_peaking fits the pump from a pulsed deck (benches/pump_pulsed.sp). The pumpdac bench (no row reads it) measures the charge against phase error from −1 to +1 ns and against DAC code from −16 to +16 with out at 0.5, 0.9 and 1.3 V. After the pump switches were made to overlap at their edges, the chord slope holds within 5 % from 100 ps to 1 ns at every corner, and the residual after cancellation is 0.5 to 2.4 fC rms a cycle, worst at out = 0.5 V where the up slope is 3 to 5 % below the down slope, on the schematic in development runs (doc/notes/pump-pulsed-bench.md, doc/notes/pump-idle-drains.md). model_jitter and the logic bench run a short pulsed plan of the same deck at tt and take the pump slopes, the DAC unit, the standing charge and the residual from it (0.64 and 1.12 fC rms at N.f = 10.02 and 15.99 in CI at tt on the schematic, doc/notes/jitter-pulsed-charges.md). Within 20 ps of zero the chord is not yet linear, listed in signoff/pending (pump-idle-drains). The spur budget (model_spur) is not built yet.
+     - One pulsed deck (benches/pumpdac.sp at reltol 1e-4) and one fit (fnpll/pulsed.py) serve every consumer: model_jitter, the logic bench and model_peaking each run its short plan at their own corner (see R30). The pumpdac bench (no row reads it, not in CI) sweeps the charge against phase error from −1 to +1 ns, every 10 ps within ±100 ps, and against DAC code from −16 to +16, at pump codes 9 and 15 with out at 0.5, 0.9 and 1.3 V. By signoff sim at tt, ss_hot and ff_cold on the schematic, the charge lies within 1.9 fC of two straight lines through its zero-error charge at every corner, level and code, and the residual after cancellation is 0.5 to 2.3 fC rms a cycle, worst at out = 0.5 V where the up slope is 3.4 to 5.3 % below the down slope (note Pulsed pump and DAC bench, section Results). model_jitter takes the residual from its own run (0.64 and 1.12 fC rms at N.f = 10.02 and 15.99 in CI at tt on the schematic, with the short plan of that time, note Jitter budget on the pulsed pump and DAC). A step of about 1 fC within 20 ps of zero is as large as the deck's own error at reltol 1e-4 and is not settled at every corner, listed in signoff/pending (pump-idle-drains). The fractional spur bench (model_spur) runs the short plan at each corner and carries the measured curve, bend included, into the mixed per-cycle method (note Fractional spur bench).
    * - R18
      - At the crossings the window was 3.07 and 7.91 ns, so the cancellation gain needed fell outside the trim range of 0.5 to 1.0.
      - minor
@@ -141,3 +142,68 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - minor
      - Every pump leg keeps its gate on the shared bias and is steered at its drain, to psrc or nsrc when its bit is set and to dump otherwise.
      - Pump testbench of doc/notes/pump-code-step.md at tt: a code step from 0 to 15 moves the servoed gate by −3.3 mV. model_frequency_step with a word step across an integer is not built, listed in signoff/pending.
+   * - R21
+     - CI took 55 minutes on 8 cores with 17 of 27 rows built, and the runs still to land add 70 to 90 CPU-minutes; the replica-swap fault alone reran 48 static-phase-error samples, a third of CI's CPU.
+     - serious
+     - Keep a table of each bench's CPU per corner and CI's wall time, aim faults at short rows, drop repeated probe runs, run independent parts of a bench side by side, and compute long spur records by the mixed per-cycle method with one ngspice check word.
+     - The replica-swap fault now fails the own row pump_phase_offset of a short pulsed run (bench pump_offset, about 80 s of CPU a corner) instead of rerunning the spe bench. The settling run of the loop bench places its reference inside its own transient without a probe; the transistor run keeps its probe, because reading the edges inside the run would cost as much as the probe saves (doc/loop.md). The logic bench runs its pulsed fit beside the case groups that use design values. model_spur computes its records by the mixed per-cycle method and runs the ngspice check at tt only. CI_TIME_PLACEHOLDER
+   * - R22
+     - A word written during the band search was not latched, so the search compared counts for two words and could end in a band that does not reach the word, with lock declared and band-fail clear (15.5 written over 12.5 in the last trial ended in band 8 at vctrl 1.62 V).
+     - serious
+     - Latch the word when the search starts, restart the search when a new word is accepted, and raise band-fail when the settled control voltage lies outside the window.
+     - Not built yet. The logic bench's case of a word written at each trial of the search comes with the standby and cold-start work, listed in signoff/pending (model-benches).
+   * - R23
+     - While running, a legal word outside the present band's range was accepted and the loop lost lock with nothing to recover or say why (12.5 to 15.999 left vctrl at 1.75 V and the ring at 718 MHz).
+     - serious
+     - A word that leaves the band's range starts a band search from the running state, keeping the trim, and the loop relocks; the lock flag drops and comes back, and a status bit says that a search ran.
+     - Not built yet, listed in signoff/pending (model-benches). The logic bench's words from 10.02 to 15.99 and back while running come with it.
+   * - R24
+     - The cold start took about 63 µs to first lock and 214 µs to locked and trimmed around the twin, against the stretch row's 15 µs.
+     - serious
+     - Short counting windows, a binary search with the preset's settling between trials, and the trim after lock.
+     - Stretch row cold_start (model_coldstart), not built yet, listed in signoff/pending (model-benches).
+   * - R25
+     - The README's commands did not set up a fresh machine: `make test` on a fresh clone stopped at "No module named pytest", because only CI installed the Python packages, and the requirements were not pinned.
+     - minor
+     - `make setup` installs the pinned requirements when a pin is not met and checks every tool that the build and benches call, naming what is missing. `make`, `make test` and CI's script depend on it.
+     - A fresh clone with an empty HOME and a bare Python environment first on PATH, set up by `make` and `make test` alone: the pins installed, the build ran and the tests passed (385 at that commit); a second `make` printed nothing.
+   * - R26
+     - Peaking and bandwidth took pump codes 10 to 14 on the line through 9 and 15, the pump at out = 0.9 V only, no loop delay, and the filter's sweep without the ring's input on vctrl.
+     - minor
+     - Measure every pump code or show that the line holds, and include the loop's delay and the ring's input in the fit.
+     - Not built yet. It comes with the comparison of the model with the transistors, listed in signoff/pending (model_phase_step, model_frequency_step).
+   * - R27
+     - The jitter row took the worse of N.f = 10.02 and 15.99, while the quantization term is larger nearer the integer (6.85 ps at 10.01), and the term printed as the bias's (9.33 ps) is the ring's own supply mirror.
+     - minor
+     - model_jitter adds the near-integer words 10.01, 10.001 and 10 + 2^-10, each reusing the ring and pump runs of 10.02 in the same band at the same pump code, and names the term after the mirror (jitter_mirror_ps).
+     - Row jitter (model_jitter) at tt, signoff sim on the schematic, an estimate from simulated sensitivities and device noise: 12.80 ps at N.f = 10.01, the worst word (quantization 6.85 ps, mirror 9.34 ps), 12.78 ps at 10.001, 12.69 ps at 10 + 2^-10, 12.63 ps at 10.02 and 11.42 ps at 15.99.
+   * - R28
+     - The reference spur bench drove the DAC at a fixed trim gain of 177, while the trim settles at 184 to 187 at tt.
+     - minor
+     - The bench runs the short pulsed plan at its own pump code and control voltage and drives the DAC at the gain that the trim settles at for its corner.
+     - Row reference_spur (refspur), signoff sim on the schematic: −58.6 dBc at tt with g = 184, −64.1 dBc at ss_hot with g = 177, −54.3 dBc at ff_cold with g = 187 (note Reference spur bench).
+   * - R29
+     - The first ratio after wake adds round(Δφ) with no clamp, so a ratio of 5 or 21 is possible in principle.
+     - minor
+     - Clamp the presented ratio to 7 to 19 and carry the rest in the code.
+     - Not built yet. It comes with the standby and relock work, listed in signoff/pending (model-benches).
+   * - R30
+     - Two pulsed benches of the same pump disagreed at tt. The peaking bench's deck (±200 and ±400 ps, two cycles each, out held at 0.9 V, DAC at code 0) gave +5.5 fC at zero error at pump code 9 and a line of 78.5 µA up and 135.0 µA down through it, while the short plan of the pulsed pump and DAC deck gave 108.4 and 110.7 µA with −0.7 fC at zero.
+     - serious
+     - The peaking bench's deck ran at the default reltol, at which two cycles at the same error differ by up to 11 fC, and it is removed. One deck (the pulsed pump and DAC deck at reltol 1e-4) and one fit serve every consumer: model_peaking runs the short plan at codes 9 and 15 with out at 0.9 V and fits the filter from its own AC deck. The short plan steps 0, ±10, ±20, ±50, ±100, ±300 and ±1000 ps, so the curve that the budgets interpolate carries the measured charge through zero.
+     - Both decks on the peaking deck's error sequence at both tolerances, tt, schematic (scratch runs): at 1e-4 they agree within 0.1 µA at code 9 and 1.4 µA at code 15, at the default both go wrong. The pumpdac bench's dense sweep at tt, ss_hot and ff_cold on the schematic: within 1.9 fC of two straight lines from −1 to +1 ns, and the short plan's interpolated curve within 0.64 fC of it at tt (note Pulsed charge through zero error). model_peaking at tt on the schematic, signoff sim before and after: peaking_db 2.091 and 2.070, bandwidth_mhz 2.309 and 2.337. model_jitter has not been rerun on the denser plan, and model_spur on the curve is not built yet.
+   * - R31
+     - python-control is in the requirements and imported nowhere: fnpll/linear.py writes the loop's transfer functions, margins, closed-loop response and bandwidth by hand (an independent python-control check of the peaking bench's loop at tt gave the same figures).
+     - minor
+     - Build the continuous loop, its margins and responses on python-control and keep by hand only the sampled charge-pump model that it lacks.
+     - Not built yet. It comes with the comparison of the model with the transistors.
+   * - R32
+     - The loop settles slowly at N = 10 at ss_hot: after a word step of 10.39 to 10.37 the last microsecond reads 89.9 ppm while the windows ending 0.1 and 0.2 µs earlier read 105.0 and 103.6 ppm.
+     - serious
+     - Repair the settling at N = 10 in the loop itself, and have the loop bench print the windows ending 0.2 and 0.1 µs before its end beside its figure.
+     - Not built yet. It comes with the standby and relock work, listed in signoff/pending (settling-ratio-ends).
+   * - R33
+     - The delay line's bench and the loop noise deck tied the bias enable, wen and the sixteen unit enables to one tie cell, which landed at 0.836 V at ff, 1.71 V, 125 °C and left the bias off, so the bench printed no delay.
+     - minor
+     - The bias enable and wen each have their own tie cell in the delay line's bench, the loop noise deck and the loop's decks, and the tie outputs start at their logic levels.
+     - refdelay bench by signoff sim on the schematic: window 5.01 ns at tt, and 4.41, 5.59, 4.83 and 5.58 ns at the four crossings (ff at 1.71 V and 125 °C, ss at 1.71 V and −40 °C, ss_hot with res and cap low, ff_cold with res and cap high); the crossings row of signoff/pending is corrected (note Bench enable ties). The pulsed pump and DAC deck, the spe deck and the DAC unit deck still share the bias enable with the pump enable, with no unit-enable load on that net, listed in signoff/pending (bench-enable-ties).

@@ -36,9 +36,12 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 | Outputs unknown after reset | 0 | 0 | | | reset bench | Icarus |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench | RTL in Icarus around the loop's per-cycle twin (model), its pump and DAC fitted from a pulsed run at tt (schematic), checked against the ngspice model's phase step |
 | Checks made by the logic bench | ≥ 1000 | 30370 | | | logic bench | as above |
-| Fractional spur, relock, model against transistors, flow rows | see `signoff/pending` | not built | | | | |
+| Fractional spur with cancellation on, worst of 11 words at N = 10, 13 and 15 | ≤ −35 dBc | −44.1 | −45.7 | −43.4 | model_spur bench, `signoff sim` at each corner, not yet in a CI run | model: mixed per-cycle method with the pump, DAC, unit mismatch (seed 1), filter and oscillator fitted from the schematic at the corner; at tt within 1.1 dB of the ngspice model at N.f = 13 + 1/32 |
+| Fractional spur with cancellation off (recorded) | | −36.7 | −38.7 | −36.6 | as above | as above |
+| Worst spur with cancellation off less on (stretch) | ≥ 10 dB | 7.4 | 7.1 | 6.8 | as above | as above; missed, see the note Fractional spur bench |
+| Relock, model against transistors, flow rows | see `signoff/pending` | not built | | | | |
 
-Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that gave the lower-priority benches their time-outs, with the locked limits beside it and an empty HOME, 55 minutes of wall time on 8 cores, 41 for the rows and 12 for the three planted faults), except the reference spur at the integer word, which comes from the CI run of the commit that shared one ngspice runner among the command benches, when the refspur bench still ran that word with its 8-cycle record (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line and the pulsed pump and DAC have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`) that no row uses, so CI does not run them; their figures are in their notes. The jitter budget and the logic bench's twin take the pump and DAC charges from a short pulsed run of their own at tt.
+Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that gave the lower-priority benches their time-outs, with the locked limits beside it and an empty HOME, 55 minutes of wall time on 8 cores, 41 for the rows and 12 for the three planted faults), except the reference spur at the integer word, which comes from the CI run of the commit that shared one ngspice runner among the command benches, when the refspur bench still ran that word with its 8-cycle record (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line and the pulsed pump and DAC have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`) that no row uses, so CI does not run them; their figures are in their notes. The jitter budget and the logic bench's twin take the pump and DAC charges from a short pulsed run of their own at tt, and the peaking bench takes the pump's slopes from the same short run at each corner.
 
 A figure marked *schematic* comes from the transistor netlists with junction areas and estimated wire loads, and a figure marked *model* from the sampled linear loop or the behavioural loop with parameters fitted from schematic runs at the same corner. The jitter figure is an estimate from simulated sensitivities and device noise (ngspice has no periodic noise analysis). No block has been laid out yet, so no figure comes from an extracted layout. The power row covers every analog block and the kit buffers that carry the logic's outputs to them; the synthesised logic is not counted until the flow gives its routed power.
 
@@ -50,21 +53,26 @@ The open rows and every part that is not built yet are listed in `signoff/pendin
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
+![Fractional spur at tt](doc/img/spur.png)
+
 ## Building and checking
 
-You need ngspice with XSPICE and its Icarus shim, Icarus Verilog, OpenVAF, Yosys and the SKY130 PDK under `$PDK_ROOT`. The Python packages are in `requirements.txt`. The project also needs `signoff`, the sign-off tool installed on the design machines. It judges every row of the specification from the project's own benches, and only its verdict SIGNOFF PASS means the design is signed off.
+You need ngspice with XSPICE and its Icarus shim, Icarus Verilog, OpenVAF, Yosys, Python 3.11 or later with pip, and the SKY130 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off tool installed on the design machines. It judges every row of the specification from the project's own benches, and only its verdict SIGNOFF PASS means the design is signed off.
+
+The Python packages are pinned in `requirements.txt`. `make` and `make test` first run `make setup`, which installs them with pip into the `python3` on your `PATH` (a virtual environment, if one is active) when they are missing or at another version, and stops with the names of any tools, Python modules or PDK that it cannot find. When everything is in place it prints nothing.
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the datapath and the whole logic for co-simulation and the oscillator model, in a few seconds |
+| `make` | sets up (as `make setup`), then compiles the datapath and the whole logic for co-simulation and the oscillator model, in a few seconds |
+| `make setup` | installs the pinned Python packages where they are missing and checks ngspice, iverilog, vvp, openvaf, yosys, signoff, the Python modules and the PDK |
 | `make synth` | synthesises the whole logic with Yosys as a check (generic cells, no flow yet) |
-| `make test` | runs the tests (`python3 -m pytest`), about two minutes on one core |
+| `make test` | sets up and builds, then runs the tests (`python3 -m pytest`), about two minutes on one core |
 | `make loop` | runs the closed-loop bench at the typical corner through `signoff sim`, about 20 minutes of wall time on two cores; it exits non-zero while a row of that bench is open (the model's agreement with the transistors is not built yet) |
 | `make refspur-integer` | runs the reference spur bench at the integer word too, at every corner, with each corner's log in `runs/refspur_integer/` (about 8 minutes of wall time a corner) |
 | `make check` | runs the tests and then `signoff run` on every configuration in `signoff/`, with half again as many jobs as cores |
 | `signoff sim signoff/pll.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-CI runs `.ci/run`, which installs the packages, builds from source, runs `make check` and prints `signoff/pending`.
+CI runs `.ci/run`, which installs make, runs `make setup`, builds from source, runs `make check` and prints `signoff/pending`.
 
 ## Documents
 

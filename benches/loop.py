@@ -36,20 +36,12 @@ START_ATTEMPTS = 3
 SEEDED_NETS = re.compile(r"v\((p\d|code\d|en\d+|ref_in|ref_drv|clear|rstb|on|off|bias_en|vctrl|div|ib_vco|ib_buf)\)$")
 
 # Settling run
-# The run places its own reference: two cycles from SETTLE_DELAY_REF give the delay, and the first
-# comparison is at the first divider edge after SETTLE_ALIGN_AFTER, when the logic's pipeline has filled.
 SETTLE_ALIGN_AFTER = 140e-9
-SETTLE_DELAY_REF = 80e-9
+SETTLE_PROBE_REF = 100e-9
+SETTLE_PROBE_STOP = 200e-9
 SETTLE_STEP_CYCLES = 55
 SETTLE_AFTER_STEP = 1.9e-6
 SETTLE_MAX_STEP = 1e-9
-SETTLE_LAST_START = SETTLE_ALIGN_AFTER + 2 * T_REF
-ALIGN_FIELDS = ("delay", "div_last", "latched", "presented", "t_vco", "div_align", "t_start", "t_release", "t_step",
-                "t_end", "pauses")
-# The divider edge must come where the run placed it, and the reference's lateness at the first
-# comparison stays within the delay line's spread from one edge to the next
-ALIGN_EDGE_TOLERANCE = 5e-12
-ALIGN_LATE_TOLERANCE = 50e-12
 
 # Transistor run
 TRANSISTOR_PROBE_REF = 2e-9
@@ -104,13 +96,11 @@ def transistor_deck(env, band, vctrl, t_ref0, t_release, t_stop):
     return bench.fill_deck(env, ROOT / "benches" / "loop_transistor.sp", values)
 
 
-def settling_deck(env, band, vctrl, curve, t_stop, op_only=False):
-    # The run moves the reference, the release and the word step itself, from the times given here
-    values = {"band": band, "vctrl0": f"{vctrl:.4f}", "t_ref0": repr(SETTLE_DELAY_REF), "t_release": "1",
+def settling_deck(env, band, vctrl, curve, t_ref0, t_release, t_step, t_stop, op_only=False):
+    values = {"band": band, "vctrl0": f"{vctrl:.4f}", "t_ref0": repr(t_ref0), "t_release": repr(t_release),
               "t_stop": repr(t_stop), "max_step": repr(MAX_STEP), "settle_max_step": repr(SETTLE_MAX_STEP),
-              "op_only": int(op_only), "align_after": repr(SETTLE_ALIGN_AFTER), "ref_late": repr(REF_LATE),
-              "step_cycles": SETTLE_STEP_CYCLES, "after_step": repr(SETTLE_AFTER_STEP)}
-    values.update(logic_values(WORD_START, WORD_STEP, 1.0))
+              "op_only": int(op_only)}
+    values.update(logic_values(WORD_START, WORD_STEP, t_step))
 
     # Oscillator from the band's measured curve
     controls = " ".join(f"{value:.4f}" for value in curve["vctrl"])
@@ -120,13 +110,13 @@ def settling_deck(env, band, vctrl, curve, t_stop, op_only=False):
     return bench.fill_deck(env, ROOT / "benches" / "loop_settling.sp", values, {"ring_model": ring})
 
 
-def run_deck(runner, name, text, output=None, early_check=None, scan=bench.scan_errors):
+def run_deck(runner, name, text, output=None, early_check=None):
     # Run a filled deck and keep its waveforms under the run's own name; return its CPU time
     # With bypass the operating point is sometimes false, so a false start is run again.
     before = runner.cpu.get(name, 0.0)
     for attempt in range(1, START_ATTEMPTS + 1):
         try:
-            runner.run(name, text, scan=scan, early_check=early_check)
+            runner.run(name, text, early_check=early_check)
             break
         except bench.FalseStart as error:
             log(f"{error}; attempt {attempt} of {START_ATTEMPTS}")
@@ -180,44 +170,6 @@ def check_start(data, word, vdd, node, vctrl):
         raise RuntimeError(f"false operating point: {', '.join(wrong)}")
 
 
-def read_alignment(path):
-    """The times that the settling run chose for itself, from its two-line record."""
-    lines = [line.split() for line in measure.read_whole_text(path).splitlines() if line.strip()]
-    if len(lines) != 2 or tuple(lines[0]) != ALIGN_FIELDS or len(lines[1]) != len(ALIGN_FIELDS):
-        raise measure.MeasureError(f"{path}: expected the fields {' '.join(ALIGN_FIELDS)} and one row of values")
-    try:
-        values = dict(zip(ALIGN_FIELDS, (float(field) for field in lines[1])))
-    except ValueError:
-        raise measure.MeasureError(f"{path}: non-numeric field") from None
-    if not all(np.isfinite(value) for value in values.values()):
-        raise measure.MeasureError(f"{path}: a field is not a number")
-    order = ("div_last", "t_start", "t_release", "div_align", "t_step", "t_end")
-    if any(values[a] >= values[b] for a, b in zip(order, order[1:])):
-        raise measure.MeasureError(f"{path}: the times are out of order")
-    if values["pauses"] != round(values["pauses"]) or values["pauses"] < 3:
-        raise measure.MeasureError(f"{path}: {values['pauses']} pauses, not a whole number of 3 or more")
-    return values
-
-
-def alignment_lateness(data, align, vdd):
-    """Reference lateness at the first comparison, once the divider edge is found where the run placed it."""
-    div_edges = edges_of(data, "v(div)", vdd)
-    pfd_edges = edges_of(data, "v(xpump.ref_pfd)", vdd)
-    div_edges = div_edges[div_edges > align["t_release"]]
-    pfd_edges = pfd_edges[pfd_edges > align["t_release"]]
-    if len(div_edges) == 0 or len(pfd_edges) == 0:
-        raise RuntimeError("the settling run shows no divider or ref_pfd edge after the release")
-    miss = div_edges[0] - align["div_align"]
-    if abs(miss) > ALIGN_EDGE_TOLERANCE:
-        raise RuntimeError(f"the divider edge came at {div_edges[0] * 1e9:.4f} ns, {miss * 1e12:+.1f} ps from where "
-                           f"the run placed the reference for it")
-    late = float(pfd_edges[0] - div_edges[0])
-    if abs(late - REF_LATE) > ALIGN_LATE_TOLERANCE:
-        raise RuntimeError(f"the first comparison has the reference {late * 1e12:.0f} ps late, not "
-                           f"{REF_LATE * 1e12:.0f} ps")
-    return late
-
-
 def gate_drift(data, name, t_end):
     # Spread of a bias node over the window before t_end
     times = data["time"]
@@ -236,10 +188,6 @@ def transistor_run(runner, table):
     log(f"transistor run: band {band}, vctrl {vctrl:.3f} V for {WORD_TRANSISTOR * F_REF / 1e6:.1f} MHz")
 
     # Find the divider edges and the reference path delay with the detector held clear
-    # This stays a run of its own. The main run's reference leaves its source at about 1.7 ns, before
-    # the ring has run a cycle. A run that read the edges itself could compare no earlier than the
-    # fourth divider edge, unless it predicted the ring's period over its start-up, and its two
-    # extra reference cycles would cost about as much CPU as the probe.
     probe = transistor_deck(env, band, vctrl, TRANSISTOR_PROBE_REF, 1.0, TRANSISTOR_PROBE_STOP)
     cpu = run_deck(runner, "transistor_probe", probe, "transistor.txt")
     data = measure.read_wrdata(env["dir"] / "transistor_probe.txt")
@@ -321,38 +269,42 @@ def settling_run(runner, table):
     # Seed the operating point from a run without bypass
     # With bypass, gmin stepping has stopped on a point with every kit buffer at mid-rail.
     (env["dir"] / "settling_nodeset.sp").write_text("* no seed yet\n")
-    t_stop = SETTLE_LAST_START + (SETTLE_STEP_CYCLES + 0.5) * T_REF + SETTLE_AFTER_STEP
-    seed = settling_deck(env, band, vctrl, curve, t_stop, op_only=True)
+    seed = settling_deck(env, band, vctrl, curve, SETTLE_PROBE_REF, 1.0, 1.0, SETTLE_PROBE_STOP, op_only=True)
     cpu = run_deck(runner, "settling_op", seed, "settling_op.txt")
     point = first_point(env, "settling_op.txt")
     check_start(point, WORD_START, vdd, "v(vctrl)", vctrl)
     count = write_nodesets(env, point, "settling_nodeset.sp")
     log(f"settling run: {count} nodesets from the operating point without bypass")
 
-    # Run with the detector held clear until the run has placed its reference from its own edges,
-    # then release it while both inputs are low, the next ref_pfd edge 0.5 ns late
+    # Find a divider edge after the logic's start-up and the reference path delay, detector held clear
+    probe = settling_deck(env, band, vctrl, curve, SETTLE_PROBE_REF, 1.0, 1.0, SETTLE_PROBE_STOP)
     start = lambda point: check_start(point, WORD_START, vdd, "v(vctrl)", vctrl)  # noqa: E731
-    # The run pauses once for each divider edge that it follows, and records how often
-    paused = lambda text: loopcheck.scan_paused_log(  # noqa: E731
-        text, int(read_alignment(env["dir"] / "settling_align.txt")["pauses"]))
-    cpu += run_deck(runner, "settling", settling_deck(env, band, vctrl, curve, t_stop), "settling.txt", start,
-                    scan=paused)
-    align = read_alignment(env["dir"] / "settling_align.txt")
-    log(f"settling run: reference to ref_pfd {align['delay'] * 1e9:.3f} ns at its second edge; divider edge at "
-        f"{align['div_last'] * 1e9:.3f} ns, ratios {align['latched']:.0f} and {align['presented']:.0f} after it, "
-        f"aligned to the divider edge at {align['div_align'] * 1e9:.3f} ns")
-    log(f"settling run: reference from {align['t_start'] * 1e9:.3f} ns, release at {align['t_release'] * 1e9:.3f} ns, "
-        f"word step at {align['t_step'] * 1e6:.3f} us, end at {align['t_end'] * 1e6:.3f} us")
-
-    # Check the start and the placement
-    data = measure.read_wrdata(env["dir"] / "settling.txt")
+    cpu += run_deck(runner, "settling_probe", probe, "settling.txt", start)
+    data = measure.read_wrdata(env["dir"] / "settling_probe.txt")
     check_start(data, WORD_START, vdd, "v(vctrl)", vctrl)
-    late = alignment_lateness(data, align, vdd)
-    log(f"settling run: first comparison with the reference {late * 1e12:.1f} ps late")
+    div_edges = edges_of(data, "v(div)", vdd)
+    later = div_edges[div_edges > SETTLE_ALIGN_AFTER]
+    pfd_edges = edges_of(data, "v(xpump.ref_pfd)", vdd)
+    pfd_edges = pfd_edges[pfd_edges > SETTLE_PROBE_REF + T_REF]
+    if len(later) < 1 or len(pfd_edges) < 1:
+        raise RuntimeError("the settling probe shows no divider edge to align to or no ref_pfd edge")
+    delay = float(pfd_edges[0] - SETTLE_PROBE_REF - T_REF)
+    log(f"settling probe: reference to ref_pfd {delay * 1e9:.3f} ns")
+
+    # The detector is released while both inputs are low; the next ref_pfd edge comes 0.5 ns late
+    t_ref0 = float(later[0] + REF_LATE - delay - T_REF)
+    t_release = t_ref0 + delay + 0.5 * T_REF + 2e-9
+    t_step = t_ref0 + (SETTLE_STEP_CYCLES + 0.5) * T_REF
+    t_stop = t_step + SETTLE_AFTER_STEP
+    log(f"aligned to the divider edge at {later[0] * 1e9:.3f} ns, word step at {t_step * 1e6:.3f} us")
+    cpu += run_deck(runner, "settling", settling_deck(env, band, vctrl, curve, t_ref0, t_release, t_step, t_stop),
+                    "settling.txt", start)
 
     # Mean frequency over the last microsecond from the divided-by-16 oscillator
+    data = measure.read_wrdata(env["dir"] / "settling.txt")
+    check_start(data, WORD_START, vdd, "v(vctrl)", vctrl)
     edges = edges_of(data, "v(vco16)", vdd)
-    error = measure.fitted_frequency_error_ppm(edges, WORD_STEP * F_REF, align["t_end"] - 1e-6, align["t_end"],
+    error = measure.fitted_frequency_error_ppm(edges, WORD_STEP * F_REF, t_stop - 1e-6, t_stop,
                                                cycles_per_edge=16)
     return {"lock_ppm": error, "cpu": cpu}
 

@@ -82,34 +82,31 @@ Rrst rst_src rst_a 1k
 Vcancel cancel_a 0 {vdd}
 
 * word before and after t_step, and the trim gain
-* One source switches every bit of the word, so that a run that places its own reference can
-* move the step with one alter.
-Vword_step word_step 0 pwl(0 0 {t_step} 0 {t_step + 100p} 1)
-Bdin4 din_a4 0 V = {vdd * bit(n_before, 0)} + {vdd * (bit(n_after, 0) - bit(n_before, 0))} * v(word_step)
-Bdin5 din_a5 0 V = {vdd * bit(n_before, 1)} + {vdd * (bit(n_after, 1) - bit(n_before, 1))} * v(word_step)
-Bdin6 din_a6 0 V = {vdd * bit(n_before, 2)} + {vdd * (bit(n_after, 2) - bit(n_before, 2))} * v(word_step)
-Bdin7 din_a7 0 V = {vdd * bit(n_before, 3)} + {vdd * (bit(n_after, 3) - bit(n_before, 3))} * v(word_step)
-Bdin8 din_a8 0 V = {vdd * bit(n_before, 4)} + {vdd * (bit(n_after, 4) - bit(n_before, 4))} * v(word_step)
-Bdin9 din_a9 0 V = {vdd * bit(frac_before, 0)} + {vdd * (bit(frac_after, 0) - bit(frac_before, 0))} * v(word_step)
-Bdin10 din_a10 0 V = {vdd * bit(frac_before, 1)} + {vdd * (bit(frac_after, 1) - bit(frac_before, 1))} * v(word_step)
-Bdin11 din_a11 0 V = {vdd * bit(frac_before, 2)} + {vdd * (bit(frac_after, 2) - bit(frac_before, 2))} * v(word_step)
-Bdin12 din_a12 0 V = {vdd * bit(frac_before, 3)} + {vdd * (bit(frac_after, 3) - bit(frac_before, 3))} * v(word_step)
-Bdin13 din_a13 0 V = {vdd * bit(frac_before, 4)} + {vdd * (bit(frac_after, 4) - bit(frac_before, 4))} * v(word_step)
-Bdin14 din_a14 0 V = {vdd * bit(frac_before, 5)} + {vdd * (bit(frac_after, 5) - bit(frac_before, 5))} * v(word_step)
-Bdin15 din_a15 0 V = {vdd * bit(frac_before, 6)} + {vdd * (bit(frac_after, 6) - bit(frac_before, 6))} * v(word_step)
-Bdin16 din_a16 0 V = {vdd * bit(frac_before, 7)} + {vdd * (bit(frac_after, 7) - bit(frac_before, 7))} * v(word_step)
-Bdin17 din_a17 0 V = {vdd * bit(frac_before, 8)} + {vdd * (bit(frac_after, 8) - bit(frac_before, 8))} * v(word_step)
-Bdin18 din_a18 0 V = {vdd * bit(frac_before, 9)} + {vdd * (bit(frac_after, 9) - bit(frac_before, 9))} * v(word_step)
-Bdin19 din_a19 0 V = {vdd * bit(frac_before, 10)} + {vdd * (bit(frac_after, 10) - bit(frac_before, 10))} * v(word_step)
-Bdin20 din_a20 0 V = {vdd * bit(frac_before, 11)} + {vdd * (bit(frac_after, 11) - bit(frac_before, 11))} * v(word_step)
-Bdin21 din_a21 0 V = {vdd * bit(frac_before, 12)} + {vdd * (bit(frac_after, 12) - bit(frac_before, 12))} * v(word_step)
-Bdin22 din_a22 0 V = {vdd * bit(frac_before, 13)} + {vdd * (bit(frac_after, 13) - bit(frac_before, 13))} * v(word_step)
-Bdin23 din_a23 0 V = {vdd * bit(frac_before, 14)} + {vdd * (bit(frac_after, 14) - bit(frac_before, 14))} * v(word_step)
-Bdin24 din_a24 0 V = {vdd * bit(frac_before, 15)} + {vdd * (bit(frac_after, 15) - bit(frac_before, 15))} * v(word_step)
-Bdin25 din_a25 0 V = {vdd * bit(frac_before, 16)} + {vdd * (bit(frac_after, 16) - bit(frac_before, 16))} * v(word_step)
-Bdin26 din_a26 0 V = {vdd * bit(frac_before, 17)} + {vdd * (bit(frac_after, 17) - bit(frac_before, 17))} * v(word_step)
-Bdin27 din_a27 0 V = {vdd * bit(frac_before, 18)} + {vdd * (bit(frac_after, 18) - bit(frac_before, 18))} * v(word_step)
-Bdin28 din_a28 0 V = {vdd * bit(frac_before, 19)} + {vdd * (bit(frac_after, 19) - bit(frac_before, 19))} * v(word_step)
+Vdin4 din_a4 0 pwl(0 {vdd * bit(n_before, 0)} {t_step} {vdd * bit(n_before, 0)} {t_step + 100p} {vdd * bit(n_after, 0)})
+Vdin5 din_a5 0 pwl(0 {vdd * bit(n_before, 1)} {t_step} {vdd * bit(n_before, 1)} {t_step + 100p} {vdd * bit(n_after, 1)})
+Vdin6 din_a6 0 pwl(0 {vdd * bit(n_before, 2)} {t_step} {vdd * bit(n_before, 2)} {t_step + 100p} {vdd * bit(n_after, 2)})
+Vdin7 din_a7 0 pwl(0 {vdd * bit(n_before, 3)} {t_step} {vdd * bit(n_before, 3)} {t_step + 100p} {vdd * bit(n_after, 3)})
+Vdin8 din_a8 0 pwl(0 {vdd * bit(n_before, 4)} {t_step} {vdd * bit(n_before, 4)} {t_step + 100p} {vdd * bit(n_after, 4)})
+Vdin9 din_a9 0 pwl(0 {vdd * bit(frac_before, 0)} {t_step} {vdd * bit(frac_before, 0)} {t_step + 100p} {vdd * bit(frac_after, 0)})
+Vdin10 din_a10 0 pwl(0 {vdd * bit(frac_before, 1)} {t_step} {vdd * bit(frac_before, 1)} {t_step + 100p} {vdd * bit(frac_after, 1)})
+Vdin11 din_a11 0 pwl(0 {vdd * bit(frac_before, 2)} {t_step} {vdd * bit(frac_before, 2)} {t_step + 100p} {vdd * bit(frac_after, 2)})
+Vdin12 din_a12 0 pwl(0 {vdd * bit(frac_before, 3)} {t_step} {vdd * bit(frac_before, 3)} {t_step + 100p} {vdd * bit(frac_after, 3)})
+Vdin13 din_a13 0 pwl(0 {vdd * bit(frac_before, 4)} {t_step} {vdd * bit(frac_before, 4)} {t_step + 100p} {vdd * bit(frac_after, 4)})
+Vdin14 din_a14 0 pwl(0 {vdd * bit(frac_before, 5)} {t_step} {vdd * bit(frac_before, 5)} {t_step + 100p} {vdd * bit(frac_after, 5)})
+Vdin15 din_a15 0 pwl(0 {vdd * bit(frac_before, 6)} {t_step} {vdd * bit(frac_before, 6)} {t_step + 100p} {vdd * bit(frac_after, 6)})
+Vdin16 din_a16 0 pwl(0 {vdd * bit(frac_before, 7)} {t_step} {vdd * bit(frac_before, 7)} {t_step + 100p} {vdd * bit(frac_after, 7)})
+Vdin17 din_a17 0 pwl(0 {vdd * bit(frac_before, 8)} {t_step} {vdd * bit(frac_before, 8)} {t_step + 100p} {vdd * bit(frac_after, 8)})
+Vdin18 din_a18 0 pwl(0 {vdd * bit(frac_before, 9)} {t_step} {vdd * bit(frac_before, 9)} {t_step + 100p} {vdd * bit(frac_after, 9)})
+Vdin19 din_a19 0 pwl(0 {vdd * bit(frac_before, 10)} {t_step} {vdd * bit(frac_before, 10)} {t_step + 100p} {vdd * bit(frac_after, 10)})
+Vdin20 din_a20 0 pwl(0 {vdd * bit(frac_before, 11)} {t_step} {vdd * bit(frac_before, 11)} {t_step + 100p} {vdd * bit(frac_after, 11)})
+Vdin21 din_a21 0 pwl(0 {vdd * bit(frac_before, 12)} {t_step} {vdd * bit(frac_before, 12)} {t_step + 100p} {vdd * bit(frac_after, 12)})
+Vdin22 din_a22 0 pwl(0 {vdd * bit(frac_before, 13)} {t_step} {vdd * bit(frac_before, 13)} {t_step + 100p} {vdd * bit(frac_after, 13)})
+Vdin23 din_a23 0 pwl(0 {vdd * bit(frac_before, 14)} {t_step} {vdd * bit(frac_before, 14)} {t_step + 100p} {vdd * bit(frac_after, 14)})
+Vdin24 din_a24 0 pwl(0 {vdd * bit(frac_before, 15)} {t_step} {vdd * bit(frac_before, 15)} {t_step + 100p} {vdd * bit(frac_after, 15)})
+Vdin25 din_a25 0 pwl(0 {vdd * bit(frac_before, 16)} {t_step} {vdd * bit(frac_before, 16)} {t_step + 100p} {vdd * bit(frac_after, 16)})
+Vdin26 din_a26 0 pwl(0 {vdd * bit(frac_before, 17)} {t_step} {vdd * bit(frac_before, 17)} {t_step + 100p} {vdd * bit(frac_after, 17)})
+Vdin27 din_a27 0 pwl(0 {vdd * bit(frac_before, 18)} {t_step} {vdd * bit(frac_before, 18)} {t_step + 100p} {vdd * bit(frac_after, 18)})
+Vdin28 din_a28 0 pwl(0 {vdd * bit(frac_before, 19)} {t_step} {vdd * bit(frac_before, 19)} {t_step + 100p} {vdd * bit(frac_after, 19)})
 Vdin29 din_a29 0 {vdd * bit(gain, 0)}
 Vdin30 din_a30 0 {vdd * bit(gain, 1)}
 Vdin31 din_a31 0 {vdd * bit(gain, 2)}

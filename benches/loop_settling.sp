@@ -18,7 +18,7 @@
 * run parameters
 .param band = 13
 .param vctrl0 = 0.80
-.param t_ref0 = 80n
+.param t_ref0 = 100n
 .param t_release = 1
 .param t_stop = 200n
 .param n_before = 15
@@ -31,21 +31,10 @@
 .param max_step = 25p
 .param settle_max_step = 1n
 .param op_only = 0
-.param align_after = 140n
-.param ref_late = 0.5n
-.param step_cycles = 55
-.param after_step = 1.9u
 .csparam t_stop = {t_stop}
 .csparam max_step = {max_step}
 .csparam settle_max_step = {settle_max_step}
 .csparam op_only = {op_only}
-.csparam vsup = {vdd}
-.csparam period = 20n
-.csparam ref_probe = {t_ref0}
-.csparam align_after = {align_after}
-.csparam ref_late = {ref_late}
-.csparam step_cycles = {step_cycles}
-.csparam after_step = {after_step}
 
 * operating point seed from a run without bypass
 .include settling_nodeset.sp
@@ -166,88 +155,7 @@ if $&op_only
   tran 1p 2p
   wrdata settling_op.txt all
 else
-  let half = vsup/2
-
-  * Run two reference cycles from t_ref0 with the detector clear, read the delay to the second
-  * ref_pfd edge, and hold the reference low
-  let t_pause = ref_probe + 1.5*period + 0.5n
-  stop when time > $&t_pause
   tran $&max_step $&t_stop 0 $&settle_max_step
-  meas tran pfd2 when v(xpump.ref_pfd)=$&half rise=2
-  let delay = pfd2 - ref_probe - period
-  alter @vref[pulse] = [ 0 $&vsup 1 100p 100p 9.9n $&period ]
-  let pauses = 1
-
-  * Follow the divider from its last edge until the edge after next is the first past align_after
-  * The divider latched its ratio at its last edge and takes the presented one at its next, and the
-  * oscillator runs at a steady rate with the detector clear, so both edges are known to the
-  * picosecond 2 ns after the last one, once the logic presents its next ratio.
-  meas tran div_seen when v(div)=$&half rise=last
-  let div_next = div_seen
-  let div_align = 0
-  let rounds = 0
-  while (div_align < align_after) & (rounds < 4)
-    let div_last = div_next
-    let t_read = div_last + 2n
-    delete all
-    stop when time > $&t_read
-    resume
-    let pauses = pauses + 1
-    let rounds = rounds + 1
-    let div_seen = 0
-    meas tran div_seen when v(div)=$&half rise=last
-    if (div_seen < div_last - 5p) | (div_seen > div_last + 5p)
-      echo "settling_align_error: divider edge at $&div_seen, expected at $&div_last"
-      quit 1
-    end
-    let t_latched = div_last - 0.2n
-    meas tran l0 find v(p0) at=$&t_latched
-    meas tran l1 find v(p1) at=$&t_latched
-    meas tran l2 find v(p2) at=$&t_latched
-    meas tran l3 find v(p3) at=$&t_latched
-    meas tran l4 find v(p4) at=$&t_latched
-    meas tran n0 find v(p0) at=$&t_read
-    meas tran n1 find v(p1) at=$&t_read
-    meas tran n2 find v(p2) at=$&t_read
-    meas tran n3 find v(p3) at=$&t_read
-    meas tran n4 find v(p4) at=$&t_read
-    let latched = floor(l0/vsup + 0.5) + 2*floor(l1/vsup + 0.5) + 4*floor(l2/vsup + 0.5) + 8*floor(l3/vsup + 0.5) + 16*floor(l4/vsup + 0.5)
-    let presented = floor(n0/vsup + 0.5) + 2*floor(n1/vsup + 0.5) + 4*floor(n2/vsup + 0.5) + 8*floor(n3/vsup + 0.5) + 16*floor(n4/vsup + 0.5)
-    let t_from = t_read - 45n
-    meas tran vco16_a when v(vco16)=$&half rise=1 td=$&t_from
-    meas tran vco16_b when v(vco16)=$&half rise=2 td=$&t_from
-    let t_vco = (vco16_b - vco16_a)/16
-    let div_next = div_last + latched*t_vco
-    let div_align = div_next + presented*t_vco
-  end
-  if (div_align < align_after) | (div_next > align_after)
-    echo "settling_align_error: no divider edge to align to, next edges at $&div_next and $&div_align"
-    quit 1
-  end
-
-  * Start the reference one cycle before that edge, release the detector while both of its
-  * inputs are low, and place the word step and the end from the same start
-  let t_start = div_align + ref_late - delay - period
-  let t_release = t_start + delay + period/2 + 2n
-  let t_step = t_start + (step_cycles + 0.5)*period
-  let t_end = t_step + after_step
-  if (t_start < t_read + 1n) | (t_end > t_stop)
-    echo "settling_align_error: start $&t_start or end $&t_end out of reach"
-    quit 1
-  end
-  alter @vref[pulse] = [ 0 $&vsup $&t_start 100p 100p 9.9n $&period ]
-  let t_release_end = t_release + 100p
-  alter @vclear[pwl] = [ 0 $&vsup $&t_release $&vsup $&t_release_end 0 ]
-  let t_step_end = t_step + 100p
-  alter @vword_step[pwl] = [ 0 0 $&t_step 0 $&t_step_end 1 ]
-
-  * Run on to the end, and record the times with the number of pauses
-  delete all
-  stop when time > $&t_end
-  resume
-  let pauses = pauses + 1
-  echo "delay div_last latched presented t_vco div_align t_start t_release t_step t_end pauses" > settling_align.txt
-  echo "$&delay $&div_last $&latched $&presented $&t_vco $&div_align $&t_start $&t_release $&t_step $&t_end $&pauses" >> settling_align.txt
   wrdata settling.txt v(vco16) v(div) v(xpump.ref_pfd) v(ref_in) v(vctrl)
 + v(p0) v(p1) v(p2) v(p3) v(p4) v(code0) v(code1) v(code2) v(code3) v(en0) v(en16)
 end

@@ -146,7 +146,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - CI took 55 minutes on 8 cores with 17 of 27 rows built, and the runs still to land add 70 to 90 CPU-minutes; the replica-swap fault alone reran 48 static-phase-error samples, a third of CI's CPU.
      - serious
      - Keep a table of each bench's CPU per corner and CI's wall time, aim faults at short rows, drop repeated probe runs, run independent parts of a bench side by side, and compute long spur records by the mixed per-cycle method with one ngspice check word.
-     - The replica-swap fault now fails the own row pump_phase_offset of a short pulsed run (bench pump_offset, about 80 s of CPU a corner) instead of rerunning the spe bench. The settling run of the loop bench places its reference inside its own transient without a probe; the transistor run keeps its probe, because reading the edges inside the run would cost as much as the probe saves (doc/loop.md). The logic bench runs its pulsed fit beside the case groups that use design values. model_spur computes its records by the mixed per-cycle method and runs the ngspice check at tt only. CI_TIME_PLACEHOLDER
+     - The replica-swap fault now fails the own row pump_phase_offset of a short pulsed run (bench pump_offset, about 80 s of CPU a corner) instead of rerunning the spe bench. The loop bench keeps both probes: a settling run that placed its own reference missed its placement by 26 ps at ff_cold in CI (doc/notes/loop-settling-placement.md), and reading the edges inside the transistor run would cost as much as its probe saves (doc/loop.md). The logic bench runs its pulsed fit beside the case groups that use design values. model_spur computes its records by the mixed per-cycle method and runs the ngspice check at tt only. CI_TIME_PLACEHOLDER
    * - R22
      - A word written during the band search was not latched, so the search compared counts for two words and could end in a band that does not reach the word, with lock declared and band-fail clear (15.5 written over 12.5 in the last trial ended in band 8 at vctrl 1.62 V).
      - serious

@@ -12,7 +12,7 @@ The whole loop on transistors costs about 360 s of CPU for every 100 ns at tt an
 | `benches/loop_settling.sp` | The pump side on transistors through `pll_pump`, an XSPICE oscillator and divider, the logic, the reference source and the bench's controls |
 | `benches/loop_logic.sp` | The logic in Icarus through d_cosim, its bridges, the word and trim inputs, and the kit buffers that drive the analog inputs; included by both decks |
 
-Both decks are plain ngspice decks with a `.param` line for each value that changes from run to run (band, preset control voltage, reference start, detector release, stop time, words before and after the word step). The settling deck also carries the oscillator's curve as the `ring_model` card and includes the nodesets of its operating point from the run folder. The script replaces those values, includes the corner's header and netlist in place of the blocks' own files, and changes nothing else. The settling run then moves its reference, its release and its word step itself while its transient is paused (see Sequence). One source (`word_step`) switches every bit of the word, so that one `alter` moves the step.
+Both decks are plain ngspice decks with a `.param` line for each value that changes from run to run (band, preset control voltage, reference start, detector release, stop time, words before and after the word step). The settling deck also carries the oscillator's curve as the `ring_model` card and includes the nodesets of its operating point from the run folder. The script replaces those values, includes the corner's header and netlist in place of the blocks' own files, and changes nothing else.
 
 The bias enable has a tie cell of its own in both decks, as in the analog top, and starts at vdd through a nodeset (see the note on the bias left off by a shared tie cell).
 
@@ -27,14 +27,11 @@ The preset step runs first. The transistor run and the settling run then run sid
 | 1 | preset | `preset` | Runs the oscillator bench's own deck at the corner over bands 6 to 13, which hold 800 MHz at every corner with a band to spare on each side, and reads its tuning table. The band and control voltage for each wanted frequency come from `fnpll.tuning.choose_band`, and the bench stops if a chosen band lies at an end of the sweep. |
 | 2 | transistor | `transistor_probe` | Integer ratio 16, detector held clear for 27 ns. Finds the first two divider edges and the delay from the reference source to ref_pfd, and checks that the up sources' servoed gate (`xcp.vbp`) has drifted by no more than 2 mV over the 10 ns before the planned release. |
 | 3 | transistor | `transistor` | The same loop started in lock at 800 MHz. The reference is placed so that the second divider edge is compared with the reference 0.5 ns late, and the detector is released 12 ns after the ref_pfd edge before it, when both of its inputs are low. It runs ten reference cycles and more. |
-| 2 | settling | `settling_op` | A 2 ps transient without device bypass. Its first point, the operating point with the preset control voltage, is written as nodesets for the next deck (see the note on the false operating point). |
-| 3 | settling | `settling` | Detector held clear while the run places its reference from its own edges (see below): 0.5 ns late at the first divider edge after the logic's pipeline has filled (140 ns), with the detector released 12 ns after the ref_pfd edge before it. The word is 15.99 for 55 reference cycles, then 15.97 for 1.9 µs. |
+| 2 | settling | `settling_op` | A 2 ps transient without device bypass. Its first point, the operating point with the preset control voltage, is written as nodesets for the next two decks (see the note on the false operating point). |
+| 3 | settling | `settling_probe` | Detector held clear for 200 ns, reference from 100 ns. Finds a divider edge after the logic's pipeline has filled (140 ns) and the delay from the reference source to its second ref_pfd edge. |
+| 4 | settling | `settling` | The reference 0.5 ns late at that divider edge and the detector released 12 ns after the ref_pfd edge before it. The word is 15.99 for 55 reference cycles, then 15.97 for 1.9 µs. |
 
-The settling run finds its own start while its transient is paused. The reference runs two cycles from 80 ns, and at 110.5 ns the run reads the delay from the reference source to the second ref_pfd edge and holds the reference low. It then follows the divider. 2 ns after each divider edge the logic presents the ratio that the divider will latch at its next edge, and the divider has latched the ratio of the cycle in progress, so with the oscillator's period from the divide-by-16 output the next two divider edges are known to a picosecond (the oscillator and divider are behavioural, and the control voltage holds while the detector is clear). When the second of them is the first after 140 ns, the run starts the reference again one cycle before it, moves the release and the word step to match with `alter`, and runs on to 1.9 µs after the step. It writes the times and the number of pauses to `settling_align.txt`. The bench checks every pause in the log against that number, that each divider edge came within 5 ps of where the run expected it, and that the reference was 0.5 ns late within 50 ps at the first comparison, and fails otherwise.
-
-This replaces a separate probe run of 200 ns (`settling_probe`, 57 s of CPU at tt in the first run under Runs without the settling probe), which the settling run then repeated up to its release. The first comparison is at the same divider edge as with the probe, and the reference starts within a few picoseconds of the time that the probe gave.
-
-The transistor run keeps its probe. Its reference leaves the source at about 1.7 ns, before the ring has run a cycle, and its place follows from the second divider edge and the delay of the reference's second edge. A run that read those itself would first see the delay at about 25 ns, with the reference high, so it could place its reference no earlier than for the fourth divider edge. That adds two reference cycles of the whole loop on transistors, about 145 s of CPU at tt at 360 s for every 100 ns, against the probe's 146 s. Comparing the third divider edge instead would need the ring's period, read over the few cycles after the first divider edge at about 4 ns, carried over the next 32 cycles, where 0.1 % of error moves the comparison by 40 ps. The probe covers 27 ns, about a tenth of the run.
+Both probes repeat the start of the run that follows them. A settling run that placed its reference from its own edges while its transient was paused met its placement at tt but missed it by 26 ps at ff_cold in CI, so the settling probe stays (see the note on the settling run's own placement). The transistor run keeps its probe too. Its reference leaves the source at about 1.7 ns, before the ring has run a cycle, so a run that read the divider and the reference path itself could place its reference no earlier than for the fourth divider edge. That adds two reference cycles of the whole loop on transistors, about 145 s of CPU at tt, against the probe's 146 s.
 
 Each run measures what it needs by itself, so neither waits for the other. If one run fails, the bench stops the other's ngspice and exits with the failure.
 
@@ -89,23 +86,6 @@ That CI run took 55 minutes of wall time on 8 cores: 41 minutes for the rows and
 
 At every corner the servoed gate of the up sources had drifted by less than 2 mV over the 10 ns before the release, and every comparison over 50 ps had the right sign (the bench logs give each comparison's error and charge).
 
-### Runs without the settling probe
-
-These two runs are `signoff sim signoff/pll.toml loop --corner tt` on the schematic, the first on the tree before the settling run placed its own reference and the second after it, on one machine while other simulations shared its cores (so CPU times vary by up to a fifth from run to run).
-
-| Figure at tt | With the settling probe | Settling run placing its own reference |
-|---|---|---|
-| lock_ppm | 25.4 | 10.4 |
-| power_mw | 6.397 | 6.396 |
-| Count errors, wrong signs | 0, 0 | 0, 0 |
-| Settling run's first comparison | divider edge at 154.498 ns, reference from 132.255 ns | the same edge, reference from 132.254 ns, 504.6 ps late |
-| CPU: preset | 82 s | 120 s |
-| CPU: transistor run (probe, main run) | 1178 s (146, 1031) | 1288 s (176, 1113) |
-| CPU: settling run (operating point, probe, main run) | 1252 s (11, 57, 1184) | 1360 s (16, none, 1344) |
-| Wall time | 23.3 min | 24.9 min |
-
-The machine carried more load during the second run, so its times are longer although it runs one deck less. The saving is the probe's 57 s of CPU and its start-up, about 4 % of the settling run, and the settling run is the longer of the two at tt. lock_ppm moved by 15 ppm with a start that differs by 1 ps. The 1 µs windows that end 0.4, 0.3, 0.2 and 0.1 µs before the end read −73.8, −67.1, −53.7 and −41.6 ppm in the first run and −60.4, −52.8, −44.8 and −30.5 ppm in the second, so the loop is still settling when the record ends, and the figure follows where the run stops and small changes of the trajectory. A third run with the comparison one divider cycle later (173.260 ns) gave 8.7 ppm.
-
 `make loop` prints the bench's figures and the rows above and then stops with an error, because rows model_phase_step and model_frequency_step get no figure until the comparison with the model is built.
 
 Before the runs started in lock, the CI run gave one wrong sign at every corner, the first comparison after the release, with 874 to 1008 s of CPU for the transistor run and 945 to 1103 s for the settling run in series (see the notes on the first pump pulse and on the charge of a comparison).
@@ -114,4 +94,4 @@ Before the runs started in lock, the CI run gave one wrong sign at every corner,
 
 The settling run holds the oscillator and divider to their fitted behaviour, so it does not show the ring's start-up, its supply sensitivity or the divider's delay. The transistor run shows those, but over ten reference cycles only, which is not long enough to settle. The comparison of the behavioural model with the transistors on a phase step and a frequency step (rows model_phase_step and model_frequency_step) is not built yet and is listed in `signoff/pending`.
 
-The reference path delay of the first reference edge after the reference starts is about 10 ps shorter than that of the later edges. In the transistor run at tt (`signoff sim signoff/pll.toml loop --corner tt`, schematic, before the settling run placed its own reference) ref_in to ref_pfd took 2601.7 ps at the first edge and 2609.7 to 2612.7 ps at the next eleven. In the settling probe of the same run the first five reference edges took 2.728 to 2.753 ns from the source to ref_pfd, so a delay read at one edge places a later one to within about 25 ps, which the settling run's check of its first comparison allows for.
+The reference path delay of the first reference edge after the reference starts is about 10 ps shorter than that of the later edges. In the transistor run at tt (`signoff sim signoff/pll.toml loop --corner tt`, schematic) ref_in to ref_pfd took 2601.7 ps at the first edge and 2609.7 to 2612.7 ps at the next eleven, and in the settling probe of the same run the first five reference edges took 2.728 to 2.753 ns from the source to ref_pfd.

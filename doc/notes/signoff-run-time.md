@@ -33,7 +33,7 @@ The runs below were made one bench at one corner with `signoff sim signoff/pll.t
 
 | Change | Effect at tt |
 |---|---|
-| The loop bench's settling run places its own reference while its transient is paused, in place of a 200 ns probe run (see the closed-loop bench guide) | the probe's 57 s of CPU and its start-up go, about 4 % of the settling run, which is the longer of the loop's two runs |
+| The loop bench's settling run placed its own reference while its transient was paused, in place of a 200 ns probe run; it missed its placement by 26 ps at ff_cold in CI and was taken back (note Settling run placing its own reference) | at tt the probe's 57 s of CPU and its start-up went, about 4 % of the settling run; none now |
 | The loop bench's transistor probe stays, because a run that read its own edges would have to run two more reference cycles of the whole loop, which cost about as much as the probe | none |
 | The logic bench runs the case groups rotation, words, refused and bands on the twin's design values beside its pulsed run, and trim, fails, coldstart and standby on the pulsed fit after it | 19 s of vvp beside the pulsed run and 20 s after it; the bench took 322 s of wall time, with 253 s of CPU in the pulsed run and 26 s in the model's phase step |
 | The refspur bench fits its trim gain from a short pulsed run at its own pump code and lock voltage | 261 s more CPU at tt, in series with the fractional lock run, so about as much more wall time |

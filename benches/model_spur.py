@@ -232,8 +232,9 @@ def write_results(env, name, results, seed):
 
 def write_summary(env, words, results, corner):
     # Worst of the draws at each word, for the sweep's record
-    lines = [f"# model_spur at {corner}: mixed per-cycle method (model), pump, DAC, units, filter and oscillator "
-             f"fitted from the schematic at the corner, mismatch seeds {', '.join(str(seed) for seed in results)}",
+    lines = [f"# written by benches/model_spur.py at {corner}: mixed per-cycle method (model), pump, DAC, units, "
+             f"filter and oscillator fitted from the schematic at the corner, mismatch seeds "
+             f"{', '.join(str(seed) for seed in results)}",
              "word,on_dbc,on_offset_mhz,on_seed,off_dbc,off_offset_mhz,off_seed,reduction_db"]
     for word in words:
         fields = [word_text(word)]

@@ -15,6 +15,10 @@ LOBE_BINS = 5
 MINIMUM_EDGES = 64
 
 
+class NoPeakError(MeasureError):
+    """The spectrum has no local maximum in the band, clear of DC."""
+
+
 def read_edges(path):
     """Read edge times, one number a line, into an increasing array."""
     path = Path(path)
@@ -149,10 +153,11 @@ def largest_tone(frequency, bins, count, window_power, f_low, f_high):
     peaks = np.nonzero((middle >= power[:-2]) & (middle >= power[2:]))[0] + 1
     peaks = peaks[peaks > LOBE_BINS]
     peaks = peaks[(frequency[peaks] >= f_low) & (frequency[peaks] <= f_high)]
+    peaks = np.array([k for k in peaks if np.sum(power[k - LOBE_BINS:k + LOBE_BINS + 1]) > 0], dtype=int)
     if len(peaks) == 0:
         resolution = frequency[1]
-        raise MeasureError(f"no spectral peak between {f_low:g} Hz and {f_high:g} Hz "
-                           f"clear of DC ({LOBE_BINS} bins of {resolution:g} Hz)")
+        raise NoPeakError(f"no spectral peak between {f_low:g} Hz and {f_high:g} Hz "
+                          f"clear of DC ({LOBE_BINS} bins of {resolution:g} Hz)")
 
     # Sum each main lobe
     offsets = []
@@ -171,6 +176,22 @@ def _lobe_level(total, count, window_power):
     # A tone of peak phase beta gives 20 log10(beta / 2) dBc
     beta = 2 * np.sqrt(total / (count * window_power))
     return 20 * np.log10(max(beta, 1e-30) / 2)
+
+
+def band_ceiling(frequency, bins, count, window_power, f_low, f_high):
+    """The main lobe about the band's strongest bin clear of DC, as a Spur.
+
+    A band with no local maximum holds only the skirt of a tone outside it, and this lobe bounds
+    any tone inside it from above.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.abs(np.asarray(bins)) ** 2
+    inside = np.nonzero((frequency >= f_low) & (frequency <= f_high))[0]
+    inside = inside[(inside > LOBE_BINS) & (inside + LOBE_BINS < len(power))]
+    if len(inside) == 0:
+        raise MeasureError(f"no bin between {f_low:g} Hz and {f_high:g} Hz clear of DC")
+    centre = int(inside[np.argmax(power[inside])])
+    return Spur(float(frequency[centre]), lobe_dbc(frequency, bins, count, window_power, frequency[centre]))
 
 
 def lobe_dbc(frequency, bins, count, window_power, offset_hz):

@@ -220,7 +220,8 @@ def measure_spur(loop, sequence, charges, settle=SETTLE, band=BAND):
     enables. The lock offset that zeroes the mean charge and the doublets come from
     noise.fitted_charge_sequences; the output phase from output_phase, with the first settle
     comparisons dropped, and the spur from a Blackman-Harris window on the rest, with the floor
-    of the bins around it.
+    of the bins around it. A band without a local maximum holds no tone, and its strongest lobe
+    stands in as the bound on one.
     """
     t_vco = 1.0 / (loop.ratio * loop.f_ref)
     residual, dipole, timing = noise.fitted_charge_sequences(sequence.phase, sequence.units, t_vco, charges,
@@ -228,7 +229,10 @@ def measure_spur(loop, sequence, charges, settle=SETTLE, band=BAND):
     phase = output_phase(loop, residual, dipole)[settle:]
     check_record(len(phase), sequence.word, loop.f_ref, band[0])
     frequency, bins, window_power = spectrum.sequence_spectrum(phase, loop.f_ref)
-    largest = spectrum.largest_tone(frequency, bins, len(phase), window_power, *band)
+    try:
+        largest = spectrum.largest_tone(frequency, bins, len(phase), window_power, *band)
+    except spectrum.NoPeakError:
+        largest = spectrum.band_ceiling(frequency, bins, len(phase), window_power, *band)
     floor = spectrum.floor_dbc(frequency, bins, len(phase), window_power, largest.offset_hz)
     return Result(largest, floor, phase, timing, residual)
 

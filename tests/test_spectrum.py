@@ -159,6 +159,11 @@ def test_sequence_refuses_bad_input(phase, rate):
         spectrum.sequence_spur_dbc(phase, rate, 100e3, 2.5e6)
 
 
+def test_sequence_of_zeros_has_no_peak():
+    with pytest.raises(spectrum.NoPeakError):
+        spectrum.sequence_spur_dbc(np.zeros(4096), RATE, 100e3, 2.5e6)
+
+
 def test_sequence_band_above_nyquist_raises():
     with pytest.raises(MeasureError):
         spectrum.sequence_spur_dbc(phase_tones([(1e6, -40.0)]), RATE, 100e3, 30e6)
@@ -173,6 +178,24 @@ def test_floor_of_white_noise():
     expected = 10 * np.log10(11 * 1e-6 / count)
     print(f"floor {floor:.2f} dBc, expected {expected:.2f}")
     assert floor == pytest.approx(expected, abs=1.5)
+
+
+def test_band_with_only_a_skirt():
+    # Bins that fall steadily through the band hold no peak, and the ceiling is the lobe at its low end
+    count = 16384
+    frequency = np.fft.rfftfreq(count, 1.0 / RATE)
+    bins = 1e-3 / (1 + frequency / 1e4)
+    window_power = 0.26 * count
+    with pytest.raises(spectrum.NoPeakError):
+        spectrum.largest_tone(frequency, bins, count, window_power, 100e3, 2.5e6)
+    ceiling = spectrum.band_ceiling(frequency, bins, count, window_power, 100e3, 2.5e6)
+    start = int(np.argmin(np.abs(frequency - 100e3)))
+    expected = 10 * np.log10(np.sum(bins[start - 5:start + 6] ** 2) / (count * window_power))
+    print(f"ceiling {ceiling.level_dbc:.2f} dBc at {ceiling.offset_hz / 1e3:.1f} kHz, expected {expected:.2f}")
+    assert ceiling.offset_hz == pytest.approx(frequency[start])
+    assert ceiling.level_dbc == pytest.approx(expected, abs=1e-9)
+    with pytest.raises(MeasureError):
+        spectrum.band_ceiling(frequency, bins, count, window_power, 1e3, 5e3)
 
 
 def test_lobe_at_an_offset():

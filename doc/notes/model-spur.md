@@ -47,7 +47,7 @@ A word whose modulator pattern is long gives shaped quantization noise as well a
 | 13 | 13 + 2⁻¹⁰, 13.005, 13 + 1/32 | near-integer words, and the method check's word |
 | 15 | 15 + 2⁻¹⁰, 15.003, 15.04 | near-integer words |
 
-The fractional spurs of these words fall between 49 kHz and 2.5 MHz, so their harmonics or the spurs themselves lie in the band. At N.f = 10.25 the modulator's pattern has no line in the band with cancellation off, and with cancellation on the auxiliary modulator's pattern gives lines there.
+The fractional spurs of the near-integer words and of 13 + 1/32 fall between 49 kHz and 2 MHz, so the spurs themselves or their harmonics lie in the band. At N.f = 10.25 the modulator's pattern has no line in the band with cancellation off, and with cancellation on the auxiliary modulator's pattern gives lines there.
 
 ## Printed figures
 
@@ -125,7 +125,7 @@ At tt the bench gives the ngspice model (`fnpll.modelcheck.run_check`) the strai
 | on | −42.61 at 2.344 | −43.07 | −0.46 | −43.07 at 2.343 |
 | off | −36.24 at 1.562 | −37.33 | −1.09 | −37.33 at 1.562 |
 
-The tt run printed method_check_db = −1.09, within the 2 dB that the method is held to. The two check runs took 980 and 973 s of CPU and their probes 71 and 75 s, run side by side. The check runs at tt only, because it costs about twice the rest of the bench.
+The tt run printed method_check_db = −1.09, within the 2 dB that the method is held to. The two check runs took 980 and 973 s of CPU and their probes 71 and 75 s, run side by side. The check runs at tt only, because it costs two and a half times the rest of the bench.
 
 The bench's first version compared each side's own largest spur. In its development run at tt the model's first record (640 cycles after 100 settling cycles) read −40.96 dBc with cancellation on at about 0.7 MHz, 5 dB above the mixed method there, because the loop's start still rang in the record (the mean phase over each period of the pattern swung from +26 to −24 mrad and back). The bench printed method_check_db = 2.38. Read at the mixed method's largest spur (2.344 MHz) on the same edges, the same run agreed within 0.74 dB on and 0.60 dB off, and the bench now compares the two there. The model's record is now 768 cycles with a 5 ps step limit, and its own largest spur falls on the same line as the mixed method's.
 
@@ -152,6 +152,8 @@ The whole bench's CPU is the user and system time of `signoff sim`, which holds 
 **DC points under the sign-off settings.** Under the ngspice settings that signoff gives its runs (`ngbehavior=hsa` among them), every point of the unit sweep went through dynamic gmin stepping, and the first unit deck, with 33 points for the draw and 33 for the nominal devices, took 83 s of CPU at tt against 14 s outside signoff. Raising the DC iteration limit (`itl2=300`) made it slower (181 s), and a smooth selector with four points a unit slower still. Each point costs the same even when nothing changes between points (five points with no unit enabled, 14 s with the nominal pair). The nominal devices are alike, so their sweep now stops after unit 0, which leaves 35 points and 50 to 85 s of CPU on a shared machine.
 
 **Bands at ss_hot.** With bands 2 to 11 the tuning sweep put 750 MHz in band 11 at ss_hot, at the edge of the sweep, and the bench stopped there (`fnpll.tuning.check_sweep`). It sweeps bands 2 to 12 again.
+
+**A band without a peak.** The first run of `make spur-sweep` at tt stopped after 33 minutes (44.5 minutes of CPU, 1285 s of it the pulsed run of six pump codes) at N.f = 10.25 with cancellation off: "no spectral peak between 100000 Hz and 2.5e+06 Hz". The modulator's pattern there repeats every four cycles, so the record of 65536 comparisons holds lines at 12.5 MHz and its multiples only, and the band holds nothing but a falling skirt without a local maximum. A band without a peak now gives the lobe about its strongest bin (`fnpll.spectrum.band_ceiling`), which bounds any tone there, and the bench goes on. The records of 16384 comparisons had found a peak in the rounding noise at about −210 dBc.
 
 **Noise read as spurs.** The first version took the largest lobe in the band as the spur. For words with long patterns that lobe held shaped quantization noise, 2 to 5 dB above its floor, and with cancellation off it outweighed the fractional spur, so the reduction between off and on read only 1 to 4 dB at those words. The bench now logs and prints each spur's margin over its floor. The row figures still take the largest lobe, which for a noise lobe is an upper bound on the tone.
 

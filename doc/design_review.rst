@@ -146,7 +146,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - CI took 55 minutes on 8 cores with 17 of 27 rows built, and the runs still to land add 70 to 90 CPU-minutes; the replica-swap fault alone reran 48 static-phase-error samples, a third of CI's CPU.
      - serious
      - Keep a table of each bench's CPU per corner and CI's wall time, aim faults at short rows, drop repeated probe runs, run independent parts of a bench side by side, and compute long spur records by the mixed per-cycle method with one ngspice check word.
-     - The replica-swap fault now fails the own row pump_phase_offset of a short pulsed run (bench pump_offset, about 80 s of CPU a corner) instead of rerunning the spe bench. The loop bench keeps both probes: a settling run that placed its own reference missed its placement by 26 ps at ff_cold in CI (doc/notes/loop-settling-placement.md), and reading the edges inside the transistor run would cost as much as its probe saves (doc/loop.md). The logic bench runs its pulsed fit beside the case groups that use design values. model_spur computes its records by the mixed per-cycle method and runs the ngspice check at tt only. CI_TIME_PLACEHOLDER
+     - The replica-swap fault now fails the own row pump_phase_offset of a short pulsed run (bench pump_offset, about 80 s of CPU a corner) instead of rerunning the spe bench. The loop bench keeps both probes: a settling run that placed its own reference missed its placement by 26 ps at ff_cold in CI (doc/notes/loop-settling-placement.md), and reading the edges inside the transistor run would cost as much as its probe saves (doc/loop.md). The logic bench runs its pulsed fit beside the case groups that use design values. model_spur computes its records by the mixed per-cycle method and runs the ngspice check at tt only. In the CI run of the commit that added the fractional spur bench, the rows took 70 minutes of wall time on 8 cores on a machine shared with other simulations, set by the fractional spur bench at tt (52 minutes, 33 of CPU in its method check), and the loop bench stopped at ff_cold on a change since taken back; the CPU of every bench is tabled in doc/loop.md. CI under 75 minutes is not shown by a whole run of this tree.
    * - R22
      - A word written during the band search was not latched, so the search compared counts for two words and could end in a band that does not reach the word, with lock declared and band-fail clear (15.5 written over 12.5 in the last trial ended in band 8 at vctrl 1.62 V).
      - serious
@@ -191,7 +191,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Two pulsed benches of the same pump disagreed at tt. The peaking bench's deck (±200 and ±400 ps, two cycles each, out held at 0.9 V, DAC at code 0) gave +5.5 fC at zero error at pump code 9 and a line of 78.5 µA up and 135.0 µA down through it, while the short plan of the pulsed pump and DAC deck gave 108.4 and 110.7 µA with −0.7 fC at zero.
      - serious
      - The peaking bench's deck ran at the default reltol, at which two cycles at the same error differ by up to 11 fC, and it is removed. One deck (the pulsed pump and DAC deck at reltol 1e-4) and one fit serve every consumer: model_peaking runs the short plan at codes 9 and 15 with out at 0.9 V and fits the filter from its own AC deck. The short plan steps 0, ±10, ±20, ±50, ±100, ±300 and ±1000 ps, so the curve that the budgets interpolate carries the measured charge through zero.
-     - Both decks on the peaking deck's error sequence at both tolerances, tt, schematic (scratch runs): at 1e-4 they agree within 0.1 µA at code 9 and 1.4 µA at code 15, at the default both go wrong. The pumpdac bench's dense sweep at tt, ss_hot and ff_cold on the schematic: within 1.9 fC of two straight lines from −1 to +1 ns, and the short plan's interpolated curve within 0.64 fC of it at tt (note Pulsed charge through zero error). model_peaking at tt on the schematic, signoff sim before and after: peaking_db 2.091 and 2.070, bandwidth_mhz 2.309 and 2.337. model_jitter has not been rerun on the denser plan, and model_spur on the curve is not built yet.
+     - Both decks on the peaking deck's error sequence at both tolerances, tt, schematic (scratch runs): at 1e-4 they agree within 0.1 µA at code 9 and 1.4 µA at code 15, at the default both go wrong. The pumpdac bench's dense sweep at tt, ss_hot and ff_cold on the schematic: within 1.9 fC of two straight lines from −1 to +1 ns, and the short plan's interpolated curve within 0.64 fC of it at tt (note Pulsed charge through zero error). model_peaking at tt on the schematic, signoff sim before and after: peaking_db 2.091 and 2.070, bandwidth_mhz 2.309 and 2.337. In CI on the denser plan: model_jitter 12.80 ps at tt (an estimate from simulated sensitivities and device noise), model_spur −44.1, −45.7 and −43.4 dBc with cancellation on (model).
    * - R31
      - python-control is in the requirements and imported nowhere: fnpll/linear.py writes the loop's transfer functions, margins, closed-loop response and bandwidth by hand (an independent python-control check of the peaking bench's loop at tt gave the same figures).
      - minor

@@ -22,26 +22,28 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 | Overlap of adjacent bands | ≥ 10 % | 41.4 | 22.4 | 57.9 | vco bench | schematic |
 | Oscillator gain at 800 MHz (recorded) | near 0.22 × f per volt | 174.4 MHz/V | 149.8 | 214.5 | vco bench | schematic |
 | Supply pushing at 800 MHz (recorded) | | 173.8 MHz/V | 151.7 | 175.3 | vco bench | schematic |
-| Reference spur, N.f = 15.75 with the DAC codes running | ≤ −35 dBc | −59.2 | −64.1 | −54.6 | refspur bench | schematic, pump side in lock with the logic's codes, oscillator gain from the vco deck at the corner |
+| Reference spur, N.f = 15.75 with the DAC codes running | ≤ −35 dBc | −58.6 | −64.1 | −54.3 | refspur bench | schematic, pump side in lock with the logic's codes at the trim's gain for the corner (184, 177, 187 from the bench's own pulsed run), oscillator gain from the vco deck at the corner |
 | Reference spur at N.f = 16.0, DAC at code 0 (recorded) | | −77.4 | −77.0 | −72.9 | refspur_integer bench (`make refspur-integer`), not in CI | schematic |
 | Static phase error, untrimmed, worst of 16 mismatch samples | ≤ 200 ps | 98.4 | 105.4 | 116.0 | spe bench | schematic |
-| Power at 800 MHz, analog blocks and the logic's kit buffers | ≤ 22 mW | 6.40 | 5.89 (recorded) | 7.08 (recorded) | loop bench, transistor run | schematic |
-| Lock, frequency error over the last microsecond | ≤ 100 ppm | 25.4 | 17.3 | 51.2 | loop bench, settling run | schematic, ring and divider behavioural |
-| Oscillator cycles per divider cycle, ten cycles started in lock | 0 errors | 0 | 0 | 0 | loop bench, transistor run | schematic |
-| Comparisons whose charge has the wrong sign, ten cycles started in lock | 0 | 0 | 0 | 0 | loop bench, transistor run | schematic |
+| Phase offset of the nominal pump's charge at zero error, code 9 (own row) | ≤ 200 ps | 11.6 | 11.1 | 7.3 | pump_offset bench | schematic, short pulsed run with out at 0.9 V |
+| Power at 800 MHz, analog blocks and the logic's kit buffers | ≤ 22 mW | 6.40 | 5.89 (recorded) | 7.08 (recorded, earlier CI run) | loop bench, transistor run | schematic |
+| Lock, frequency error over the last microsecond | ≤ 100 ppm | 10.4 | 24.8 | 51.2 (earlier CI run) | loop bench, settling run | schematic, ring and divider behavioural |
+| Oscillator cycles per divider cycle, ten cycles started in lock | 0 errors | 0 | 0 | 0 (earlier CI run) | loop bench, transistor run | schematic |
+| Comparisons whose charge has the wrong sign, ten cycles started in lock | 0 | 0 | 0 | 0 (earlier CI run) | loop bench, transistor run | schematic |
 | Divider ratio sequence, miscounted cycles | 0 | 0 | 0 | 0 | divider bench | schematic |
-| Integrated jitter, 10 kHz to 25 MHz (worse of N.f = 10.02 and 15.99) | ≤ 15 ps rms | 12.6 (11.5 at 15.99) | | | model_jitter bench | estimate from simulated sensitivities and device noise (schematic), pump and DAC charges fitted from a pulsed run at tt (schematic), through the sampled loop (model) |
-| Closed-loop peaking, worst over N = 10 to 16 | ≤ 3 dB | 2.09 | 2.13 | 2.24 | model_peaking bench | model, fitted from the schematic |
-| Closed-loop bandwidth at N = 13 | 2.0 to 3.0 MHz | 2.31 | 2.16 (recorded) | 2.70 (recorded) | model_peaking bench | model, fitted from the schematic |
+| Integrated jitter, 10 kHz to 25 MHz (worst of N.f = 10.02, 15.99, 10.01, 10.001 and 10 + 2⁻¹⁰) | ≤ 15 ps rms | 12.8 at 10.01 (12.6 at 10.02, 11.4 at 15.99) | | | model_jitter bench | estimate from simulated sensitivities and device noise (schematic), pump and DAC charges fitted from a pulsed run at tt (schematic), through the sampled loop (model); the largest term, 9.3 ps, is the ring's own supply mirror |
+| Closed-loop peaking, worst over N = 10 to 16 | ≤ 3 dB | 2.07 | 2.11 | 2.22 | model_peaking bench | model, fitted from the schematic (pump from the pulsed pump and DAC deck) |
+| Closed-loop bandwidth at N = 13 | 2.0 to 3.0 MHz | 2.34 | 2.07 (recorded) | 2.67 (recorded) | model_peaking bench | model, fitted from the schematic |
 | Outputs unknown after reset | 0 | 0 | | | reset bench | Icarus |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench | RTL in Icarus around the loop's per-cycle twin (model), its pump and DAC fitted from a pulsed run at tt (schematic), checked against the ngspice model's phase step |
 | Checks made by the logic bench | ≥ 1000 | 30370 | | | logic bench | as above |
-| Fractional spur with cancellation on, worst of 11 words at N = 10, 13 and 15 | ≤ −35 dBc | −44.1 | −45.7 | −43.4 | model_spur bench, `signoff sim` at each corner, not yet in a CI run | model: mixed per-cycle method with the pump, DAC, unit mismatch (seed 1), filter and oscillator fitted from the schematic at the corner; at tt within 1.1 dB of the ngspice model at N.f = 13 + 1/32 |
-| Fractional spur with cancellation off (recorded) | | −36.7 | −38.7 | −36.6 | as above | as above |
-| Worst spur with cancellation off less on (stretch) | ≥ 10 dB | 7.4 | 7.1 | 6.8 | as above | as above; missed, see the note Fractional spur bench |
-| Relock, model against transistors, flow rows | see `signoff/pending` | not built | | | | |
+| Fractional spur with cancellation on, worst of 11 words at N = 10, 13 and 15 | ≤ −35 dBc | −44.1 | −45.7 | −43.4 | model_spur bench | model: mixed per-cycle method with the pump, DAC, unit mismatch (seed 1), filter and oscillator fitted from the schematic at the corner; worst word 13 + 1/32 at every corner |
+| Fractional spur with cancellation off (recorded) | | −36.7 | −38.7 | −36.6 | model_spur bench | as above, the modulator's own line at 1.5625 MHz |
+| Worst spur with cancellation off less on (stretch) | ≥ 10 dB | 7.4 | 7.1 | 6.8 | model_spur bench | as above; missed, see the note Fractional spur bench |
+| Method check: ngspice model less the mixed method at N.f = 13 + 1/32 (recorded) | within 2 dB | −1.09 (−0.46 with cancellation on) | | | model_spur bench, at tt only | model against model |
+| Relock, cold start, model against transistors, flow rows | see `signoff/pending` | not built | | | | |
 
-Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that gave the lower-priority benches their time-outs, with the locked limits beside it and an empty HOME, 55 minutes of wall time on 8 cores, 41 for the rows and 12 for the three planted faults), except the reference spur at the integer word, which comes from the CI run of the commit that shared one ngspice runner among the command benches, when the refspur bench still ran that word with its 8-cycle record (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line and the pulsed pump and DAC have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`) that no row uses, so CI does not run them; their figures are in their notes. The jitter budget and the logic bench's twin take the pump and DAC charges from a short pulsed run of their own at tt, and the peaking bench takes the pump's slopes from the same short run at each corner.
+Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME), with three exceptions. In that run the loop bench's settling run at ff_cold placed its reference from its own edges, missed the placement by 26 ps and stopped, so that change is taken back and the loop bench's ff_cold figures come from the CI run of the commit that gave the lower-priority benches their time-outs, on the same settling deck with its probe (doc/notes/loop-settling-placement.md). The reference spur at the integer word comes from the CI run of the commit that shared one ngspice runner among the command benches (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line and the pulsed pump and DAC have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`) that no row uses, so CI does not run them; their figures are in their notes. Every model bench and the logic bench's twin take the pump and DAC charges from a short pulsed run of the same deck at their own corner (doc/notes/pump-pulsed-zero.md).
 
 A figure marked *schematic* comes from the transistor netlists with junction areas and estimated wire loads, and a figure marked *model* from the sampled linear loop or the behavioural loop with parameters fitted from schematic runs at the same corner. The jitter figure is an estimate from simulated sensitivities and device noise (ngspice has no periodic noise analysis). No block has been laid out yet, so no figure comes from an extracted layout. The power row covers every analog block and the kit buffers that carry the logic's outputs to them; the synthesised logic is not counted until the flow gives its routed power.
 
@@ -68,6 +70,7 @@ The Python packages are pinned in `requirements.txt`. `make` and `make test` fir
 | `make synth` | synthesises the whole logic with Yosys as a check (generic cells, no flow yet) |
 | `make test` | sets up and builds, then runs the tests (`python3 -m pytest`), about two minutes on one core |
 | `make loop` | runs the closed-loop bench at the typical corner through `signoff sim`, about 20 minutes of wall time on two cores; it exits non-zero while a row of that bench is open (the model's agreement with the transistors is not built yet) |
+| `make spur-sweep` | runs the full fractional spur sweep (32 words, 10 mismatch draws) at `SPUR_CORNER` (tt by default), with its log and summary in `runs/spur_sweep/`, failures too |
 | `make refspur-integer` | runs the reference spur bench at the integer word too, at every corner, with each corner's log in `runs/refspur_integer/` (about 8 minutes of wall time a corner) |
 | `make check` | runs the tests and then `signoff run` on every configuration in `signoff/`, with half again as many jobs as cores |
 | `signoff sim signoff/pll.toml BENCH --corner tt` | runs one bench at one corner while you work |

@@ -72,17 +72,23 @@ These figures come from the schematic netlists, in one CI run (`signoff run sign
 
 The preset now sweeps bands 6 to 13 only. Its tuning curve of the chosen band differs from the whole sweep's by up to 0.3 MHz, and lock_ppm moved with it from 19.7, 10.6 and 23.4 in the CI run before. The figure is the fitted frequency error of a loop that is still settling after a word step, so it follows small changes of the start. It holds the row with half of its margin to spare at ff_cold.
 
-The other benches of the same CI run took this much ngspice CPU a corner (tt, ss_hot, ff_cold). They run at a lower priority than the loop bench and wait for its cores, so their wall times hold the loop's run.
+## CPU of every bench
 
-| Bench | CPU a corner | Wall time a corner |
-|---|---|---|
-| refspur | 9.4, 8.7, 11.8 min on two processes | 34, 32, 36 min |
-| model_peaking | 7.2, 6.3, 9.3 min on two processes | 20, 19, 22 min |
-| model_jitter | 21.1 min at tt only, on three processes | 28 min |
-| spe | 68 to 89 s a sample on two processes, 16 samples | 1.8 min a sample on average |
-| logic | 297 s of ngspice (the pulsed run) and 102 s of Icarus at tt only | 24 min |
+The table gives the ngspice CPU of each bench a corner (tt, ss_hot, ff_cold) in the latest CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME). Other simulations shared the machine during that run, so every figure is 1.3 to 2 times what an idle machine gives. The benches other than the loop run at a lower priority and wait for its cores, so their wall times hold the loop's run.
 
-That CI run took 55 minutes of wall time on 8 cores: 41 minutes for the rows and 12 for the three planted faults. The run before these changes took 71 minutes. The note on the sign-off run time gives the cause and the changes. The margin to the 60 minutes that CI is held to is small, and the sum of the CPU time sets it, with the spe bench's 96 samples (the row and its planted fault) and the loop bench's runs as the largest parts.
+| Bench | CPU a corner (tt, ss_hot, ff_cold) | Wall time a corner | Parts |
+|---|---|---|---|
+| loop | 44.2, 39.3 min; ff_cold stopped (see below) | 27.3, 24.5 min | preset, transistor run (probe and main run), settling run (operating point, probe and main run) on two processes |
+| refspur | 13.5, 12.4, 15.6 min | 43.4, 41.9, 45.3 min | load, tuning, pulsed (the trim's gain), fractional lock run |
+| model_spur | 49.4 (33.2 of it the method check), 12.4, 16.0 min | 52.0, 30.2, 33.0 min | unit draw, filter, tuning, pulsed; at tt also the two ngspice model runs of the method check |
+| model_peaking | 8.6, 7.8, 9.9 min | 22.1, 20.2, 21.8 min | tuning, pulsed, filter |
+| model_jitter | 19.3 min at tt only | 33.3 min | tuning, two ring kick runs, loop noise, ring noise, pulsed |
+| spe | about 1.5 min a sample on two processes, 16 samples a corner | about 4 min a sample | pump codes 15 and 9 side by side |
+| pump_offset | 128, 114, 135 s | about 2.5 min | one short pulsed transient |
+| logic | 320 s of ngspice (pulsed) and 44 s of Icarus at tt only | 9.5 min | the fit-free case groups beside the pulsed run |
+| vco, divider, reset | a few minutes a corner | | |
+
+In that run the rows took 70 minutes of wall time from the start of `signoff run` (12:05 to 13:15), and the fractional spur bench at tt, whose method check starts only after its pulsed fit, set the end. The loop bench at ff_cold stopped early there (note Settling run placing its own reference), and its settling run is back on the probe that every earlier CI run used. The planted faults come after the rows. The CI run before, of the commit that gave the lower-priority benches their time-outs, took 55 minutes: 41 for the rows and 12 for the faults, when the replica-swap fault still reran the spe bench's 48 samples.
 
 At every corner the servoed gate of the up sources had drifted by less than 2 mV over the 10 ns before the release, and every comparison over 50 ps had the right sign (the bench logs give each comparison's error and charge).
 

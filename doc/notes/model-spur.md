@@ -133,7 +133,7 @@ The bench's first version compared each side's own largest spur. In its developm
 
 `make spur-sweep` runs the same bench with `--sweep` (configuration entry model_spur_sweep, not in CI) at the corner in `SPUR_CORNER` (tt by default): 32 words, five near each integer from 10 to 15 (N + 2⁻¹⁰, N + 0.002, N + 0.005, N + 0.01, N + 0.03) with 10.25 and 13 + 1/32, under ten mismatch draws (seeds 1 to 10), with records of 65536 comparisons. Its log goes to `runs/spur_sweep/CORNER.log`, the run folder to `runs/spur_sweep/CORNER/`, and the worst draw of each word to `runs/spur_sweep/summary_CORNER.csv`. The method check does not run in the sweep.
 
-SWEEP_TEXT
+No whole run of the sweep is recorded yet. The second run at tt (`make spur-sweep`, model figures on parameters fitted from the schematic), started after the fix under Failures met, finished seeds 1 to 4 for all 32 words and was stopped during seed 5. Over those 128 word-draws the worst spur with cancellation on was −44.1 dBc at 2.344 MHz (13 + 1/32, seed 2) and with it off −36.7 dBc at 1.562 MHz (13 + 1/32), the word and levels that the bench's own run gives, so the longer records and the other draws moved neither worst by more than 0.1 dB. The sweep's pulsed run of six pump codes took 1285 s of CPU in the first run.
 
 ## Run time
 

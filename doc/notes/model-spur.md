@@ -133,7 +133,18 @@ The bench's first version compared each side's own largest spur. In its developm
 
 `make spur-sweep` runs the same bench with `--sweep` (configuration entry model_spur_sweep, not in CI) at the corner in `SPUR_CORNER` (tt by default): 32 words, five near each integer from 10 to 15 (N + 2⁻¹⁰, N + 0.002, N + 0.005, N + 0.01, N + 0.03) with 10.25 and 13 + 1/32, under ten mismatch draws (seeds 1 to 10), with records of 65536 comparisons. Its log goes to `runs/spur_sweep/CORNER.log`, the run folder to `runs/spur_sweep/CORNER/`, and the worst draw of each word to `runs/spur_sweep/summary_CORNER.csv`. The method check does not run in the sweep.
 
-No whole run of the sweep is recorded yet. The second run at tt (`make spur-sweep`, model figures on parameters fitted from the schematic), started after the fix under Failures met, finished seeds 1 to 4 for all 32 words and was stopped during seed 5. Over those 128 word-draws the worst spur with cancellation on was −44.1 dBc at 2.344 MHz (13 + 1/32, seed 2) and with it off −36.7 dBc at 1.562 MHz (13 + 1/32), the word and levels that the bench's own run gives, so the longer records and the other draws moved neither worst by more than 0.1 dB. The sweep's pulsed run of six pump codes took 1285 s of CPU in the first run.
+The last run, `make spur-sweep` at tt on the working tree (model figures on parameters fitted from the schematic), printed spur_on_dbc = −43.59 (N.f = 13 + 1/32 at 2.344 MHz, seed 7, 53.8 dB over its floor), spur_off_dbc = −36.70 (13 + 1/32 at 1.562 MHz, seed 4) and reduction_db = 6.90. It took 56.7 minutes of wall time and 62.1 minutes of CPU, 25.2 of them in ngspice (978 s for the pulsed run of pump codes 9 to 14, 26 to 68 s for each unit draw). `runs/spur_sweep/summary_tt.csv`, which the bench writes and the target copies, holds the worst draw of each word, and the run folder every word and draw.
+
+| Words | Cancellation on, worst draw (dBc) | Cancellation off, worst draw (dBc) |
+|---|---|---|
+| N + 2⁻¹⁰, N = 10 to 15 | −54.1 to −48.4 | −47.5 to −44.2 |
+| N + 0.002, 0.005, 0.01 and 0.03 | −57.6 to −46.2 | −55.1 to −46.9 |
+| 10.25 | −50.7 (seed 7) | no line in the band |
+| 13 + 1/32 | −43.6 (seed 7) | −36.7 (seed 4) |
+
+With these longer records the words N + 0.002 to N + 0.03 show their fractional spur itself at 0.1, 0.25, 0.5 and 1.5 MHz, and it is as large with cancellation on as with it off (−1.8 to +2.5 dB apart), because it comes from the pump's curve and the doublet, which the DAC does not cancel. That spur rises with N, from about −55 dBc at N = 10 to about −47 dBc at N = 14 and 15. The worst draw with cancellation on is seed 7 at 24 of the 32 words. Its units run 5.6 % below nominal, so the trim gain rises (194/256 against 183 with nominal units at N.f = 14.01). At 14.01 the bench's functions give −46.15 dBc with that draw, −46.78 dBc with nominal units and −46.80 dBc with the draw divided by its own mean (a scratch script on the sweep's fitted data), so the common shift sets the difference, not the units' spread. The unit deck puts the bias block's share of that shift on the DAC alone, while in the product the pump's current would move with it and hold the gain nearer nominal, so this draw reads about 0.6 dB high.
+
+The first run of the target stopped on a band without a peak at N.f = 10.25 (see Failures met), and its log and run folder were replaced by the run above.
 
 ## Run time
 
@@ -161,7 +172,7 @@ The whole bench's CPU is the user and system time of `signoff sim`, which holds 
 
 ## Left out
 
-- The pump's own mismatch (cp_bias) and the detector's, which the unit deck does not draw.
+- The pump's own mismatch (cp_bias) and the detector's, which the unit deck does not draw, and the bias block's shift of the pump's current, which would move with the DAC's.
 - The level of out of each word: each pump code is fitted once, at the median vctrl of its words (10.25 lies 0.1 V above its code's level).
 - The oscillator's gain across the control ripple, the divider's own delay and the window's timing.
 - A DAC memory longer than one cycle and the DAC's departure from its curve between the measured codes.

@@ -186,11 +186,8 @@ def measure_run(path, vdd, steps, label, log):
     return errors, charges
 
 
-def fit(steps, errors, charges, label, log, need_dac=True):
-    """Pump sides of every code, the DAC line of every segment that has DAC steps, and the gated cycles.
-
-    Without need_dac, a plan may lack DAC steps.
-    """
+def step_arrays(steps, errors, charges):
+    """Errors and charges of a run as arrays, with each step's kind, pump code and planned error."""
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if len(errors) != len(steps) or len(charges) != len(steps):
@@ -198,6 +195,15 @@ def fit(steps, errors, charges, label, log, need_dac=True):
     kinds = np.array([entry["kind"] for entry in steps])
     codes = np.array([entry["code"] for entry in steps])
     planned = np.array([entry["error"] for entry in steps])
+    return errors, charges, kinds, codes, planned
+
+
+def fit(steps, errors, charges, label, log, need_dac=True):
+    """Pump sides of every code, the DAC line of every segment that has DAC steps, and the gated cycles.
+
+    Without need_dac, a plan may lack DAC steps.
+    """
+    errors, charges, kinds, codes, planned = step_arrays(steps, errors, charges)
     dacs = np.array([entry["dac"] for entry in steps], dtype=float)
     result = {"pump": {}, "dac": {}}
     wrong = 0
@@ -266,13 +272,7 @@ def lock_offsets(steps, errors, charges):
     The sides are fitted as in fit, but a side may be flat or reversed, as a broken pump's is,
     so that such a pump still gives a figure. Returns {code: (offset, zero charge, up, down)}.
     """
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if len(errors) != len(steps) or len(charges) != len(steps):
-        raise PulsedError(f"{len(errors)} errors and {len(charges)} charges for {len(steps)} steps")
-    kinds = np.array([entry["kind"] for entry in steps])
-    codes = np.array([entry["code"] for entry in steps])
-    planned = np.array([entry["error"] for entry in steps])
+    errors, charges, kinds, codes, planned = step_arrays(steps, errors, charges)
     offsets = {}
     for code in dict.fromkeys(codes[kinds == "pump"]):
         chosen = (kinds == "pump") & (codes == code)

@@ -42,6 +42,9 @@ SETTLE_PROBE_STOP = 200e-9
 SETTLE_STEP_CYCLES = 55
 SETTLE_AFTER_STEP = 1.9e-6
 SETTLE_MAX_STEP = 1e-9
+LOCK_WINDOW = 1e-6
+# Windows ending this long before the stop, printed beside lock_ppm so that a slow tail shows
+TAIL_ENDS = {"lock_ppm": 0.0, "lock_ppm_end_less_0p2us": 0.2e-6, "lock_ppm_end_less_0p1us": 0.1e-6}
 
 # Transistor run
 TRANSISTOR_PROBE_REF = 2e-9
@@ -258,6 +261,27 @@ def transistor_run(runner, table):
     return {"count_errors": count_errors, "wrong_sign": wrong_sign, "power": power, "cpu": cpu}
 
 
+def tail_windows(edges, t_stop, cycles_per_edge=16):
+    """Fitted frequency error in ppm against the stepped word over each 1 us window of TAIL_ENDS."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise measure.MeasureError(f"{len(edges)} divided edges, too few for the lock windows")
+    spacing = float(np.median(np.diff(edges)))
+    figures = {}
+    for name, before in TAIL_ENDS.items():
+        end = t_stop - before
+        start = end - LOCK_WINDOW
+
+        # Refuse a window that the edges do not cover, which would be fitted over a shorter span
+        inside = edges[(edges >= start) & (edges <= end)]
+        bounds = np.concatenate([[start], inside, [end]])
+        if len(inside) < 3 or np.max(np.diff(bounds)) > 2 * spacing:
+            raise measure.MeasureError(f"the divided edges do not cover {start * 1e6:.3f} to {end * 1e6:.3f} us")
+        figures[name] = measure.fitted_frequency_error_ppm(edges, WORD_STEP * F_REF, start, end,
+                                                           cycles_per_edge=cycles_per_edge)
+    return figures
+
+
 def settling_run(runner, table):
     env = runner.env
     # Phase step and word step with the behavioural oscillator and divider
@@ -300,13 +324,15 @@ def settling_run(runner, table):
     cpu += run_deck(runner, "settling", settling_deck(env, band, vctrl, curve, t_ref0, t_release, t_step, t_stop),
                     "settling.txt", start)
 
-    # Mean frequency over the last microsecond from the divided-by-16 oscillator
+    # Mean frequency over the last microsecond and the two earlier windows from the divided-by-16 oscillator
     data = measure.read_wrdata(env["dir"] / "settling.txt")
     check_start(data, WORD_START, vdd, "v(vctrl)", vctrl)
     edges = edges_of(data, "v(vco16)", vdd)
-    error = measure.fitted_frequency_error_ppm(edges, WORD_STEP * F_REF, t_stop - 1e-6, t_stop,
-                                               cycles_per_edge=16)
-    return {"lock_ppm": error, "cpu": cpu}
+    windows = tail_windows(edges, t_stop)
+    log("settling run: fitted error over 1 us ending at the stop, 0.1 us and 0.2 us before it: "
+        f"{windows['lock_ppm']:+.3f}, {windows['lock_ppm_end_less_0p1us']:+.3f} and "
+        f"{windows['lock_ppm_end_less_0p2us']:+.3f} ppm")
+    return {"windows": windows, "cpu": cpu}
 
 
 def run_both(runner, table):
@@ -344,7 +370,8 @@ def run_bench():
 
     log("lock_ppm comes from the settling run (behavioural oscillator and divider fitted at this corner, "
         "every other block on transistors, logic through d_cosim)")
-    print(f"lock_ppm = {abs(settling['lock_ppm']):.3f}")
+    for name, error in settling["windows"].items():
+        print(f"{name} = {abs(error):.3f}")
     log("power_mw, transistor_count_errors and transistor_wrong_sign come from ten reference cycles "
         "with every analog block on transistors")
     print(f"power_mw = {transistors['power']:.3f}")

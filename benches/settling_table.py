@@ -16,6 +16,8 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+from scipy.optimize import brentq  # noqa: E402
+
 from fnpll import linear, measure, tuning  # noqa: E402
 
 F_REF = 50e6
@@ -40,6 +42,9 @@ ERROR_LIMIT = 80e-6
 BANDWIDTH_RATIO = 13
 BANDWIDTH_CORNER = "tt"
 BANDWIDTH_LIMITS = (2.0e6, 3.0e6)
+# Sizing rule of the loop filter at N = 13, tt, reset code
+BANDWIDTH_TARGET = 2.5e6
+SIZING_R1 = (1e3, 20e3)
 
 # Cancellation range
 # The logic clips 8 c g dphi to -15 .. +15. The share of clipped cycles is read at a word
@@ -115,6 +120,30 @@ class Run:
         # Move each element of a typical filter by this corner's own fitted ratio to the typical run
         self.design = linear.Filter(*(getattr(nominal, name) * getattr(self.filter, name)
                                       / getattr(reference.filter, name) for name in FILTER_ELEMENTS))
+
+
+def size_filter(loop_of, zero, ratio, bandwidth, r3, c3):
+    """Filter with R1 C1 = zero (s) and C1 / C2 = ratio whose R1 gives loop_of(filter) the bandwidth (Hz)."""
+    if not all(0 < value < float("inf") for value in (zero, ratio, bandwidth)):
+        raise linear.LinearError(f"zero {zero!r}, ratio {ratio!r} and bandwidth {bandwidth!r} must be positive")
+
+    def design(r1):
+        return linear.Filter(r1, zero / r1, zero / r1 / ratio, r3, c3)
+
+    def miss(r1):
+        # A loop that does not fall 3 dB below f_ref / 2 is wider than any target
+        try:
+            return linear.bandwidth_hz(loop_of(design(r1))) - bandwidth
+        except linear.LinearError:
+            return F_REF - bandwidth
+
+    low, high = SIZING_R1
+    if miss(low) * miss(high) > 0:
+        raise linear.LinearError(f"no R1 from {low / 1e3:g} to {high / 1e3:g} kOhm gives {bandwidth / 1e6:g} MHz")
+    flt = design(brentq(miss, low, high, xtol=0.01))
+    if abs(miss(flt.r1)) > 1e-3 * bandwidth:
+        raise linear.LinearError(f"R1 {flt.r1 / 1e3:.3f} kOhm misses {bandwidth / 1e6:g} MHz")
+    return flt
 
 
 def check_against_bench(run):
@@ -197,7 +226,7 @@ def report(runs, results, table):
             for name in ("icp_ua", "bandwidth_mhz", "peaking_db", "spread_peaking_db", "error_ppm",
                          "settle_us", "phase_settle_us"):
                 print(f"{prefix}_{name} = {values[name]:.3f}")
-        for name in ("peaking_db", "spread_peaking_db"):
+        for name in ("peaking_db", "spread_peaking_db", "error_ppm"):
             worst = max(results[run.corner, ratio, code][name] for ratio, code in zip(RATIOS, table))
             print(f"{run.corner}_{name} = {worst:.3f}")
     middle = results[BANDWIDTH_CORNER, BANDWIDTH_RATIO, table[RATIOS.index(BANDWIDTH_RATIO)]]
@@ -238,12 +267,28 @@ def parse_filter(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not R1,C1,C2,R3,C3 in kOhm and pF") from None
 
 
+def parse_shape(text):
+    try:
+        fields = [float(field) for field in text.split(",")]
+        if len(fields) not in (2, 3) or not all(0 < field < 1e6 for field in fields):
+            raise ValueError
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not ZERO_NS,C1_OVER_C2[,MHZ]") from None
+    zero, ratio = fields[0] * 1e-9, fields[1]
+    bandwidth = fields[2] * 1e6 if len(fields) == 3 else BANDWIDTH_TARGET
+    return zero, ratio, bandwidth
+
+
 def main():
     parser = argparse.ArgumentParser(description="Sweep the pump table on fitted model_peaking runs.")
     parser.add_argument("runs", nargs="+", type=Path, help="model_peaking run folders, one a corner")
     parser.add_argument("--table", type=parse_table, help="codes for N = 10 to 16 to judge instead of a search")
-    parser.add_argument("--filter", type=parse_filter,
-                        help="typical R1,C1,C2,R3,C3 in kOhm and pF, moved to each corner as its fit moves")
+    designs = parser.add_mutually_exclusive_group()
+    designs.add_argument("--filter", type=parse_filter,
+                         help="typical R1,C1,C2,R3,C3 in kOhm and pF, moved to each corner as its fit moves")
+    designs.add_argument("--shape", type=parse_shape,
+                         help="typical filter with its zero at ZERO_NS and C1/C2, R3 and C3 as fitted at tt and R1 "
+                              "for MHZ (2.5 by default) at N = 13 with code 12, moved to each corner as --filter")
     parser.add_argument("--peaking-limit", type=float, default=PEAKING_LIMIT, help="dB, pump spread included")
     parser.add_argument("--channel-limit", type=float, default=CHANNEL_LIMIT,
                         help="largest c = (code + 1) / N that the search may use")
@@ -266,10 +311,21 @@ def main():
         fail(f"corners {corners} repeat")
     if BANDWIDTH_CORNER not in corners:
         fail(f"no {BANDWIDTH_CORNER} run, so the bandwidth cannot be judged")
-    if arguments.filter:
-        reference = runs[corners.index(BANDWIDTH_CORNER)]
+    reference = runs[corners.index(BANDWIDTH_CORNER)]
+    nominal = arguments.filter
+    if arguments.shape:
+        zero, ratio, bandwidth = arguments.shape
+        try:
+            nominal = size_filter(lambda flt: reference.loop(BANDWIDTH_RATIO, BANDWIDTH_RATIO - 1, flt), zero, ratio,
+                                  bandwidth, reference.filter.r3, reference.filter.c3)
+        except linear.LinearError as error:
+            fail(str(error))
+        log(f"sized for {bandwidth / 1e6:g} MHz at N = {BANDWIDTH_RATIO} {BANDWIDTH_CORNER}: "
+            f"--filter {nominal.r1 / 1e3:.4f},{nominal.c1 * 1e12:.3f},{nominal.c2 * 1e12:.4f},"
+            f"{nominal.r3 / 1e3:.4f},{nominal.c3 * 1e12:.4f}")
+    if nominal is not None:
         for run in runs:
-            run.move_filter(arguments.filter, reference)
+            run.move_filter(nominal, reference)
             flt = run.design
             log(f"{run.corner}: filter R1 {flt.r1 / 1e3:.3f} kOhm, C1 {flt.c1 * 1e12:.2f} pF, "
                 f"C2 {flt.c2 * 1e12:.3f} pF, R3 {flt.r3 / 1e3:.3f} kOhm, C3 {flt.c3 * 1e12:.3f} pF, "

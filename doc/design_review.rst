@@ -201,7 +201,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The loop settles slowly at N = 10 at ss_hot: after a word step of 10.39 to 10.37 the last microsecond reads 89.9 ppm while the windows ending 0.1 and 0.2 µs earlier read 105.0 and 103.6 ppm.
      - serious
      - Repair the settling at N = 10 in the loop itself, and have the loop bench print the windows ending 0.2 and 0.1 µs before its end beside its figure.
-     - Not built yet. It comes with the standby and relock work, listed in signoff/pending (settling-ratio-ends).
+     - The loop bench prints lock_ppm_end_less_0p2us and lock_ppm_end_less_0p1us beside lock_ppm (tests/test_loop_windows.py on made-up edges; the bench itself was not run). The repair is not built: on model_peaking runs at tt, ss_hot and ff_cold (model, fitted from the schematic) the reset pump table leaves 133.5 ppm at ss_hot and N = 10, and no filter sized for 2.5 MHz with at most 3 dB of peaking at the pump's ±25 % does better than 94.6 ppm (note Filter zero for word steps at N = 10), listed in signoff/pending (settling-ratio-ends).
    * - R33
      - The delay line's bench and the loop noise deck tied the bias enable, wen and the sixteen unit enables to one tie cell, which landed at 0.836 V at ff, 1.71 V, 125 °C and left the bias off, so the bench printed no delay.
      - minor

@@ -50,6 +50,7 @@ In the settling run the oscillator is an XSPICE controlled oscillator whose freq
 | Figure | Run | How it is measured |
 |---|---|---|
 | `lock_ppm` | settling | Frequency error against 15.97 × 50 MHz over the last microsecond, from a least-squares line through the divide-by-16 edges (`fnpll.measure.fitted_frequency_error_ppm`) |
+| `lock_ppm_end_less_0p2us`, `lock_ppm_end_less_0p1us` | settling | The same fit over the 1 µs windows that end 0.2 µs and 0.1 µs before the stop, printed beside lock_ppm so that a loop still settling shows. No row reads them. The bench stops if the divided edges leave a gap of more than two edge periods in any of the three windows. |
 | `power_mw` | transistor | Mean supply power of every analog block and the logic's kit buffers over the last five reference cycles at 800 MHz, bench drivers excluded |
 | `transistor_count_errors` | transistor | Divider cycles after the release whose count of oscillator edges is not 16 |
 | `transistor_wrong_sign` | transistor | Comparisons with more than 50 ps of phase error whose charge on the filter's capacitors (C2, C1 and C3, from 0.5 ns before the earlier of the two edges plus the reference path delay, over 12 ns) has the wrong sign |

@@ -50,9 +50,9 @@ Figures of the sampled linear loop (model), with the parameters that the model_p
 | ss_hot | 2.14 / 2.13 / 2.63 | 1.70 / 2.09 / 2.47 | 132 / 48 | 1.12 / 0.54 | 0.92 / 0.62 |
 | ff_cold | 2.45 / 2.12 / 2.03 | 2.31 / 2.85 / 3.33 | 40 / 17 | 0.78 / 0.46 | 0.80 / 0.52 |
 
-At tt and N = 13 the crossover is 1.42 MHz with 51.5° of phase margin. The bandwidth at tt came out at 2.42 MHz once the delay line was redesigned, because the pump's pulsed current fell by about 5 % with it. R1 was sized on the runs before that change, and an R1 about 3 % higher would bring it back to 2.5 MHz. The first filter, with the same blocks, gives 2.80 MHz at tt and N = 13 and a worst peaking of 1.30 dB, and reaches 100 ppm after the word step at 1.04 µs (tt) and 1.22 µs (ss_hot) at N = 10.
+At tt and N = 13 the crossover is 1.42 MHz with 51.5° of phase margin. The bandwidth at tt came out at 2.42 MHz once the delay line was redesigned, because the pump's pulsed current fell by about 5 % with it. R1 was sized on the runs before that change, and an R1 about 3 % higher would bring it back to 2.5 MHz. Since the pump is fitted by the short pulsed plan, model_peaking gives 2.337 MHz at tt, and the same shape would need R1 7.06 kΩ, C1 71.5 pF and C2 7.11 pF for 2.5 MHz (see *Filter zero for word steps at N = 10*). The first filter, with the same blocks, gives 2.80 MHz at tt and N = 13 and a worst peaking of 1.30 dB, and reaches 100 ppm after the word step at 1.04 µs (tt) and 1.22 µs (ss_hot) at N = 10.
 
-The word step does not settle well under 100 ppm within 1 µs at N = 10 and ss_hot (see the note *Word step at the low end of the ratio range*). A 0.5 ns phase step, the error left by the ring's start-up on wake, comes within 100 ppm within 0.92 µs, inside the 1.5 µs allowed for relock.
+The word step does not settle well under 100 ppm within 1 µs at N = 10 and ss_hot (see the note *Word step at the low end of the ratio range*). Earlier zeros and smaller C1/C2, each sized for 2.5 MHz, were judged again on model_peaking runs with the pump from the short pulsed plan. None of them brings the error at ss_hot and N = 10 to 80 ppm while the peaking stays within 3 dB at the pump's ±25 %, so the filter keeps its values (see *Filter zero for word steps at N = 10*). A 0.5 ns phase step, the error left by the ring's start-up on wake, comes within 100 ppm within 0.92 µs, inside the 1.5 µs allowed for relock.
 
 ## Results
 

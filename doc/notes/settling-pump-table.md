@@ -9,7 +9,7 @@ The pump table holds one pump code for each integer part N (register PUMP, see *
 | (code + 1) × 10 µA | 120 | 130 | 130 | 130 | 140 | 150 | 160 |
 | c = (code + 1) / N | 1.20 | 1.18 | 1.08 | 1.00 | 1.00 | 1.00 | 1.00 |
 
-The PUMP value is 0x0FED_CCCB. The cancellation's channel factor c follows the table in the logic, and the table keeps c at or below 1.20, where the DAC code is never clipped (see *Cancellation range with a raised pump table*).
+The PUMP value is 0x0FED_CCCB. The cancellation's channel factor c follows the table in the logic, and the table keeps c at or below 1.20, where the DAC code is never clipped (see *Cancellation range with a raised pump table*). The register block still resets to code N − 1 (0x0FED_CBA9), and the present sweep of the filter on that table is in *Filter zero for word steps at N = 10*.
 
 ## Choosing the codes
 
@@ -39,6 +39,7 @@ python3 benches/settling_table.py build/sim/mp_tt/spec/model_peaking/tt \
 |---|---|
 | `--table 11,12,12,12,13,14,15` | judges the given codes for N = 10 to 16 instead of searching |
 | `--filter R1,C1,C2,R3,C3` | a typical filter in kΩ and pF, moved to each corner by that corner's fitted ratio to tt |
+| `--shape ZERO_NS,C1_OVER_C2[,MHZ]` | a typical filter with that zero and ratio, R3 and C3 as fitted at tt and R1 for MHZ (2.5 by default) at N = 13 and tt with code 12, moved as with `--filter` |
 | `--error-limit`, `--peaking-limit`, `--channel-limit` | the targets above (ppm, dB, c) |
 
 The script prints every code's figures as it goes, then the table's figures as `name = value`, and exits 1 when the table misses a target. It takes about 10 s of CPU.
@@ -67,7 +68,7 @@ At ss_hot the table leaves 95.0 ppm at N = 10 and 80.1 ppm at N = 11 against the
 | Present filter, codes 15, 15, 14, 12, 13, 14, 15 | 75.2 (ss_hot, N = 10) | 2.66 | 2.475 | c = 1.60 at N = 10 clips the cancellation (see *Cancellation range with a raised pump table*) |
 | Zero at 400 ns (R1 6.63 kΩ, C1 60.4 pF, C2 7.54 pF, R3 and C3 as now), codes 11, 11, 11, 12, 13, 14, 15 | 69.9 (ss_hot, N = 10) | 2.90 | 2.51 | 0.1 dB of peaking margin, and C1 22 % smaller |
 
-The second setting holds every target. Its filter was sized for 2.5 MHz at N = 13 and tt with code 12, and moved to ss_hot and ff_cold by the ratios of those corners' fitted elements to tt, so the filter must be built and fitted again by model_peaking before its figures count. With it the peaking with the fitted pump is 2.37, 2.48 and 2.49 dB at tt, ss_hot and ff_cold, and the word step at N = 16 leaves 20.4, 38.9 and 7.7 ppm. The smaller C1 makes the droop of the isolated C1 in standby about 1.28 times faster, and the 2 % smaller C2 makes the charge doublet 2 % larger. Earlier zeros (300 and 350 ns) or smaller C1/C2 reach lower errors only with more than 3 dB of peaking at the pump's spread or with C2 under 6 pF.
+On the model_peaking runs with the pump from the short pulsed plan and the reset table, the second setting leaves 104.5 ppm at ss_hot and peaks 3.15 dB at ff_cold (see *Filter zero for word steps at N = 10*). On the runs above, the second setting holds every target. Its filter was sized for 2.5 MHz at N = 13 and tt with code 12, and moved to ss_hot and ff_cold by the ratios of those corners' fitted elements to tt, so the filter must be built and fitted again by model_peaking before its figures count. With it the peaking with the fitted pump is 2.37, 2.48 and 2.49 dB at tt, ss_hot and ff_cold, and the word step at N = 16 leaves 20.4, 38.9 and 7.7 ppm. The smaller C1 makes the droop of the isolated C1 in standby about 1.28 times faster, and the 2 % smaller C2 makes the charge doublet 2 % larger. Earlier zeros (300 and 350 ns) or smaller C1/C2 reach lower errors only with more than 3 dB of peaking at the pump's spread or with C2 under 6 pF.
 
 ## Dependent parts
 

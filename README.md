@@ -43,7 +43,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 | Method check: ngspice model less the mixed method at N.f = 13 + 1/32 (recorded) | within 2 dB | −1.09 (−0.46 with cancellation on) | | | model_spur bench, at tt only | model against model |
 | Relock, cold start, model against transistors, flow rows | see `signoff/pending` | not built | | | | |
 
-Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME), with three exceptions. In that run the loop bench's settling run at ff_cold placed its reference from its own edges, missed the placement by 26 ps and stopped, so that change is taken back and the loop bench's ff_cold figures come from the CI run of the commit that gave the lower-priority benches their time-outs, on the same settling deck with its probe (doc/notes/loop-settling-placement.md). The reference spur at the integer word comes from the CI run of the commit that shared one ngspice runner among the command benches (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line and the pulsed pump and DAC have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`) that no row uses, so CI does not run them; their figures are in their notes. Every model bench and the logic bench's twin take the pump and DAC charges from a short pulsed run of the same deck at their own corner (doc/notes/pump-pulsed-zero.md).
+Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME), with three exceptions. In that run the loop bench's settling run at ff_cold placed its reference from its own edges, missed the placement by 26 ps and stopped, so that change is taken back and the loop bench's ff_cold figures come from the CI run of the commit that gave the lower-priority benches their time-outs, on the same settling deck with its probe (doc/notes/loop-settling-placement.md). The reference spur at the integer word comes from the CI run of the commit that shared one ngspice runner among the command benches (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line, the pulsed pump and DAC and the standby droop have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`, `isolation`) that no row uses, so CI does not run them; their figures are in their notes. Every model bench and the logic bench's twin take the pump and DAC charges from a short pulsed run of the same deck at their own corner (doc/notes/pump-pulsed-zero.md).
 
 A figure marked *schematic* comes from the transistor netlists with junction areas and estimated wire loads, and a figure marked *model* from the sampled linear loop or the behavioural loop with parameters fitted from schematic runs at the same corner. The jitter figure is an estimate from simulated sensitivities and device noise (ngspice has no periodic noise analysis). No block has been laid out yet, so no figure comes from an extracted layout. The power row covers every analog block and the kit buffers that carry the logic's outputs to them; the synthesised logic is not counted until the flow gives its routed power.
 

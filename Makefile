@@ -97,6 +97,25 @@ spur-sweep: setup build
 	  runs/spur_sweep/summary_$(SPUR_CORNER).csv || status=1; \
 	exit $$status
 
+# Cold start through the end of the trim, and a frequency change while running, on the system model
+MODEL_CORNER ?= tt
+.PHONY: coldstart word-change
+coldstart: setup build
+	@mkdir -p runs/coldstart
+	@echo "make: model_coldstart_whole at $(MODEL_CORNER)"; status=0; \
+	$(SIGNOFF) sim signoff/pll.toml model_coldstart_whole --corner $(MODEL_CORNER) \
+	  --out runs/coldstart/$(MODEL_CORNER) > runs/coldstart/$(MODEL_CORNER).log 2>&1 || status=1; \
+	grep -E "^model_coldstart_whole " runs/coldstart/$(MODEL_CORNER).log || status=1; \
+	exit $$status
+
+word-change: setup build
+	@mkdir -p runs/word_change
+	@echo "make: model_word_change at $(MODEL_CORNER)"; status=0; \
+	$(SIGNOFF) sim signoff/pll.toml model_word_change --corner $(MODEL_CORNER) \
+	  --out runs/word_change/$(MODEL_CORNER) > runs/word_change/$(MODEL_CORNER).log 2>&1 || status=1; \
+	grep -E "^model_word_change " runs/word_change/$(MODEL_CORNER).log || status=1; \
+	exit $$status
+
 test: setup build
 	$(PYTHON) -m pytest -q tests
 

@@ -18,7 +18,7 @@ module vco_model(vctrl, en, outp, outn, vss);
     parameter real phase0 = -0.25;
     parameter real cphase = 1e-12 from (0:inf);
 
-    real flinear, freq, run, level, hold;
+    real flinear, freq, run, level, hold, stopped;
 
     analog begin
         // frequency from control voltage
@@ -35,6 +35,12 @@ module vco_model(vctrl, en, outp, outn, vss);
         I(phase) <+ cphase * ddt(V(phase));
         I(phase) <+ -cphase * (1.0 - hold) * run * freq;
         I(phase) <+ hold * 1e-3 * (V(phase) - phase0);
+
+        // restart from the same point of the cycle
+        // A stopped ring holds its enable's state, so it starts again phase0 before a rising edge
+        // whatever the phase at which it stopped.
+        stopped = (V(en, vss) < 0.25 * vlevel) ? 1.0 : 0.0;
+        I(phase) <+ stopped * 1e-3 * (V(phase) - floor(V(phase) - phase0) - phase0);
 
         // smooth square outputs
         level = tanh(gain * sin(2.0 * `M_PI * V(phase)));

@@ -46,12 +46,16 @@ WINDOW = 5e-9
 T_RESET = 0.25e-9
 TRIM_CASES = ((3.75, 10.001), (3.75, 15.999), (5.0, 12.3), (6.25, 13.7))
 
+# Cold starts and the steps whose cycle counts from the end of the bias wait the testbench prints
+COLD_START_WORDS = (10980, 13999)
+COLD_START_STEPS = ("search", "lock", "trim", "ready")
+
 # Case groups, by what the twin's pump and DAC must be
 # The trim, calibration, cold-start and standby groups judge against the pump's and DAC's charges,
 # so they wait for the pulsed fit. The others judge the logic's own behaviour (unit rotation,
-# word writes, refused values, band choice), run on the twin's design values and go beside the
-# pulsed run.
-GROUPS_DESIGN = ("rotation", "words", "refused", "bands")
+# word writes, refused values, band choice, words written during a search, word steps while
+# running), run on the twin's design values and go beside the pulsed run.
+GROUPS_DESIGN = ("rotation", "words", "refused", "bands", "searchword", "steps")
 GROUPS_FITTED = ("trim", "fails", "coldstart", "standby")
 TWIN_DESIGN = "logic bench: twin on the vco bench's tt table, filter, pump and DAC design values"
 TWIN_FITTED = "logic bench: twin on the vco bench's tt table and the filter's design values, pump and DAC from the pulsed fit"
@@ -108,6 +112,8 @@ def parse_cases(text):
         figure = FIGURE.match(line)
         if figure:
             figures[figure.group(1)] = float(figure.group(2))
+        elif line.startswith("figure "):
+            raise BenchError(f"garbled figure line {line!r}")
 
     if running is not None:
         raise BenchError(f"case {running!r} did not finish")
@@ -285,6 +291,19 @@ def fitted_gain(values, window_ns, ratio_value):
                    + code_ratio(values["dn_ratio_9"], values["dn_ratio_15"], code))
     unit = values["i_unit"] * 1e-3 * window_ns * 1e-9
     return 256.0 * pump.trim_gain(scale * (code + 1) * PUMP_UNIT, code, unit, T_REF)
+
+
+def group_figures(groups, figures):
+    """Fail unless every group that ran printed the figures that it owes, and return them by name."""
+    owed = {"coldstart": [f"coldstart_{step}_{word}" for word in COLD_START_WORDS for step in COLD_START_STEPS],
+            "steps": ["step_move_cycles", "step_search_cycles"]}
+    found = {}
+    for group in groups:
+        for name in owed.get(group, []):
+            if name not in figures:
+                raise BenchError(f"group {group} printed no {name}")
+            found[name] = figures[name]
+    return found
 
 
 def check_gains(values, figures):
@@ -476,6 +495,7 @@ def logic_bench(env, runner):
     fitted_runs, fitted_cpu = run_groups(work, GROUPS_FITTED, arguments, TWIN_FITTED)
     checks, failures, cases, figures = combine_runs(design_runs + fitted_runs)
     gains = check_gains(values, figures)
+    cycles = group_figures(GROUPS_DESIGN + GROUPS_FITTED, figures)
 
     # Compare the twin with the model
     folder = model.result()
@@ -487,6 +507,10 @@ def logic_bench(env, runner):
 
     for name, count, failed in cases:
         log(f"{name}: {count} checks, {failed} failures")
+    for word in COLD_START_WORDS:
+        log(f"cold start at {word / 1000:.3f}: from the end of the bias wait, search done after "
+            f"{cycles[f'coldstart_search_{word}']:.0f} cycles, first lock at N.f after {cycles[f'coldstart_lock_{word}']:.0f}, "
+            f"trim done after {cycles[f'coldstart_trim_{word}']:.0f}, ready after {cycles[f'coldstart_ready_{word}']:.0f}")
     for (window, ratio_value), gain in gains.items():
         trimmed = figures[f"trim_{round(1000 * window)}ps_{round(1000 * ratio_value)}"]
         log(f"trim with a {window:.2f} ns window at {ratio_value}: {trimmed:.0f} against {gain:.1f} "

@@ -76,12 +76,12 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - In standby and band search nothing turns off the PFD, pump and DAC. With the divider held in reset the next ref_pfd edge sets up and nothing clears it, so the pump pulls the filter toward the supply, moves C1 by about 30 mV on wake, and drives 100 to 160 µA into vmid during band search.
      - serious
      - The PFD gets a reset input and dac_array an enable that gates the window. Both are asserted in standby and band search, and the PFD is released just after the ref_pfd edge that starts the ring. The model carries the same signals.
-     - Isolation-switch bench and model_relock, not built (signoff/pending). The detector's clear input and the DAC array's window gate (wen) are built, and the logic drives both. With wen low and the enables stepping, the pumpdac bench on the schematic gives at most 0.15, 0.24 and 0.10 fC a cycle at tt, ss_hot and ff_cold (doc/notes/dac-window-gate.md). Row logic_bench checks that clear is high and wen low in every cycle of standby.
+     - The isolation-switch bench is built and runs the standby state, the entry and the wake on the schematic at 125 °C (note Isolation-switch bench). It finds out drooping by 9 to 191 mV in 100 µs and the pump's dump node not recovered when the ring is released, neither fixed yet (notes Out droop in standby and Pump restart after standby). model_relock is not built (signoff/pending). The detector's clear input and the DAC array's window gate (wen) are built, and the logic drives both. With wen low and the enables stepping, the pumpdac bench on the schematic gives at most 0.15, 0.24 and 0.10 fC a cycle at tt, ss_hot and ff_cold (doc/notes/dac-window-gate.md). Row logic_bench checks that clear is high and wen low in every cycle of standby.
    * - S2
      - The integer-mode trim runs at N × 50 MHz, which the band chosen for N.f may not reach (N.f = 10.98 needs 549 MHz, the trim 500 MHz).
      - serious
      - Search the band for N × 50 MHz before the trim, then search again for N.f before fractional mode.
-     - Row logic_bench with cold starts at 10.98 and 13.999: the sequencer searches band 5 for the trim and band 6 for 10.98, and bands 8 and 9 for 13.999. Run in Icarus around the twin.
+     - Row logic_bench with cold starts at 10.98 and 13.999: the sequencer searches band 6 for 10.98 and locks there, then band 5 for the trim, and puts band 6 back; bands 9 and 8 for 13.999. Run in Icarus around the twin.
    * - S3
      - Wake leaves up to half a VCO period of phase error, because the first ratio corrects only whole periods, and a relock run entered at the largest Δφ never shows it.
      - serious
@@ -91,7 +91,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - A plain binary band search can end one band short, on a band that cannot reach the target, although its neighbour holds it.
      - serious
      - After the last bit, compare the counts of the two bands on either side of the target and keep the nearer.
-     - Row logic_bench: cold starts at targets on both sides of every band boundary of the twin's band table (from the vco bench at tt) keep the nearer band every time. The band search's own testbench sweeps 97 targets. Run in Icarus.
+     - Row logic_bench: cold starts at targets 1 % on both sides of every band boundary of the twin's band table (from the vco bench at tt) keep the nearer band every time. The band search's own testbench sweeps 97 targets. Run in Icarus. The search of 32-cycle windows resolves 0.8 % on that table and 1.05 to 1.5 % over tables scaled from 0.85 to 1.15 of it (Python model of the count, note Band search), which is finer than the overlap of the ring's bands at every corner but not than the specification's least overlap of 10 % of a span.
    * - S5
      - A clk_div period shorter than the timed 13.5 ns while the loop settles can store a wrong Δφ, and a running sum never forgets it.
      - serious
@@ -151,17 +151,17 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - A word written during the band search was not latched, so the search compared counts for two words and could end in a band that does not reach the word, with lock declared and band-fail clear (15.5 written over 12.5 in the last trial ended in band 8 at vctrl 1.62 V).
      - serious
      - Latch the word when the search starts, restart the search when a new word is accepted, and raise band-fail when the settled control voltage lies outside the window.
-     - Not built yet. The logic bench's case of a word written at each trial of the search comes with the standby and cold-start work, listed in signoff/pending (model-benches).
+     - Built in rtl/pll_logic.sv and rtl/band_search.sv: the sequencer keeps its own copy of the word, a word accepted during a search starts it again, and band fail is set when the kept band's count lies more than 7.8 % from the word's. Row logic_bench, case words during a search (`signoff sim signoff/pll.toml logic --corner tt`, Icarus around the twin, model): 15.5 written over 12.5 and 10.3 over 15.5 in each of the four trials and during the comparison after the last keep a band that holds the word (vctrl 1.137 and 0.646 V), lock within 100 ppm and set STATUS[6]. The band search's testbench starts a search again in each trial (tests/test_control.py).
    * - R23
      - While running, a legal word outside the present band's range was accepted and the loop lost lock with nothing to recover or say why (12.5 to 15.999 left vctrl at 1.75 V and the ring at 718 MHz).
      - serious
      - A word that leaves the band's range starts a band search from the running state, keeping the trim, and the loop relocks; the lock flag drops and comes back, and a status bit says that a search ran.
-     - Not built yet, listed in signoff/pending (model-benches). The logic bench's words from 10.02 to 15.99 and back while running come with it.
+     - Built in rtl/pll_logic.sv: a word within 7.8 % of the band's count at vmid moves the loop, any other starts a search from the running state with g kept, and STATUS[6] reports it (Registers guide, section Frequency changes). Row logic_bench, case word steps (Icarus around the twin, model): 10.02 to 15.99 and back in steps of 0.25, 8 searches and 40 moves within the band, every ratio within 7 to 19, lock and 100 ppm within 120 cycles of a move and 500 cycles of a search. The model's time from write to 100 ppm in ngspice is not built, listed in signoff/pending (model-benches).
    * - R24
      - The cold start took about 63 µs to first lock and 214 µs to locked and trimmed around the twin, against the stretch row's 15 µs.
      - serious
      - Short counting windows, a binary search with the preset's settling between trials, and the trim after lock.
-     - Stretch row cold_start (model_coldstart), not built yet, listed in signoff/pending (model-benches).
+     - The band search counts 32 reference cycles a trial with the divider at half of N (at least 7) released on a reference edge, and the cold start locks at N.f before the trim (note Band search, Operating modes guide). Row logic_bench, cold starts at 10.98 and 13.999 around the twin (model): search done 200 and 201 cycles after the bias wait, first lock at N.f after 312 and 286 cycles (6.2 and 5.7 µs), trim done after 5831 and 5623. Stretch row cold_start (model_coldstart in ngspice) is not built yet, listed in signoff/pending (model-benches).
    * - R25
      - The README's commands did not set up a fresh machine: `make test` on a fresh clone stopped at "No module named pytest", because only CI installed the Python packages, and the requirements were not pinned.
      - minor
@@ -186,7 +186,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The first ratio after wake adds round(Δφ) with no clamp, so a ratio of 5 or 21 is possible in principle.
      - minor
      - Clamp the presented ratio to 7 to 19 and carry the rest in the code.
-     - Not built yet. It comes with the standby and relock work, listed in signoff/pending (model-benches).
+     - Built in rtl/standby.sv and rtl/datapath.sv: the first ratio, waiting in the datapath while clk_div is stopped, takes round(Δφ) only as far as 7 to 19 allows, and the remainder keeps the rest. The standby testbench clamps 17 of its 39 wakes at both ends (tests/test_control.py), and row logic_bench watches every ratio across every wake of its standby cases (Icarus around the twin, model). model_relock is not built, listed in signoff/pending (model-benches).
    * - R30
      - Two pulsed benches of the same pump disagreed at tt. The peaking bench's deck (±200 and ±400 ps, two cycles each, out held at 0.9 V, DAC at code 0) gave +5.5 fC at zero error at pump code 9 and a line of 78.5 µA up and 135.0 µA down through it, while the short plan of the pulsed pump and DAC deck gave 108.4 and 110.7 µA with −0.7 fC at zero.
      - serious

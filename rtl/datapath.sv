@@ -20,6 +20,7 @@ module datapath (
   input  wire  signed [22:0] phase_offset,
 
   output wire         [4:0]  ratio,
+  output wire         [4:0]  ratio_waiting,
   output logic        [31:0] enable,
   output logic               small_phase,
   output logic signed [22:0] kept_phase
@@ -104,6 +105,8 @@ module datapath (
   // Present n_int until the pipeline has filled
   // This keeps p = n_int in reset and in the first cycles after release, where the modulator's output is still 0.
   wire [4:0] ratio_presented = ratio_valid_delay[2] ? ratio_delay[2] : n_int;
+
+  assign ratio_waiting = ratio_presented;
 
   // Carry the kept whole phase in the first ratio after a wake
   // The divider takes its first word at the edge that its release makes, so the offset is dropped after that one clk_div edge although the sequencer holds it valid for longer.

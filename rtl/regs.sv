@@ -17,10 +17,12 @@ module regs (
   input  wire  [7:0]  trim,
   input  wire         band_fail,
   input  wire         trim_fail,
+  input  wire         searched,
 
   output logic [4:0]  n_int,
   output logic [19:0] frac,
   output wire  [3:0]  pump_code,
+  output wire  [27:0] pump_table,
   output wire         cancel_en,
   output wire         standby,
   output wire         band_override,
@@ -38,10 +40,11 @@ module regs (
   localparam logic [27:0] PUMP_RESET = 28'hfed_cba9;
   localparam logic [31:0] MODE_RESET = 32'h00b1_0003;
 
-  logic [27:0] pump_table;
+  logic [27:0] table_held;
   logic [31:0] mode;
   logic        word_refused;
   logic        pump_refused;
+  logic        search_seen;
 
   wire write_now = select && write;
 
@@ -64,41 +67,47 @@ module regs (
 
   // Write
   // A refused value leaves the held one in place and sets its sticky flag, so nothing downstream sees a change.
+  // A band search started by a word change sets its own sticky flag.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       n_int <= WORD_RESET[24:20];
       frac <= WORD_RESET[19:0];
-      pump_table <= PUMP_RESET;
+      table_held <= PUMP_RESET;
       mode <= MODE_RESET;
       word_refused <= 1'b0;
       pump_refused <= 1'b0;
-    end else if (write_now) begin
-      case (address)
-        WORD:
-          if (word_legal) begin
-            n_int <= n_new;
-            frac <= frac_new;
-          end else begin
-            word_refused <= 1'b1;
+      search_seen <= 1'b0;
+    end else begin
+      if (searched)
+        search_seen <= 1'b1;
+      if (write_now)
+        case (address)
+          WORD:
+            if (word_legal) begin
+              n_int <= n_new;
+              frac <= frac_new;
+            end else begin
+              word_refused <= 1'b1;
+            end
+          PUMP:
+            if (pump_legal)
+              table_held <= write_data[27:0];
+            else
+              pump_refused <= 1'b1;
+          MODE:
+            mode <= write_data & 32'h00ff_01f7;
+          STATUS: begin
+            if (write_data[4]) word_refused <= 1'b0;
+            if (write_data[5]) pump_refused <= 1'b0;
+            if (write_data[6]) search_seen <= 1'b0;
           end
-        PUMP:
-          if (pump_legal)
-            pump_table <= write_data[27:0];
-          else
-            pump_refused <= 1'b1;
-        MODE:
-          mode <= write_data & 32'h00ff_01f7;
-        STATUS: begin
-          if (write_data[4]) word_refused <= 1'b0;
-          if (write_data[5]) pump_refused <= 1'b0;
-        end
-        default: ;
-      endcase
+          default: ;
+        endcase
     end
   end
 
   // Read
-  wire [31:0] status = {8'd0, trim, 4'd0, band, 2'd0, pump_refused, word_refused, ready, trim_fail, band_fail, lock};
+  wire [31:0] status = {8'd0, trim, 4'd0, band, 1'b0, search_seen, pump_refused, word_refused, ready, trim_fail, band_fail, lock};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -106,7 +115,7 @@ module regs (
     else if (select && !write)
       case (address)
         WORD:    read_data <= {7'd0, n_int, frac};
-        PUMP:    read_data <= {4'd0, pump_table};
+        PUMP:    read_data <= {4'd0, table_held};
         MODE:    read_data <= mode;
         STATUS:  read_data <= status;
         default: read_data <= '0;
@@ -116,7 +125,8 @@ module regs (
   // Look up the pump code for the held N
   wire [2:0] pump_index = 3'(n_int - 5'd10);
 
-  assign pump_code = pump_table[4 * pump_index +: 4];
+  assign pump_code = table_held[4 * pump_index +: 4];
+  assign pump_table = table_held;
 
   // Mode fields
   assign cancel_en = mode[0];

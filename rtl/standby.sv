@@ -12,6 +12,7 @@ module standby #(
   input  wire               ref_pfd,
   input  wire               request,
   input  wire signed [22:0] dphi,
+  input  wire        [4:0]  first_ratio,
 
   output logic              pump_en,
   output wire               vco_en,
@@ -61,7 +62,13 @@ module standby #(
   // The divider restarts with round(dphi) in its first ratio, and the offset keeps the part that it did not take, so the code matches the divider's real phase.
   // A remainder still being restored at the next standby is replaced, because the ring restarts from ref_pfd and only the new remainder describes the divider's phase.
   wire signed [3:0]  phase_rounded = 4'((dphi + 23'sd524288) >>> 20);
-  wire signed [22:0] offset_new = dphi - (23'(phase_rounded) <<< 20);
+
+  // Keep the first ratio within 7 to 19
+  // The first ratio waits in the datapath while clk_div is stopped. Whatever the clamp leaves out joins the remainder, which the code carries until it is restored.
+  wire signed [6:0]  ratio_wanted = $signed({2'b00, first_ratio}) + 7'(phase_rounded);
+  wire signed [6:0]  ratio_clamped = (ratio_wanted < 7'sd7) ? 7'sd7 : (ratio_wanted > 7'sd19) ? 7'sd19 : ratio_wanted;
+  wire signed [3:0]  phase_applied = 4'(ratio_clamped - $signed({2'b00, first_ratio}));
+  wire signed [22:0] offset_new = dphi - (23'(phase_applied) <<< 20);
 
   // Targets of the output registers
   logic hold_next;
@@ -89,7 +96,7 @@ module standby #(
         STOPPED:
           if (!asleep_wanted) begin
             pump_next <= 1'b1;
-            ratio_offset <= phase_rounded;
+            ratio_offset <= phase_applied;
             offset_valid_next <= 1'b1;
             restoring <= 1'b0;
             wait_count <= WAIT_BITS'(PUMP_CYCLES - 1);

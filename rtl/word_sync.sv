@@ -9,6 +9,7 @@ module word_sync #(
   input  wire              rst_ref_n,
   input  wire  [WIDTH-1:0] word_ref,
   output wire              busy,
+  output wire              idle,
 
   input  wire              clk_div,
   input  wire              rst_div_n,
@@ -23,6 +24,7 @@ module word_sync #(
   logic             acknowledge;
 
   assign busy = request != acknowledge_sync[1];
+  assign idle = !busy && word_ref == word_held;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin

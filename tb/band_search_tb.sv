@@ -7,9 +7,9 @@ module band_search_tb;
   localparam real VMID = 0.9;
   localparam real WINDOW_LOW = 0.5;
   localparam real WINDOW_HIGH = 1.3;
-  localparam real PRESET_TAU = 840.0;
-  localparam int  HOLD_RANGE = 15;
-  localparam int  SEARCH_CYCLES = 512 + 5 * (16 + 512 + 2) + 30;
+  localparam real PRESET_TAU = 600.0;
+  localparam int  HOLD_RANGE = 17;
+  localparam int  SEARCH_CYCLES = 192 + 5 * (4 + 33 + 2) + 30;
 
   // Oscillator bands at tt
   // Middle frequency (vctrl = vmid) in MHz and span over the control window as a fraction of it. Adjacent bands overlap by 10 to 40 % of the narrower span.
@@ -24,14 +24,19 @@ module band_search_tb;
   logic        start = 1'b0;
   logic [4:0]  n_int = 5'd10;
   logic [19:0] frac = '0;
+  logic        preset_before = 1'b0;
 
-  wire [3:0] band;
-  wire       busy, done, fail, preset, clear, window_off;
+  wire [3:0]  band;
+  wire        busy, done, fail, preset, clear, window_off;
+  wire [17:0] kept_measure;
+  wire        hold_divider, own_divider;
+  wire [4:0]  divider_ratio;
 
   band_search #(.HOLD_RANGE (HOLD_RANGE)) dut (
     .clk (clk_ref), .rst_n (rst_n),
-    .start (start), .n_int (n_int), .frac (frac), .clk_div (clk_div),
-    .band (band), .busy (busy), .done (done), .fail (fail),
+    .start (start), .n_int (n_int), .frac (frac), .preset_held (preset_before), .release_divider (1'b1), .clk_div (clk_div),
+    .band (band), .busy (busy), .done (done), .fail (fail), .kept_measure (kept_measure),
+    .hold_divider (hold_divider), .own_divider (own_divider), .divider_ratio (divider_ratio),
     .preset (preset), .clear (clear), .window_off (window_off)
   );
 
@@ -56,26 +61,60 @@ module band_search_tb;
   always #(T_REF / 2) clk_ref = !clk_ref;
 
   // Oscillator and divider
-  // vctrl relaxes to vmid while preset is asserted, as the filter does through R1 and C1, and otherwise stays where the last lock left it.
+  // vctrl relaxes to vmid while preset is asserted, as the filter does through R1 and C1 and the preset switch, and otherwise stays where the last lock left it.
   // The search must count only once vctrl has reached vmid, so every divider edge inside a count window (state 3) is checked.
+  // The divider stops while held and its first edge comes at the ring's next edge after the release, which this model places from the ring's running phase.
   real vctrl = 0.0;
   int  unsettled_edges = 0;
-  real last_edge = 0.0;
+  real last_update = 0.0;
   real frequency;
-  real elapsed;
+  real next_edge;
+  real period;
+  int  divide_by;
+
+  function automatic real ring_frequency();
+    return middle_tt[band] * scale * (1.0 + span[band] * (vctrl - VMID) / (WINDOW_HIGH - WINDOW_LOW));
+  endfunction
+
+  task automatic relax;
+    if (preset === 1'b1 || preset_before)
+      vctrl = VMID + (vctrl - VMID) * $exp(-($realtime - last_update) / PRESET_TAU);
+    last_update = $realtime;
+  endtask
 
   always begin
-    if ($isunknown(band))
-      @(band);
-    frequency = middle_tt[band] * scale * (1.0 + span[band] * (vctrl - VMID) / (WINDOW_HIGH - WINDOW_LOW));
-    #(500.0 * n_int / frequency) clk_div = 1'b1;
-    #(500.0 * n_int / frequency) clk_div = 1'b0;
-    elapsed = $realtime - last_edge;
-    last_edge = $realtime;
-    if (preset === 1'b1)
-      vctrl = VMID + (vctrl - VMID) * $exp(-elapsed / PRESET_TAU);
-    if (dut.state == 3'd3 && (vctrl - VMID > 0.002 || VMID - vctrl > 0.002))
-      unsettled_edges++;
+    if ($isunknown(band) || hold_divider !== 1'b0)
+      @(band or hold_divider);
+    if (!$isunknown(band) && hold_divider === 1'b0) begin
+      relax();
+      frequency = ring_frequency();
+      next_edge = 1000.0 / frequency * ($ceil($realtime * frequency / 1000.0 + 1e-9) - $realtime * frequency / 1000.0);
+      fork : first_edge
+        #(next_edge);
+        wait (hold_divider !== 1'b0);
+      join_any
+      disable first_edge;
+      while (hold_divider === 1'b0) begin
+        divide_by = own_divider ? divider_ratio : n_int;
+        clk_div = 1'b1;
+        relax();
+        if (dut.state == 3'd3 && (vctrl - VMID > 0.002 || VMID - vctrl > 0.002))
+          unsettled_edges++;
+        frequency = ring_frequency();
+        period = 1000.0 * divide_by / frequency;
+        fork : high_phase
+          #(period / 2.0);
+          wait (hold_divider !== 1'b0);
+        join_any
+        disable high_phase;
+        clk_div = 1'b0;
+        fork : low_phase
+          #(period / 2.0);
+          wait (hold_divider !== 1'b0);
+        join_any
+        disable low_phase;
+      end
+    end
   end
 
   // Idle outputs follow busy
@@ -86,6 +125,20 @@ module band_search_tb;
     if (rst_n && (preset !== busy || clear !== busy || window_off !== busy || (^{band, busy, done, fail}) === 1'bx))
       idle_errors++;
   end
+
+  // The search ratio may change only while the divider is held
+  int ratio_moves = 0;
+
+  always @(divider_ratio or own_divider)
+    if (rst_n === 1'b1 && hold_divider !== 1'b1)
+      ratio_moves++;
+
+  // Count windows opened since a mark
+  int windows = 0;
+
+  always @(posedge clk_ref)
+    if (dut.state == 3'd2 && dut.wait_count == 0)
+      windows++;
 
   // Search one target
   int searches = 0;
@@ -128,6 +181,47 @@ module band_search_tb;
 
     // Leave vctrl away from vmid, as a lock would
     vctrl = (searches % 2) ? WINDOW_HIGH - 0.05 : WINDOW_LOW + 0.05;
+  endtask
+
+  // Start a search and start it again with another word when the chosen trial's window has opened
+  task automatic search_restarted(input real first_mhz, input real second_mhz, input int trial, input int expected_band);
+    int  cycles = 0;
+    int  n;
+    real ratio;
+
+    ratio = first_mhz / 50.0;
+    n = $floor(ratio);
+    n_int = 5'(n);
+    frac = 20'($rtoi((ratio - n) * 1048576.0));
+    @(negedge clk_ref);
+    start = 1'b1;
+    @(negedge clk_ref);
+    start = 1'b0;
+    windows = 0;
+    while (windows <= trial && cycles < SEARCH_CYCLES) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+    repeat (trial + 3) @(negedge clk_ref);
+
+    ratio = second_mhz / 50.0;
+    n = $floor(ratio);
+    n_int = 5'(n);
+    frac = 20'($rtoi((ratio - n) * 1048576.0));
+    start = 1'b1;
+    @(negedge clk_ref);
+    start = 1'b0;
+    cycles = 0;
+    while (!done && cycles < SEARCH_CYCLES) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+    searches++;
+    $display("  %.2f MHz, then %.2f MHz in trial %0d: band %2d, fail %0d, %0d cycles after the second start",
+             first_mhz, second_mhz, trial + 1, band, fail, cycles);
+    check(done, "restarted search did not finish");
+    check(band == expected_band && !fail, $sformatf("restarted search kept band %0d, expected %0d", band, expected_band));
+    vctrl = WINDOW_LOW + 0.05;
   endtask
 
   real boundary;
@@ -206,6 +300,23 @@ module band_search_tb;
     check(band_high(band) < 645.0, "the trim band must not hold N.f 12.9 in this case");
     search(645.0, 6, 0, "N.f 12.9");
 
+    // A new word at each trial restarts the search
+    $display("new word during the search");
+    for (int trial = 0; trial < 4; trial++) begin
+      search_restarted(625.0, 775.0, trial, 8);
+      search_restarted(775.0, 525.0, trial, 4);
+    end
+
+    // With the filter already preset only the settling of each band is waited for
+    relax();
+    preset_before = 1'b1;
+    repeat (200) @(negedge clk_ref);
+    $display("filter preset before the start");
+    search(645.0, 6, 0, "N.f 12.9, preset held");
+    preset_before = 1'b0;
+
+    $display("search ratio moves while the divider runs: %0d", ratio_moves);
+    check(ratio_moves == 0, "the search ratio must change only while the divider is held");
     $display("idle output errors: %0d", idle_errors);
     check(idle_errors == 0, "preset, clear and window_off must follow busy");
     $display("divider edges counted with vctrl more than 2 mV from vmid: %0d", unsettled_edges);

@@ -79,46 +79,82 @@
     end_case();
   endtask
 
-  // Band searches of a cold start
-  // A search holds preset for more than 2000 reference cycles, and the band it keeps is out when preset falls.
-  integer searches;
+  // Band searches, seen from the band search's busy flag
+  integer searches = 0;
   integer search_band [0:7];
-  real preset_rise;
   real control_before_search;
 
-  always @(posedge preset) begin
-    preset_rise = $realtime;
+  always @(posedge preset)
     control_before_search = twin.vctrl;
+
+  always @(negedge dut.u_band_search.busy) begin
+    #0.01;
+    if (searches < 8)
+      search_band[searches] = dut.u_band_search.band;
+    searches++;
   end
 
-  always @(negedge preset)
-    if ($realtime - preset_rise > 2000 * T_REF) begin
-      #0.01;
-      if (searches < 8)
-        search_band[searches] = band;
-      searches++;
-    end
+  // Reference cycles at the steps of a cold start
+  integer reference_count = 0;
+  integer bias_end_cycle;
+  integer search_end_cycle;
+  integer first_lock_cycle;
+  integer trim_end_cycle;
+  integer ready_cycle;
+
+  always @(negedge ref_pfd)
+    reference_count++;
+
+  task clear_marks;
+    bias_end_cycle = -1;
+    search_end_cycle = -1;
+    first_lock_cycle = -1;
+    trim_end_cycle = -1;
+    ready_cycle = -1;
+  endtask
+
+  always @(negedge ref_pfd) begin
+    if (bias_end_cycle < 0 && rst_n === 1'b1 && dut.state != dut.BIAS)
+      bias_end_cycle = reference_count;
+    if (first_lock_cycle < 0 && dut.lock_reported === 1'b1)
+      first_lock_cycle = reference_count;
+    if (ready_cycle < 0 && dut.ready === 1'b1)
+      ready_cycle = reference_count;
+  end
+
+  always @(negedge dut.u_band_search.busy)
+    if (search_end_cycle < 0)
+      search_end_cycle = reference_count;
+
+  always @(negedge dut.trim_run)
+    if (trim_end_cycle < 0)
+      trim_end_cycle = reference_count;
 
   // Full cold start at a word just below an integer
+  // The band for N.f is searched first and the loop locks there, then the band for N x 50 MHz is searched for the
+  // trim, and the band for N.f is put back without a third search.
   task case_trim_band(input real ratio_value);
     real trim_control, control, ppm, gain_target;
-    integer cycles, integer_band, fraction_band;
+    integer cycles, integer_band, fraction_band, to_search, to_lock, to_trim, to_ready;
     logic [31:0] status;
     start_case($sformatf("cold start at %.3f", ratio_value));
     integer_band = nearest_band($floor(ratio_value) * F_REF);
     fraction_band = nearest_band(ratio_value * F_REF);
     power_up(5.0, 0.1, -1);
     searches = 0;
+    clear_marks();
     start_loop(ratio_value, mode_of(0, 0, 0, 177));
     wait_ready(30000, cycles, status);
     trim_control = control_before_search;
     check(status[3] && status[0], $sformatf("no lock within %0d cycles, status %h", cycles, status));
     check(!status[1] && !status[2], $sformatf("band or trim failed, status %h", status));
-    check(searches == 2, $sformatf("%0d band searches, expected one for N x 50 MHz and one for N.f", searches));
-    check(search_band[0] == integer_band, $sformatf("band %0d for %.1f MHz, expected %0d", search_band[0],
-                                                    1e3 * $floor(ratio_value) * F_REF, integer_band));
-    check(search_band[1] == fraction_band, $sformatf("band %0d for %.2f MHz, expected %0d", search_band[1],
+    check(searches == 2, $sformatf("%0d band searches, expected one for N.f and one for N x 50 MHz", searches));
+    check(search_band[0] == fraction_band, $sformatf("band %0d for %.2f MHz, expected %0d", search_band[0],
                                                      1e3 * ratio_value * F_REF, fraction_band));
+    check(search_band[1] == integer_band, $sformatf("band %0d for %.1f MHz, expected %0d", search_band[1],
+                                                    1e3 * $floor(ratio_value) * F_REF, integer_band));
+    check(status[11:8] == fraction_band, $sformatf("band %0d at N.f after the trim, expected %0d", status[11:8],
+                                                   fraction_band));
     check(trim_control >= 0.5 && trim_control <= 1.3,
           $sformatf("vctrl %.3f V during the trim at N x 50 MHz", trim_control));
     mean_control(64, control);
@@ -128,8 +164,24 @@
     gain_target = gain_wanted(5.0, ratio_value);
     check(magnitude(status[23:16] - gain_target) <= 0.05 * gain_target,
           $sformatf("trim %0d, %.1f wanted", status[23:16], gain_target));
-    $display("  bands %0d for the trim (vctrl %.3f V) and %0d for N.f (vctrl %.3f V), trim %0d (%.1f wanted), %.1f ppm, ready after %0d cycles",
-             search_band[0], trim_control, search_band[1], control, status[23:16], gain_target, ppm, cycles);
+
+    // Cycles from the end of the bias wait
+    to_search = search_end_cycle - bias_end_cycle;
+    to_lock = first_lock_cycle - bias_end_cycle;
+    to_trim = trim_end_cycle - bias_end_cycle;
+    to_ready = ready_cycle - bias_end_cycle;
+    check(bias_end_cycle >= 0 && search_end_cycle >= 0 && first_lock_cycle >= 0 && trim_end_cycle >= 0 && ready_cycle >= 0,
+          "a step of the cold start was not seen");
+    check(first_lock_cycle < trim_end_cycle, "the first lock at N.f comes before the trim");
+    check(to_lock <= 500, $sformatf("first lock %0d cycles after the bias wait, more than 500 (10 us)", to_lock));
+    $display("  bands %0d for N.f (vctrl %.3f V) and %0d for the trim (vctrl %.3f V), trim %0d (%.1f wanted), %.1f ppm",
+             search_band[0], control, search_band[1], trim_control, status[23:16], gain_target, ppm);
+    $display("  from the end of the bias wait: search done after %0d cycles, first lock at N.f after %0d, trim done after %0d, ready after %0d",
+             to_search, to_lock, to_trim, to_ready);
+    $display("figure coldstart_search_%0d = %0d", $rtoi(1000.0 * ratio_value + 0.5), to_search);
+    $display("figure coldstart_lock_%0d = %0d", $rtoi(1000.0 * ratio_value + 0.5), to_lock);
+    $display("figure coldstart_trim_%0d = %0d", $rtoi(1000.0 * ratio_value + 0.5), to_trim);
+    $display("figure coldstart_ready_%0d = %0d", $rtoi(1000.0 * ratio_value + 0.5), to_ready);
     end_case();
   endtask
 
@@ -149,6 +201,17 @@
       if (value > internal_high) internal_high = value;
       check(value >= -16 && value <= 16, $sformatf("code %0d at %.1f ns", value, $realtime));
     end
+  endtask
+
+  // Lock in integer mode, ahead of the trim, as the sequencer takes it
+  task wait_integer_lock(input integer most);
+    integer cycles;
+    cycles = 0;
+    while (dut.state != dut.TRIM_SETTLE_WAIT && cycles < most) begin
+      @(negedge ref_pfd);
+      cycles++;
+    end
+    check(dut.lock === 1'b1 && dut.integer_mode === 1'b1, $sformatf("no lock in integer mode within %0d cycles", most));
   endtask
 
   // First lock of a cold start
@@ -177,7 +240,8 @@
   endtask
 
   // Trim at one window, then run the fractional word
-  // With the band given, the fraction reaches the loop after the trim as a word change, and lock detection starts again for N.f.
+  // With the band given, the loop locks at N.f, moves to N x 50 MHz for the trim and back to N.f as word changes, and lock
+  // detection starts again at each move when the word has a fraction.
   task case_trim(input real window, input real ratio_value, input integer run_cycles);
     real fitted_pump, fitted_unit, fitted, own, ppm, ready_ppm, residual_allowed;
     integer cycles, trim_cycles, chosen, gain;
@@ -187,13 +251,14 @@
     power_up(window, 0.1, -1);
     start_loop(ratio_value, mode_of(1, chosen, 0, 177));
 
-    // Watch the lock from its first assertion to the end of the trim
-    wait_first_lock(4000);
+    // Watch the lock from the lock in integer mode to the end of the trim
+    wait_integer_lock(6000);
     lock_losses = 0;
     watch_lock = 1;
     wait_trim_end(12000, trim_cycles);
     watch_lock = 0;
-    check(lock_losses == 0, $sformatf("lock lost %0d times between the first lock and the end of the trim", lock_losses));
+    check(lock_losses == 0, $sformatf("lock lost %0d times between the lock in integer mode and the end of the trim",
+                                      lock_losses));
 
     // Ready must mean lock at N.f, so the loop has finished its step from N x 50 MHz
     wait_ready(4000, cycles, status);
@@ -237,7 +302,7 @@
              gain, gain / 256.0, fitted, 100.0 * (gain - fitted) / fitted, own, 1e3 * fitted_pump, 1e3 * fitted_unit, ppm);
     $display("  code %0d to %0d in the datapath, %0d to %0d at the DAC, ratio %0d to %0d, largest residual %.1f fC over %0d cycles",
              internal_low, internal_high, code_low, code_high, ratio_min, ratio_max, residual_largest, charge_cycles);
-    $display("  trim ended %0d cycles after the first lock, ready and locked at N.f %0d cycles later, %.1f ppm over the 50 cycles after ready",
+    $display("  trim ended %0d cycles after the lock in integer mode, ready and locked at N.f %0d cycles later, %.1f ppm over the 50 cycles after ready",
              trim_cycles, cycles, ready_ppm);
     $display("figure trim_%0dps_%0d = %0d", $rtoi(1000.0 * window), $rtoi(1000.0 * ratio_value), gain);
     $display("figure fitted_%0dps_%0d = %.2f", $rtoi(1000.0 * window), $rtoi(1000.0 * ratio_value), fitted);
@@ -390,6 +455,13 @@
     end
   endtask
 
+  // Wakes while the ratio is watched
+  integer wakes_watched = 0;
+
+  always @(posedge vco_en)
+    if (watch_ratio)
+      wakes_watched++;
+
   // Standby and wake with a chosen kept phase
   task case_standby(input string which, input real ratio_value);
     logic [31:0] status, mode;
@@ -398,6 +470,14 @@
     start_case($sformatf("standby with %s", which));
     lock_at(ratio_value, 8000, status);
     mode = mode_of(1, band_for_both(ratio_value), 1, trim_value_for(5.0, ratio_value));
+
+    // Watch every ratio across every wake of the case
+    ratio_low = 7;
+    ratio_high = 19;
+    ratio_min = 99;
+    ratio_max = 0;
+    wakes_watched = 0;
+    watch_ratio = 1;
 
     // Enter standby until the kept phase is the one wanted
     // The last attempt stays asleep whatever it kept, so that the rest of the case still runs.
@@ -516,8 +596,11 @@
     watch_lock = 0;
     check(lock_losses == 0, $sformatf("lock lost %0d times after the wake", lock_losses));
     check(magnitude(ppm) <= 100.0, $sformatf("%.1f ppm from 1.5 us to 2.5 us after the wake", ppm));
+    watch_ratio = 0;
+    check(wakes_watched == attempts, $sformatf("%0d wakes watched for %0d standby entries", wakes_watched, attempts));
     $display("  kept phase %.4f (remainder %+.4f) after %0d attempts, lock %0d cycles after the wake, %.1f ppm",
              kept, remainder, attempts, relock, ppm);
+    $display("  ratio %0d to %0d over the %0d wakes", ratio_min, ratio_max, wakes_watched);
     $display("  residual of the first comparisons %.1f, %.1f and %.1f fC, mean %.1f fC, %.1f fC expected",
              residual_log[0], residual_log[1], residual_log[2], after_wake, expected);
     end_case();
@@ -531,6 +614,180 @@
     start_unit_watch();
     wait_cycles(8000);
     end_unit_watch(7900);
+    end_case();
+  endtask
+
+  // Band kept for a target, right if it is the nearest or, for a target within the search's resolution of 1.05 % of
+  // the point between two bands, the other of the two
+  function bit band_right(input real f, input integer kept);
+    integer nearest, lower;
+    nearest = nearest_band(f);
+    lower = (kept < nearest) ? kept : nearest;
+    band_right = (kept == nearest)
+              || ((kept - nearest == 1 || nearest - kept == 1) && magnitude($ln(f / decision(lower))) < 0.0105);
+  endfunction
+
+  // Count windows that the band search has opened
+  integer windows_opened = 0;
+
+  always @(negedge ref_pfd)
+    if (dut.u_band_search.state == dut.u_band_search.COUNT && dut.u_band_search.wait_count == 5'd31)
+      windows_opened++;
+
+  // A word written at each trial of a search
+  // The word is written in the middle of a trial's count window, or while the counts are compared after the last
+  // one, and the search must start again and keep the band nearest the new word.
+  task case_search_word(input real first_value, input real second_value);
+    real control, ppm;
+    integer cycles, nearest, waited;
+    string when;
+    logic [31:0] status;
+    start_case($sformatf("words written during a search, %.2f then %.2f", first_value, second_value));
+    nearest = nearest_band(second_value * F_REF);
+    for (int trial = 0; trial < 5; trial++) begin
+      power_up(5.0, 0.1, -1);
+      searches = 0;
+      start_loop(first_value, mode_of(0, 0, 1, trim_value_for(5.0, first_value)));
+      windows_opened = 0;
+      waited = 0;
+      if (trial < 4) begin
+        while (windows_opened <= trial && waited < 2000) begin
+          @(negedge ref_pfd);
+          waited++;
+        end
+        wait_cycles(16);
+      end else begin
+        while (dut.u_band_search.state != dut.u_band_search.MULTIPLY && waited < 2000) begin
+          @(negedge ref_pfd);
+          waited++;
+        end
+      end
+      check(dut.u_band_search.busy === 1'b1, $sformatf("trial %0d: the search was over before the write", trial + 1));
+      write_register(WORD, word_of(second_value));
+      wait_ready(8000, cycles, status);
+      check(status[3] && status[0], $sformatf("trial %0d: no lock within %0d cycles, status %h", trial + 1, cycles, status));
+      check(status[6], $sformatf("trial %0d: no search flag after the new word, status %h", trial + 1, status));
+      check(band_right(second_value * F_REF, status[11:8]) || status[1],
+            $sformatf("trial %0d: band %0d kept for %.2f MHz, %0d is nearer, and no band fail", trial + 1, status[11:8],
+                      1e3 * second_value * F_REF, nearest));
+      mean_control(64, control);
+      check(status[1] || (control >= 0.5 && control <= 1.3), $sformatf("trial %0d: vctrl %.3f V in band %0d", trial + 1,
+                                                                       control, status[11:8]));
+      measure_frequency(second_value, 50, ppm);
+      check(magnitude(ppm) <= 100.0, $sformatf("trial %0d: %.1f ppm against %.4f", trial + 1, ppm, second_value));
+      if (trial < 4)
+        when = $sformatf("trial %0d", trial + 1);
+      else
+        when = "the comparison after the last trial";
+      $display("  written in %s: band %0d (nearest %0d), band fail %0d, %0d searches, vctrl %.3f V, %.1f ppm, ready after %0d cycles",
+               when, status[11:8], nearest, status[1], searches, control, ppm, cycles);
+    end
+    end_case();
+  endtask
+
+  // Word steps while running
+  // The word moves from 10.02 to 15.99 and back in steps, so it crosses every band edge between them. A word that the
+  // band kept can hold moves the loop as it is, and any other starts a search, after which lock must come back.
+  task case_word_steps;
+    real value, step, control, ppm, f_word, f_band, distance, settle_ppm;
+    integer cycles, reached, band_before, steps_searched, steps_moved, direction, step_count, lock_wait;
+    integer slowest, lowest_band, highest_band, slowest_move, slowest_search;
+    integer band_seen [0:15];
+    string how;
+    logic [31:0] status;
+    start_case("word steps while running, 10.02 to 15.99 and back");
+    power_up(5.0, 0.1, -1);
+    start_loop(10.02, mode_of(0, 0, 1, trim_value_for(5.0, 10.02)));
+    wait_ready(8000, cycles, status);
+    check(status[3] && status[0], $sformatf("no lock at 10.02, status %h", status));
+    write_register(STATUS, 32'h40);
+    for (int b = 0; b < 16; b++)
+      band_seen[b] = 0;
+    band_seen[band] = 3;
+    lowest_band = band;
+    highest_band = band;
+    ratio_low = 7;
+    ratio_high = 19;
+    ratio_min = 99;
+    ratio_max = 0;
+    watch_ratio = 1;
+    steps_searched = 0;
+    steps_moved = 0;
+    slowest = 0;
+    slowest_move = 0;
+    slowest_search = 0;
+    value = 10.02;
+    step = 0.25;
+    step_count = $rtoi($ceil((15.99 - 10.02) / step));
+    for (direction = 0; direction < 2; direction++)
+      for (int k = 1; k <= step_count; k++) begin
+        value = (direction == 0) ? 10.02 + k * step : 15.99 - k * step;
+        if (value > 15.99) value = 15.99;
+        if (value < 10.02) value = 10.02;
+        band_before = band;
+        f_word = value * F_REF;
+        f_band = twin.band_f[3 * band_before + 1];
+        distance = magnitude($ln(f_word / f_band));
+        write_register(WORD, word_of(value));
+
+        // Time to lock and to 100 ppm over 20-cycle spans
+        mark_phase();
+        reached = -1;
+        cycles = 0;
+        lock_wait = 0;
+        while (cycles < 3000 && (reached < 0 || dut.lock_reported !== 1'b1)) begin
+          @(twin.reference_cycle);
+          cycles++;
+          if (cycles % 20 == 0) begin
+            settle_ppm = frequency_error_ppm(value);
+            if (magnitude(settle_ppm) <= 100.0 && dut.lock_reported === 1'b1 && reached < 0)
+              reached = cycles;
+            phase_mark = twin.cycle_phase;
+            time_mark = twin.t_now;
+          end
+        end
+        if (cycles > slowest) slowest = cycles;
+        read_register(STATUS, status);
+        check(status[0], $sformatf("%.2f: no lock within %0d cycles of the write", value, cycles));
+        check(reached >= 0, $sformatf("%.2f: not within 100 ppm within %0d cycles of the write", value, cycles));
+        if (status[6]) begin
+          steps_searched++;
+          if (reached > slowest_search) slowest_search = reached;
+        end else begin
+          steps_moved++;
+          if (reached > slowest_move) slowest_move = reached;
+        end
+
+        // A word far outside the band's reach must start a search, and one well inside it must not
+        if (distance > 0.086)
+          check(status[6], $sformatf("%.2f is %.1f %% from band %0d at vmid and no search ran", value, 100.0 * distance,
+                                     band_before));
+        if (distance < 0.07)
+          check(!status[6], $sformatf("%.2f is %.1f %% from band %0d at vmid and a search ran", value, 100.0 * distance,
+                                      band_before));
+        mean_control(32, control);
+        check(control >= 0.5 && control <= 1.3, $sformatf("%.2f: vctrl %.3f V in band %0d", value, control, status[11:8]));
+        measure_frequency(value, 50, ppm);
+        check(magnitude(ppm) <= 100.0, $sformatf("%.2f: %.1f ppm", value, ppm));
+        check(!status[1], $sformatf("%.2f: band fail", value));
+        if (status[6])
+          how = "searched";
+        else
+          how = "moved in the band";
+        $display("  %.2f: band %0d to %0d, %s, %0d cycles to lock and within 100 ppm, vctrl %.3f V, %.1f ppm",
+                 value, band_before, status[11:8], how, reached, control, ppm);
+        band_seen[status[11:8]] |= (direction == 0) ? 1 : 2;
+        if (status[11:8] < lowest_band) lowest_band = status[11:8];
+        if (status[11:8] > highest_band) highest_band = status[11:8];
+        write_register(STATUS, 32'h40);
+      end
+    watch_ratio = 0;
+    for (int b = lowest_band; b <= highest_band; b++)
+      check(band_seen[b] == 3, $sformatf("band %0d not used on the way %s", b, band_seen[b] == 1 ? "down" : "up"));
+    $display("  %0d steps searched the band and %0d moved within it, ratio %0d to %0d, longest %0d cycles to lock",
+             steps_searched, steps_moved, ratio_min, ratio_max, slowest);
+    $display("figure step_move_cycles = %0d", slowest_move);
+    $display("figure step_search_cycles = %0d", slowest_search);
     end_case();
   endtask
 
@@ -567,4 +824,9 @@
       case_standby("the largest phase error", 15.99);
     end
     if (chosen_group("bands")) case_band_boundaries();
+    if (chosen_group("searchword")) begin
+      case_search_word(12.5, 15.5);
+      case_search_word(15.5, 10.3);
+    end
+    if (chosen_group("steps")) case_word_steps();
   endtask

@@ -80,18 +80,27 @@ module pll_logic_tb;
   endfunction
 
   // Sequencing rules at every output change
-  // The divider is never held without the detector idle and the window off, and neither is a filter preset, an isolated C1 or a stopped pump.
+  // A filter preset, an isolated C1 or a stopped pump never meets a released detector or an open window.
+  // The divider is held apart from the ring only by the band search and the restore of the band for N.f.
   int rule_errors = 0;
   bit checking = 0;
 
   always @(dout[52:45]) begin
     #0.01;
     if (checking && rst_n) begin
-      if ((!rstb || preset || iso || !pump_en) && (!clear || wen))
+      if ((preset || iso || !pump_en || !vco_en) && (!clear || wen))
         rule_errors++;
-      if (vco_en !== rstb || isob !== !iso)
+      if (isob !== !iso || (vco_en !== rstb && !(vco_en && (dut.search_hold || dut.restore_hold))))
         rule_errors++;
     end
+  end
+
+  // No reference edge meets a released detector while the divider is held
+  // After a search the detector is released half a cycle before the reference edge that releases the divider.
+  always @(posedge clk_ref) begin
+    #0.01;
+    if (checking && rst_n && clear === 1'b0 && rstb !== 1'b1)
+      rule_errors++;
   end
 
   // Record what the cold start does
@@ -110,16 +119,21 @@ module pll_logic_tb;
       searches++;
 
   always @(posedge clear)
-    if (checking && closed_once && rstb && !dut.standby_request)
+    if (checking && closed_once && rstb && !dut.standby_request && trim_band >= 0)
       reopenings++;
 
   always @(negedge clear)
     if (checking)
       closed_once = 1;
 
+  function automatic int search_ratio(input real value);
+    int half = $rtoi($floor(value)) / 2;
+    return (half < 7) ? 7 : half;
+  endfunction
+
   always @(posedge clk_div) begin
     if (checking) begin
-      if (dut.u_band_search.busy && ratio != $floor(word))
+      if (dut.u_band_search.busy && ratio != search_ratio(word))
         search_ratio_errors++;
       if (dut.state == dut.TRIM_RUN) begin
         if (ratio < $floor(word) - 1 || ratio > $floor(word) + 1)
@@ -209,9 +223,7 @@ module pll_logic_tb;
     while (!dut.ready && cycles < 30000) begin
       @(posedge clk_ref);
       cycles++;
-      if (model.unlockable && dut.state != dut.CLOSE_INTEGER && dut.state != dut.SEARCH_INTEGER && dut.state != dut.WAKE
-          && dut.state != dut.READY && dut.state != dut.BIAS)
-        model.unlockable = 0;
+      model.unlockable = unlockable_integer && dut.integer_mode;
     end
     repeat (200) @(posedge clk_ref);
     read_register(3, status);
@@ -223,7 +235,7 @@ module pll_logic_tb;
     check(dut.ready, {label, ": cold start finishes"});
     check(status[3] && status[0], {label, ": ready and locked"});
     check(searches == searches_expected, $sformatf("%s: %0d band searches", label, searches_expected));
-    check(search_ratio_errors == 0, {label, ": divider at N during every search"});
+    check(search_ratio_errors == 0, {label, ": divider at half of N, at least 7, during every search"});
     check(trim_ratio_errors == 0, {label, ": trim ratios within N - 1 to N + 1"});
     check(integer_ratio_errors == 0, {label, ": ratio N in integer mode outside the trim"});
     check(status[11:8] == band, {label, ": status reports the band"});
@@ -275,6 +287,7 @@ module pll_logic_tb;
     int   whole;
     int   presented;
     int   first;
+    int   applied;
     string kind;
     logic [31:0] status;
 
@@ -306,7 +319,10 @@ module pll_logic_tb;
     @(posedge clk_div);
     first = ratio;
     #1;
-    check(first == presented + whole, $sformatf("first ratio %0d carries round(dphi) = %0d over %0d", first, whole, presented));
+    applied = presented + whole;
+    if (applied < 7) applied = 7;
+    if (applied > 19) applied = 19;
+    check(first == applied, $sformatf("first ratio %0d carries round(dphi) = %0d over %0d, clamped to 7 to 19", first, whole, presented));
     check(ratio == dut.u_datapath.ratio_presented, "offset taken by the first ratio only");
     count = 0;
     residual_after = 0.0;
@@ -382,10 +398,10 @@ module pll_logic_tb;
     $display("  ratio %0d to %0d, code %0d to %0d, %0d cycles without lock", ratio_low, ratio_high, code_low, code_high, lock_losses);
     check(code_low >= -16 && code_high <= 16, "short window: code within range");
 
-    cold_start("calibration out of range", 12.25, 32'h00b1_0001, 3.0, 0, 2, status);
+    cold_start("calibration out of range", 12.1, 32'h00b1_0001, 3.0, 0, 2, status);
     check(status[2] && status[23:16] == 8'd255, "calibration out of range: fail flag and g at the top");
 
-    cold_start("no lock in integer mode", 12.25, 32'h00b1_0001, 5.0, 1, 2, status);
+    cold_start("no lock in integer mode", 12.1, 32'h00b1_0001, 5.0, 1, 2, status);
     check(status[2], "no lock in integer mode: trim reported failed");
 
     report();

@@ -19,11 +19,13 @@ module regs_tb;
   logic [7:0]  trim = '0;
   logic        band_fail = 1'b0;
   logic        trim_fail = 1'b0;
+  logic        searched = 1'b0;
 
   wire [31:0] read_data;
   wire [4:0]  n_int;
   wire [19:0] frac;
   wire [3:0]  pump_code;
+  wire [27:0] pump_table;
   wire        cancel_en, standby, band_override, trim_override;
   wire [3:0]  band_value;
   wire [7:0]  trim_value;
@@ -34,6 +36,7 @@ module regs_tb;
     .clk (clk_ref), .rst_n (rst_n),
     .select (select), .write (write), .address (address), .write_data (write_data), .read_data (read_data),
     .lock (lock), .ready (ready), .band (band), .trim (trim), .band_fail (band_fail), .trim_fail (trim_fail),
+    .searched (searched), .pump_table (pump_table),
     .n_int (n_int), .frac (frac), .pump_code (pump_code), .cancel_en (cancel_en), .standby (standby),
     .band_override (band_override), .band_value (band_value), .trim_override (trim_override), .trim_value (trim_value)
   );
@@ -239,6 +242,22 @@ module regs_tb;
     read_register(3, value);
     check(value == 32'h00c3_0a09, "status carries the ready flag");
     ready = 1'b0;
+
+    // A search started by a word change sets STATUS[6] until a 1 is written to it
+    @(negedge clk_ref);
+    searched = 1'b1;
+    @(negedge clk_ref);
+    searched = 1'b0;
+    repeat (3) @(negedge clk_ref);
+    read_register(3, value);
+    check(value == 32'h00c3_0a41, "status holds the search flag after its pulse");
+    write_register(3, 32'h0000_0030);
+    read_register(3, value);
+    check(value == 32'h00c3_0a41, "the search flag stays when other bits are written");
+    write_register(3, 32'h0000_0040);
+    read_register(3, value);
+    check(value == 32'h00c3_0a01, "a 1 written to STATUS[6] clears the search flag");
+    check(pump_table == 28'hfed_cba9, "pump table out equals the table held");
     read_register(5, value);
     check(value == 32'h0, "unused address reads 0");
 

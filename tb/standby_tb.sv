@@ -16,6 +16,7 @@ module standby_tb;
   logic               rst_n = 1'b1;
   logic               request = 1'b1;
   logic signed [22:0] dphi = '0;
+  logic        [4:0]  first_ratio = 5'd12;
 
   wire               pump_en, vco_en, rstb, clear, window_off, iso, isob, running;
   wire signed [3:0]  ratio_offset;
@@ -24,7 +25,7 @@ module standby_tb;
 
   standby #(.PUMP_CYCLES (PUMP_CYCLES), .CONNECT_CYCLES (CONNECT_CYCLES), .RESTORE_STEP (RESTORE_STEP),
             .SKIP_CYCLES (SKIP_CYCLES)) dut (
-    .clk (clk_ref), .rst_n (rst_n), .ref_pfd (ref_pfd), .request (request), .dphi (dphi),
+    .clk (clk_ref), .rst_n (rst_n), .ref_pfd (ref_pfd), .request (request), .dphi (dphi), .first_ratio (first_ratio),
     .pump_en (pump_en), .vco_en (vco_en), .rstb (rstb), .clear (clear), .window_off (window_off),
     .iso (iso), .isob (isob), .running (running),
     .ratio_offset (ratio_offset), .ratio_offset_valid (ratio_offset_valid), .dphi_offset (dphi_offset)
@@ -185,17 +186,20 @@ module standby_tb;
 
   // One standby and wake
   int cycles_done = 0;
+  int clamped_wakes = 0;
 
   task automatic standby_cycle(input real enter_phase, input real wake_phase, input real kept, input int stay,
-                               input bit restore_done);
+                               input bit restore_done, input int first);
     real t_request;
     real offset_before;
     int  kept_code;
     int  expected_round;
     int  expected_remainder;
+    int  wanted;
 
     kept_code = $rtoi(kept * ONE);
     dphi = 23'(kept_code);
+    first_ratio = 5'(first);
 
     // Enter
     request_at(1'b1, enter_phase);
@@ -217,7 +221,14 @@ module standby_tb;
 
     // Wake
     offset_before = real'(dphi_offset) / ONE;
+    // The first ratio is clamped to 7 to 19, and the remainder keeps what the clamp leaves out
     expected_round = round_phase((kept_code + 524288.0) / ONE - 0.5);
+    wanted = first + expected_round;
+    if (wanted < 7) wanted = 7;
+    if (wanted > 19) wanted = 19;
+    if (wanted != first + expected_round)
+      clamped_wakes++;
+    expected_round = wanted - first;
     expected_remainder = kept_code - expected_round * 1048576;
     first_edge = -1.0;
     edges_before_release = 0;
@@ -247,13 +258,13 @@ module standby_tb;
           $sformatf("remainder %0d at release, expected %0d", remainder_at_release, expected_remainder));
     check(running && t_running_rise > t_clear_fall, "running after the detector release");
 
-    $display("  entry at %4.1f ns, wake at %4.1f ns, dphi %+9.6f (offset before %+9.6f): ratio offset %+0d, remainder %+9.6f",
-             enter_phase, wake_phase, kept, offset_before, offset_at_release, real'(remainder_at_release) / ONE);
+    $display("  entry at %4.1f ns, wake at %4.1f ns, dphi %+9.6f (offset before %+9.6f), first ratio %0d: ratio offset %+0d, remainder %+9.6f",
+             enter_phase, wake_phase, kept, offset_before, first, offset_at_release, real'(remainder_at_release) / ONE);
 
     // Let the remainder return to zero
     if (restore_done) begin
       restore_cycles = 0;
-      repeat (4200) @(posedge clk_ref);
+      repeat ($rtoi($abs(real'(remainder_at_release)) / RESTORE_STEP) + 100) @(posedge clk_ref);
       #2;
       check(dphi_offset == 0, "remainder restored to zero");
       check(restore_cycles <= $ceil($abs(real'(remainder_at_release)) / RESTORE_STEP) + 1,
@@ -265,6 +276,7 @@ module standby_tb;
   real phases [8] = '{0.5, 2.0, 2.6, 7.3, 10.0, 12.4, 15.1, 19.7};
   real kept_values [12] = '{0.0, 0.3, -0.3, 0.5, -0.5, 0.4999990, -0.5000010, 1.5, -1.5, 1.9, -1.99, 2.0};
   real delays [3] = '{2.5, 1.875, 3.125};
+  int  first_ratios [12] = '{12, 7, 19, 7, 19, 8, 18, 19, 7, 18, 8, 19};
 
   initial begin
     // Reset with the clocks running
@@ -290,16 +302,16 @@ module standby_tb;
       pfd_delay = delays[d];
       $display("ref_pfd %.3f ns after clk_ref", pfd_delay);
       for (int k = 0; k < 12; k++)
-        standby_cycle(phases[k % 8], phases[(k * 3 + 5) % 8], kept_values[k], 20 + 7 * k, d == 0);
+        standby_cycle(phases[k % 8], phases[(k * 3 + 5) % 8], kept_values[k], 20 + 7 * k, d == 0, first_ratios[k]);
     end
 
     // Standby again while the remainder is being restored
     $display("standby during the restore");
     pfd_delay = 2.5;
-    standby_cycle(3.3, 11.1, 0.45, 30, 0);
+    standby_cycle(3.3, 11.1, 0.45, 30, 0, 12);
     repeat (300) @(posedge clk_ref);
-    standby_cycle(17.0, 6.0, -1.2, 30, 0);
-    standby_cycle(9.0, 1.0, 1.7, 30, 1);
+    standby_cycle(17.0, 6.0, -1.2, 30, 0, 7);
+    standby_cycle(9.0, 1.0, 1.7, 30, 1, 18);
 
     // Request changes in the middle of a sequence
     $display("request dropped during entry and raised during wake");
@@ -318,6 +330,8 @@ module standby_tb;
     check(!running && !vco_en && !rstb && clear && iso && !pump_en, "standby after a request raised during wake");
 
     $display("standby cycles: %0d", cycles_done);
+    $display("wakes whose first ratio was clamped to 7 to 19: %0d", clamped_wakes);
+    check(clamped_wakes >= 6, "the clamp of the first ratio ran at both ends");
     $display("frequency step of the restore: %.1f ppm at N.f 10, %.1f ppm at N.f 16",
              1e6 * RESTORE_STEP / ONE / 10.0, 1e6 * RESTORE_STEP / ONE / 16.0);
     check(1e6 * RESTORE_STEP / ONE / 10.0 < 25.0, "restore step well under 100 ppm");

@@ -52,6 +52,39 @@ def test_broken_log_fails(broken):
         logic.parse_cases(broken)
 
 
+def test_garbled_figure_fails():
+    # A figure line that cannot be read must not be dropped
+    with pytest.raises(logic.BenchError):
+        logic.parse_cases(GOOD.replace("= 234", "= x234"))
+    with pytest.raises(logic.BenchError):
+        logic.parse_cases(GOOD.replace("figure trim_3750ps_10001 = 234", "figure coldstart_lock_10980 312"))
+
+
+COLD = {f"coldstart_{step}_{word}": 100.0 + index for index, (word, step) in
+        enumerate((w, s) for w in logic.COLD_START_WORDS for s in logic.COLD_START_STEPS)}
+STEPS = {"step_move_cycles": 120.0, "step_search_cycles": 500.0}
+
+
+def test_group_figures_taken():
+    figures = {**COLD, **STEPS, "trim_3750ps_10001": 245.0}
+    found = logic.group_figures(["rotation", "coldstart", "steps"], figures)
+    assert found == {**COLD, **STEPS}
+    assert found["coldstart_lock_10980"] == 101.0
+    assert found["coldstart_search_13999"] == 104.0
+
+
+def test_group_figures_need_only_the_groups_that_ran():
+    assert logic.group_figures(["rotation", "trim"], {}) == {}
+
+
+@pytest.mark.parametrize("missing", ["coldstart_lock_13999", "coldstart_ready_10980", "step_search_cycles"])
+def test_group_figure_missing_fails(missing):
+    figures = {**COLD, **STEPS}
+    del figures[missing]
+    with pytest.raises(logic.BenchError):
+        logic.group_figures(["coldstart", "steps"], figures)
+
+
 def test_divider_delay_known():
     # Divider edges 34 ps after every sixteenth oscillator edge
     osc = np.arange(400) * 1.25e-9 + 0.3e-9

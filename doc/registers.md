@@ -1,6 +1,6 @@
 # Registers
 
-The logic top `pll_logic` (`rtl/pll_logic.sv`) joins the register block, the band search, the lock detector, the standby sequencer, the trim and the cancellation datapath. You reach it through one register port on clk_ref, the reference as the detector sees it (ref_pfd). The frequency word, the pump code of its integer part and the trim setting reach the clk_div side through a handshake (`rtl/word_sync.sv`).
+The logic top `pll_logic` (`rtl/pll_logic.sv`) joins the register block, the band search, the lock detector, the standby sequencer, the trim and the cancellation datapath. You reach it through one register port on clk_ref, the reference as the detector sees it (ref_pfd). The sequencer takes the frequency word from WORD at the points that the Operating modes guide gives, and that word, the pump code of its integer part and the trim setting reach the clk_div side through a handshake (`rtl/word_sync.sv`).
 
 ## Top-level ports
 
@@ -22,7 +22,7 @@ For co-simulation the top has one input vector and one output vector. Compile it
 
 | Bits | Signal | Meaning | After reset |
 |---|---|---|---|
-| dout[4:0] | p | ratio for the next divider cycle | 10 |
+| dout[4:0] | p | ratio for the next divider cycle, the band search's ratio while it drives the divider | 10 |
 | dout[36:5] | en[31:0] | DAC unit enables | 0x0000_FFFF |
 | dout[40:37] | code[3:0] | pump code of the word on the clk_div side | 9 |
 | dout[44:41] | band[3:0] | oscillator band | 8 |
@@ -32,7 +32,7 @@ For co-simulation the top has one input vector and one output vector. Compile it
 | dout[49] | preset | filter tied to vmid | 1 |
 | dout[50] | pump_en | pump enabled | 0 |
 | dout[51] | vco_en | ring running | 0 |
-| dout[52] | rstb | divider running, low holds it in reset | 0 |
+| dout[52] | rstb | divider running, low holds it in reset (standby, and the band search and restore while they change the band or ratio) | 0 |
 | dout[84:53] | read_data | register value read | 0 |
 | dout[95:85] | | always 0 | 0 |
 
@@ -40,9 +40,9 @@ Every output has the value in the last column from the assertion of rst_n. The s
 
 ## Starting the synthesizer
 
-After reset the logic waits in standby with the pump, the ring and the divider stopped. Wait two clk_ref cycles after the release of rst_n, because the register block leaves reset through a synchroniser and ignores earlier accesses. Then write WORD, PUMP and MODE, and clear MODE[1] to start the cold start described in the Operating modes guide. STATUS[3] is set when it has finished, which is once the loop has locked at N.f or 2048 cycles have passed without lock.
+After reset the logic waits in standby with the pump, the ring and the divider stopped. Wait two clk_ref cycles after the release of rst_n, because the register block leaves reset through a synchroniser and ignores earlier accesses. Then write WORD, PUMP and MODE, and clear MODE[1] to start the cold start described in the Operating modes guide. STATUS[0] is set at the first lock at N.f, about 6 µs after the bias wait, and STATUS[3] when the cold start has finished, which is once the loop has locked at N.f after the trim or 2048 cycles have passed without lock.
 
-MODE[2] (band override) skips both band searches and uses MODE[7:4]. MODE[8] (trim override) skips the search for N × 50 MHz and the trim, and uses MODE[23:16] as g. A standby request (MODE[1]) is taken once STATUS[3] is set.
+MODE[2] (band override) skips the band searches and uses MODE[7:4]. MODE[8] (trim override) skips the trim and everything that it needs, and uses MODE[23:16] as g. A standby request (MODE[1]) is taken in the locked state once STATUS[3] is set.
 
 ## Register port
 
@@ -56,8 +56,10 @@ MODE[2] (band override) skips both band searches and uses MODE[7:4]. MODE[8] (tr
 | write_data | in | 32 | value written |
 | read_data | out | 32 | value read, valid in the cycle after the read |
 | lock, ready, band, trim, band_fail, trim_fail | in | 1, 1, 4, 8, 1, 1 | state reported in STATUS |
+| searched | in | 1 | a band search started by a word change, high for one cycle, sets STATUS[6] |
 | n_int, frac | out | 5, 20 | frequency word held |
 | pump_code | out | 4 | pump table entry for the held N |
+| pump_table | out | 28 | the whole pump table, from which the logic top takes the code for the word in the loop |
 | cancel_en, standby, band_override, band_value, trim_override, trim_value | out | 1, 1, 1, 4, 1, 8 | mode fields |
 
 A write takes effect at the rising clk_ref edge on which select and write are high. A read presents its value on read_data after the same edge and holds it until the next read.
@@ -69,12 +71,14 @@ A write takes effect at the rising clk_ref edge on which select and write are hi
 | 0 | WORD | read, write | 0x00A0_0000 (10.0) | [24:20] N, [19:0] fraction f, [31:25] must be 0 |
 | 1 | PUMP | read, write | 0x0FED_CBA9 | [4k+3:4k] pump code for N = 10 + k, k = 0 to 6 |
 | 2 | MODE | read, write | 0x00B1_0003 | [0] cancellation enable, [1] standby request, [2] band override, [7:4] band value, [8] trim override, [23:16] trim value |
-| 3 | STATUS | read, write 1 to clear | 0 | [0] lock, [1] band fail, [2] trim fail, [3] ready, [4] word refused, [5] pump table refused, [11:8] band, [23:16] trim value |
+| 3 | STATUS | read, write 1 to clear | 0 | [0] lock, [1] band fail, [2] trim fail, [3] ready, [4] word refused, [5] pump table refused, [6] band searched for a new word, [11:8] band, [23:16] trim value |
 | 4 to 7 | | read as 0 | | writes are ignored |
 
 The ratio is N.f = N + f / 2^20. The reset word is 10.0, and the reset pump table holds code = N − 1 for every N, so Icp = 10 µA × N. The reset trim value is 177 (g = 0.69). MODE bits that are not listed read as 0.
 
-STATUS[0] follows the lock detector, which is enabled whenever the loop is closed and running. Read it as lock at N.f once STATUS[3] is set. During the cold start it stays set through the trim, also a trim that fails, and drops while a band search holds the loop open. With MODE[2] set and a word with a fraction it also drops from the end of the trim until the loop has locked at N.f, because the sequencer clears the lock detector there. STATUS[1] reports the last band search and STATUS[2] the trim, and after the cold start both hold until the next one.
+STATUS[0] reports lock at the word in the loop. It follows the lock detector in the lock at N.f and in the locked state, and reads 0 while a band search or a restore holds the loop open and from the start of the trim's band search until the loop has locked at N.f again, because the trim runs at N × 50 MHz. With MODE[2] set and a word with a fraction, the sequencer also clears the lock detector for one cycle when the word changes between N.f and N. STATUS[1] reports the band search for the word in use and STATUS[2] the trim, and both hold until the next one. STATUS[3] stays set from the end of the cold start until the next reset.
+
+STATUS[6] is set when a word change starts a band search: a word outside the range of the band in use while the loop runs at N.f, or a word accepted during a search, which starts that search again. STATUS[0] then drops until the loop has locked in the new band. The flag stays set until you write 1 to it.
 
 ## Trim result
 
@@ -91,16 +95,20 @@ The block refuses a value that the loop cannot use and keeps the value that it h
 
 A refused write changes no output and starts no transfer to clk_div, so a locked loop stays locked. The flags stay set until you write 1 to them at STATUS. Note that a refused PUMP write leaves the whole table as it was, also the entries that were legal.
 
+## Frequency changes
+
+A legal word written while the loop runs at N.f moves the loop at once when it lies within the range of the band in use, and otherwise starts a band search from the running state, which sets STATUS[6] and drops STATUS[0] for about 500 cycles (10 µs). The range is that of the band's count at vmid, ±7.8 %, measured by the last search (see the Operating modes guide). A word written during the trim is taken when the trim has ended, and one written in standby after the wake.
+
 ## Word crossing
 
-The word crosses to clk_div as one value {trim override, trim value, pump code, N, f} of 38 bits. When the held value differs from the one last sent and no transfer is under way, the clk_ref side loads a holding register and toggles a request. The clk_div side takes the holding register two flip-flops after the request arrives and returns the toggle as an acknowledge, which the clk_ref side also synchronises with two flip-flops. The holding register does not change while a transfer is under way, so clk_div only ever takes a whole word that the block held. A value written during a transfer waits for it, and only the last value written is sent.
+The word crosses to clk_div as one value {trim override, trim value, pump code, N, f} of 38 bits, where N and f are the sequencer's copy of the word. When the held value differs from the one last sent and no transfer is under way, the clk_ref side loads a holding register and toggles a request. The clk_div side takes the holding register two flip-flops after the request arrives and returns the toggle as an acknowledge, which the clk_ref side also synchronises with two flip-flops. The holding register does not change while a transfer is under way, so clk_div only ever takes a whole word that the block held. A value written during a transfer waits for it, and only the last value written is sent.
 
-With clk_div between 13.5 and 31 ns, a word reaches clk_div within 13 reference cycles of its write, including one transfer already under way. Both sides are reset from the same rst_n, the clk_div side through a synchroniser on clk_div, because a clk_div reset alone would leave the word taken there at its reset value while the clk_ref side holds another. While the ring is stopped no word crosses, and the cold start waits for the transfer before its first search.
+With clk_div between 13.5 and 31 ns, a word reaches clk_div within 13 reference cycles of the sequencer taking it, including one transfer already under way. Both sides are reset from the same rst_n, the clk_div side through a synchroniser on clk_div, because a clk_div reset alone would leave the word taken there at its reset value while the clk_ref side holds another. While the ring is stopped or the divider held no word crosses. The cold start waits for the transfer before its first search, and a search runs the divider long enough in each trial for a new word to cross before the loop closes.
 
 The other crossings are two-flop synchronisers for levels (integer mode and trim start to clk_div, trim done and fail to clk_ref). g crosses to STATUS through two flip-flops and is taken only when two readings agree, which is safe because g moves at most once in 32 clk_div cycles. The unit enables, the first-ratio offset of a wake and the wake remainder change on the falling clk_ref edge and are used on clk_div without a synchroniser, because in lock no divider edge comes near that edge.
 
 ## Verification
 
-`tests/test_regs.py` runs `tb/regs_tb.sv` in Icarus. It checks the reset values, the pump code for each N, six illegal words and a pump table with each entry zero (held value, flag, no transfer, lock still reported), the mode mask and the status fields. It then makes 300 writes at irregular spacing while clk_div steps through periods of 13.5 to 31 ns, and checks that the holding register never moves during a transfer, that clk_div takes no value that the block never held and that it ends with the last word written. In the Icarus run of `tests/test_regs.py` with the present RTL, 86 checks pass, 210 words cross and the longest settling is 8 reference cycles. The protocol check fails a version of the crossing that reloads the holding register during a transfer (156 moves in the same run).
+`tests/test_regs.py` runs `tb/regs_tb.sv` in Icarus. It checks the reset values, the pump code for each N, six illegal words and a pump table with each entry zero (held value, flag, no transfer, lock still reported), the mode mask and the status fields, the search flag set by its pulse, kept through writes of other bits and cleared by a write of 1, and the pump table output. It then makes 300 writes at irregular spacing while clk_div steps through periods of 13.5 to 31 ns, and checks that the holding register never moves during a transfer, that clk_div takes no value that the block never held and that it ends with the last word written. In the Icarus run of `tests/test_regs.py` with the present RTL, 90 checks pass, 211 words cross and the longest settling is 8 reference cycles. The protocol check fails a version of the crossing that reloads the holding register during a transfer (156 moves in an earlier run of the same testbench).
 
-`tests/test_control.py` runs the whole top through eight cold starts, eleven wakes and a refused word around a cycle loop model (`tb/pll_logic_tb.sv`, see the note Logic top), and the reset bench runs it through a cold start, a standby and a wake.
+`tests/test_control.py` runs the whole top through eight cold starts, eleven wakes and a refused word around a cycle loop model (`tb/pll_logic_tb.sv`, see the note Logic top), and the reset bench runs it through a cold start, a standby and a wake. The logic bench writes words during every trial of a search and steps the word from 10.02 to 15.99 and back while running (see the note Logic bench).

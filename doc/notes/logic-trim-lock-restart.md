@@ -15,7 +15,7 @@ Two faults met at the same edge.
 
 ## Fix
 
-The sequencer clears the lock detector after the trim only when the word has a fraction (`rtl/pll_logic.sv`, state TRIM_RUN). At an integer word it goes to the lock at N.f with lock still asserted and sets ready on the next cycle.
+The sequencer clears the lock detector after the trim only when the word has a fraction (`rtl/pll_logic.sv`, state TRIM_RUN at the time, TRIM_END now). At an integer word it goes to the lock at N.f with lock still asserted and sets ready on the next cycle.
 
 The trim cases watch lock from the first lock until the sequencer's trim flag drops, then wait for ready and lock, check the frequency over the next 50 cycles and watch lock from ready to the end of the case. The calibrations that cannot succeed keep one unbroken watch from the first lock to 500 cycles after ready.
 

@@ -27,6 +27,7 @@ SETTLE_CYCLES = 100
 STANDBY_CYCLES = 50
 RELOCK_CYCLES = 125
 LEAD = 7
+RELOCK_BIAS_CYCLES = 16
 AIM_CYCLES = 64
 FIRST_LOCK = 4e-6
 STANDBY_DROOP_TIME = 100e-6
@@ -35,7 +36,8 @@ DROOP_LEVELS = (("0p5", 0.5), ("0p9", 0.9), ("1p3", 1.3))
 # Cold start: a word whose trim at N x 50 MHz needs another band than N.f
 # The bench stops after the first lock flag; the whole cold start through the trim is make coldstart.
 COLD_WORD = 10.98
-COLD_STOP = 16e-6
+BIAS_CYCLES = 400
+COLD_STOP = 20e-6
 COLD_STOP_WHOLE = 150e-6
 
 # Frequency change while running, from a word to one outside its band (make word-change)
@@ -77,20 +79,32 @@ def droop(runner):
     folder = runner.run("isolation", runner.fill(ROOT / "benches" / "isolation.sp"))
     figures = system.read_figures(folder / "isolation.log")
     table = {}
-    for node in ("c1", "out"):
-        names = [f"droop_{node}_{text}_mv" for text, _ in DROOP_LEVELS]
+    for node, prefix in (("c1", "droop_c1"), ("out", "droop_out"), ("wake", "wake_vctrl")):
+        names = [f"{prefix}_{text}_mv" for text, _ in DROOP_LEVELS]
         missing = [name for name in names if name not in figures]
         if missing:
             raise RuntimeError(f"the isolation deck printed no {', '.join(missing)}")
         table[node] = np.array([figures[name] * 1e-3 for name in names])
-        log(f"droop of {node} over {STANDBY_DROOP_TIME * 1e6:.0f} us: " + ", ".join(
+        log(f"{prefix} after {STANDBY_DROOP_TIME * 1e6:.0f} us of standby: " + ", ".join(
             f"{figures[name]:+.3f} mV from {level} V" for name, (_, level) in zip(names, DROOP_LEVELS)))
     return table
 
 
-def droop_at(table, vctrl):
+def droop_at(table, vctrl, flt):
+    """Droops to apply at vctrl: out's from the hold, and C1's so that the level after the wake is the deck's.
+
+    The deck's wake carries the switches' charges on top of the leakage, so C1 takes whatever the shared
+    level of the leakage alone leaves of the deck's control voltage at the ring's release.
+    """
     levels = [level for _, level in DROOP_LEVELS]
-    return {node: float(np.interp(vctrl, levels, values)) for node, values in table.items()}
+    at = {node: float(np.interp(vctrl, levels, values)) for node, values in table.items()}
+    out = flt.c2 + flt.c3
+    shared = (flt.c1 * at["c1"] + out * at["out"]) / (flt.c1 + out)
+    c1 = at["c1"] + (at["wake"] - shared) * (flt.c1 + out) / flt.c1
+    log(f"at {vctrl:.4f} V: droop of C1 {at['c1'] * 1e3:+.3f} mV and of out {at['out'] * 1e3:+.3f} mV share to "
+        f"{shared * 1e3:+.3f} mV, the deck's wake gives {at['wake'] * 1e3:+.3f} mV at the release, so C1 takes "
+        f"{c1 * 1e3:+.3f} mV")
+    return {"c1": c1, "out": at["out"], "leak_c1": at["c1"], "wake": at["wake"]}
 
 
 def pump_fit(runner, level, code):
@@ -151,7 +165,8 @@ def run_relock(env, runner):
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C; relock on the system model (behavioural "
         f"blocks fitted from the schematic here, the logic's RTL), droop from the isolation bench's schematic")
     _, law, band, vctrl, fit, flt, droops = fitted_blocks(runner, word, True)
-    relock(env, runner, word, law, band, vctrl, model_values(fit, flt), fit.trim_code(), droop_at(droops, vctrl))
+    relock(env, runner, word, law, band, vctrl, model_values(fit, flt), fit.trim_code(),
+           droop_at(droops, vctrl, flt))
     runner.report(started)
 
 
@@ -165,7 +180,8 @@ def relock(env, runner, word, law, band, vctrl, values, gain, applied):
     # One run holds the four entries, one after another
     parameters = {"SCRIPT": 1, "WORD": system.word_register(word),
                   "MODE": system.mode_register(True, band, gain), "SETTLE_CYCLES": SETTLE_CYCLES,
-                  "STANDBY_CYCLES": STANDBY_CYCLES, "RELOCK_CYCLES": RELOCK_CYCLES, "LEAD": LEAD}
+                  "STANDBY_CYCLES": STANDBY_CYCLES, "RELOCK_CYCLES": RELOCK_CYCLES, "LEAD": LEAD,
+                  "BIAS_CYCLES": RELOCK_BIAS_CYCLES}
     t_stop = FIRST_LOCK + (SETTLE_CYCLES + len(CASES) * (AIM_CYCLES + STANDBY_CYCLES + RELOCK_CYCLES + 8)) * T_REF
     folder = env["dir"] / "relock"
     system.compile_folder(folder, parameters)
@@ -195,8 +211,9 @@ def relock(env, runner, word, law, band, vctrl, values, gain, applied):
         print(f"kept_dphi_{key} = {entry.kept:.5f}")
     worst = int(np.argmax(times))
     log(f"worst: standby with {CASES[worst]}, {times[worst] * 1e6:.3f} us (model)")
-    print(f"droop_c1_mv = {applied['c1'] * 1e3:.4f}")
+    print(f"droop_c1_mv = {applied['leak_c1'] * 1e3:.4f}")
     print(f"droop_out_mv = {applied['out'] * 1e3:.4f}")
+    print(f"wake_vctrl_mv = {applied['wake'] * 1e3:.4f}")
     print(f"relock_us = {times[worst] * 1e6:.4f}")
 
 
@@ -210,7 +227,8 @@ def run_coldstart(env, runner, whole):
         f"blocks fitted from the schematic here, the logic's RTL)")
     _, law, band, vctrl, fit, flt, _ = fitted_blocks(runner, word, False)
     values = model_values(fit, flt)
-    parameters = {"SCRIPT": 0, "WORD": system.word_register(word), "MODE": system.mode_register(True)}
+    parameters = {"SCRIPT": 0, "WORD": system.word_register(word), "MODE": system.mode_register(True),
+                  "BIAS_CYCLES": BIAS_CYCLES}
     folder = env["dir"] / "coldstart"
     system.compile_folder(folder, parameters)
     deck = system.fill_deck(law, values, t_stop, 0.9)
@@ -219,15 +237,18 @@ def run_coldstart(env, runner, whole):
     runner.run("coldstart", deck)
     run = system.read_run(folder, log_name="coldstart.log")
     steps = system.coldstart_steps(run, whole)
-    # The sequencer leaves N.f for the trim's own search once it flags lock, so lock is judged up to that flag
+    # The sequencer holds N.f for 64 cycles after its lock flag and then leaves for the trim's own search, so lock is
+    # judged up to that search
     centres, error = frequency_error(run, word)
-    inside = centres <= steps.first_lock_flag - FIT_WIDTH / 2
+    search_starts = system.rises(run.time, run.level("search_busy"))
+    leave = search_starts[1] if len(search_starts) > 1 else run.time[-1]
+    inside = centres <= leave - FIT_WIDTH / 2
     lock = steps.first_search_end + system.settle_after(centres[inside], error[inside], steps.first_search_end,
                                                         LIMIT_PPM)
 
     for name, value in steps.describe().items():
         log(f"{name}: {value * 1e6:.3f} us after the bias wait")
-    log(f"lock at N.f to 100 ppm, held to the lock flag: {(lock - steps.bias_ready) * 1e6:.3f} us after the bias "
+    log(f"lock at N.f to 100 ppm, held to the trim's search: {(lock - steps.bias_ready) * 1e6:.3f} us after the bias "
         f"wait (model)")
     print(f"lock_us = {(lock - steps.bias_ready) * 1e6:.4f}")
     print(f"search_us = {(steps.first_search_end - steps.bias_ready) * 1e6:.4f}")
@@ -251,7 +272,8 @@ def run_word_change(env, runner):
     log(f"N.f = {second}: band {second_band} at {second_vctrl:.3f} V")
     values = model_values(fit, flt)
     parameters = {"SCRIPT": 2, "WORD": system.word_register(first), "NEXT_WORD": system.word_register(second),
-                  "MODE": system.mode_register(True, trim=fit.trim_code()), "SETTLE_CYCLES": CHANGE_SETTLE_CYCLES}
+                  "MODE": system.mode_register(True, trim=fit.trim_code()), "SETTLE_CYCLES": CHANGE_SETTLE_CYCLES,
+                  "BIAS_CYCLES": RELOCK_BIAS_CYCLES}
     folder = env["dir"] / "word_change"
     system.compile_folder(folder, parameters)
     runner.run("word_change", system.fill_deck(law, values, CHANGE_STOP, 0.9))

@@ -46,7 +46,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Wake kept Δφ but restarted the divider aligned to the reference, so the DAC cancelled an error that the divider no longer had, and relock took 1.6 to 2.1 µs.
      - serious
      - The first ratio after release carries round(Δφ kept), the remainder stays in the code, and the release is clocked by ref_pfd.
-     - Row relock (model_relock) at 125 °C. The standby sequencer presents round(Δφ) as the first ratio's offset and releases on ref_pfd, and is joined to the datapath in rtl/pll_logic.sv. Row logic_bench enters standby at the cycle of largest magnitude of Δφ (−1.72 VCO periods) and checks the first three comparisons after wake. model_relock is not built, listed in signoff/pending.
+     - Row relock (model_relock) at 125 °C. The standby sequencer presents round(Δφ) as the first ratio's offset and releases on ref_pfd, and is joined to the datapath in rtl/pll_logic.sv. model_relock runs the whole logic in the ngspice model at N.f = 10.02 with the blocks fitted at the corner and the isolation deck's droop, entering standby at the largest \|Δφ\| of the next 64 edges, at Δφ near 0 and with remainders near +0.5 and −0.5 (note System model). In `signoff sim` runs at 125 °C (model, fitted from the schematic) the worst of the four took 1.43 µs at tt (with a droop set by hand before the isolation deck ran), 1.39 µs at ss_hot and 1.33 µs at ff_cold from the wake's register write to 100 ppm. The model's pump restarts at once, while the schematic's takes longer than the time to the first comparison (note Pump restart after standby). Row logic_bench enters standby at the cycle of largest magnitude of Δφ around the twin and checks the first three comparisons after wake.
    * - R7
      - The transistor loop of several microseconds at a 25 ps step could take 35 to 70 minutes a corner, and the benches added up to about 240 CPU minutes.
      - serious
@@ -71,12 +71,12 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Nothing held vctrl in the window during band search, and vctrl is 0 V at power-up.
      - minor
      - The filter has preset and vmid ports, and the bias block supplies vmid.
-     - Filter preset switch in spice/filter.sp. The logic holds preset from reset through the first band search, and the band search's testbench checks that no count runs more than 2 mV from vmid. Cold start in the ngspice model (stretch row cold_start) is not built yet; the logic bench runs cold starts around the twin.
+     - Filter preset switch in spice/filter.sp. The logic holds preset from reset through the first band search, and the band search's testbench checks that no count runs more than 2 mV from vmid. The cold start runs in the ngspice model around the whole logic (stretch row cold_start, model_coldstart, note System model), and the logic bench runs cold starts around the twin.
    * - S1
      - In standby and band search nothing turns off the PFD, pump and DAC. With the divider held in reset the next ref_pfd edge sets up and nothing clears it, so the pump pulls the filter toward the supply, moves C1 by about 30 mV on wake, and drives 100 to 160 µA into vmid during band search.
      - serious
      - The PFD gets a reset input and dac_array an enable that gates the window. Both are asserted in standby and band search, and the PFD is released just after the ref_pfd edge that starts the ring. The model carries the same signals.
-     - The isolation-switch bench is built and runs the standby state, the entry and the wake on the schematic at 125 °C (note Isolation-switch bench). It finds out drooping by 9 to 191 mV in 100 µs and the pump's dump node not recovered when the ring is released, neither fixed yet (notes Out droop in standby and Pump restart after standby). model_relock is not built (signoff/pending). The detector's clear input and the DAC array's window gate (wen) are built, and the logic drives both. With wen low and the enables stepping, the pumpdac bench on the schematic gives at most 0.15, 0.24 and 0.10 fC a cycle at tt, ss_hot and ff_cold (doc/notes/dac-window-gate.md). Row logic_bench checks that clear is high and wen low in every cycle of standby.
+     - The isolation-switch bench is built and runs the standby state, the entry and the wake on the schematic at 125 °C (note Isolation-switch bench). It found out drooping by 9 to 191 mV in 100 µs and the pump's dump node not recovered when the ring was released. The dump hold amplifier now keeps dump at vctrl through standby, so out droops by 5.2 to 6.9 mV, through junction leakage alone, and dump has restarted 80 to 127 ns after the pump, before the release (schematic, isolation bench at 125 °C; notes Out droop in standby and Pump restart after standby). model_relock applies the deck's droop and its control voltage at the ring's release, and leaves the pump's slow restart out (signoff/pending, pump-restart). The detector's clear input and the DAC array's window gate (wen) are built, and the logic drives both. With wen low and the enables stepping, the pumpdac bench on the schematic gives at most 0.15, 0.24 and 0.10 fC a cycle at tt, ss_hot and ff_cold (doc/notes/dac-window-gate.md). Row logic_bench checks that clear is high and wen low in every cycle of standby.
    * - S2
      - The integer-mode trim runs at N × 50 MHz, which the band chosen for N.f may not reach (N.f = 10.98 needs 549 MHz, the trim 500 MHz).
      - serious
@@ -86,7 +86,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Wake leaves up to half a VCO period of phase error, because the first ratio corrects only whole periods, and a relock run entered at the largest Δφ never shows it.
      - serious
      - Subtract the remainder from Δφ at wake and restore it slowly, well below 100 ppm. Run model_relock with remainders near +0.5 and −0.5.
-     - model_relock. The split and the slow restore (12.2 ppm at N.f = 10) are built in rtl/standby.sv and used by the datapath, and the detector skips the three comparisons whose codes were formed before standby. Row logic_bench wakes with remainders near +0.5 and −0.5 and checks the first three comparisons (mean residual 24.8 and 27.0 fC against the 36.5 fC that the ring's start-up delay gives, within the charge of a quarter VCO period). model_relock is not built, listed in signoff/pending (case-wake-remainder).
+     - Row relock (model_relock) enters standby with the kept remainder at +0.4998 and −0.4803 VCO periods at N.f = 10.02 in the ngspice model at 125 °C and relocks within 1.23 to 1.35 µs at every corner in `signoff sim` runs (model, fitted from the schematic; note System model). The split and the slow restore (12.2 ppm at N.f = 10) are built in rtl/standby.sv and used by the datapath, and the detector skips the three comparisons whose codes were formed before standby. Row logic_bench wakes with remainders near +0.5 and −0.5 around the twin and checks the first three comparisons.
    * - S4
      - A plain binary band search can end one band short, on a band that cannot reach the target, although its neighbour holds it.
      - serious
@@ -186,7 +186,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The first ratio after wake adds round(Δφ) with no clamp, so a ratio of 5 or 21 is possible in principle.
      - minor
      - Clamp the presented ratio to 7 to 19 and carry the rest in the code.
-     - Built in rtl/standby.sv and rtl/datapath.sv: the first ratio, waiting in the datapath while clk_div is stopped, takes round(Δφ) only as far as 7 to 19 allows, and the remainder keeps the rest. The standby testbench clamps 17 of its 39 wakes at both ends (tests/test_control.py), and row logic_bench watches every ratio across every wake of its standby cases (Icarus around the twin, model). model_relock is not built, listed in signoff/pending (model-benches).
+     - Built in rtl/standby.sv and rtl/datapath.sv: the first ratio, waiting in the datapath while clk_div is stopped, takes round(Δφ) only as far as 7 to 19 allows, and the remainder keeps the rest. The standby testbench clamps 17 of its 39 wakes at both ends (tests/test_control.py), and row logic_bench watches every ratio across every wake of its standby cases (Icarus around the twin, model). model_relock runs the same logic through four wakes in the ngspice model.
    * - R30
      - Two pulsed benches of the same pump disagreed at tt. The peaking bench's deck (±200 and ±400 ps, two cycles each, out held at 0.9 V, DAC at code 0) gave +5.5 fC at zero error at pump code 9 and a line of 78.5 µA up and 135.0 µA down through it, while the short plan of the pulsed pump and DAC deck gave 108.4 and 110.7 µA with −0.7 fC at zero.
      - serious

@@ -12,7 +12,7 @@ module pll_system_shell #(
   parameter logic [31:0] WORD           = 32'h00a0_0000,
   parameter logic [31:0] MODE           = 32'h00b1_0001,
   parameter logic [31:0] NEXT_WORD      = 32'h00a0_0000,
-  parameter int          BIAS_CYCLES    = 16,
+  parameter int          BIAS_CYCLES    = 400,
   parameter int          SETTLE_CYCLES  = 100,
   parameter int          STANDBY_CYCLES = 50,
   parameter int          RELOCK_CYCLES  = 125,

@@ -28,17 +28,19 @@ The units are nominal, because neither relock nor the cold start depends on thei
 
 The harness steps a copy of the modulator forward to know the phase error that each coming divider edge will leave, and writes the request so that the ring stops after that edge. The stop follows the request's write by 7 divider edges in lock. The bench fails if a kept phase differs from the aimed one or misses its case.
 
-Both scripts shorten the bias wait to 16 reference cycles, because the model's bias is ready at once and the wait sets no figure. The cold start's times are counted from the end of that wait.
+The relock script shortens the bias wait to 16 reference cycles, because the model's bias is ready at once and the wait sets none of its figures. The cold start keeps the logic's 400 cycles, because the filter's preset runs through the bias wait and the first trial of the band search waits for it. The cold start's times are counted from the end of the bias wait.
 
 ## Droop
 
-The model's standby lasts 58 reference cycles with C1 isolated, not 100 µs. The droop that the isolation deck gives for 100 µs at the locked control voltage (interpolated between its 0.5, 0.9 and 1.3 V starts) goes in as two currents, into C1 and into out, that flow only while iso is high and are sized so that the 58 cycles reach that droop. The bench checks that every entry isolated C1 for that long within 2 %. Nothing else happens to the loop in standby, because the ring, pump and DAC are stopped and the detector is cleared.
+The model's standby lasts 58 reference cycles with C1 isolated, not 100 µs. The isolation deck runs at the corner's process and supply at 125 °C from 0.5, 0.9 and 1.3 V, and the bench interpolates its figures at the locked control voltage. Two currents, into C1 and into out, flow only while iso is high and are sized so that the 58 cycles reach the droops to apply. out takes the deck's droop over 100 µs of hold. C1 takes its own droop plus whatever brings the level shared after the reconnection to the deck's control voltage at the ring's release, because the deck's wake also carries the charges of the switches at entry and wake, which a leakage figure leaves out. The bench checks that every entry isolated C1 for 58 cycles within 2 %. Nothing else happens to the loop in standby, because the ring, pump and DAC are stopped and the detector is cleared.
+
+The model's pump restarts at once. The deck's pump takes 375 to 695 ns to bring its dump node back to the control voltage after the restart, longer than the 320 to 340 ns to the first comparison (note Pump restart after standby), and the model does not carry that.
 
 ## Frequency
 
 The oscillator's frequency is read from its own control (fctl, the law's frequency in GHz), which is exactly what the Verilog-A oscillator integrates. Its phase at every reference edge is the integral of fctl, and the frequency at an edge is the slope of a straight line fitted to the phase over the 400 ns centred on it. The 200 ns means of each reference cycle scatter by about 55 ppm rms in lock at N.f = 10.02, because the quantization residual that cancellation leaves moves the phase by several picoseconds from cycle to cycle; the 400 ns fit brings that to about 28 ppm rms.
 
-Relock is the time from the wake's register write to the first fitted frequency after the last one more than 100 ppm from N.f × 50 MHz, up to the next standby request. The loop must hold 100 ppm at the end of that span, or the bench fails. Lock after the cold start is the first fitted frequency within 100 ppm from which every fit holds it for 1 µs.
+Relock is the time from the wake's register write to the first fitted frequency after the last one more than 100 ppm from N.f × 50 MHz, up to the next standby request. The loop must hold 100 ppm at the end of that span, or the bench fails. Lock in the cold start is the first fitted frequency after the band search from which every fit holds 100 ppm until the sequencer leaves N.f for the trim's own band search, 64 cycles after it flags lock.
 
 ## Run time
 

@@ -156,12 +156,12 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - While running, a legal word outside the present band's range was accepted and the loop lost lock with nothing to recover or say why (12.5 to 15.999 left vctrl at 1.75 V and the ring at 718 MHz).
      - serious
      - A word that leaves the band's range starts a band search from the running state, keeping the trim, and the loop relocks; the lock flag drops and comes back, and a status bit says that a search ran.
-     - Built in rtl/pll_logic.sv: a word within 7.8 % of the band's count at vmid moves the loop, any other starts a search from the running state with g kept, and STATUS[6] reports it (Registers guide, section Frequency changes). Row logic_bench, case word steps (Icarus around the twin, model): 10.02 to 15.99 and back in steps of 0.25, 8 searches and 40 moves within the band, every ratio within 7 to 19, lock and 100 ppm within 120 cycles of a move and 500 cycles of a search. The model's time from write to 100 ppm in ngspice is not built, listed in signoff/pending (model-benches).
+     - Built in rtl/pll_logic.sv: a word within 7.8 % of the band's count at vmid moves the loop, any other starts a search from the running state with g kept, and STATUS[6] reports it (Registers guide, section Frequency changes). Row logic_bench, case word steps (Icarus around the twin, model): 10.02 to 15.99 and back in steps of 0.25, 8 searches and 40 moves within the band, every ratio within 7 to 19, lock and 100 ppm within 120 cycles of a move and 500 cycles of a search. On the system model at tt (`make word-change`, model) 12.5 to 15.99 written while locked reached 100 ppm 8.89 µs after the write, the search taking 7.4 µs of it.
    * - R24
      - The cold start took about 63 µs to first lock and 214 µs to locked and trimmed around the twin, against the stretch row's 15 µs.
      - serious
      - Short counting windows, a binary search with the preset's settling between trials, and the trim after lock.
-     - The band search counts 32 reference cycles a trial with the divider at half of N (at least 7) released on a reference edge, and the cold start locks at N.f before the trim (note Band search, Operating modes guide). Row logic_bench, cold starts at 10.98 and 13.999 around the twin (model): search done 200 and 201 cycles after the bias wait, first lock at N.f after 312 and 286 cycles (6.2 and 5.7 µs), trim done after 5831 and 5623. Stretch row cold_start (model_coldstart in ngspice) is not built yet, listed in signoff/pending (model-benches).
+     - The band search counts 32 reference cycles a trial with the divider at half of N (at least 7) released on a reference edge, and the cold start locks at N.f before the trim (note Band search, Operating modes guide). Row logic_bench, cold starts at 10.98 and 13.999 around the twin (model): search done 200 and 201 cycles after the bias wait, first lock at N.f after 312 and 286 cycles (6.2 and 5.7 µs), trim done after 5831 and 5623. The sequencer holds N.f for 64 cycles after its first lock before the trim. Stretch row cold_start (model_coldstart, the whole logic in the ngspice model with the blocks fitted at the corner, note System model) at N.f = 10.98 in `signoff sim` runs: 100 ppm 6.28, 5.26 and 5.82 µs after the bias wait at tt, ss_hot and ff_cold, the band search done after 4.0 µs. The whole cold start through the trim runs on the system model as `make coldstart`, not in CI (signoff/pending, model-benches).
    * - R25
      - The README's commands did not set up a fresh machine: `make test` on a fresh clone stopped at "No module named pytest", because only CI installed the Python packages, and the requirements were not pinned.
      - minor

@@ -6,8 +6,8 @@ logic (`rtl/`, through the harness `model/system_shell.sv`), and read what it di
 The oscillator follows the vco bench's tuning table band by band: through the three points of each
 band at 0.5, 0.9 and 1.3 V a parabola, and beyond the window its tangent. The table must hold all 16
 bands, because a band search can try any of them. The frequency that the oscillator runs at is saved
-as fctl (GHz) and is read directly: the mean over each reference cycle is the oscillator's
-frequency over that cycle.
+as fctl (GHz) and read directly. The record is interpolated onto a 0.25 ns grid before it is
+written, because the run's own time points (every 25 ps or less) made a 150 us cold start 2.9 GB.
 
 `values` holds the pump, DAC and filter keys of `fnpll.modelcheck` (ipump, up_scale, dn_scale, iunit,
 source_scale, unit0 to unit31, c1, r1, c2, r3, c3).
@@ -183,7 +183,7 @@ def fill_deck(law, values, t_stop, vstart, droop_c1=0.0, droop_out=0.0, t_isolat
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
               "pre_osdi vco.osdi", f"save {' '.join(WAVES)}",
-              f"tran {PRINT_STEP:.3g} {t_stop:.9g} 0 {max_step:.3g}",
+              f"tran {PRINT_STEP:.3g} {t_stop:.9g} 0 {max_step:.3g}", "linearize",
               f"wrdata {output} {' '.join(WAVES)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -205,7 +205,7 @@ def compile_folder(folder, parameters):
         if not re.fullmatch(r"[A-Z_]+", name) or not isinstance(value, int) or value < 0:
             raise SystemError_(f"harness parameter {name} = {value!r} is not a name and a whole number")
         overrides.append(f"-P{TOP}.{name}={value}")
-    result = subprocess.run(["iverilog", "-g2012", "-s", TOP] + overrides
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", TOP] + overrides
                             + ["-o", str(folder / "pll_system.vvp")] + sources, capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemError_(f"iverilog failed\n{result.stdout}{result.stderr}")
@@ -223,9 +223,37 @@ class Run:
         return self.waves[f"v({name})"] > THRESHOLD
 
 
+def read_record(path):
+    """The saved waves by name, from the record ngspice writes with wrdata.
+
+    ngspice writes a few time points that lie closer than a double can tell apart at long times (steps
+    of 1e-20 s near 80 us), so a time equal to the one before is dropped; a time that goes back fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    with open(path) as record:
+        header = [name.lower() for name in record.readline().split()]
+    if header[:1] != ["time"] or any(wave not in header for wave in WAVES):
+        raise measure.MeasureError(f"{path}: header {header} lacks time or one of {WAVES}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} fields, or a value not finite")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise measure.MeasureError(f"{path}:{int(np.flatnonzero(steps < 0)[0]) + 3}: time goes back")
+    keep = np.concatenate((steps > 0, [True]))
+    waves = {"time": data[keep, 0]}
+    waves.update({wave: data[keep, header.index(wave)] for wave in WAVES})
+    return waves
+
+
 def read_run(folder, output="system.txt", log_name=None):
     folder = Path(folder)
-    data = measure.read_wrdata(folder / output, WAVES)
+    data = read_record(folder / output)
     events = []
     if log_name is not None:
         for line in (folder / log_name).read_text(errors="replace").splitlines():

@@ -47,38 +47,8 @@ module pll_system_shell #(
   );
 
   // Phase kept after each of the next divider edges
-  // After divider edge k the datapath keeps dphi[k+1] while its modulator already forms dphi[k+5], so
-  // ahead[m] is the phase kept after edge k + 4 + m, the modulator stepped at the held word.
-  real ahead [0:AHEAD-1];
-
-  task automatic predict_kept;
-    logic [19:0] word, sum1, sum2, sum3, delay1, delay2;
-    logic [2:0]  carry1, carry2, carry3;
-    logic [20:0] next1, next2, next3;
-    word = core.u_datapath.u_mash.frac;
-    sum1 = core.u_datapath.u_mash.sum1;
-    sum2 = core.u_datapath.u_mash.sum2;
-    sum3 = core.u_datapath.u_mash.sum3;
-    carry1 = core.u_datapath.u_mash.carry1;
-    carry2 = core.u_datapath.u_mash.carry2;
-    carry3 = core.u_datapath.u_mash.carry3;
-    delay1 = core.u_datapath.u_mash.sum1_delay1;
-    delay2 = core.u_datapath.u_mash.sum1_delay2;
-    for (int m = 0; m < AHEAD; m++) begin
-      ahead[m] = $itor(int'(carry2[1]) + int'(carry3[0]) - int'(carry3[1])) - delay2 / 1048576.0;
-      next1 = sum1 + word;
-      next2 = sum2 + sum1;
-      next3 = sum3 + sum2;
-      delay2 = delay1;
-      delay1 = sum1;
-      sum1 = next1[19:0];
-      sum2 = next2[19:0];
-      sum3 = next3[19:0];
-      carry1 = {carry1[1:0], next1[20]};
-      carry2 = {carry2[1:0], next2[20]};
-      carry3 = {carry3[1:0], next3[20]};
-    end
-  endtask
+`define KEPT_MASH core.u_datapath.u_mash
+`include "kept_ahead.svh"
 
   function automatic real remainder_of(input real value);
     remainder_of = value - $floor(value + 0.5);

@@ -166,3 +166,29 @@ def test_coldstart_steps():
     assert described["ready"] == pytest.approx(7.5e-6)
     with pytest.raises(measure.MeasureError):
         system.coldstart_steps(synthetic_run({"bias_done": [(0.5e-6, 10e-6)]}))
+
+
+def write_record(path, rows):
+    header = "time " + " ".join(system.WAVES)
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.15e}" for value in row) for row in rows) + "\n")
+
+
+def test_read_record_drops_a_repeated_time(tmp_path):
+    path = tmp_path / "system.txt"
+    width = len(system.WAVES)
+    write_record(path, [[0.0] + [0.5] * width, [1e-9] + [0.6] * width, [1e-9] + [0.7] * width,
+                        [2e-9] + [0.8] * width])
+    waves = system.read_record(path)
+    assert list(waves["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(waves["v(fctl)"]) == [0.5, 0.7, 0.8]
+
+
+def test_read_record_fails_on_time_going_back_or_a_missing_wave(tmp_path):
+    path = tmp_path / "system.txt"
+    width = len(system.WAVES)
+    write_record(path, [[0.0] + [0.5] * width, [2e-9] + [0.6] * width, [1e-9] + [0.7] * width])
+    with pytest.raises(measure.MeasureError):
+        system.read_record(path)
+    path.write_text("time v(fctl)\n0 1\n1e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        system.read_record(path)

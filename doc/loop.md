@@ -88,6 +88,8 @@ The table gives the ngspice CPU of each bench a corner (tt, ss_hot, ff_cold) in 
 | pump_offset | 128, 114, 135 s | about 2.5 min | one short pulsed transient |
 | logic | 320 s of ngspice (pulsed) and 44 s of Icarus at tt only | 9.5 min | the fit-free case groups beside the pulsed run |
 | vco, divider, reset | a few minutes a corner | | |
+| model_relock (not yet in a CI run) | 13.9, 14.2, 14.5 min in `signoff sim` runs at 125 °C beside other runs | 13.3 to 13.9 min | isolation deck, tuning of all 16 bands, pulsed, the system model's relock run (about 26 µs of loop, 352 to 381 s) |
+| model_coldstart (not yet in a CI run) | about 10.6 min at tt in a `signoff sim` run beside other runs | about 11 min | tuning of all 16 bands, pulsed, the system model's cold start to 20 µs (271 s) |
 
 In that run the rows took 70 minutes of wall time from the start of `signoff run` (12:05 to 13:15), and the fractional spur bench at tt, whose method check starts only after its pulsed fit, set the end. The loop bench at ff_cold stopped early there (note Settling run placing its own reference), and its settling run is back on the probe that every earlier CI run used. The planted faults come after the rows. The CI run before, of the commit that gave the lower-priority benches their time-outs, took 55 minutes: 41 for the rows and 12 for the faults, when the replica-swap fault still reran the spe bench's 48 samples.
 

@@ -48,7 +48,7 @@ A word that you write while the loop runs at N.f goes one of two ways.
 - **Within the band's range.** The word reaches the datapath at once and moves the loop as an ordinary word change, integer part and fraction together. The lock detector keeps running, so STATUS[0] drops only if the move takes the divider edge out of the lock window.
 - **Outside the band's range.** The sequencer searches the band again from the running state, with the trim's g kept. The loop opens, the filter is preset, the first trial waits 192 cycles for vctrl to reach vmid, and the loop closes in the new band and locks. STATUS[0] drops at the start of the search and comes back with the lock, STATUS[3] stays set, and STATUS[6] is set until you write 1 to it.
 
-The band's range comes from the count that the search measured for the band in use at vmid. A word lies within it when that count is within 7.8 % (BAND_RANGE/256) of the word's, which with the ring's gain of about 0.22 × f per volt keeps vctrl inside 0.5 to 1.3 V with about 1 % left for the count's own error. In the logic bench's steps from 10.02 to 15.99 and back in steps of 0.25 (twin, design values), every step within the band locked and settled within 100 ppm in at most 120 cycles (2.4 µs), and every step that searched within 500 cycles (10 µs).
+The band's range comes from the count that the search measured for the band in use at vmid. A word lies within it when that count is within 7.8 % (BAND_RANGE/256) of the word's, which with the ring's gain of about 0.22 × f per volt keeps vctrl inside 0.5 to 1.3 V with about 1 % left for the count's own error. In the logic bench's steps from 10.02 to 15.99 and back in steps of 0.25 (twin, design values), every step within the band locked and settled within 100 ppm in at most 120 cycles (2.4 µs), and every step that searched within 500 cycles (10 µs). On the system model (the whole logic in ngspice with the blocks fitted from the schematic at tt, `make word-change`), a write of 15.99 over 12.5 while locked started a search 50 ns later that ended 7.4 µs after the write, and the oscillator was within 100 ppm of 799.5 MHz 8.89 µs after the write.
 
 The sequencer takes a word only while the ring runs and no standby is asked for, so a word written in standby is acted on after the wake. A word accepted by the register block during a search starts the search again with the new word. With a band override every word moves the loop as an ordinary word change.
 

@@ -46,7 +46,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Wake kept Δφ but restarted the divider aligned to the reference, so the DAC cancelled an error that the divider no longer had, and relock took 1.6 to 2.1 µs.
      - serious
      - The first ratio after release carries round(Δφ kept), the remainder stays in the code, and the release is clocked by ref_pfd.
-     - Row relock (model_relock) at 125 °C. The standby sequencer presents round(Δφ) as the first ratio's offset and releases on ref_pfd, and is joined to the datapath in rtl/pll_logic.sv. model_relock runs the whole logic in the ngspice model at N.f = 10.02 with the blocks fitted at the corner and the isolation deck's droop, entering standby at the largest \|Δφ\| of the next 64 edges, at Δφ near 0 and with remainders near +0.5 and −0.5 (note System model). In `signoff sim` runs at 125 °C (model, fitted from the schematic) the worst of the four took 1.43 µs at tt (with a droop set by hand before the isolation deck ran), 1.39 µs at ss_hot and 1.33 µs at ff_cold from the wake's register write to 100 ppm. The model's pump restarts at once, while the schematic's takes longer than the time to the first comparison (note Pump restart after standby). Row logic_bench enters standby at the cycle of largest magnitude of Δφ around the twin and checks the first three comparisons after wake.
+     - Row relock (model_relock) at 125 °C. The standby sequencer presents round(Δφ) as the first ratio's offset and releases on ref_pfd, and is joined to the datapath in rtl/pll_logic.sv. model_relock runs the whole logic in the ngspice model at N.f = 10.02 with the blocks fitted at the corner and the isolation deck's droop, entering standby at the largest \|Δφ\| of the next 64 edges, at Δφ near 0 and with remainders near +0.5 and −0.5 (note System model). In `signoff sim` runs at 125 °C (model, fitted from the schematic, with the dump node held through standby) the worst of the four took 1.37 µs at tt, 1.65 µs at ss_hot and 1.45 µs at ff_cold from the wake's register write to 100 ppm, so the row is missed at ss_hot (signoff/pending). Every wake starts with a frequency kick of about +1900 ppm from the ring's start-up delay at the first comparison, and the tail after it sets the figure (note Relock after standby). Row logic_bench enters standby at the cycle of largest magnitude of Δφ around the twin and checks the first three comparisons after wake.
    * - R7
      - The transistor loop of several microseconds at a 25 ps step could take 35 to 70 minutes a corner, and the benches added up to about 240 CPU minutes.
      - serious
@@ -76,7 +76,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - In standby and band search nothing turns off the PFD, pump and DAC. With the divider held in reset the next ref_pfd edge sets up and nothing clears it, so the pump pulls the filter toward the supply, moves C1 by about 30 mV on wake, and drives 100 to 160 µA into vmid during band search.
      - serious
      - The PFD gets a reset input and dac_array an enable that gates the window. Both are asserted in standby and band search, and the PFD is released just after the ref_pfd edge that starts the ring. The model carries the same signals.
-     - The isolation-switch bench is built and runs the standby state, the entry and the wake on the schematic at 125 °C (note Isolation-switch bench). It found out drooping by 9 to 191 mV in 100 µs and the pump's dump node not recovered when the ring was released. The dump hold amplifier now keeps dump at vctrl through standby, so out droops by 5.2 to 6.9 mV, through junction leakage alone, and dump has restarted 80 to 127 ns after the pump, before the release (schematic, isolation bench at 125 °C; notes Out droop in standby and Pump restart after standby). model_relock applies the deck's droop and its control voltage at the ring's release, and leaves the pump's slow restart out (signoff/pending, pump-restart). The detector's clear input and the DAC array's window gate (wen) are built, and the logic drives both. With wen low and the enables stepping, the pumpdac bench on the schematic gives at most 0.15, 0.24 and 0.10 fC a cycle at tt, ss_hot and ff_cold (doc/notes/dac-window-gate.md). Row logic_bench checks that clear is high and wen low in every cycle of standby.
+     - The isolation-switch bench is built and runs the standby state, the entry and the wake on the schematic at 125 °C (note Isolation-switch bench). It found out drooping by 9 to 191 mV in 100 µs and the pump's dump node not recovered when the ring was released. The dump hold amplifier now keeps dump at vctrl through standby, so out droops by 5.2 to 6.9 mV, through junction leakage alone, and dump has restarted 80 to 127 ns after the pump, before the release (schematic, isolation bench at 125 °C; notes Out droop in standby and Pump restart after standby). model_relock applies the deck's droop and its control voltage at the ring's release, with a pump that restarts at once as the deck's now nearly does. The detector's clear input and the DAC array's window gate (wen) are built, and the logic drives both. With wen low and the enables stepping, the pumpdac bench on the schematic gives at most 0.15, 0.24 and 0.10 fC a cycle at tt, ss_hot and ff_cold (doc/notes/dac-window-gate.md). Row logic_bench checks that clear is high and wen low in every cycle of standby.
    * - S2
      - The integer-mode trim runs at N × 50 MHz, which the band chosen for N.f may not reach (N.f = 10.98 needs 549 MHz, the trim 500 MHz).
      - serious
@@ -86,7 +86,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Wake leaves up to half a VCO period of phase error, because the first ratio corrects only whole periods, and a relock run entered at the largest Δφ never shows it.
      - serious
      - Subtract the remainder from Δφ at wake and restore it slowly, well below 100 ppm. Run model_relock with remainders near +0.5 and −0.5.
-     - Row relock (model_relock) enters standby with the kept remainder at +0.4998 and −0.4803 VCO periods at N.f = 10.02 in the ngspice model at 125 °C and relocks within 1.23 to 1.35 µs at every corner in `signoff sim` runs (model, fitted from the schematic; note System model). The split and the slow restore (12.2 ppm at N.f = 10) are built in rtl/standby.sv and used by the datapath, and the detector skips the three comparisons whose codes were formed before standby. Row logic_bench wakes with remainders near +0.5 and −0.5 around the twin and checks the first three comparisons.
+     - Row relock (model_relock) enters standby with the kept remainder at +0.4998 and −0.4803 VCO periods at N.f = 10.02 in the ngspice model at 125 °C and relocks within 1.29 to 1.65 µs in `signoff sim` runs at 125 °C (model, fitted from the schematic; notes System model and Relock after standby). The split and the slow restore (12.2 ppm at N.f = 10) are built in rtl/standby.sv and used by the datapath, and the detector skips the three comparisons whose codes were formed before standby. Row logic_bench wakes with remainders near +0.5 and −0.5 around the twin and checks the first three comparisons.
    * - S4
      - A plain binary band search can end one band short, on a band that cannot reach the target, although its neighbour holds it.
      - serious

@@ -16,15 +16,18 @@ Xc3n cb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 Xc3p cb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 
 * Terminate ib
-* a series switch opens the bias leg so that en low leaves no current
-Xibs ib en ibd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xibu ibd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+* The leg runs while en is low too, because the dump hold amplifier is biased from it. The
+* series device stays, its gate on vdd, to keep the pin's level.
+Xibs ib vdd ibd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * lvt diode, two 5 uA fingers like the pump legs, keeps the ib pin near 0.9 V
 Xibd ibd ibd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=2 mult=2
 
 * Mirror into the sink reference
 * same fingers as the legs, so the down current is (code + 1) x 10 uA
-Xnrp nref ibd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=2 mult=2
+Xnrp nrs ibd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 m=2 mult=2
+* en low opens the mirror and grounds nref, so every leg, the replica and the standing sink stop.
+* The switch is wide to drop only about 1 mV.
+Xnrs nrs en nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
 Xnrd nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2 mult=2
 Xnro nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 
@@ -113,13 +116,17 @@ XCa rz vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 XRa rz rep vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * Hold dump at vctrl
+* The amplifier keeps running while en is low, so dump, psrc, nsrc and the idle units' sources stay
+* at vctrl in standby. Near ground, the lvt out switches would hold the whole control level and leak
+* out of out. The tail's own diode runs at the current density of nref, so the tail carries 2.5 uA.
+Xbrp nbt ibd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xbrd nbt nbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * the idle DAC units draw about 116 uA from dump, so the output is a PMOS source
-Xbt bt nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xbt bt nbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 Xb1 bd dump bt vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=41.16 ps=41.16
 Xb2 bg vctrl bt vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=41.16 ps=41.16
 Xbl1 bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 Xbl2 bg bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xbof bg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 * output device sized for 450 uA at 0.4 V headroom
 Xbo dump bg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=41.16 ps=41.16 m=6 mult=6
 * 90 uA standing sink absorbs the idle up current while dn alone is on

@@ -36,14 +36,17 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 | Closed-loop bandwidth at N = 13 | 2.0 to 3.0 MHz | 2.34 | 2.07 (recorded) | 2.67 (recorded) | model_peaking bench | model, fitted from the schematic |
 | Outputs unknown after reset | 0 | 0 | | | reset bench | Icarus |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench | RTL in Icarus around the loop's per-cycle twin (model), its pump and DAC fitted from a pulsed run at tt (schematic), checked against the ngspice model's phase step |
-| Checks made by the logic bench | ≥ 1000 | 30370 | | | logic bench | as above |
+| Checks made by the logic bench | ≥ 1000 | 44832 | | | logic bench | as above |
 | Fractional spur with cancellation on, worst of 11 words at N = 10, 13 and 15 | ≤ −35 dBc | −44.1 | −45.7 | −43.4 | model_spur bench | model: mixed per-cycle method with the pump, DAC, unit mismatch (seed 1), filter and oscillator fitted from the schematic at the corner; worst word 13 + 1/32 at every corner |
 | Fractional spur with cancellation off (recorded) | | −36.7 | −38.7 | −36.6 | model_spur bench | as above, the modulator's own line at 1.5625 MHz |
 | Worst spur with cancellation off less on (stretch) | ≥ 10 dB | 7.4 | 7.1 | 6.8 | model_spur bench | as above; missed, see the note Fractional spur bench |
 | Method check: ngspice model less the mixed method at N.f = 13 + 1/32 (recorded) | within 2 dB | −1.09 (−0.46 with cancellation on) | | | model_spur bench, at tt only | model against model |
-| Relock, cold start, model against transistors, flow rows | see `signoff/pending` | not built | | | | |
+| Relock to 100 ppm after 100 µs of standby at 125 °C, worst of four entries at N.f = 10.02 | ≤ 1.5 µs | 1.37 | 1.65 (missed) | 1.45 | model_relock bench, `signoff sim` at 125 °C | model: the system model (the whole logic in ngspice, blocks fitted from the schematic at the corner), droop and wake level from the isolation deck (schematic); see the note Relock after standby |
+| Cold start with band search, bias ready to 100 ppm at N.f = 10.98 (stretch) | ≤ 15 µs | 6.28 | 5.26 | 5.82 | model_coldstart bench, `signoff sim` | model: the system model |
+| Frequency change while running, 12.5 to 15.99, write to 100 ppm (recorded) | | 8.89 | | | model_word_change bench (`make word-change`), not in CI | model: the system model |
+| Model against transistors, flow rows | see `signoff/pending` | not built | | | | |
 
-Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME), with three exceptions. In that run the loop bench's settling run at ff_cold placed its reference from its own edges, missed the placement by 26 ps and stopped, so that change is taken back and the loop bench's ff_cold figures come from the CI run of the commit that gave the lower-priority benches their time-outs, on the same settling deck with its probe (doc/notes/loop-settling-placement.md). The reference spur at the integer word comes from the CI run of the commit that shared one ngspice runner among the command benches (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line, the pulsed pump and DAC and the standby droop have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`, `isolation`) that no row uses, so CI does not run them; their figures are in their notes. Every model bench and the logic bench's twin take the pump and DAC charges from a short pulsed run of the same deck at their own corner (doc/notes/pump-pulsed-zero.md).
+Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME), with four exceptions. The relock, cold-start and frequency-change rows and the logic bench's checks come from `signoff sim` runs of the tree as committed with them, because no CI run had made them when the table was written (notes System model and Relock after standby). In that run the loop bench's settling run at ff_cold placed its reference from its own edges, missed the placement by 26 ps and stopped, so that change is taken back and the loop bench's ff_cold figures come from the CI run of the commit that gave the lower-priority benches their time-outs, on the same settling deck with its probe (doc/notes/loop-settling-placement.md). The reference spur at the integer word comes from the CI run of the commit that shared one ngspice runner among the command benches (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line, the pulsed pump and DAC and the standby droop have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`, `isolation`) that no row uses, so CI does not run them; their figures are in their notes. Every model bench and the logic bench's twin take the pump and DAC charges from a short pulsed run of the same deck at their own corner (doc/notes/pump-pulsed-zero.md).
 
 A figure marked *schematic* comes from the transistor netlists with junction areas and estimated wire loads, and a figure marked *model* from the sampled linear loop or the behavioural loop with parameters fitted from schematic runs at the same corner. The jitter figure is an estimate from simulated sensitivities and device noise (ngspice has no periodic noise analysis). No block has been laid out yet, so no figure comes from an extracted layout. The power row covers every analog block and the kit buffers that carry the logic's outputs to them; the synthesised logic is not counted until the flow gives its routed power.
 

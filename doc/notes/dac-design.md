@@ -8,6 +8,8 @@ With n units enabled, the net charge in one window is (16 − n) × 7.25 µA × 
 
 The source's dump switch gate falls fast, rises slowly and comes one inverter ahead of its out switch gate, so the pair overlaps at each edge and the source's drain never floats. The out switch of the source turns on one inverter after those of the units. That delay appears at both window edges with opposite sign and cancels (see dac-window-edges.md).
 
+The array has no enable of its own. In standby wen is low, so every unit and the source steer to dump and keep running, and cp_bias holds dump at vctrl. The units' out switches then have almost nothing across them (see the note Out droop in standby), and the array's net 116 µA comes from the dump hold amplifier.
+
 ## Ports
 
 | Port | Direction | Description |

@@ -22,6 +22,18 @@ The channel terms grow with the level through drain-induced barrier lowering and
 
 ## Fix
 
-No change has been made to the circuits yet. The channel terms vanish if dump stays at vctrl through standby, because the switches then have no voltage across them. That needs the dump hold amplifier and its output device to keep running in standby, and either the DAC's idle current through them (about 116 µA) or a way to stop the DAC's sinks and source with the pump. The junction terms would remain, about 0.54 nA, or 5 to 7 mV on out in 100 µs and 0.6 to 0.7 mV after the share besides C1's own droop, so the relock model still has to carry one.
+The dump hold amplifier in cp_bias now keeps running while pump_en is low, so dump stays at vctrl through standby and with it nsrc, psrc and the sources of the idle units. Its tail takes its bias from a diode of its own on the pump's bias leg, which stays on, and its output gate is no longer pulled to vdd. pump_en low still opens the mirror into nref and grounds it, so the pump's legs, its replica and the 90 µA standing sink stop as before. The DAC array has no enable of its own, so its sinks and source keep running into dump, and the amplifier's output device sources their net 116 µA in standby.
 
-A change in the isolation switch alone does little for out, because its drain junctions on the R1 side give only 0.18 nA of the junction sum. It sets C1's own droop, though: its NMOS drain on C1 leaks 0.32 nA down and its PMOS drain 0.14 nA up. Less n+ diffusion on the C1 side, or the two junctions balanced against each other, would reduce C1's droop, the latter only as far as the two track over process and temperature.
+In standby dump sits 1.3 mV (ss_hot), 1.8 mV (tt) and 3.4 mV (ff_cold) above vctrl with the control voltage at 0.9 V, so the switches on out have almost nothing across them. The first point of the isolation deck's hold run at 0.9 V and 125 °C (schematic, a copy of the deck that `signoff sim signoff/pll.toml isolation --corner CORNER --at temp=125` writes, stopped after its operating point) gives these levels and the supply current of the analog top.
+
+| Corner at 125 °C | Supply current before (mA) | Supply current now (mA) | dump less vctrl now (mV) |
+|---|---|---|---|
+| tt | 0.431 | 0.725 | +1.8 |
+| ss_hot | 0.395 | 0.670 | +1.3 |
+| ff_cold | 0.514 | 0.825 | +3.4 |
+
+The hold adds 0.28 to 0.31 mA in standby. The 32 units now sink their 232 µA from dump, half of it from the DAC's source and half from the amplifier's output device, and the source's replica draws 29 µA. All of these ran nearly dry while dump sat at ground. The bias leg, the amplifier's own diode and its tail add about 18 µA. An enable of the DAC's sinks and source from pump_en would take back most of the difference, but dac_array has no such port, and adding one changes the pump side's instance and every testbench that instantiates the array.
+
+With the hold in place, out falls by 5.8 to 6.2 mV at tt, 5.2 to 5.5 mV at ss_hot and 6.5 to 6.9 mV at ff_cold in 100 µs at 125 °C, against 8.8 to 191 mV before (schematic, `signoff sim signoff/pll.toml isolation --corner CORNER --at temp=125`). The droop now hardly depends on the level or the process, because what is left is the junction leakage of the table under Cause, about 0.5 nA. The relock model still has to apply it, and the note Isolation-switch bench gives every figure.
+
+C1's own droop is unchanged, 0.21 to 0.27 mV. A change in the isolation switch alone does little for out, because its drain junctions on the R1 side give only 0.18 nA of the junction sum. It sets C1's own droop, though: its NMOS drain on C1 leaks 0.32 nA down and its PMOS drain 0.14 nA up. Less n+ diffusion on the C1 side, or the two junctions balanced against each other, would reduce C1's droop, the latter only as far as the two track over process and temperature.

@@ -34,7 +34,7 @@ The relock script shortens the bias wait to 16 reference cycles, because the mod
 
 The model's standby lasts 58 reference cycles with C1 isolated, not 100 µs. The isolation deck runs at the corner's process and supply at 125 °C from 0.5, 0.9 and 1.3 V, and the bench interpolates its figures at the locked control voltage. Two currents, into C1 and into out, flow only while iso is high and are sized so that the 58 cycles reach the droops to apply. out takes the deck's droop over 100 µs of hold. C1 takes its own droop plus whatever brings the level shared after the reconnection to the deck's control voltage at the ring's release, because the deck's wake also carries the charges of the switches at entry and wake, which a leakage figure leaves out. The bench checks that every entry isolated C1 for 58 cycles within 2 %. Nothing else happens to the loop in standby, because the ring, pump and DAC are stopped and the detector is cleared.
 
-The model's pump restarts at once. The deck's pump takes 375 to 695 ns to bring its dump node back to the control voltage after the restart, longer than the 320 to 340 ns to the first comparison (note Pump restart after standby), and the model does not carry that.
+The model's pump restarts at once. With the dump node held through standby the schematic's pump has restarted 80 to 127 ns after pump_en rises, before the ring's release (note Pump restart after standby), so the two differ only in those first 100 ns.
 
 ## Frequency
 

@@ -6,9 +6,9 @@ The 10 µA from the bias block ends in a low-Vt PMOS diode and is copied into an
 
 A replica branch at half size (one finger where the pump has two, the same steering, and output switches at half width, always on) carries the same code. Its middle node is held at vctrl by the replica amplifier, which sets the common gate of all up sources. The up current thus equals the down current at the drain voltage that out has, whatever the code and the corner. The amplifier is a five-transistor stage with a wide low-Vt NMOS pair on a 2.5 µA tail. It is compensated by 1 pF across the replica's up source with an 11 kΩ resistor in series.
 
-dump is driven to vctrl by a second amplifier of the same kind with a PMOS output device and a 90 µA standing sink. The idle DAC units draw about 116 µA from dump, so the output device mostly sources current. A 3.2 pF MIM capacitor holds dump through the window edges.
+dump is driven to vctrl by a second amplifier of the same kind with a PMOS output device and a 90 µA standing sink. The idle DAC units draw about 116 µA from dump, so the output device mostly sources current. A 3.2 pF MIM capacitor holds dump through the window edges. The amplifier's tail is mirrored from a diode of its own on the bias leg, at the current density of nref, so it carries the same 2.5 µA as the replica amplifier's tail.
 
-en low opens the bias leg, pulls both reference gates and both amplifier outputs to their off levels, and leaves no current in the block.
+en low opens the mirror into nref and grounds nref, and pulls vbp to vdd, so every leg, the replica, its amplifier and the standing sink stop. The bias leg and the dump hold amplifier keep running, so dump, psrc and nsrc stay at vctrl in standby and the switches on out have almost nothing across them (see the note Out droop in standby). The DAC array has no enable, and its units and source keep running into dump, so in standby the amplifier's output device sources their net 116 µA. With the bias leg, the amplifier's diode and its tail, the block then draws about 134 µA.
 
 ## Ports
 
@@ -16,7 +16,7 @@ en low opens the bias leg, pulls both reference gates and both amplifier outputs
 |---|---|---|
 | vdd, vss | supply | 1.8 V nominal |
 | ib | input | 10 µA sunk by the bias block (ib_cp), pin near 0.9 V |
-| en | input | high enables the pump |
+| en | input | high enables the pump, low stops its currents and keeps dump at vctrl |
 | code0 to code3 | input | pump code, Icp = (code + 1) × 10 µA |
 | vctrl | input | control voltage, gate load only |
 | psrc | output | up current, to the switches in dac_array |
@@ -46,4 +46,4 @@ The figures come from the schematic in a scratch testbench (not part of the repo
 
 Up and down stay within 0.4 % of each other over the control window. The currents are 5 to 10 % above (code + 1) × 10 µA, and they rise by about 5 % from vctrl 0.5 to 1.3 V. The reference diode sits at about 0.7 V while the legs see vctrl, and the legs are only 1 µm long. The loop filter was designed for a ±25 % pump current, which covers this. With the gate-switched legs the same testbench gave within 0.25 % at tt, ss_hot and ff_cold. The drain-steered legs have not been run at ss_hot and ff_cold in this testbench; the closed-loop bench runs them at every corner.
 
-With en low, nref is pulled to vss and vbp to vdd, so every leg is off whichever way it is steered.
+With en low, nref is pulled to vss and vbp to vdd, so every leg is off whichever way it is steered, while dump stays 1.3 to 3.4 mV above vctrl (schematic, operating point of a copy of the isolation deck at 0.9 V and 125 °C, ss_hot to ff_cold). The isolation bench gives the droop of out in standby and the pump's restart at the wake (see the notes Isolation-switch bench and Pump restart after standby). The pump_offset bench before and after the hold was added is compared in the latter.

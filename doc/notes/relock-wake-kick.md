@@ -2,13 +2,13 @@
 
 ## Symptom
 
-model_relock misses the relock row at ss_hot and 125 °C: the entry with the kept remainder near +0.5 reaches 100 ppm 1.648 µs after the wake's register write, against 1.5 µs (`signoff sim signoff/pll.toml model_relock --corner ss_hot --at temp=125`, model with the blocks fitted from the schematic, the dump node held through standby). tt gives 1.368 µs and ff_cold 1.448 µs, each the worst of the four entries.
+model_relock misses the relock row at ss_hot and 125 °C: the entry with the kept remainder near +0.5 reaches 100 ppm 1.648 µs after the wake's register write, against 1.5 µs (`signoff sim signoff/pll.toml model_relock --corner ss_hot --at temp=125`, model with the blocks fitted from the schematic, the dump node held through standby). tt gives 1.368 µs and ff_cold 1.448 µs, each the worst of the four entries. The table gives each entry's time in µs, from `signoff sim` runs of model_relock at 125 °C (tt and ff_cold before the record was put on a 0.25 ns grid, ss_hot after).
 
 | Corner at 125 °C | largest \|Δφ\| | Δφ near 0 | remainder near +0.5 | remainder near −0.5 |
 |---|---|---|---|---|
 | tt | 1.368 | 1.368 | 1.328 | 1.288 |
-| ss_hot | 1.388 | 1.328 | 1.648 | 1.228 |
-| ff_cold | 1.448 (worst) | | | |
+| ss_hot | 1.368 | 1.248 | 1.648 | 1.308 |
+| ff_cold | 1.448 | 1.428 | 1.308 | 1.388 |
 
 The ss_hot entries were also run on the pump before the dump node was held in standby, with its larger droop and with the same model's instant restart: 1.388, 1.328, 1.248 and 1.228 µs. The figure is the time of the last fitted frequency more than 100 ppm off, and in both runs the fitted error of the +0.5 entry passes within 40 ppm of the limit between 1.4 and 1.7 µs, so a few tens of ppm decide it.
 

@@ -247,7 +247,7 @@ def run_coldstart(env, runner, whole):
                                                         LIMIT_PPM)
 
     for name, value in steps.describe().items():
-        log(f"{name}: {value * 1e6:.3f} us after the bias wait")
+        log(f"{name}: {value * 1e6:.3f} us")
     log(f"lock at N.f to 100 ppm, held to the trim's search: {(lock - steps.bias_ready) * 1e6:.3f} us after the bias "
         f"wait (model)")
     print(f"lock_us = {(lock - steps.bias_ready) * 1e6:.4f}")

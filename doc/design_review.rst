@@ -161,7 +161,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - The cold start took about 63 µs to first lock and 214 µs to locked and trimmed around the twin, against the stretch row's 15 µs.
      - serious
      - Short counting windows, a binary search with the preset's settling between trials, and the trim after lock.
-     - The band search counts 32 reference cycles a trial with the divider at half of N (at least 7) released on a reference edge, and the cold start locks at N.f before the trim (note Band search, Operating modes guide). Row logic_bench, cold starts at 10.98 and 13.999 around the twin (model): search done 200 and 201 cycles after the bias wait, first lock at N.f after 312 and 286 cycles (6.2 and 5.7 µs), trim done after 5831 and 5623. The sequencer holds N.f for 64 cycles after its first lock before the trim. Stretch row cold_start (model_coldstart, the whole logic in the ngspice model with the blocks fitted at the corner, note System model) at N.f = 10.98 in `signoff sim` runs: 100 ppm 6.28, 5.26 and 5.82 µs after the bias wait at tt, ss_hot and ff_cold, the band search done after 4.0 µs. The whole cold start through the trim runs on the system model as `make coldstart`, not in CI (signoff/pending, model-benches).
+     - The band search counts 32 reference cycles a trial with the divider at half of N (at least 7) released on a reference edge, and the cold start locks at N.f before the trim (note Band search, Operating modes guide). Row logic_bench, cold starts at 10.98 and 13.999 around the twin (model): search done 200 and 201 cycles after the bias wait, first lock at N.f after 312 and 286 cycles (6.2 and 5.7 µs), trim done after 5831 and 5623. The sequencer holds N.f for 64 cycles after its first lock before the trim. Stretch row cold_start (model_coldstart, the whole logic in the ngspice model with the blocks fitted at the corner, note System model) at N.f = 10.98 in `signoff sim` runs: 100 ppm 6.28, 5.26 and 5.82 µs after the bias wait at tt, ss_hot and ff_cold, the band search done after 4.0 µs. The whole cold start through the trim runs on the system model as `make coldstart`, not in CI: ready 117.56 µs after the bias wait at tt (signoff/pending, model-benches).
    * - R25
      - The README's commands did not set up a fresh machine: `make test` on a fresh clone stopped at "No module named pytest", because only CI installed the Python packages, and the requirements were not pinned.
      - minor

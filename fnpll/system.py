@@ -421,11 +421,11 @@ class ColdStart:
         """Each step's time after the bias wait, in seconds."""
         steps = {}
         for index, (start, end) in enumerate(self.searches):
-            steps[f"band search {index + 1}"] = end - self.bias_ready
+            steps[f"band search {index + 1} done after the bias wait"] = end - self.bias_ready
             steps[f"band search {index + 1} length"] = end - start
-        steps["first lock flag"] = self.first_lock_flag - self.bias_ready
+        steps["first lock flag after the bias wait"] = self.first_lock_flag - self.bias_ready
         if np.isfinite(self.ready):
-            steps["ready"] = self.ready - self.bias_ready
+            steps["ready after the bias wait"] = self.ready - self.bias_ready
         return steps
 
 

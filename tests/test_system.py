@@ -162,8 +162,8 @@ def test_coldstart_steps():
     assert steps.bias_ready == pytest.approx(0.5e-6)
     assert steps.first_search_end == pytest.approx(2.6e-6)
     described = steps.describe()
-    assert described["band search 2"] == pytest.approx(4.5e-6)
-    assert described["ready"] == pytest.approx(7.5e-6)
+    assert described["band search 2 done after the bias wait"] == pytest.approx(4.5e-6)
+    assert described["ready after the bias wait"] == pytest.approx(7.5e-6)
     with pytest.raises(measure.MeasureError):
         system.coldstart_steps(synthetic_run({"bias_done": [(0.5e-6, 10e-6)]}))
 

@@ -46,6 +46,19 @@ Relock is the time from the wake's register write to the first fitted frequency 
 
 The system model costs about 12 s of CPU for each microsecond of loop with a 25 ps step limit. The relock run is about 26 µs (308 s of CPU at tt, 125 °C).
 
+## Results
+
+Every figure is from the system model (model) with the blocks fitted from the schematic at the corner.
+
+| Run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Relock, worst of the four entries at 125 °C (µs, `signoff sim` of model_relock) | 1.368 | 1.648 | 1.448 |
+| Cold start at N.f = 10.98: band search done, lock flag, 100 ppm (µs after the bias wait, `signoff sim` of model_coldstart) | 4.02, 6.26, 6.28 | 4.02, 5.86, 5.26 | 4.00, 6.16, 5.82 |
+| Whole cold start at N.f = 10.98: ready after the trim, 100 ppm at N.f after it (µs after the bias wait, `make coldstart`) | 117.56, 117.58 | | |
+| 12.5 to 15.99 written while locked, write to 100 ppm (µs, `make word-change`) | 8.89 | | |
+
+The whole cold start's second band search, for the trim at 500 MHz, took 7.36 µs, because its first trial waits 192 cycles for the preset from the running state. The run took 34 min of ngspice CPU for 150 µs of loop.
+
 ## Failures met
 
 - **Ring restarting mid-cycle.** The behavioural oscillator froze its phase when its enable fell and went on from there, so the first rising edge after a wake came anywhere up to one period after the release, where the transistor ring starts from the state that its enable holds. The first comparison then carried up to 2 ns of error. `model/vco.va` now pulls a stopped oscillator's phase back to phase0 before its next rising edge, so it restarts a quarter period before that edge as the transistor ring does. The pull acts only below a quarter of the supply on en, so the runs that hold en high are unchanged.

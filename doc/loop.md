@@ -88,10 +88,10 @@ The table gives the ngspice CPU of each bench a corner (tt, ss_hot, ff_cold) in 
 | pump_offset | 128, 114, 135 s | about 2.5 min | one short pulsed transient |
 | logic | 320 s of ngspice (pulsed) and 44 s of Icarus at tt only | 9.5 min | the fit-free case groups beside the pulsed run |
 | vco, divider, reset | a few minutes a corner | | |
-| model_relock (not yet in a CI run) | 13.9, 14.2, 14.5 min in `signoff sim` runs at 125 °C beside other runs | 13.3 to 13.9 min | isolation deck, tuning of all 16 bands, pulsed, the system model's relock run (about 26 µs of loop, 352 to 381 s) |
-| model_coldstart (not yet in a CI run) | about 10.6 min at tt in a `signoff sim` run beside other runs | about 11 min | tuning of all 16 bands, pulsed, the system model's cold start to 20 µs (271 s) |
+| model_relock | 15.0, 14.5, 14.7 min in the CI run of the commit that listed the relock row as missed at ss_hot | 39.9, 38.7, 23.7 min | isolation deck, tuning of all 16 bands, pulsed, the system model's relock run (about 26 µs of loop, 316 to 329 s) |
+| model_coldstart | 11.4, 10.1, 12.8 min in the same run | 16.5, 13.3, 16.2 min | tuning of all 16 bands, pulsed, the system model's cold start to 20 µs (232 to 275 s) |
 
-In that run the rows took 70 minutes of wall time from the start of `signoff run` (12:05 to 13:15), and the fractional spur bench at tt, whose method check starts only after its pulsed fit, set the end. The loop bench at ff_cold stopped early there (note Settling run placing its own reference), and its settling run is back on the probe that every earlier CI run used. The planted faults come after the rows. The CI run before, of the commit that gave the lower-priority benches their time-outs, took 55 minutes: 41 for the rows and 12 for the faults, when the replica-swap fault still reran the spe bench's 48 samples.
+In the CI run of the commit that listed the relock row as missed at ss_hot, with the relock and cold-start benches added, the rows took 70 minutes (4200 s), the faults 5.7 minutes, and the whole of `.ci/run` 78 minutes, the fractional spur bench at tt again setting the end (57.7 min wall). In the run before, the rows took 70 minutes of wall time from the start of `signoff run` (12:05 to 13:15), and the fractional spur bench at tt, whose method check starts only after its pulsed fit, set the end. The loop bench at ff_cold stopped early there (note Settling run placing its own reference), and its settling run is back on the probe that every earlier CI run used. The planted faults come after the rows. The CI run before, of the commit that gave the lower-priority benches their time-outs, took 55 minutes: 41 for the rows and 12 for the faults, when the replica-swap fault still reran the spe bench's 48 samples.
 
 At every corner the servoed gate of the up sources had drifted by less than 2 mV over the 10 ns before the release, and every comparison over 50 ps had the right sign (the bench logs give each comparison's error and charge).
 

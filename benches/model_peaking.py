@@ -17,7 +17,6 @@ BANDS = range(2, 13)
 BANDWIDTH_RATIO = 13
 PUMP_CODES = (9, 15)
 PULSED_LEVEL = 0.9
-FILTER_FIT_LIMIT = 0.03
 
 
 def log(message):
@@ -53,18 +52,6 @@ def pump(runner):
     return fits
 
 
-def loop_filter(runner):
-    # Sweep the filter alone and fit its elements
-    runner.run("filter_ac", runner.fill(ROOT / "benches" / "filter_ac.sp"))
-    frequency, admittance, transfer = linear.read_filter_sweep(runner.env["dir"] / "filter_ac.txt")
-    flt, worst = linear.fit_filter(frequency, admittance, transfer)
-    log(f"filter fit: R1 {flt.r1 / 1e3:.3f} kOhm, C1 {flt.c1 * 1e12:.2f} pF, C2 {flt.c2 * 1e12:.3f} pF, "
-        f"R3 {flt.r3 / 1e3:.3f} kOhm, C3 {flt.c3 * 1e12:.3f} pF, worst error {100 * worst:.2f} %")
-    if worst > FILTER_FIT_LIMIT:
-        raise RuntimeError(f"the filter fit is off by {100 * worst:.1f} % somewhere in the sweep")
-    return flt
-
-
 def main():
     bench.run("model_peaking", run_bench, parallel=2, folders=False, errors=(linear.LinearError,))
 
@@ -76,7 +63,7 @@ def run_bench(env, runner):
     # The band sweep and the pulsed pump run side by side, the filter's sweep after the first of them
     future_gains = runner.pool.submit(oscillator_gains, runner)
     future_fits = runner.pool.submit(pump, runner)
-    future_filter = runner.pool.submit(loop_filter, runner)
+    future_filter = runner.pool.submit(bench.fitted_filter, runner, log)
     gains = future_gains.result()
     fits = future_fits.result()
     flt = future_filter.result()

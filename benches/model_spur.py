@@ -39,7 +39,6 @@ SWEEP_RECORD = 65536
 # Bands swept: 500 MHz lies in band 3 at ff_cold, 5 at tt and 7 at ss_hot, 750 MHz in band 9 at tt and
 # 11 at ss_hot
 BANDS = range(2, 13)
-FILTER_FIT_LIMIT = 0.03
 
 # Method check against the ngspice model, at the typical corner only to hold CI's time
 CHECK_WORD = 13 + 1 / 32
@@ -78,17 +77,6 @@ def oscillator_points(runner, words):
         points[word] = {"f_out": f_out, "band": band, "vctrl": vctrl, "kvco": tuning.gain_at(table, f_out)}
         log(f"N.f = {word_text(word)}: band {band}, vctrl {vctrl:.3f} V, KVCO {points[word]['kvco'] / 1e6:.1f} MHz/V")
     return points
-
-
-def loop_filter(runner):
-    # Fit the filter to its own AC sweep
-    folder = runner.run("filter", runner.fill(ROOT / "benches" / "filter_ac.sp"))
-    flt, worst = linear.fit_filter(*linear.read_filter_sweep(folder / "filter_ac.txt"))
-    log(f"filter fit: R1 {flt.r1 / 1e3:.3f} kOhm, C1 {flt.c1 * 1e12:.2f} pF, C2 {flt.c2 * 1e12:.3f} pF, "
-        f"R3 {flt.r3 / 1e3:.3f} kOhm, C3 {flt.c3 * 1e12:.3f} pF, worst error {100 * worst:.2f} %")
-    if worst > FILTER_FIT_LIMIT:
-        raise RuntimeError(f"the filter fit is off by {100 * worst:.1f} % somewhere in the sweep")
-    return flt
 
 
 def unit_draw(runner, seed):
@@ -279,7 +267,7 @@ def run_bench(env, runner, arguments):
     # Tuning, filter and units side by side, the logic compiled meanwhile
     future_points = runner.pool.submit(oscillator_points, runner, words)
     future_draws = {seed: runner.pool.submit(unit_draw, runner, seed) for seed in seeds}
-    future_filter = runner.pool.submit(loop_filter, runner)
+    future_filter = runner.pool.submit(bench.fitted_filter, runner, log)
     vvp = sequences.compile_logic(env["dir"], ROOT)
     codes = Codes(env, vvp, cycles)
     for word in words:

@@ -15,7 +15,6 @@ from fnpll import bench, linear, measure, pulsed, spur, system, tuning  # noqa: 
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-FILTER_FIT_LIMIT = 0.03
 LIMIT_PPM = 100.0
 FIT_WIDTH = 400e-9
 
@@ -61,17 +60,6 @@ def oscillator_table(runner):
     log(f"tuning: bands 0 to 15 from {table[0]['f_hz'][0] / 1e6:.1f} to {table[15]['f_hz'][-1] / 1e6:.1f} MHz "
         f"over 0.5 to 1.3 V")
     return table, law
-
-
-def loop_filter(runner):
-    # Sweep the filter alone and fit its elements
-    folder = runner.run("filter_ac", runner.fill(ROOT / "benches" / "filter_ac.sp"))
-    flt, worst = linear.fit_filter(*linear.read_filter_sweep(folder / "filter_ac.txt"))
-    log(f"filter fit: R1 {flt.r1 / 1e3:.3f} kOhm, C1 {flt.c1 * 1e12:.2f} pF, C2 {flt.c2 * 1e12:.3f} pF, "
-        f"R3 {flt.r3 / 1e3:.3f} kOhm, C3 {flt.c3 * 1e12:.3f} pF, worst error {100 * worst:.2f} %")
-    if worst > FILTER_FIT_LIMIT:
-        raise RuntimeError(f"the filter fit is off by {100 * worst:.1f} % somewhere in the sweep")
-    return flt
 
 
 def droop(runner):
@@ -126,7 +114,7 @@ def model_values(fit, flt):
 def fitted_blocks(runner, word, with_droop):
     # Tuning, filter and droop side by side, then the pump at the word's control voltage
     future_table = runner.pool.submit(oscillator_table, runner)
-    future_filter = runner.pool.submit(loop_filter, runner)
+    future_filter = runner.pool.submit(bench.fitted_filter, runner, log)
     future_droop = runner.pool.submit(droop, runner) if with_droop else None
     table, law = future_table.result()
     band, _ = tuning.choose_band(table, word * F_REF)

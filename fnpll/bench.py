@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fnpll import loopcheck, measure, tuning
+from fnpll import linear, loopcheck, measure, tuning
 
 VARIABLES = {
     "header": ("SIGNOFF_HEADER", str),
@@ -107,6 +107,18 @@ def fill_deck(env, path, values=None, replace=None, title=None, extra=()):
 # The loop bench's two long runs set the length of a sign-off run, so every other bench's runs
 # take a lower priority and fill the cores that the loop leaves.
 BESIDE_LOOP = 10
+FILTER_FIT_LIMIT = 0.03
+
+
+def fitted_filter(runner, log):
+    """The loop filter's elements, fitted to its own AC sweep (benches/filter_ac.sp) at the runner's corner."""
+    folder = runner.run("filter_ac", runner.fill(Path.cwd() / "benches" / "filter_ac.sp"))
+    flt, worst = linear.fit_filter(*linear.read_filter_sweep(folder / "filter_ac.txt"))
+    log(f"filter fit: R1 {flt.r1 / 1e3:.3f} kOhm, C1 {flt.c1 * 1e12:.2f} pF, C2 {flt.c2 * 1e12:.3f} pF, "
+        f"R3 {flt.r3 / 1e3:.3f} kOhm, C3 {flt.c3 * 1e12:.3f} pF, worst error {100 * worst:.2f} %")
+    if worst > FILTER_FIT_LIMIT:
+        raise RuntimeError(f"the filter fit is off by {100 * worst:.1f} % somewhere in the sweep")
+    return flt
 
 
 class FalseStart(RuntimeError):

@@ -44,7 +44,7 @@ Relock is the time from the wake's register write to the first fitted frequency 
 
 ## Run time
 
-The system model costs about 12 s of CPU for each microsecond of loop with a 25 ps step limit. The relock run is about 26 µs (308 s of CPU at tt, 125 °C).
+The system model costs about 12 to 14 s of CPU for each microsecond of loop with a 25 ps step limit. In the CI run of the commit that listed the relock row as missed at ss_hot, the relock run (about 26 µs) took 316 to 329 s of CPU a corner and the cold start to 20 µs 232 to 275 s; the CPU table of every bench is in the guide Closed-loop bench.
 
 ## Results
 
@@ -63,5 +63,7 @@ The whole cold start's second band search, for the trim at 500 MHz, took 7.36 µ
 
 - **Ring restarting mid-cycle.** The behavioural oscillator froze its phase when its enable fell and went on from there, so the first rising edge after a wake came anywhere up to one period after the release, where the transistor ring starts from the state that its enable holds. The first comparison then carried up to 2 ns of error. `model/vco.va` now pulls a stopped oscillator's phase back to phase0 before its next rising edge, so it restarts a quarter period before that edge as the transistor ring does. The pull acts only below a quarter of the supply on en, so the runs that hold en high are unchanged.
 - **Band selection cost.** A smooth select of all 16 bands (four tanh terms a band) made the oscillator's source take two thirds of the run's time. The band code is now formed by comparisons and each coefficient picked from it.
-- **Time resolution of the record.** At ten digits, two time points 0.3 fs apart near 23 µs printed as the same time and the record's reader stopped. The deck writes fifteen digits.
+- **Time resolution of the record.** At ten digits, two time points 0.3 fs apart near 23 µs printed as the same time and the record's reader stopped. The deck writes fifteen digits, and near 80 µs ngspice still wrote steps of 1e-20 s that no double tells apart, so the reader drops a time equal to the one before and fails on one that goes back.
+- **Record size.** The run's own time points, every 25 ps or less, made the record of a 150 µs cold start 2.9 GB. The deck now interpolates the saved waves onto a 0.25 ns grid (ngspice's linearize) before it writes them.
+- **Lock not held before the trim.** The sequencer first left N.f for the trim's band search as soon as it flagged lock, when the oscillator was still 130 ppm off at tt, so the cold start never held 100 ppm at N.f before the trim. It now holds N.f for 64 cycles after the flag (Operating modes guide), and the loop is within 100 ppm some 0.1 µs after the flag.
 - **Harness start.** The harness first waited 4 falling reference edges after reset. In one run it wrote the registers at 1.2 ns, before the register block had left reset, and the ring started 460 ns earlier than in a run of the same deck that differed only in the oscillator's source. It now waits 8 reference cycles.

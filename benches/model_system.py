@@ -287,7 +287,7 @@ def main():
     bodies = {"relock": run_relock, "coldstart": lambda env, runner: run_coldstart(env, runner, arguments.whole),
               "word_change": run_word_change}
     bench.run(f"model_{arguments.run}", bodies[arguments.run], parallel=3,
-              errors=(system.SystemError_, linear.LinearError))
+              errors=(system.SystemModelError, linear.LinearError))
 
 
 if __name__ == "__main__":

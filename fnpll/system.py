@@ -50,7 +50,7 @@ WAVES = ("v(fctl)", "v(vctrl)", "v(xfilter.top)") + tuple(f"v({name})" for name 
 SHELL_LINE = re.compile(r"system_shell: ([0-9.]+) ns (.*)")
 
 
-class SystemError_(RuntimeError):
+class SystemModelError(RuntimeError):
     pass
 
 
@@ -67,13 +67,13 @@ def mode_register(cancel=True, band=None, trim=None, trim_value=177):
     value = int(bool(cancel))
     if band is not None:
         if not 0 <= band < BANDS:
-            raise SystemError_(f"band {band} is not 0 to 15")
+            raise SystemModelError(f"band {band} is not 0 to 15")
         value |= (1 << 2) | (band << 4)
     if trim is not None:
         trim_value = trim
         value |= 1 << 8
     if not 1 <= trim_value <= 255:
-        raise SystemError_(f"trim value {trim_value} is not 1 to 255")
+        raise SystemModelError(f"trim value {trim_value} is not 1 to 255")
     return value | (trim_value << 16)
 
 
@@ -82,13 +82,13 @@ def mode_register(cancel=True, band=None, trim=None, trim_value=177):
 def band_law(table):
     """Parabola through each band's three points: {band: (f at 0.9 V, slope, curvature)} in Hz, Hz/V, Hz/V^2."""
     if sorted(table) != list(range(BANDS)):
-        raise SystemError_(f"the tuning table holds bands {sorted(table)}, the model needs 0 to {BANDS - 1}")
+        raise SystemModelError(f"the tuning table holds bands {sorted(table)}, the model needs 0 to {BANDS - 1}")
     law = {}
     for band, curve in table.items():
         vctrl = np.asarray(curve["vctrl"], dtype=float)
         f_hz = np.asarray(curve["f_hz"], dtype=float)
         if len(vctrl) != len(POINTS) or not np.allclose(vctrl, POINTS):
-            raise SystemError_(f"band {band} has points at {list(vctrl)} V, expected {list(POINTS)}")
+            raise SystemModelError(f"band {band} has points at {list(vctrl)} V, expected {list(POINTS)}")
         curvature, slope, centre = np.polyfit(vctrl - POINTS[1], f_hz, 2)
         law[band] = (float(centre), float(slope), float(curvature))
     return law
@@ -125,7 +125,7 @@ def law_vctrl(law, band, f_hz):
     """Control voltage at which a band runs at f_hz, by bisection on the law."""
     low, high = -1.0, 3.0
     if not law_frequency(law, band, low) < f_hz < law_frequency(law, band, high):
-        raise SystemError_(f"band {band} does not reach {f_hz / 1e6:.1f} MHz")
+        raise SystemModelError(f"band {band} does not reach {f_hz / 1e6:.1f} MHz")
     for _ in range(60):
         middle = 0.5 * (low + high)
         if law_frequency(law, band, middle) < f_hz:
@@ -143,12 +143,12 @@ def fill_deck(law, values, t_stop, vstart, droop_c1=0.0, droop_out=0.0, t_isolat
     values = {key: float(values[key]) for key in PUMP_KEYS + FILTER_KEYS}
     for key, value in values.items():
         if not math.isfinite(value) or value <= 0:
-            raise SystemError_(f"{key} = {value!r} must be a positive number")
+            raise SystemModelError(f"{key} = {value!r} must be a positive number")
     if not 0 < vstart < VLEVEL or t_stop <= 0 or t_isolated <= 0:
-        raise SystemError_(f"bad start {vstart} V, stop {t_stop} s or isolated time {t_isolated} s")
+        raise SystemModelError(f"bad start {vstart} V, stop {t_stop} s or isolated time {t_isolated} s")
     circuit, found, _ = DECK.read_text().partition(".control")
     if not found:
-        raise SystemError_(f"{DECK.name} has no control block")
+        raise SystemModelError(f"{DECK.name} has no control block")
 
     lines = []
     for line in circuit.splitlines():
@@ -168,14 +168,14 @@ def fill_deck(law, values, t_stop, vstart, droop_c1=0.0, droop_out=0.0, t_isolat
     text = "\n".join(lines)
     for name in ("Bband", "tiso", "droop_c1", "vstart"):
         if name not in text:
-            raise SystemError_(f"{DECK.name} has no {name} line")
+            raise SystemModelError(f"{DECK.name} has no {name} line")
 
     # Give the pump and filter their values
     lines = text.splitlines()
     for name, keys in (("Xpump", PUMP_KEYS), ("Xfilter", FILTER_KEYS)):
         starts = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
         if len(starts) != 1:
-            raise SystemError_(f"{DECK.name} has {len(starts)} {name} instances")
+            raise SystemModelError(f"{DECK.name} has {len(starts)} {name} instances")
         end = starts[0] + 1
         while end < len(lines) and lines[end].startswith("+"):
             end += 1
@@ -192,23 +192,23 @@ def compile_folder(folder, parameters):
     """Compile the oscillator and the logic with the harness's parameters into a run folder."""
     for tool in ("openvaf", "iverilog"):
         if not shutil.which(tool):
-            raise SystemError_(f"{tool} not found")
+            raise SystemModelError(f"{tool} not found")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(["openvaf", str(OSCILLATOR), "-o", str(folder / "vco.osdi")],
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise SystemError_(f"openvaf failed\n{result.stdout}{result.stderr}")
+        raise SystemModelError(f"openvaf failed\n{result.stdout}{result.stderr}")
     sources = sorted(str(path) for path in RTL.glob("*.sv")) + [str(SHELL)]
     overrides = []
     for name, value in parameters.items():
         if not re.fullmatch(r"[A-Z_]+", name) or not isinstance(value, int) or value < 0:
-            raise SystemError_(f"harness parameter {name} = {value!r} is not a name and a whole number")
+            raise SystemModelError(f"harness parameter {name} = {value!r} is not a name and a whole number")
         overrides.append(f"-P{TOP}.{name}={value}")
     result = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", TOP] + overrides
                             + ["-o", str(folder / "pll_system.vvp")] + sources, capture_output=True, text=True)
     if result.returncode != 0:
-        raise SystemError_(f"iverilog failed\n{result.stdout}{result.stderr}")
+        raise SystemModelError(f"iverilog failed\n{result.stdout}{result.stderr}")
 
 
 # Reading a run
@@ -348,7 +348,7 @@ def read_figures(path):
             try:
                 figures[match.group(1).lower()] = float(match.group(2))
             except ValueError:
-                raise SystemError_(f"{path}: unparsed figure line {line!r}") from None
+                raise SystemModelError(f"{path}: unparsed figure line {line!r}") from None
     return figures
 
 

@@ -38,12 +38,12 @@ def test_law_continues_as_the_tangent_outside_the_window():
 def test_law_vctrl_inverts_the_law():
     law = system.band_law(table_of())
     assert system.law_vctrl(law, 3, 520e6 + 150e6 * 0.1 + 20e6 * 0.01) == pytest.approx(1.0, abs=1e-9)
-    with pytest.raises(system.SystemError_):
+    with pytest.raises(system.SystemModelError):
         system.law_vctrl(law, 0, 5e9)
 
 
 def test_band_law_needs_every_band():
-    with pytest.raises(system.SystemError_):
+    with pytest.raises(system.SystemModelError):
         system.band_law(table_of(15))
 
 
@@ -59,7 +59,7 @@ def test_registers():
     assert system.word_register(10.02) == (10 << 20) | round(0.02 * 2 ** 20)
     assert system.mode_register(True, 5, 186) == 0x00BA_0155
     assert system.mode_register(False) == 177 << 16
-    with pytest.raises(system.SystemError_):
+    with pytest.raises(system.SystemModelError):
         system.mode_register(True, 16)
 
 

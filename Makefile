@@ -74,6 +74,23 @@ build/model/vco.osdi: model/vco.va
 loop: setup build
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 
+# The loop bench with its frequency step on transistors as well, at every corner side by side, each
+# corner's log and run folder in runs/frequency_step/ (about 50 min of CPU a corner for that run)
+.PHONY: frequency-step
+frequency-step: setup build
+	@mkdir -p runs/frequency_step
+	@status=0; \
+	for corner in tt ss_hot ff_cold; do \
+	  LOOP_FREQUENCY_STEP=1 $(SIGNOFF) sim signoff/pll.toml loop --corner $$corner \
+	    --out runs/frequency_step/$$corner > runs/frequency_step/$$corner.log 2>&1 & \
+	done; \
+	wait; \
+	for corner in tt ss_hot ff_cold; do \
+	  grep -E "^(loop|row) " runs/frequency_step/$$corner.log || status=1; \
+	  grep -q "frequency_step_error_pct" runs/frequency_step/$$corner.log || status=1; \
+	done; \
+	exit $$status
+
 # Reference spur at the integer word as well, at every corner, with each corner's log in runs/
 refspur-integer: setup build
 	@mkdir -p runs/refspur_integer

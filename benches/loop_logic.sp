@@ -8,13 +8,23 @@
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=50p t_fall=50p)
 .model logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=10p
 .model preset_or d_or(rise_delay=1p fall_delay=1p input_load=1e-15)
+.model roll_and d_and(rise_delay=1p fall_delay=1p input_load=1e-15)
 Ain [div ref_in rst_a cancel_a din_a4 din_a5 din_a6 din_a7 din_a8 din_a9 din_a10 din_a11 din_a12
 + din_a13 din_a14 din_a15 din_a16 din_a17 din_a18 din_a19 din_a20 din_a21 din_a22 din_a23 din_a24
 + din_a25 din_a26 din_a27 din_a28 din_a29 din_a30 din_a31 din_a32 din_a33 din_a34 din_a35 din_a36
 + din_a37 din_a38 din_a39 din_a40 din_a41 din_a42 din_a43 din_a44 din_a45 din_a46 din_a47]
-+ [din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 din16 din17
++ [div_d din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 din16 din17
 + din18 din19 din20 din21 din22 din23 din24 din25 din26 din27 din28 din29 din30 din31 din32 din33
 + din34 din35 din36 din37 din38 din39 din40 din41 din42 din43 din44 din45 din46 din47] to_logic
+* Pre-roll: clock pulses into the logic alone from roll_from to roll_until, after its reset and
+* before the divider's first edge, that fill its pipeline at the starting word as a running loop's is
+* filled, so that a word written in the first cycles meets the pipeline of a loop in lock. The decks
+* place the window past the run unless a run asks for the pulses.
+Vroll roll_a 0 pulse(0 {vdd} {roll_from} 5p 5p 25p 60p)
+Vroll_window roll_w 0 pwl(0 0 {roll_from - 20p} 0 {roll_from - 10p} {vdd} {roll_until} {vdd} {roll_until + 10p} 0)
+Aroll [roll_a roll_w] [roll_d roll_wd] to_logic
+Aroll_and [roll_d roll_wd] roll_on roll_and
+Adiv_roll [div_d roll_on] din0 preset_or
 * The shim takes each port's highest bit first
 Alogic [din31 din30 din29 din28 din27 din26 din25 din24 din23 din22 din21 din20 din19 din18 din17
 + din16 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 din47

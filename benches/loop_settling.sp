@@ -28,6 +28,8 @@
 .param t_step = 1
 .param gain = 177
 .param t_hold = 1.5n
+.param roll_from = 1
+.param roll_until = 1.000001
 .param max_step = 25p
 .param settle_max_step = 1n
 .param op_only = 0

@@ -25,6 +25,8 @@
 .param t_step = 1
 .param gain = 177
 .param t_hold = 1.5n
+.param roll_from = 1
+.param roll_until = 1.000001
 .param max_step = 25p
 .csparam t_stop = {t_stop}
 .csparam max_step = {max_step}

@@ -141,7 +141,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - A pump code change shared the idle leg gates' charge with the servoed gate, so a step from 0 to 15 moved the up source's gate from 1.19 to 1.72 V and one step dipped the up current by 6 % for about 40 ns.
      - minor
      - Every pump leg keeps its gate on the shared bias and is steered at its drain, to psrc or nsrc when its bit is set and to dump otherwise.
-     - Pump testbench of doc/notes/pump-code-step.md at tt: a code step from 0 to 15 moves the servoed gate by −3.3 mV. model_frequency_step with a word step across an integer is not built, listed in signoff/pending.
+     - Pump testbench of doc/notes/pump-code-step.md at tt: a code step from 0 to 15 moves the servoed gate by −3.3 mV. The loop bench's frequency step (row model_frequency_step) steps the word from 16.0 to 15.96 on transistors at every corner, across the integer with the pump code from 15 to 14, and compares it with the ngspice model (doc/loop.md).
    * - R21
      - CI took 55 minutes on 8 cores with 17 of 27 rows built, and the runs still to land add 70 to 90 CPU-minutes; the replica-swap fault alone reran 48 static-phase-error samples, a third of CI's CPU.
      - serious
@@ -171,7 +171,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - Peaking and bandwidth took pump codes 10 to 14 on the line through 9 and 15, the pump at out = 0.9 V only, no loop delay, and the filter's sweep without the ring's input on vctrl.
      - minor
      - Measure every pump code or show that the line holds, and include the loop's delay and the ring's input in the fit.
-     - Not built yet. It comes with the comparison of the model with the transistors, listed in signoff/pending (model_phase_step, model_frequency_step).
+     - model_peaking at every corner now carries every code (the line through 9 and 15 holds within 0.062 % at codes 11 and 13 at tt), the pump at each ratio's control voltage from slope steps at 0.5, 0.9 and 1.3 V, the loop's delay (charge 257 ps behind the middle of the error, divider 498 ps, at tt) and the ring's input in C3 (31 fF at tt); at tt peaking 2.090 dB and bandwidth 2.333 MHz against 2.071 dB and 2.337 MHz before (development run, model fitted from the schematic, doc/notes/model-peaking.md). The loop bench's model takes the same filter fit and delays.
    * - R27
      - The jitter row took the worse of N.f = 10.02 and 15.99, while the quantization term is larger nearer the integer (6.85 ps at 10.01), and the term printed as the bias's (9.33 ps) is the ring's own supply mirror.
      - minor
@@ -196,7 +196,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - python-control is in the requirements and imported nowhere: fnpll/linear.py writes the loop's transfer functions, margins, closed-loop response and bandwidth by hand (an independent python-control check of the peaking bench's loop at tt gave the same figures).
      - minor
      - Build the continuous loop, its margins and responses on python-control and keep by hand only the sampled charge-pump model that it lacks.
-     - Not built yet. It comes with the comparison of the model with the transistors.
+     - fnpll/linear.py builds the continuous loop, crossover, margin, closed loop and bandwidth on python-control (delay as a Padé approximant) and keeps only the sampled loop by hand; tests/test_linear.py compares the two at 50 MHz (gain at crossover within 2 %, phase within a degree) and as the reference rate rises. All 57 tests of the module pass.
    * - R32
      - The loop settles slowly at N = 10 at ss_hot: after a word step of 10.39 to 10.37 the last microsecond reads 89.9 ppm while the windows ending 0.1 and 0.2 µs earlier read 105.0 and 103.6 ppm.
      - serious

@@ -38,25 +38,47 @@ def tuning_curves(folders, target):
     print(f"plots: wrote {target}")
 
 
+def step_responses(folder):
+    # Per-cycle responses of the loop bench's two runs on transistors and the model's runs beside them
+    rows = {"phase_ps": [], "frequency_ppm": []}
+    lines = [line for line in (Path(folder) / "step_responses.csv").read_text().splitlines()
+             if line and not line.startswith("#")]
+    if not lines or lines[0] != "kind,cycle,transistors,model":
+        raise SystemExit("plots: step_responses.csv has no header kind,cycle,transistors,model")
+    for line in lines[1:]:
+        kind, cycle, transistors, model = line.split(",")
+        rows[kind].append((int(cycle), float(transistors), float(model)))
+    return {kind: np.array(values) for kind, values in rows.items()}
+
+
 def lock_transient(folder, target, word_before, word_after):
-    # Plot the mean frequency over each 100 ns and the control voltage
+    # The settling run's mean frequency over each 100 ns and its control voltage, and the frequency
+    # step on transistors against the model
     data = measure.read_wrdata(Path(folder) / "settling.txt", ["v(vco16)", "v(vctrl)"])
     edges = measure.rising_edges(data["time"], data["v(vco16)"], 0.9)
     starts = np.arange(0.1e-6, data["time"][-1] - 0.1e-6, 0.05e-6)
     frequency = [np.polyfit(edges[(edges >= t) & (edges < t + 0.1e-6)],
                             16 * np.arange(np.count_nonzero((edges >= t) & (edges < t + 0.1e-6))), 1)[0]
                  for t in starts]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    steps = step_responses(folder)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.5))
     top.plot((starts + 0.05e-6) * 1e6, np.array(frequency) / 1e6)
     top.axhline(word_before * 50, color="0.6", linewidth=0.8)
     top.axhline(word_after * 50, color="0.6", linewidth=0.8)
     top.set_ylabel("f over 100 ns (MHz)")
     top.set_ylim(word_after * 50 - 3, word_before * 50 + 3)
-    bottom.plot(data["time"] * 1e6, data["v(vctrl)"])
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (us)")
     top.set_title("settling run at tt (schematic, behavioural ring and divider)", fontsize=10)
-    figure.text(0.01, 0.01, NOTE.format("the loop bench's settling run"), fontsize=6)
+    middle.plot(data["time"] * 1e6, data["v(vctrl)"])
+    middle.set_ylabel("vctrl (V)")
+    middle.set_xlabel("time (us)")
+    frequency_step = steps["frequency_ppm"]
+    bottom.plot(frequency_step[:, 0], frequency_step[:, 1], marker=".", label="transistors")
+    bottom.plot(frequency_step[:, 0], frequency_step[:, 2], marker=".", label="model (ngspice, fitted at tt)")
+    bottom.set_xlabel("reference cycle after the first comparison")
+    bottom.set_ylabel("f less 800 MHz (ppm)")
+    bottom.set_title("word 16.0 to 15.96 after the first comparison, mean frequency of each cycle", fontsize=10)
+    bottom.legend(fontsize=8)
+    figure.text(0.01, 0.005, NOTE.format("the loop bench's settling run and step_responses.csv"), fontsize=6)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     print(f"plots: wrote {target}")

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 from functools import lru_cache
 
+import control as ct
 import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq, least_squares, minimize_scalar
@@ -12,6 +13,10 @@ from fnpll.measure import read_whole_text
 
 F_REF = 50e6
 GRID_POINTS = 4000
+# Pade order for a loop delay in the continuous closed loop; exact to far below 1e-6 up to f_ref / 2
+PADE_ORDER = 6
+# Half power
+HALF_POWER_DB = -20 * math.log10(math.sqrt(2))
 
 
 class LinearError(ValueError):
@@ -68,9 +73,19 @@ class Filter:
         """Impedance seen by the pump at out, in ohm."""
         return 1 / self.admittance(s)
 
+    def transfer_function(self):
+        """Voltage at vctrl per ampere into out as a python-control transfer function, in ohm.
+
+        (1 + s R1 C1) / (s [C2 R1 C1 R3 C3 s^2 + (C2 (R1 C1 + R3 C3) + C1 R3 C3 + C3 R1 C1) s + C1 + C2 + C3])
+        """
+        r1, c1, c2, r3, c3 = self.r1, self.c1, self.c2, self.r3, self.c3
+        return ct.tf([r1 * c1, 1.0], [c2 * r1 * c1 * r3 * c3, c2 * (r1 * c1 + r3 * c3) + c1 * r3 * c3 + c3 * r1 * c1,
+                                      c1 + c2 + c3, 0.0])
+
     def transimpedance(self, s):
-        """Voltage at vctrl per ampere into out, in ohm."""
-        return self.impedance(s) / (1 + s * self.r3 * self.c3)
+        """Voltage at vctrl per ampere into out, in ohm, at complex frequency s (rad/s)."""
+        s = np.asarray(s, dtype=complex)
+        return np.reshape(self.transfer_function()(s.ravel()), s.shape)
 
     def zero_hz(self):
         """Frequency of the zero R1 C1, in Hz."""
@@ -121,7 +136,29 @@ class Loop:
         return Loop(**fields)
 
 
-# Continuous loop
+# Continuous loop, on python-control
+
+def open_loop_system(loop):
+    """Continuous open loop Icp Z(s) KVCO / (N s) as a python-control transfer function, without the delay."""
+    return ct.tf([loop.icp * loop.kvco / loop.ratio], [1.0, 0.0]) * loop.filter.transfer_function()
+
+
+def closed_loop_system(loop, delay=None):
+    """Continuous closed loop from reference phase to divided phase, the delay as a Pade approximant.
+
+    delay in s defaults to the loop's own.
+    """
+    delay = loop.delay if delay is None else delay
+    forward = open_loop_system(loop)
+    if delay > 0:
+        forward = forward * ct.tf(*ct.pade(delay, PADE_ORDER))
+    return ct.feedback(forward, 1)
+
+
+def _evaluate(system, s):
+    s = np.asarray(s, dtype=complex)
+    return np.reshape(system(s.ravel()), s.shape)
+
 
 def open_loop(loop, f, delay=None):
     """Continuous open-loop gain Icp F(s) KVCO / (N s) e^(-s delay), dimensionless.
@@ -130,34 +167,31 @@ def open_loop(loop, f, delay=None):
     """
     s = 1j * _omega(f)
     delay = loop.delay if delay is None else delay
-    gain = loop.icp * loop.filter.transimpedance(s) * loop.kvco / (loop.ratio * s)
-    return gain * np.exp(-s * delay)
+    return _evaluate(open_loop_system(loop), s) * np.exp(-s * delay)
 
 
 def continuous_closed_loop(loop, f, delay=None):
     """Continuous closed loop from reference phase to divided phase, dimensionless."""
-    gain = open_loop(loop, f, delay)
-    return gain / (1 + gain)
+    return _evaluate(closed_loop_system(loop, delay), 1j * _omega(f))
+
+
+def _margins(loop):
+    gain_margin, phase_margin, _, _, crossover, _ = ct.stability_margins(open_loop_system(loop))
+    if not (np.isfinite(crossover) and crossover > 0):
+        raise LinearError("open-loop gain never crosses 1")
+    return float(crossover), float(phase_margin)
 
 
 def crossover_hz(loop, delay=None):
-    """Frequency in Hz where the continuous open-loop gain falls through 1."""
-    def excess(log_f):
-        return np.log(abs(open_loop(loop, np.exp(log_f), delay)))
-
-    grid = np.linspace(np.log(1e2), np.log(100 * loop.f_ref), GRID_POINTS)
-    values = np.log(np.abs(open_loop(loop, np.exp(grid), delay)))
-    falls = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
-    if len(falls) == 0:
-        raise LinearError("open-loop gain never crosses 1")
-    index = falls[0]
-    return float(np.exp(brentq(excess, grid[index], grid[index + 1], xtol=1e-12)))
+    """Frequency in Hz where the continuous open-loop gain falls through 1 (a delay does not move it)."""
+    return _margins(loop)[0] / (2 * np.pi)
 
 
 def phase_margin_deg(loop, delay=None):
-    """Phase margin in degrees at the continuous crossover."""
-    gain = open_loop(loop, crossover_hz(loop, delay), delay)
-    return float(180 + np.degrees(np.angle(gain)))
+    """Phase margin in degrees at the continuous crossover, less the delay's lag there."""
+    delay = loop.delay if delay is None else delay
+    crossover, margin = _margins(loop)
+    return margin - float(np.degrees(crossover * delay))
 
 
 # Sampled loop
@@ -242,7 +276,8 @@ def continuous_peaking_db(loop, delay=None):
     The search runs to f_ref / 2. delay in s defaults to half a reference period.
     """
     delay = 0.5 * loop.period if delay is None else delay
-    magnitude, frequency = _worst_magnitude(lambda f: continuous_closed_loop(loop, f, delay), loop)
+    system = closed_loop_system(loop, delay)
+    magnitude, frequency = _worst_magnitude(lambda f: _evaluate(system, 1j * _omega(f)), loop)
     return 20 * np.log10(magnitude), frequency
 
 
@@ -268,7 +303,10 @@ def bandwidth_hz(loop):
 def continuous_bandwidth_hz(loop, delay=None):
     """3 dB bandwidth in Hz of the continuous closed loop, delay in s defaulting to half a period."""
     delay = 0.5 * loop.period if delay is None else delay
-    return _bandwidth(lambda f: continuous_closed_loop(loop, f, delay), loop)
+    bandwidth = float(ct.bandwidth(closed_loop_system(loop, delay), dbdrop=HALF_POWER_DB))
+    if not (np.isfinite(bandwidth) and bandwidth > 0):
+        raise LinearError("the continuous closed loop does not fall 3 dB")
+    return bandwidth / (2 * np.pi)
 
 
 # Time response of the sampled loop

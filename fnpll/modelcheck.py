@@ -94,12 +94,15 @@ def split_word(word):
         word = float(word)
     except (TypeError, ValueError):
         raise ModelCheckError(f"word {word!r} is not a number") from None
-    if not math.isfinite(word) or not RATIO_RANGE[0] <= word < RATIO_RANGE[1]:
+    # 800 MHz is the integer 16 itself; no fraction may be added to it
+    if not math.isfinite(word) or not RATIO_RANGE[0] <= word <= RATIO_RANGE[1]:
         raise ModelCheckError(f"word {word} lies outside {RATIO_RANGE[0]} to {RATIO_RANGE[1]}")
     whole = int(math.floor(word))
     fraction = round((word - whole) * 2 ** FRACTION_BITS)
     if fraction == 2 ** FRACTION_BITS:
         whole, fraction = whole + 1, 0
+    if whole + fraction / 2 ** FRACTION_BITS > RATIO_RANGE[1]:
+        raise ModelCheckError(f"word {word} lies above {RATIO_RANGE[1]}")
     return whole, fraction
 
 
@@ -187,10 +190,13 @@ def _instance_end(lines, name):
 
 
 def fill_deck(word, values, cancel, tdiv0, t_stop, t_save, t_compare, output, max_step=MAX_STEP, options=OPTIONS,
-              deck=MODEL_DECK):
+              deck=MODEL_DECK, changes=None, instances=None, elements=None):
     """The model deck for one run: word, values, cancellation, reference phase and saved span.
 
-    options are simulator options as NAME=VALUE.
+    options are simulator options as NAME=VALUE. changes sets more of the deck's parameters (a word
+    step, the reference's lateness, the filter's start), each NAME to a number or text, and instances
+    gives instances more values ({"Xdivider": {"latency": 452e-12}}). elements replaces whole one-line
+    elements by name ({"Vdrift": "Vdrift vctrl_osc vctrl pwl(...)"}).
     """
     values = check_values(values)
     whole, fraction = split_word(word)
@@ -207,6 +213,8 @@ def fill_deck(word, values, cancel, tdiv0, t_stop, t_save, t_compare, output, ma
                   "cancel": 1 if cancel else 0, "tstep": f"{t_stop + 1e-6:.6g}", "tstop": f"{t_stop:.6g}",
                   "f0": f"{values['f0']:.9g}", "kvco": f"{values['kvco']:.9g}", "v0": f"{values['v0']:.9g}",
                   "tdiv0": f"{tdiv0:.9g}", "tlate": "0", "tcompare": f"{t_compare:.9g}"}
+    for name, value in (changes or {}).items():
+        parameters[name] = f"{value:.9g}" if isinstance(value, float) else str(value)
     lines = []
     seen = set()
     for line in circuit.splitlines():
@@ -226,6 +234,14 @@ def fill_deck(word, values, cancel, tdiv0, t_stop, t_save, t_compare, output, ma
     for name, keys in (("Xpump", PUMP_KEYS), ("Xfilter", FILTER_KEYS)):
         end = _instance_end(lines, name)
         lines.insert(end, "+ " + " ".join(f"{key}={values[key]:.9g}" for key in keys))
+    for name, text in (elements or {}).items():
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
+        if len(found) != 1 or (found[0] + 1 < len(lines) and lines[found[0] + 1].startswith("+")):
+            raise ModelCheckError(f"{Path(deck).name} has no single one-line {name}")
+        lines[found[0]] = text
+    for name, extra in (instances or {}).items():
+        end = _instance_end(lines, name)
+        lines.insert(end, "+ " + " ".join(f"{key}={float(value):.9g}" for key, value in extra.items()))
 
     # Keep only the span after t_save
     for option in options:

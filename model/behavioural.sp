@@ -40,10 +40,11 @@ Rib ib vdd 1g
 
 * tri-state phase detector
 .subckt pfd vdd vss ref div clear up upb dn dnb
-+ vlevel=1.8 treset=250p
++ vlevel=1.8 treset=250p tclk=10p
 .model pfd_in adc_bridge(in_low={0.5*vlevel} in_high={0.5*vlevel} rise_delay=1p fall_delay=1p)
 .model pfd_out dac_bridge(out_low=0 out_high={vlevel} out_undef={0.5*vlevel} input_load=1e-15 t_rise=30p t_fall=30p)
-.model pfd_ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
+* tclk carries the detector and pump's delay from an edge to the charge
+.model pfd_ff d_dff(clk_delay={tclk} set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
 .model pfd_rst d_and(rise_delay={treset} fall_delay=10p input_load=1e-15)
 .model pfd_one d_pullup(load=1e-15)
 .model pfd_or d_or(rise_delay=10p fall_delay=10p input_load=1e-15)
@@ -68,14 +69,14 @@ Aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] pfd_out
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + ib psrc nsrc dump out code0 code1 code2 code3
-+ vlevel=1.8 ipump=10u up_scale=1 dn_scale=1 iunit=7.25u source_scale=1
++ vlevel=1.8 ipump=10u up_scale=1 dn_scale=1 iunit=7.25u source_scale=1 code_offset=0 qzero=0 toverlap=250p
 + unit0=1 unit1=1 unit2=1 unit3=1 unit4=1 unit5=1 unit6=1 unit7=1
 + unit8=1 unit9=1 unit10=1 unit11=1 unit12=1 unit13=1 unit14=1 unit15=1
 + unit16=1 unit17=1 unit18=1 unit19=1 unit20=1 unit21=1 unit22=1 unit23=1
 + unit24=1 unit25=1 unit26=1 unit27=1 unit28=1 unit29=1 unit30=1 unit31=1
 
-* pump current from code
-Bcode code vss V={1 + model_on(V(code0),vlevel) + 2*model_on(V(code1),vlevel)
+* pump current from code, (code + 1 + code_offset) x ipump, so that two fitted codes both hold
+Bcode code vss V={1 + code_offset + model_on(V(code0),vlevel) + 2*model_on(V(code1),vlevel)
 + + 4*model_on(V(code2),vlevel) + 8*model_on(V(code3),vlevel)}
 
 * headroom of the switches
@@ -83,6 +84,9 @@ Bheadroom room vss V={model_on(V(vdd) - V(out), 0.4) - 1 + model_on(V(out) - V(v
 
 Bpump vss out I={ipump*V(code)*V(room)*(up_scale*model_on(V(up),vlevel)
 + - dn_scale*model_on(V(dn),vlevel))}
+
+* charge at zero error, delivered while up and dn overlap in the detector's reset
+Bzero vss out I={qzero/toverlap*V(room)*model_on(V(up),vlevel)*model_on(V(dn),vlevel)}
 
 * enabled unit count
 Bunits units vss V={
@@ -135,11 +139,13 @@ Riso iso vss 1g
 * The output is high for counts 1 to 3 and latches p on its rising edge, so
 * the ratio read at an output edge sets the length of the cycle it starts.
 .subckt divider vdd vss clkp clkn p0 p1 p2 p3 p4 rstb out
-+ vlevel=1.8 tgate=2p
++ vlevel=1.8 tgate=2p latency=10p
 .model div_clk adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model div_in adc_bridge(in_low={0.5*vlevel} in_high={0.5*vlevel} rise_delay=1p fall_delay=1p)
 .model div_out dac_bridge(out_low=0 out_high={vlevel} out_undef={0.5*vlevel} input_load=1e-15 t_rise=30p t_fall=30p)
 .model div_ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
+* the output flop carries the divider's latency from the oscillator edge that ends a count
+.model div_out_ff d_dff(clk_delay={latency} set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
 .model div_not d_inverter(rise_delay={tgate} fall_delay={tgate} input_load=1e-15)
 .model div_and d_and(rise_delay={tgate} fall_delay={tgate} input_load=1e-15)
 .model div_or d_or(rise_delay={tgate} fall_delay={tgate} input_load=1e-15)
@@ -187,7 +193,7 @@ Acount1 n1 clk NULL clear c1 NULL div_ff
 Acount2 n2 clk NULL clear c2 NULL div_ff
 Acount3 n3 clk NULL clear c3 NULL div_ff
 Acount4 n4 clk NULL clear c4 NULL div_ff
-Aoutff high clk NULL clear q NULL div_ff
+Aoutff high clk NULL clear q NULL div_out_ff
 Alatch0 w0 q NULL clear l0 NULL div_ff
 Alatch1 w1 q NULL clear l1 NULL div_ff
 Alatch2 w2 q NULL clear l2 NULL div_ff

@@ -3,11 +3,13 @@ Closed loop on the behavioural model
 .include behavioural.sp
 
 * word, step and start
-.param vlevel=1.8 n_int=15 word_start=1038090 word_step=1017119 gain=177 band=0
+.param vlevel=1.8 n_int=15 n_step=15 word_start=1038090 word_step=1017119 gain=177 band=0
 .param cancel=1 tstep=1u tstop=3u
 .csparam tstop={tstop}
 .param f0=800e6 kvco=176e6 v0=0.9
-.param vpreset={v0 + ((n_int + word_start/1048576)*50e6 - f0)/kvco}
+* voffset starts the filter off the word's control voltage, as a run that copies another's start needs
+.param voffset=0
+.param vpreset={v0 + ((n_int + word_start/1048576)*50e6 - f0)/kvco + voffset}
 
 * reference phase
 * tdiv0 is the mean divider edge modulo 20 ns from an open-loop run (tcompare
@@ -43,7 +45,9 @@ Xpump vdd vss up upb dn dnb win_dac
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + ib_cp psrc nsrc dump out code0 code1 code2 code3 pumpdac
 Xfilter vdd vss out vctrl vss vdd vss vmid filter
-Xvco vdd vss vctrl band0 band1 band2 band3 vdd ib_vco outp outn vco
+* Vdrift adds the transistor ring's own start-up drift, as a control voltage, where a run copies one
+Vdrift vctrl_osc vctrl 0
+Xvco vdd vss vctrl_osc band0 band1 band2 band3 vdd ib_vco outp outn vco
 + f0={f0} kvco={kvco} v0={v0}
 Xdivider vdd vss outp outn p0 p1 p2 p3 p4 rstb div divider
 
@@ -53,11 +57,16 @@ Coutn outn vss 30f
 
 * logic words
 .func bitof(word, b) {floor(word/pow(2, b)) - 2*floor(word/pow(2, b + 1))}
-Vnint0 nint0 vss {vlevel*bitof(n_int, 0)}
-Vnint1 nint1 vss {vlevel*bitof(n_int, 1)}
-Vnint2 nint2 vss {vlevel*bitof(n_int, 2)}
-Vnint3 nint3 vss {vlevel*bitof(n_int, 3)}
-Vnint4 nint4 vss {vlevel*bitof(n_int, 4)}
+Vnint0 nint0 vss pwl(0 {vlevel*bitof(n_int, 0)} {tstep} {vlevel*bitof(n_int, 0)}
++ {tstep + 100p} {vlevel*bitof(n_step, 0)})
+Vnint1 nint1 vss pwl(0 {vlevel*bitof(n_int, 1)} {tstep} {vlevel*bitof(n_int, 1)}
++ {tstep + 100p} {vlevel*bitof(n_step, 1)})
+Vnint2 nint2 vss pwl(0 {vlevel*bitof(n_int, 2)} {tstep} {vlevel*bitof(n_int, 2)}
++ {tstep + 100p} {vlevel*bitof(n_step, 2)})
+Vnint3 nint3 vss pwl(0 {vlevel*bitof(n_int, 3)} {tstep} {vlevel*bitof(n_int, 3)}
++ {tstep + 100p} {vlevel*bitof(n_step, 3)})
+Vnint4 nint4 vss pwl(0 {vlevel*bitof(n_int, 4)} {tstep} {vlevel*bitof(n_int, 4)}
++ {tstep + 100p} {vlevel*bitof(n_step, 4)})
 Vfrac0 frac0 vss pwl(0 {vlevel*bitof(word_start, 0)} {tstep} {vlevel*bitof(word_start, 0)}
 + {tstep + 100p} {vlevel*bitof(word_step, 0)})
 Vfrac1 frac1 vss pwl(0 {vlevel*bitof(word_start, 1)} {tstep} {vlevel*bitof(word_start, 1)}

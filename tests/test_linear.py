@@ -523,3 +523,27 @@ def test_settling_table_fails_on_missing_or_garbled_run(tmp_path):
         print(f"{folder.name}: exit {result.returncode}, {result.stderr.strip()}")
         assert result.returncode != 0
         assert "settling_table" in result.stderr
+
+
+def test_python_control_loop_against_the_sampled_loop():
+    # Where both apply: the continuous loop (python-control) and the sampled loop kept by hand
+    # cross over together at 50 MHz, and the sampled loop's phase there lies within a degree of
+    # the continuous loop's with no delay (5.4 degrees from the one with half a period of delay)
+    loop = third_order()
+    crossover = crossover_hz(loop)
+    sampled = sampled_open_loop(loop, crossover)
+    continuous = open_loop(loop, crossover, delay=0)
+    margin_sampled = 180 + np.degrees(np.angle(sampled))
+    print(f"at {crossover / 1e6:.3f} MHz: |L| sampled {abs(sampled):.4f}, continuous {abs(continuous):.4f}; "
+          f"margin sampled {margin_sampled:.2f}, continuous {phase_margin_deg(loop, 0):.2f} deg")
+    assert abs(sampled) == pytest.approx(abs(continuous), rel=0.02)
+    assert margin_sampled == pytest.approx(phase_margin_deg(loop, 0), abs=1.0)
+    assert bandwidth_hz(loop) == pytest.approx(continuous_bandwidth_hz(loop, 0), rel=0.05)
+
+
+def test_delay_takes_its_lag_from_the_margin():
+    loop = third_order()
+    crossover = crossover_hz(loop)
+    lost = phase_margin_deg(loop, 0) - phase_margin_deg(loop, 5e-9)
+    assert crossover_hz(loop, 5e-9) == crossover
+    assert lost == pytest.approx(np.degrees(2 * np.pi * crossover * 5e-9), rel=1e-9)

@@ -174,12 +174,12 @@ def test_control_voltage_follows_the_law():
 # Word and record
 
 @pytest.mark.parametrize("word, expected", [(13.0625, (13, 65536)), (13.03125, (13, 32768)), (10.0, (10, 0)),
-                                            (15.99, (15, 1038090))])
+                                            (15.99, (15, 1038090)), (16.0, (16, 0))])
 def test_split_word(word, expected):
     assert modelcheck.split_word(word) == expected
 
 
-@pytest.mark.parametrize("word", [9.99, 16.0, float("nan"), "13.0625x", None])
+@pytest.mark.parametrize("word", [9.99, 16.001, 16 + 2 ** -20, float("nan"), "13.0625x", None])
 def test_bad_word_fails(word):
     with pytest.raises(modelcheck.ModelCheckError):
         modelcheck.split_word(word)

@@ -1,20 +1,20 @@
 # Peaking and bandwidth bench
 
-The model_peaking bench (`benches/model_peaking.py`) judges the rows peaking and bandwidth. At each corner it simulates the blocks on transistors through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, fits the loop's parameters, and evaluates the sampled linear loop of `fnpll/linear.py` at every integer ratio from 10 to 16. It uses two ngspice processes.
+The model_peaking bench (`benches/model_peaking.py`) judges the rows peaking and bandwidth. At each corner it simulates the blocks on transistors through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, fits the loop's parameters, and evaluates the sampled linear loop of `fnpll/linear.py` at every integer ratio from 10 to 16. Its runs go side by side, one ngspice process each.
 
-1. The oscillator bench's own deck (`benches/vco.sp`) gives the tuning table, as the loop bench does. For each N the band is chosen by `fnpll.tuning.choose_band` at N × 50 MHz (control voltage nearest 0.9 V), and `gain_at` gives the gain in Hz/V there.
-2. The short plan of the pulsed pump and DAC deck (`benches/pumpdac.sp` through `fnpll.pulsed.run_short`, see the note Short pulsed plan) runs pump codes 9 and 15 in one transient with out held at 0.9 V (vmid), as the logic bench does. The ratios' vctrl lies at 0.67 to 0.99 V at tt, and the pumpdac bench at tt puts the mean slope 4 % lower at 0.5 V than at 0.9 V and under 1 % higher at 1.3 V, so one level stands for every ratio within about 2 %. The deck drives wen through a kit inverter, so the bench's cell list in `signoff/pll.toml` names `sky130_fd_sc_hd__inv_1` too (without it ngspice stopped on an unknown subcircuit).
-3. The filter's own AC deck (`benches/filter_ac.sp`) sweeps the filter alone from 1 kHz to 1 GHz with out at 0.9 V and C1 connected.
-
-The band sweep and the pulsed run take the two processes side by side, and the filter's sweep (under a second of CPU) follows the first to finish.
+1. The oscillator bench's own deck (`benches/vco.sp`) gives the tuning table, as the loop bench does. For each N the band is chosen by `fnpll.tuning.choose_band` at N × 50 MHz (control voltage nearest 0.9 V), and `gain_at` gives the gain in Hz/V and the control voltage there.
+2. The pulsed pump and DAC deck (`benches/pumpdac.sp` through `fnpll.pulsed.run_transients`), three transients from `fnpll.loopfit.peaking_runs`, each its own process: with out at 0.9 V the short plan at pump codes 9 and 15 (see the note Short pulsed plan) and slope steps (0, ±300 and ±1000 ps) at codes 11 and 13; with out at 0.5 and 1.3 V slope steps at codes 9 and 15. The deck drives wen through a kit inverter, so the bench's cell list in `signoff/pll.toml` names `sky130_fd_sc_hd__inv_1` too (without it ngspice stopped on an unknown subcircuit).
+3. The filter's own AC deck (`benches/filter_ac.sp`) sweeps the filter from 1 kHz to 1 GHz with out at 0.9 V and C1 connected, with the ring's control input on vctrl (the ring held stopped, its input device biased by vctrl as when it runs).
+4. The divider's latency deck (`benches/divider_latency.sp`): the divider at 650 MHz, ratio 13 from tie cells, driven through kit inverters and loaded as in the loop, 45 clock periods (about 7 s of CPU).
 
 ## Fits
 
 | Parameter | How it is fitted |
 |---|---|
 | KVCO at N | slope of the chosen band's curve at N × 50 MHz |
-| Pump current | charge into out over each reference cycle (6 ns before to 14 ns after the ref_pfd edge) against the measured phase error at the PFD inputs, by the short plan's fit: the up and down slopes apart, each a line through the steps of its sign from 10 ps to 1 ns and the zero-error step, and Icp their mean. A line through (code + 1) at codes 9 and 15 gives Icp at code N − 1. The fit fails if a late divider removes charge. |
-| R1, C1, C2, R3, C3 | least squares on the admittance at out and the transfer to vctrl, relative error. The bench fails if the fit is off by more than 3 % anywhere in the sweep. |
+| Pump current | charge into out over each reference cycle (6 ns before to 14 ns after the ref_pfd edge) against the measured phase error at the PFD inputs, by the short plan's fit: the up and down slopes apart, each a line through the steps of its sign from 10 ps to 1 ns and the zero-error step, and Icp their mean, at codes 9 and 15 with out at 0.9 V. `fnpll.loopfit.PumpTable` carries it to code N − 1 with out at the ratio's control voltage: between codes on straight lines through the slope steps at 9, 11, 13 and 15 (0.9 V), scaled to the full fits at 9 and 15; and across out by the share of the slope steps at 0.5 and 1.3 V to those at 0.9 V, a parabola through the three levels, that share on a line between codes 9 and 15. The fit fails if a late divider removes charge. |
+| Loop delay | the charge's centre behind the middle of the error at the ±1 ns steps of the 0.9 V transient, less the zero-error cycle's current placed on the later edge (`fnpll.loopfit.charge_delay`), plus the divider's latency from its deck. The sampled loop delivers each comparison's charge that much later. |
+| R1, C1, C2, R3, C3 | least squares on the admittance at out and the transfer to vctrl, relative error, with the ring's input in C3. The bench fails if the fit is off by more than 3 % anywhere in the sweep. |
 
 The pump is fitted from pulses, not from its DC current, because pulsed it delivers a charge that differs from its DC current by several percent and depends on the pulse width.
 
@@ -61,8 +61,24 @@ The peaking row holds at every corner with at least 0.78 dB to spare, and the ba
 
 The pump delivers 8 to 9 % more than (code + 1) × 10 µA at tt, 15 to 16 % more at ff_cold and 0.3 to 1.4 % more at ss_hot, with out at 0.9 V. Before the deck's tolerance was corrected, this note read a bend of the charge within 200 ps from the old deck's cycles (1.4 and 0.7 times the code's current over the first and second 200 ps at ss_hot). That bend was the old deck's error. The dense sweep of the pumpdac bench puts the charge within 1.9 fC of two straight lines from −1 to +1 ns at every corner.
 
+## Every code, out and delay (R26)
+
+The second review found the fit short of four things, each a few percent against the peaking margin: codes 10 to 14 taken from a line through 9 and 15, the pump at out = 0.9 V only, no loop delay, and C3 without the ring's input. `signoff sim signoff/pll.toml model_peaking --corner tt` (schematic, development run) gave:
+
+| Item | Found |
+|---|---|
+| Line through codes 9 and 15 | holds within 0.062 % at codes 11 and 13 (slope steps 130.56 and 151.75 µA against 130.48 and 151.66 on the line) |
+| Pump against out | code 15: 165.9 µA at 0.5 V, 172.9 at 0.9 V, 173.7 at 1.3 V (slope steps); code 9: 105.0, 109.3, 109.2. The ratios' control voltages lie at 0.67 to 0.99 V. |
+| Loop delay | 755 ps: the charge 257 ps behind the middle of the error (239 and 231 ps on the late steps, 280 and 288 on the early) and the divider's output 498 ps behind its clock at 650 MHz |
+| Ring's input on vctrl | C3 0.859 pF against 0.828 without it, 31 fF |
+| Peaking, bandwidth | 2.090 dB at N = 10 and 2.333 MHz at N = 13, against 2.077 dB and 2.337 MHz with the line at 0.9 V and no delay (same run, with the ring's input) and 2.071 dB and 2.337 MHz in the CI run before (without it) |
+
+The ngspice model that the loop bench compares with the transistors takes the same filter fit, the same charge delay (on its detector's flops) and its own divider latency from the transistor run.
+
+The continuous loop, its crossover, margin, closed loop and bandwidth are built on python-control (`fnpll.linear.open_loop_system`, `closed_loop_system`, delay as a sixth-order Padé approximant); only the sampled charge-pump loop is kept by hand. The tests compare the two where both apply: at 50 MHz the sampled loop's gain at the continuous crossover lies within 2 % of the continuous loop's and its phase within a degree of the continuous loop's without delay, and the sampled loop tends to the continuous one as the reference rate rises.
+
 ## Limits
 
-- The pump is fitted at out = 0.9 V with the DAC at code 0. The pumpdac bench gives its slope at 0.5 and 1.3 V and its DAC codes.
+- The pump's dependence on out comes from slope steps (0, ±300 and ±1000 ps), not the full short plan, at 0.5 and 1.3 V; its bend near zero is measured at 0.9 V only.
 - The loop takes no noise. The noise transfers of `fnpll/linear.py` serve the jitter budget.
-- The pulsed run (35 reference cycles at `reltol=1e-4`) takes most of the time, and the oscillator bench's deck, which sweeps bands 2 to 12, the rest. A corner takes 5.9 to 7.7 minutes of CPU.
+- The pulsed runs (47 reference cycles at 0.9 V and 14 at each other level, at `reltol=1e-4`) take most of the time, and the oscillator bench's deck, which sweeps bands 2 to 12, the rest. The development run at tt took 8.4 minutes of CPU (tuning 91 s, pulsed 215, 94 and 94 s, divider 7 s) and 5.1 minutes of wall time.

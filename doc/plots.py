@@ -72,11 +72,11 @@ def lock_transient(folder, target, word_before, word_after):
     middle.set_ylabel("vctrl (V)")
     middle.set_xlabel("time (us)")
     frequency_step = steps["frequency_ppm"]
-    bottom.plot(frequency_step[:, 0], frequency_step[:, 1], marker=".", label="transistors")
+    bottom.plot(frequency_step[:, 0], frequency_step[:, 1], marker=".", label="transistors (schematic)")
     bottom.plot(frequency_step[:, 0], frequency_step[:, 2], marker=".", label="model (ngspice, fitted at tt)")
     bottom.set_xlabel("reference cycle after the first comparison")
     bottom.set_ylabel("f less 800 MHz (ppm)")
-    bottom.set_title("word 16.0 to 15.96 after the first comparison, mean frequency of each cycle", fontsize=10)
+    bottom.set_title("frequency step 16.0 to 15.96 at tt (schematic against the model)", fontsize=10)
     bottom.legend(fontsize=8)
     figure.text(0.01, 0.005, NOTE.format("the loop bench's settling run and step_responses.csv"), fontsize=6)
     figure.tight_layout()

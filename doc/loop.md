@@ -99,6 +99,17 @@ These figures come from the schematic netlists, in one CI run (`signoff run sign
 
 The preset now sweeps bands 6 to 13 only. Its tuning curve of the chosen band differs from the whole sweep's by up to 0.3 MHz, and lock_ppm moved with it from 19.7, 10.6 and 23.4 in the CI run before. The figure is the fitted frequency error of a loop that is still settling after a word step, so it follows small changes of the start. It holds the row with half of its margin to spare at ff_cold.
 
+## The model against the transistors: development runs
+
+The bench's model side was run on the transistor records of `signoff sim signoff/pll.toml loop` at tt and ff_cold (schematic), with the frequency step's transistor run made alone from the same probe (development harness, not in the repository). Model figures on parameters fitted from the schematic at the corner; the lock plot (`doc/img/lock.png`) shows the frequency step at tt.
+
+| Corner | phase_step_error_pct | frequency_step_error_pct | Phase step peak | Frequency step peak | Ring's drift from the first comparison to 578 ns |
+|---|---|---|---|---|---|
+| tt | 4.34 | 8.08 | 501 ps | 3519 ppm | +1820 ppm |
+| ff_cold | 6.53 | 12.05 | 500 ps | 3614 ppm | +950 ppm |
+
+At tt the drift was fitted over 20 ns windows, at ff_cold over 40 ns, as the bench now does. CPU of the transistor runs on a machine with one or two other simulations: probe 69 and 109 s, phase step 946 and 1062 s, frequency step 2916 s at both; ring alone 94 and 137 s; pulsed fit 177 and 172 s; the model's runs 1 to 12 minutes each, longer where a stall at 5 ps is run again at 4 ps.
+
 ## CPU of every bench
 
 The table gives the ngspice CPU of each bench a corner (tt, ss_hot, ff_cold) in the latest CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME). Other simulations shared the machine during that run, so every figure is 1.3 to 2 times what an idle machine gives. The benches other than the loop run at a lower priority and wait for its cores, so their wall times hold the loop's run.

@@ -32,8 +32,8 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 | Comparisons whose charge has the wrong sign, ten cycles started in lock | 0 | 0 | 0 | 0 (earlier CI run) | loop bench, transistor run | schematic |
 | Divider ratio sequence, miscounted cycles | 0 | 0 | 0 | 0 | divider bench | schematic |
 | Integrated jitter, 10 kHz to 25 MHz (worst of N.f = 10.02, 15.99, 10.01, 10.001 and 10 + 2⁻¹⁰) | ≤ 15 ps rms | 12.8 at 10.01 (12.6 at 10.02, 11.4 at 15.99) | | | model_jitter bench | estimate from simulated sensitivities and device noise (schematic), pump and DAC charges fitted from a pulsed run at tt (schematic), through the sampled loop (model); the largest term, 9.3 ps, is the ring's own supply mirror |
-| Closed-loop peaking, worst over N = 10 to 16 | ≤ 3 dB | 2.09 (2.07 before the fit's repair) | 2.11 (before) | 2.22 (before) | model_peaking bench; tt from a `signoff sim` development run with every pump code, the pump at each ratio's control voltage, the loop's delay and the ring's input on vctrl (note Peaking and bandwidth bench) | model, fitted from the schematic (pump from the pulsed pump and DAC deck) |
-| Closed-loop bandwidth at N = 13 | 2.0 to 3.0 MHz | 2.33 (2.34 before) | 2.07 (recorded, before) | 2.67 (recorded, before) | model_peaking bench, as above | model, fitted from the schematic |
+| Closed-loop peaking, worst over N = 10 to 16 | ≤ 3 dB | 2.09 (2.07 before the fit's repair) | 2.19 (2.11) | 2.23 (2.22) | model_peaking bench, CI run of the commit that added the model's step comparison, with every pump code, the pump at each ratio's control voltage, the loop's delay and the ring's input on vctrl (note Peaking and bandwidth bench); before: the CI run of the commit that listed the relock row as missed | model, fitted from the schematic (pump from the pulsed pump and DAC deck) |
+| Closed-loop bandwidth at N = 13 | 2.0 to 3.0 MHz | 2.33 (2.34 before) | 2.09 (recorded) | 2.68 (recorded) | model_peaking bench, as above | model, fitted from the schematic |
 | Outputs unknown after reset | 0 | 0 | | | reset bench | Icarus |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench | RTL in Icarus around the loop's per-cycle twin (model), its pump and DAC fitted from a pulsed run at tt (schematic), checked against the ngspice model's phase step |
 | Checks made by the logic bench | ≥ 1000 | 44832 | | | logic bench | as above |
@@ -44,8 +44,8 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 | Relock to 100 ppm after 100 µs of standby at 125 °C, worst of four entries at N.f = 10.02 | ≤ 1.5 µs | 1.37 | 1.65 (missed) | 1.45 | model_relock bench, `signoff sim` at 125 °C | model: the system model (the whole logic in ngspice, blocks fitted from the schematic at the corner), droop and wake level from the isolation deck (schematic); see the note Relock after standby |
 | Cold start with band search, bias ready to 100 ppm at N.f = 10.98 (stretch) | ≤ 15 µs | 6.28 | 5.26 | 5.82 | model_coldstart bench, `signoff sim` | model: the system model |
 | Frequency change while running, 12.5 to 15.99, write to 100 ppm (recorded) | | 8.89 | | | model_word_change bench (`make word-change`), not in CI | model: the system model |
-| Model against transistors, phase step 0.5 ns at N = 16: largest difference of the phase error at 20 comparisons, share of its peak | ≤ 20 % | 4.3 | | 6.5 | loop bench, phase step run and the ngspice model beside it; development runs of the bench's model side on the records of `signoff sim signoff/pll.toml loop` (the drift over 20 ns windows at tt and 40 ns at ff_cold, as the bench now takes it) | schematic against model fitted from the schematic at the corner, the ring's start-up drift carried into the model |
-| Model against transistors, frequency step 16.0 to 15.96 | ≤ 20 % | 8.1 | not run | 12.0 | loop bench under `make frequency-step`, not in CI (`signoff/pending`) | as above |
+| Model against transistors, phase step 0.5 ns at N = 16: largest difference of the phase error at 20 comparisons, share of its peak | ≤ 20 % | 4.27 | 9.13 | 6.19 | loop bench, phase step run and the ngspice model beside it, CI run of the commit that added them | schematic against model fitted from the schematic at the corner, the ring's start-up drift carried into the model |
+| Model against transistors, frequency step 16.0 to 15.96 | ≤ 20 % | 8.1 | not run | 12.0 | loop bench under `make frequency-step`, not in CI (`signoff/pending`); development runs of its model side on the transistor records | schematic against model fitted from the schematic at the corner |
 | Flow rows | see `signoff/pending` | not built | | | | |
 
 Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME), with four exceptions. The relock, cold-start and frequency-change rows and the logic bench's checks come from `signoff sim` runs of the tree as committed with them, because no CI run had made them when the table was written (notes System model and Relock after standby). In that run the loop bench's settling run at ff_cold placed its reference from its own edges, missed the placement by 26 ps and stopped, so that change is taken back and the loop bench's ff_cold figures come from the CI run of the commit that gave the lower-priority benches their time-outs, on the same settling deck with its probe (doc/notes/loop-settling-placement.md). The reference spur at the integer word comes from the CI run of the commit that shared one ngspice runner among the command benches (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line, the pulsed pump and DAC and the standby droop have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`, `isolation`) that no row uses, so CI does not run them; their figures are in their notes. Every model bench and the logic bench's twin take the pump and DAC charges from a short pulsed run of the same deck at their own corner (doc/notes/pump-pulsed-zero.md).

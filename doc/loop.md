@@ -89,15 +89,15 @@ Every ngspice log is scanned by `fnpll.loopcheck.scan_log` through the runner th
 
 ## Results
 
-These figures come from the schematic netlists, in one CI run (`signoff run signoff/pll.toml` from `.ci/run` on a clean clone, every bench of the configuration sharing the 8 cores, so CPU and wall times are longer than on an idle machine).
+These figures come from the schematic netlists, in the CI run of the commit that added the model's step comparison (`.ci/run` on a clean clone with the locked limits beside it and an empty HOME; `signoff run signoff/pll.toml`, every bench of the configuration sharing the 8 cores). The frequency step did not run there (it runs under `make frequency-step`).
 
-| Corner | lock_ppm (settling) | power_mw (transistor) | Count errors | Wrong signs | CPU: preset, transistor run, settling run | Wall time |
-|---|---|---|---|---|---|---|
-| tt | 25.4 | 6.40 | 0 | 0 | 126 s, 1353 s, 1584 s | 29.3 min |
-| ss_hot | 17.3 | 5.89 | 0 | 0 | 98 s, 1122 s, 1417 s | 26.1 min |
-| ff_cold | 51.2 | 7.08 | 0 | 0 | 168 s, 1587 s, 1553 s | 29.8 min |
+| Corner | lock_ppm (settling) | ends 0.2 / 0.1 µs earlier | power_mw (phase step) | Count errors | Wrong signs | phase_step_error_pct | CPU: preset, probe, phase step, settling, fits, ring alone, model | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 17.3 | 34.7 / 32.7 | 6.44 | 0 | 0 | 4.27 | 57, 79, 1013, 640, 175, 114, 47 s | 21.7 min |
+| ss_hot | 22.3 | 35.2 / 35.5 | 5.91 | 0 | 0 | 9.13 | 49, 68, 873, 590, 153, 104, 47 s | 18.9 min |
+| ff_cold | 8.9 | 18.5 / 17.9 | 7.12 | 0 | 0 | 6.19 | 90, 106, 1169, 708, 175, 154, 46 s | 25.4 min |
 
-The preset now sweeps bands 6 to 13 only. Its tuning curve of the chosen band differs from the whole sweep's by up to 0.3 MHz, and lock_ppm moved with it from 19.7, 10.6 and 23.4 in the CI run before. The figure is the fitted frequency error of a loop that is still settling after a word step, so it follows small changes of the start. It holds the row with half of its margin to spare at ff_cold.
+lock_ppm moved from 22.5, 12.9 and 29.3 in the CI run before. The logic fragment that both loop decks include now ORs the pre-roll's pulses into the logic's divider clock through a digital gate, which moves the logic's events by a picosecond, and the figure, the fitted error of a loop still settling after a word step, follows small changes of the start. The ring's drift from the first comparison to 558 ns was +1737, +2700 and +1024 ppm (two exponentials within 13, 22 and 21 ppm rms). The phase step's largest error was 501, 577 and 500 ps.
 
 ## The model against the transistors: development runs
 
@@ -112,23 +112,23 @@ At tt the drift was fitted over 20 ns windows, at ff_cold over 40 ns, as the ben
 
 ## CPU of every bench
 
-The table gives the ngspice CPU of each bench a corner (tt, ss_hot, ff_cold) in the latest CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME). Other simulations shared the machine during that run, so every figure is 1.3 to 2 times what an idle machine gives. The benches other than the loop run at a lower priority and wait for its cores, so their wall times hold the loop's run.
+The table gives the ngspice CPU of each bench a corner (tt, ss_hot, ff_cold) in the CI run of the commit that added the model's step comparison (`.ci/run` on a clean clone with the locked limits beside it and an empty HOME, 23:10 to 00:01). That run found the machine quieter than the runs before it: the same transistor work took about half the CPU of the CI run of the commit that listed the relock row as missed, whose figures follow in brackets where they differ.
 
 | Bench | CPU a corner (tt, ss_hot, ff_cold) | Wall time a corner | Parts |
 |---|---|---|---|
-| loop | 44.2, 39.3 min; ff_cold stopped (see below) | 27.3, 24.5 min | preset, transistor run (probe and main run), settling run (operating point, probe and main run) on two processes |
-| refspur | 13.5, 12.4, 15.6 min | 43.4, 41.9, 45.3 min | load, tuning, pulsed (the trim's gain), fractional lock run |
-| model_spur | 49.4 (33.2 of it the method check), 12.4, 16.0 min | 52.0, 30.2, 33.0 min | unit draw, filter, tuning, pulsed; at tt also the two ngspice model runs of the method check |
-| model_peaking | 8.6, 7.8, 9.9 min | 22.1, 20.2, 21.8 min | tuning, pulsed, filter |
-| model_jitter | 19.3 min at tt only | 33.3 min | tuning, two ring kick runs, loop noise, ring noise, pulsed |
-| spe | about 1.5 min a sample on two processes, 16 samples a corner | about 4 min a sample | pump codes 15 and 9 side by side |
-| pump_offset | 128, 114, 135 s | about 2.5 min | one short pulsed transient |
-| logic | 320 s of ngspice (pulsed) and 44 s of Icarus at tt only | 9.5 min | the fit-free case groups beside the pulsed run |
+| loop | 35.4, 31.4, 40.8 min (44.2, 39.3, 50.6) | 21.7, 18.9, 25.4 min | preset, probe, phase step run, settling run (operating point, probe and main run), pulsed fit and filter, ring alone, the model's phase runs |
+| refspur | 8.0, 6.2, 7.0 min (13.3, 11.8, 15.1) | 26.3, 23.0, 24.2 min | load, tuning, pulsed (the trim's gain), fractional lock run |
+| model_spur | 30.0 (21.5 of it the method check), 6.9, 9.1 min (45.7, 13.0, 17.0) | 37.7, 23.5, 26.7 min | unit draw, filter, tuning, pulsed; at tt also the two ngspice model runs of the method check |
+| model_peaking | 9.9, 7.9, 8.9 min (8.9, 7.8, 9.9) | 8.3, 8.5, 9.3 min | tuning, three pulsed levels, filter, divider latency |
+| model_jitter | 10.7 min at tt only (20.5) | 25.8 min | tuning, two ring kick runs, loop noise, ring noise, pulsed |
+| spe | 0.5 to 0.8 min a sample on two processes, 16 samples a corner | about 1 min a sample | pump codes 15 and 9 side by side |
+| pump_offset | 61, 54, 56 s (103, 105, 113) | about 1.5 min | one short pulsed transient |
+| logic | 156 s of ngspice (pulsed) and 59 s of Icarus and model at tt only | 4.1 min | the fit-free case groups beside the pulsed run |
 | vco, divider, reset | a few minutes a corner | | |
-| model_relock | 15.0, 14.5, 14.7 min in the CI run of the commit that listed the relock row as missed at ss_hot | 39.9, 38.7, 23.7 min | isolation deck, tuning of all 16 bands, pulsed, the system model's relock run (about 26 µs of loop, 316 to 329 s) |
-| model_coldstart | 11.4, 10.1, 12.8 min in the same run | 16.5, 13.3, 16.2 min | tuning of all 16 bands, pulsed, the system model's cold start to 20 µs (232 to 275 s) |
+| model_relock | 8.8, 8.8, 9.1 min (15.0, 14.5, 14.7) | 14.2, 25.1, 25.8 min | isolation deck, tuning of all 16 bands, pulsed, the system model's relock run (227 to 242 s) |
+| model_coldstart | 7.3, 6.2, 6.9 min (11.4, 10.1, 12.8) | 8.4, 8.1, 10.5 min | tuning of all 16 bands, pulsed, the system model's cold start to 20 µs (171 to 176 s) |
 
-In the CI run of the commit that listed the relock row as missed at ss_hot, with the relock and cold-start benches added, the rows took 70 minutes (4200 s), the faults 5.7 minutes, and the whole of `.ci/run` 78 minutes, the fractional spur bench at tt again setting the end (57.7 min wall). In the run before, the rows took 70 minutes of wall time from the start of `signoff run` (12:05 to 13:15), and the fractional spur bench at tt, whose method check starts only after its pulsed fit, set the end. The loop bench at ff_cold stopped early there (note Settling run placing its own reference), and its settling run is back on the probe that every earlier CI run used. The planted faults come after the rows. The CI run before, of the commit that gave the lower-priority benches their time-outs, took 55 minutes: 41 for the rows and 12 for the faults, when the replica-swap fault still reran the spe bench's 48 samples.
+In that run the rows took 44 minutes (2632 s), the faults 4.9 minutes (296 s), and the whole of `.ci/run` 50 minutes (23:10:42 to 00:00:54); the fractional spur bench at tt (37.7 min wall) set the end of the rows. The frequency step on transistors (about 2900 s of CPU a corner on a quiet machine, note Frequency step too long for CI) would add about 150 minutes of CPU over three corners and make the loop bench's longest chain about 55 minutes.
 
 At every corner the servoed gate of the up sources had drifted by less than 2 mV over the 10 ns before the release, and every comparison over 50 ps had the right sign (the bench logs give each comparison's error and charge).
 

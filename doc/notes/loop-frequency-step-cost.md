@@ -2,7 +2,7 @@
 
 ## Failure
 
-The frequency step on transistors (word 16.0 to 15.96, 25 comparisons, `transistor_step`) took 2916 s of CPU at tt and about as long at ff_cold (development runs of that run alone on the schematic, two processes on the machine). The phase step's run of 21.5 reference cycles at the integer word took 946 s at tt and 1062 s at ff_cold. A sign-off run roughly doubles both (the ten-cycle run took 1215 s in the CI run before), so the frequency step would add about 100 minutes of CPU a corner and take the loop bench past an hour of wall time, and CI past its 75 minutes and near its 120.
+The frequency step on transistors (word 16.0 to 15.96, 25 comparisons, `transistor_step`) took 2916 s of CPU at tt and about as long at ff_cold (development runs of that run alone on the schematic, two processes on the machine). The phase step's run of 21.5 reference cycles at the integer word took 946 s at tt and 1062 s at ff_cold there, and 873 to 1169 s in the CI run of the commit that added it, whose whole `.ci/run` took 50 minutes. The CI run before that, on a busier machine, took about twice the CPU for the same transistor work and 78 minutes in all. Added to CI, the frequency step would put about 150 minutes of CPU more on the 8 cores and make the loop bench's longest chain about 55 minutes: about 70 minutes of CI on the quiet machine and well over 75 on the busy one.
 
 ## Cause
 
@@ -10,6 +10,6 @@ Its first eight cycles run at the integer word (the ratio's pipeline takes seven
 
 ## What is done
 
-The loop bench runs the frequency step only when `LOOP_FREQUENCY_STEP=1` is set, which `make frequency-step` does for the three corners side by side, each corner's log and run folder in `runs/frequency_step/`. CI runs the phase step, its model run and every other part of the bench; row model_frequency_step gets no figure there and stays in `signoff/pending` with the figures of the development runs. Shortening the comparison to fit CI (the first four or five fractional cycles) would compare the start of the response only, so it was not done.
+The loop bench runs the frequency step only when `LOOP_FREQUENCY_STEP=1` is set, which `make frequency-step` does for the three corners side by side, each corner's log and run folder in `runs/frequency_step/`. CI runs the phase step, its model run and every other part of the bench; row model_frequency_step gets no figure there and stays in `signoff/pending` with the figures of the development runs (8.1 % at tt, 12.0 % at ff_cold). Shortening the comparison to fit CI (the first four or five fractional cycles) would compare the start of the response only, so it was not done.
 
 Not tried: a cheaper stimulus (a word with a short modulator pattern such as 15.5, or a step at the low end of the range where the ring runs 11 cycles a reference period, about a third cheaper).

@@ -73,6 +73,19 @@ The second review found the fit short of four things, each a few percent against
 | Ring's input on vctrl | C3 0.859 pF against 0.828 without it, 31 fF |
 | Peaking, bandwidth | 2.090 dB at N = 10 and 2.333 MHz at N = 13, against 2.077 dB and 2.337 MHz with the line at 0.9 V and no delay (same run, with the ring's input) and 2.071 dB and 2.337 MHz in the CI run before (without it) |
 
+In the CI run of the commit that added these fits (`.ci/run` on a clean clone, model fitted from the schematic):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| peaking_db (at N) | 2.090 (10) | 2.186 (16) | 2.232 (10) |
+| the same with the line at 0.9 V and no delay, worst N | 2.077 (10) | 2.121 (16) | 2.222 (10) |
+| bandwidth_mhz | 2.333 | 2.089 | 2.680 |
+| pump_line_departure_pct | 0.062 | 0.181 | 0.195 |
+| loop_delay_ps (divider_latency_ps) | 764.4 (498.0) | 985.4 (638.1) | 602.4 (389.6) |
+| c3_pf, with the ring's input | 0.8591 | 0.9626 | 0.7615 |
+
+Before the repair the CI run of the commit that listed the relock row as missed gave 2.071, 2.107 and 2.215 dB and 2.337 MHz at tt.
+
 The ngspice model that the loop bench compares with the transistors takes the same filter fit, the same charge delay (on its detector's flops) and its own divider latency from the transistor run.
 
 The continuous loop, its crossover, margin, closed loop and bandwidth are built on python-control (`fnpll.linear.open_loop_system`, `closed_loop_system`, delay as a sixth-order Padé approximant); only the sampled charge-pump loop is kept by hand. The tests compare the two where both apply: at 50 MHz the sampled loop's gain at the continuous crossover lies within 2 % of the continuous loop's and its phase within a degree of the continuous loop's without delay, and the sampled loop tends to the continuous one as the reference rate rises.

@@ -32,7 +32,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 | Comparisons whose charge has the wrong sign, ten cycles started in lock | 0 | 0 | 0 | 0 (earlier CI run) | loop bench, transistor run | schematic |
 | Divider ratio sequence, miscounted cycles | 0 | 0 | 0 | 0 | divider bench | schematic |
 | Integrated jitter, 10 kHz to 25 MHz (worst of N.f = 10.02, 15.99, 10.01, 10.001 and 10 + 2⁻¹⁰) | ≤ 15 ps rms | 12.8 at 10.01 (12.6 at 10.02, 11.4 at 15.99) | | | model_jitter bench | estimate from simulated sensitivities and device noise (schematic), pump and DAC charges fitted from a pulsed run at tt (schematic), through the sampled loop (model); the largest term, 9.3 ps, is the ring's own supply mirror |
-| Closed-loop peaking, worst over N = 10 to 16 | ≤ 3 dB | 2.09 (2.07 before the fit's repair) | 2.19 (2.11) | 2.23 (2.22) | model_peaking bench, CI run of the commit that added the model's step comparison, with every pump code, the pump at each ratio's control voltage, the loop's delay and the ring's input on vctrl (note Peaking and bandwidth bench); before: the CI run of the commit that listed the relock row as missed | model, fitted from the schematic (pump from the pulsed pump and DAC deck) |
+| Closed-loop peaking, worst over N = 10 to 16 | ≤ 3 dB | 2.09 (2.07 before the fit's repair) | 2.19 (2.10) | 2.23 (2.22) | model_peaking bench, CI run of the commit that added the model's step comparison, with every pump code, the pump at each ratio's control voltage, the loop's delay and the ring's input on vctrl (note Peaking and bandwidth bench); before: the CI run of the commit that listed the relock row as missed | model, fitted from the schematic (pump from the pulsed pump and DAC deck) |
 | Closed-loop bandwidth at N = 13 | 2.0 to 3.0 MHz | 2.33 (2.34 before) | 2.09 (recorded) | 2.68 (recorded) | model_peaking bench, as above | model, fitted from the schematic |
 | Outputs unknown after reset | 0 | 0 | | | reset bench | Icarus |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench | RTL in Icarus around the loop's per-cycle twin (model), its pump and DAC fitted from a pulsed run at tt (schematic), checked against the ngspice model's phase step |

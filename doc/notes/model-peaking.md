@@ -84,7 +84,7 @@ In the CI run of the commit that added these fits (`.ci/run` on a clean clone, m
 | loop_delay_ps (divider_latency_ps) | 764.4 (498.0) | 985.4 (638.1) | 602.4 (389.6) |
 | c3_pf, with the ring's input | 0.8591 | 0.9626 | 0.7615 |
 
-Before the repair the CI run of the commit that listed the relock row as missed gave 2.071, 2.107 and 2.215 dB and 2.337 MHz at tt.
+Before the repair the CI run of the commit that listed the relock row as missed gave 2.071, 2.103 and 2.215 dB, and 2.337, 2.071 and 2.672 MHz.
 
 The ngspice model that the loop bench compares with the transistors takes the same filter fit, the same charge delay (on its detector's flops) and its own divider latency from the transistor run.
 

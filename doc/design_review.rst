@@ -141,7 +141,7 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - A pump code change shared the idle leg gates' charge with the servoed gate, so a step from 0 to 15 moved the up source's gate from 1.19 to 1.72 V and one step dipped the up current by 6 % for about 40 ns.
      - minor
      - Every pump leg keeps its gate on the shared bias and is steered at its drain, to psrc or nsrc when its bit is set and to dump otherwise.
-     - Pump testbench of doc/notes/pump-code-step.md at tt: a code step from 0 to 15 moves the servoed gate by −3.3 mV. The loop bench's frequency step (row model_frequency_step, `make frequency-step`, not in CI for its time) steps the word from 16.0 to 15.96 on transistors, across the integer with the pump code from 15 to 14, and compares it with the ngspice model: 8.1 % at tt and 12.0 % at ff_cold in development runs, no miscounted cycle (doc/loop.md).
+     - Pump testbench of doc/notes/pump-code-step.md at tt: a code step from 0 to 15 moves the servoed gate by −3.3 mV. The loop bench's frequency step (row model_frequency_step, `make frequency-step`, not in CI for its time) steps the word from 16.0 to 15.96 on transistors, across the integer with the pump code from 15 to 14, and compares it with the ngspice model: 8.1 % at tt and 12.0 % at ff_cold in development runs and 14.5 % at ss_hot, no miscounted cycle (doc/loop.md).
    * - R21
      - CI took 55 minutes on 8 cores with 17 of 27 rows built, and the runs still to land add 70 to 90 CPU-minutes; the replica-swap fault alone reran 48 static-phase-error samples, a third of CI's CPU.
      - serious

@@ -45,7 +45,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices, one b
 | Cold start with band search, bias ready to 100 ppm at N.f = 10.98 (stretch) | ≤ 15 µs | 6.28 | 5.26 | 5.82 | model_coldstart bench, `signoff sim` | model: the system model |
 | Frequency change while running, 12.5 to 15.99, write to 100 ppm (recorded) | | 8.89 | | | model_word_change bench (`make word-change`), not in CI | model: the system model |
 | Model against transistors, phase step 0.5 ns at N = 16: largest difference of the phase error at 20 comparisons, share of its peak | ≤ 20 % | 4.27 | 9.13 | 6.19 | loop bench, phase step run and the ngspice model beside it, CI run of the commit that added them | schematic against model fitted from the schematic at the corner, the ring's start-up drift carried into the model |
-| Model against transistors, frequency step 16.0 to 15.96 | ≤ 20 % | 8.1 | not run | 12.0 | loop bench under `make frequency-step`, not in CI (`signoff/pending`); development runs of its model side on the transistor records | schematic against model fitted from the schematic at the corner |
+| Model against transistors, frequency step 16.0 to 15.96 | ≤ 20 % | 8.1 | 14.5 | 12.0 | loop bench under `make frequency-step`, not in CI (`signoff/pending`); tt and ff_cold from development runs of its model side on the transistor records, ss_hot from `LOOP_FREQUENCY_STEP=1 signoff sim signoff/pll.toml loop --corner ss_hot` | schematic against model fitted from the schematic at the corner |
 | Flow rows | see `signoff/pending` | not built | | | | |
 
 Every figure in the table comes from `signoff run signoff/pll.toml` in one CI run (`.ci/run` on a clean clone of the commit that added the fractional spur bench, with the locked limits beside it and an empty HOME), with four exceptions. The relock, cold-start and frequency-change rows and the logic bench's checks come from `signoff sim` runs of the tree as committed with them, because no CI run had made them when the table was written (notes System model and Relock after standby). In that run the loop bench's settling run at ff_cold placed its reference from its own edges, missed the placement by 26 ps and stopped, so that change is taken back and the loop bench's ff_cold figures come from the CI run of the commit that gave the lower-priority benches their time-outs, on the same settling deck with its probe (doc/notes/loop-settling-placement.md). The reference spur at the integer word comes from the CI run of the commit that shared one ngspice runner among the command benches (doc/notes/signoff-run-time.md). The static phase error is the largest magnitude of 16 mismatch samples at each corner. The jitter row is held at the typical corner only, and the power and bandwidth rows too, so their other corners are recorded and not judged. The bias block, the delay line, the pulsed pump and DAC and the standby droop have benches of their own (`bias`, `bias_op`, `refdelay`, `pumpdac`, `isolation`) that no row uses, so CI does not run them; their figures are in their notes. Every model bench and the logic bench's twin take the pump and DAC charges from a short pulsed run of the same deck at their own corner (doc/notes/pump-pulsed-zero.md).

@@ -101,12 +101,13 @@ lock_ppm moved from 22.5, 12.9 and 29.3 in the CI run before. The logic fragment
 
 ## The model against the transistors: development runs
 
-The bench's model side was run on the transistor records of `signoff sim signoff/pll.toml loop` at tt and ff_cold (schematic), with the frequency step's transistor run made alone from the same probe (development harness, not in the repository). Model figures on parameters fitted from the schematic at the corner; the lock plot (`doc/img/lock.png`) shows the frequency step at tt.
+The bench's model side was run on the transistor records of `signoff sim signoff/pll.toml loop` at tt and ff_cold (schematic), with the frequency step's transistor run made alone from the same probe (development harness, not in the repository). At ss_hot the whole bench ran with `LOOP_FREQUENCY_STEP=1 signoff sim signoff/pll.toml loop --corner ss_hot` (the make target's run for that corner): frequency step run 2896 s of CPU, bench 50 min of wall time. Model figures on parameters fitted from the schematic at the corner; the lock plot (`doc/img/lock.png`) shows the frequency step at tt.
 
 | Corner | phase_step_error_pct | frequency_step_error_pct | Phase step peak | Frequency step peak | Ring's drift from the first comparison to 578 ns |
 |---|---|---|---|---|---|
 | tt | 4.34 | 8.08 | 501 ps | 3519 ppm | +1820 ppm |
 | ff_cold | 6.53 | 12.05 | 500 ps | 3614 ppm | +950 ppm |
+| ss_hot | 9.13 | 14.48 | 577 ps | 4220 ppm | +2700 ppm |
 
 At tt the drift was fitted over 20 ns windows, at ff_cold over 40 ns, as the bench now does. CPU of the transistor runs on a machine with one or two other simulations: probe 69 and 109 s, phase step 946 and 1062 s, frequency step 2916 s at both; ring alone 94 and 137 s; pulsed fit 177 and 172 s; the model's runs 1 to 12 minutes each, longer where a stall at 5 ps is run again at 4 ps.
 

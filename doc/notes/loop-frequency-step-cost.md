@@ -10,6 +10,6 @@ Its first eight cycles run at the integer word (the ratio's pipeline takes seven
 
 ## What is done
 
-The loop bench runs the frequency step only when `LOOP_FREQUENCY_STEP=1` is set, which `make frequency-step` does for the three corners side by side, each corner's log and run folder in `runs/frequency_step/`. CI runs the phase step, its model run and every other part of the bench; row model_frequency_step gets no figure there and stays in `signoff/pending` with the figures of the development runs (8.1 % at tt, 12.0 % at ff_cold). Shortening the comparison to fit CI (the first four or five fractional cycles) would compare the start of the response only, so it was not done.
+The loop bench runs the frequency step only when `LOOP_FREQUENCY_STEP=1` is set, which `make frequency-step` does for the three corners side by side, each corner's log and run folder in `runs/frequency_step/`. CI runs the phase step, its model run and every other part of the bench; row model_frequency_step gets no figure there and stays in `signoff/pending` with its figures: 8.1 % at tt and 12.0 % at ff_cold (development runs) and 14.5 % at ss_hot (the bench under `LOOP_FREQUENCY_STEP=1`, 2896 s of CPU for the step run). Shortening the comparison to fit CI (the first four or five fractional cycles) would compare the start of the response only, so it was not done.
 
 Not tried: a cheaper stimulus (a word with a short modulator pattern such as 15.5, or a step at the low end of the range where the ring runs 11 cycles a reference period, about a third cheaper).

@@ -365,7 +365,8 @@ def model_deck(pump_values=None):
     circuit, found, _ = text.partition(".control")
     if not found:
         raise BenchError(f"{MODEL_DECK} has no control block")
-    values = {"n_int": N_INT, "word_start": WORD_START, "word_step": WORD_START, "gain": TRIM_GAIN, "cancel": 1,
+    values = {"n_int": N_INT, "n_step": N_INT, "word_start": WORD_START, "word_step": WORD_START, "gain": TRIM_GAIN,
+              "cancel": 1,
               "tstep": "10u", "tstop": f"{T_STOP:.6g}", "tdiv0": f"{T_DIV0:.6g}", "tlate": f"{T_LATE:.6g}",
               "tcompare": f"{T_COMPARE:.6g}"}
     lines = []

@@ -55,7 +55,7 @@ TRANSISTOR_PROBE_STOP = 27e-9
 PHASE_CYCLES = 20
 STEP_WORD = 15.96
 STEP_CYCLES = 24
-# The word changes half a reference period after the first comparison
+# The word changes half a reference period after the source edge of the first comparison's reference
 STEP_AT = 1.5
 # Oscillator edges of the probe from which its free-running frequency is fitted
 FREE_FROM = 8e-9
@@ -68,7 +68,7 @@ DRIFT_FIT_PPM = 50
 # which CI's time does not hold at three corners (doc/notes/loop-frequency-step-cost.md)
 FREQUENCY_STEP = os.environ.get("LOOP_FREQUENCY_STEP") == "1"
 # Pre-roll of the frequency step's run: clock pulses into the logic alone after its reset (2 ns) and
-# before the divider's first edge (3.8 to 4.2 ns), 24 at 60 ps against the 8 that fill the ratio's
+# before the divider's first edge (3.8 to 4.2 ns), 24 or 25 at 60 ps against the 8 that fill the ratio's
 # pipeline and the 17 after which the cancellation's channel factor for the starting word is ready
 ROLL = (2.15e-9, 3.6e-9)
 SIGN_THRESHOLD = 50e-12
@@ -244,7 +244,7 @@ def transistor_probe(runner, table):
         f"({(f_free / (WORD_TRANSISTOR * F_REF) - 1) * 1e6:+.0f} ppm), {len(osc)} edges from {FREE_FROM * 1e9:.0f} ns")
 
     # Divider latency: from the oscillator edge that ends a count to the divider's edge
-    latency = float(np.median([edge - osc[osc < edge][-1] for edge in div_edges if np.any(osc < edge)]))
+    latency = loopfit.latency_from_edges(osc, div_edges, least=1)
     log(f"divider latency from the last counted oscillator edge: {latency * 1e12:.0f} ps")
 
     # Check that the up source's servoed gate has settled by the release of a run placed on the second edge

@@ -165,16 +165,22 @@ def record_delay(path, vdd, steps):
     return charge_delay(data["time"], data["i(vhold)"], ref_edges, div_edges, steps)
 
 
-def divider_latency(path, vdd, least=3):
-    """Median delay (s) from the last rising clock edge to each rising output edge of the divider's record."""
-    data = measure.read_wrdata(path, ["v(clkp)", "v(out)"])
-    clock = measure.rising_edges(data["time"], data["v(clkp)"], 0.5 * vdd)
-    out = measure.rising_edges(data["time"], data["v(out)"], 0.5 * vdd)
+def latency_from_edges(clock, out, least=3):
+    """Median delay (s) from the last rising clock edge to each rising output edge, within one clock period."""
+    clock = np.asarray(clock, dtype=float)
+    out = np.asarray(out, dtype=float)
     latencies = [edge - clock[clock < edge][-1] for edge in out if np.any(clock < edge)]
-    if len(latencies) < least:
+    if len(latencies) < least or len(clock) < 2:
         raise FitError(f"{len(latencies)} divider output edges with a clock edge before them, need {least}")
     period = float(np.median(np.diff(clock)))
     latency = float(np.median(latencies))
     if not 0 < latency < period:
         raise FitError(f"divider latency {latency * 1e12:.0f} ps lies outside one clock period")
     return latency
+
+
+def divider_latency(path, vdd, least=3):
+    """latency_from_edges of the divider latency deck's record."""
+    data = measure.read_wrdata(path, ["v(clkp)", "v(out)"])
+    return latency_from_edges(measure.rising_edges(data["time"], data["v(clkp)"], 0.5 * vdd),
+                              measure.rising_edges(data["time"], data["v(out)"], 0.5 * vdd), least)

@@ -212,7 +212,7 @@ def fill_deck(word, values, cancel, tdiv0, t_stop, t_save, t_compare, output, ma
     parameters = {"n_int": whole, "word_start": fraction, "word_step": fraction, "gain": values["gain"],
                   "cancel": 1 if cancel else 0, "tstep": f"{t_stop + 1e-6:.6g}", "tstop": f"{t_stop:.6g}",
                   "f0": f"{values['f0']:.9g}", "kvco": f"{values['kvco']:.9g}", "v0": f"{values['v0']:.9g}",
-                  "tdiv0": f"{tdiv0:.9g}", "tlate": "0", "tcompare": f"{t_compare:.9g}"}
+                  "tdiv0": f"{tdiv0:.9g}", "tlate": "0", "tcompare": f"{t_compare:.9g}", "n_step": whole}
     for name, value in (changes or {}).items():
         parameters[name] = f"{value:.9g}" if isinstance(value, float) else str(value)
     lines = []
@@ -349,7 +349,8 @@ def record_spur(folder, output, word, cycles, log):
 
 # Runs
 
-def _copy_compiled(source, target):
+def copy_compiled(source, target):
+    """Copy a prepared folder's compiled oscillator and logic into another run folder."""
     target.mkdir(parents=True, exist_ok=True)
     for name in ("vco.osdi", "pll_logic.vvp"):
         shutil.copy2(source / name, target / name)
@@ -391,7 +392,7 @@ def run_check(runner, name, word, values, cancel, log, max_step=MAX_STEP, option
     # Compile into the run's folder and the probe's
     folder = runner.env["dir"] / name
     prepare_folder(folder)
-    _copy_compiled(folder, runner.env["dir"] / f"{name}_probe")
+    copy_compiled(folder, runner.env["dir"] / f"{name}_probe")
 
     # Find the lock point, then run and measure
     tdiv0 = probe_tdiv0(runner, f"{name}_probe", word, values, lambda message: log(f"{name}: {message}"))

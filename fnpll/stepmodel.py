@@ -60,14 +60,10 @@ def comparisons(ref_edges, div_edges, t_from, count):
     compared = ref_edges[ref_edges > t_from][:count]
     if len(compared) < count:
         raise StepError(f"{len(compared)} comparisons after {t_from * 1e9:.2f} ns, need {count}")
-    if len(div_edges) == 0:
-        raise StepError("no divider edge")
-    nearest = div_edges[np.abs(div_edges[None, :] - compared[:, None]).argmin(axis=1)]
-    errors = nearest - compared
-    worst = float(np.max(np.abs(errors)))
-    if worst >= 0.5 * T_REF:
-        raise StepError(f"a comparison found no divider edge within half a period (worst {worst * 1e9:.2f} ns)")
-    return compared, errors
+    try:
+        return compared, modelcheck.comparison_errors(compared, div_edges)
+    except modelcheck.ModelCheckError as error:
+        raise StepError(str(error)) from None
 
 
 def cycle_frequencies(osc_edges, compared):
@@ -209,7 +205,7 @@ def run_model(runner, name, values, pump_extra, delays, word_before, word_after,
     folder = runner.env["dir"] / name
     modelcheck.prepare_folder(folder)
     probe_folder = runner.env["dir"] / f"{name}_probe"
-    modelcheck.prepare_folder(probe_folder)
+    modelcheck.copy_compiled(folder, probe_folder)
     n_before, frac_before = modelcheck.split_word(word_before)
     n_after, frac_after = modelcheck.split_word(word_after)
     word = n_before + frac_before / 2 ** FRACTION_BITS

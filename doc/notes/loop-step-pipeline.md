@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first frequency step on transistors (word 16.0 to 15.96 half a period after the first comparison, about 1.5 reference cycles after the logic's reset) showed the divider counting 15 for seven cycles and then the modulator's sequence. The phase error grew to −6.2 ns and the oscillator fell by 53000 ppm before the loop caught it. The model, whose step came after its logic had run eight cycles, counted 16 for seven cycles and then the same sequence, and barely moved. After the logic's pipelines were filled in the transistor run (below), the model still left the first four fractional comparisons uncancelled (the DAC held code 0 through cycle 11, the filter's out jumping −21 and +24 mV) while the transistors cancelled from the first (out moving −2.1 and +0.6 mV).
+Development runs at tt of the loop bench's frequency-step run on the schematic and of the ngspice model's run beside it (the bench's functions on the transistor probe of `signoff sim signoff/pll.toml loop --corner tt`). The first frequency step on transistors (word 16.0 to 15.96 half a period after the first comparison, about 1.5 reference cycles after the logic's reset) showed the divider counting 15 for seven cycles and then the modulator's sequence. The phase error grew to −6.2 ns and the oscillator fell by 53000 ppm before the loop caught it. The model, whose step came after its logic had run eight cycles, counted 16 for seven cycles and then the same sequence, and barely moved. After the logic's pipelines were filled in the transistor run (below), the model still left the first four fractional comparisons uncancelled (the DAC held code 0 through cycle 11, the filter's out jumping −21 and +24 mV) while the transistors cancelled from the first (out moving −2.1 and +0.6 mV).
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The model's frequency-step run at tt (`model/loop_model.sp` with the ring's drift on the oscillator's control input, 5 ps step limit, `reltol=1e-5`) stopped at 295.1 ns with "timestep too small; trouble with node vss#branch", the transient taking ever smaller steps at a logic event. The same deck with the drift as a table of points stopped at the same place, with a 1 fF capacitor on the oscillator's input at 277.6 ns, and with the drift as two exponential sources at 292.6 ns. Without the drift, or with the detector's delay at 10 ps in place of the fitted 270 ps, it ran through.
+In development runs at tt, the model's frequency-step run (`model/loop_model.sp` with the ring's drift on the oscillator's control input, 5 ps step limit, `reltol=1e-5`) stopped at 295.1 ns with "timestep too small; trouble with node vss#branch", the transient taking ever smaller steps at a logic event. The same deck with the drift as a table of points stopped at the same place, with a 1 fF capacitor on the oscillator's input at 277.6 ns, and with the drift as two exponential sources at 292.6 ns. Without the drift, or with the detector's delay at 10 ps in place of the fitted 270 ps, it ran through.
 
 ## Cause
 

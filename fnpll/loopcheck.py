@@ -52,6 +52,23 @@ def wrong_signs(results):
     return sum(1 for _, error, moved in results if np.sign(moved) != np.sign(error))
 
 
+def flagged_cycles(ref_falls, time, flag, t_from, threshold):
+    """Reference cycles after t_from and those among them with flag high, read at each falling reference edge.
+
+    The flag is read half a cycle from the rising edges on which the logic moves it.
+    """
+    ref_falls = np.asarray(ref_falls, dtype=float)
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag, dtype=float)
+    if time.ndim != 1 or time.shape != flag.shape or len(time) < 2:
+        raise MeasureError("the flag's record is not two equal columns of two or more points")
+    reads = ref_falls[(ref_falls > t_from) & (ref_falls <= time[-1])]
+    if len(reads) == 0:
+        raise MeasureError("no falling reference edge after the start")
+    levels = np.interp(reads, time, flag)
+    return len(reads), int(np.count_nonzero(levels > threshold))
+
+
 # The Icarus shim prints this when ngspice rejects a step after the logic has moved on. It can
 # start in the middle of another line, like the shim's other messages.
 SHIM_REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!?", re.IGNORECASE)

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from fnpll.loopcheck import (correction_signs, count_errors, cycle_counts, mim_capacitance, scan_log,
-                             wrong_signs)
+from fnpll.loopcheck import (correction_signs, count_errors, cycle_counts, flagged_cycles, mim_capacitance,
+                             scan_log, wrong_signs)
 from fnpll.measure import MeasureError
 
 T_VCO = 1.25e-9
@@ -173,3 +173,38 @@ def test_capacitor_without_size_raises():
     print("a capacitor without a numeric size must raise")
     with pytest.raises(MeasureError):
         mim_capacitance(FILTER.replace("w=22.2 l=22.2", "w={wc}"), "filter", "vctrl")
+
+
+def flag_record(high_cycles, cycles=10, vdd=1.8):
+    # Flag set 2.7 ns after the rising reference edges of the given cycles, read at the falling ones
+    time = np.linspace(0, cycles * 20e-9, 20 * cycles * 40 + 1)
+    flag = np.zeros_like(time)
+    for cycle in high_cycles:
+        flag[(time >= cycle * 20e-9 + 2.7e-9) & (time < (cycle + 1) * 20e-9 + 2.7e-9)] = vdd
+    falls = 10e-9 + 20e-9 * np.arange(cycles)
+    return falls, time, flag
+
+
+def test_flagged_cycles_count():
+    print("cycles 3, 4 and 7 flagged of 10, then only those after 5 are judged")
+    falls, time, flag = flag_record([3, 4, 7])
+    assert flagged_cycles(falls, time, flag, 0, 0.9) == (10, 3)
+    assert flagged_cycles(falls, time, flag, 5 * 20e-9, 0.9) == (5, 1)
+
+
+@pytest.mark.parametrize("high", [[0, 1], [8, 9]])
+def test_flagged_cycles_at_either_end(high):
+    print(f"flag high in cycles {high}, at one end of the record")
+    falls, time, flag = flag_record(high)
+    assert flagged_cycles(falls, time, flag, 0, 0.9) == (10, 2)
+
+
+def test_flagged_cycles_refuse_bad_records():
+    print("no edge after the start, a cut column or a single point must raise")
+    falls, time, flag = flag_record([2])
+    with pytest.raises(MeasureError):
+        flagged_cycles(falls, time, flag, time[-1], 0.9)
+    with pytest.raises(MeasureError):
+        flagged_cycles(falls, time, flag[:-5], 0, 0.9)
+    with pytest.raises(MeasureError):
+        flagged_cycles(falls, time[:1], flag[:1], 0, 0.9)

@@ -107,7 +107,8 @@ Xlb_en31 0 0 0 vdd vdd en31 sky130_fd_sc_hd__buf_2
 Xpll vdd 0 ref_in clk_out div band0 band1 band2 band3 code0 code1 code2 code3 p0 p1 p2 p3 p4
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ bias_en pump_en vco_en buf_en rstb clear wen iso isob preset sample pll_analog
++ bias_en pump_en vco_en buf_en rstb clear wen iso isob preset sample clk_ref lock_up lock_dn lock_win
++ pll_analog
 
 * loads of the outputs: the clock tree and the logic's inputs
 Ctree clk_out 0 0.5p

@@ -8,9 +8,10 @@
 .include spice/pll_analog.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=trap klu
-* Device bypass takes a cycle from about 4 to 2.7 s of CPU. Against the full evaluation at tt it moved
-* ref_pfd by 9 ps and the window's close by 12 ps.
-.option bypass=1
+* Device bypass and looser current and charge tolerances take a cycle from about 4 s of CPU to 1.5 s.
+* Against the default options over 30 cycles at tt they moved ref_pfd by 4 ps and the window's close by
+* 38 ps. The charge tolerance alone, or reltol 5e-3, broke the delay line there.
+.option bypass=1 abstol=1e-10 chgtol=1e-13
 
 * run parameters
 .param div_period = 20n
@@ -38,14 +39,13 @@ Xdiv_buf div_drv 0 0 vbench vbench clk_div sky130_fd_sc_hd__buf_2
 * tie cells
 * The bias enable has a tie cell of its own, as in the analog top.
 Xtie_bias vdd 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
-Xtie_lo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 .nodeset v(bias_en)={vdd}
 
 * pump side on transistors, joined to the logic through its ports alone
 Xpump vdd 0 ref_in clk_div vctrl ib_vco ib_buf code0 code1 code2 code3
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ bias_en pump_en clear wen iso isob preset sample pll_pump
++ bias_en pump_en clear wen iso isob preset sample clk_ref lock_up lock_dn lock_win pll_pump
 
 * Load vctrl with the ring's control input and end the ring's bias current in a copy of its mirror input
 Cring vctrl 0 31f
@@ -55,15 +55,13 @@ XPbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 
 * filter at mid-window
 .ic v(vctrl)=0.9 v(xpump.out)=0.9 v(xpump.xfilter.c1top)=0.9 v(xpump.xfilter.zero)=0.9
 
-* logic and its register host in Icarus
-* The analog top offers the logic ref_in as its only reference and no detector output, so clk_ref
-* takes ref_in and up, dn and win are tied low.
+* logic and its register host in Icarus, on the pump side's outputs as they are loaded there
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=5p fall_delay=5p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=50p t_fall=50p)
 .model logic d_cosim simulation="ivlng" sim_args=["lock_host.vvp"] delay=10p
 Vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 Rrst rst_src rst_a 1k
-Ain [off off off off sample rst_a ref_in clk_div]
+Ain [0 lock_win lock_dn lock_up sample rst_a clk_ref clk_div]
 + [din7 din6 din5 din4 din3 din2 din1 din0] to_logic
 Alogic [din7 din6 din5 din4 din3 din2 din1 din0]
 + [lg31 lg30 lg29 lg28 lg27 lg26 lg25 lg24 lg23 lg22 lg21 lg20 lg19 lg18 lg17 lg16

@@ -35,7 +35,7 @@ PRESET_TOLERANCE = 10e-3
 GATE_SETTLED = 2e-3
 GATE_WINDOW = 10e-9
 START_ATTEMPTS = 3
-SEEDED_NETS = re.compile(r"v\((p\d|code\d|en\d+|ref_in|ref_drv|clear|rstb|on|off|bias_en|vctrl|div|ib_vco|ib_buf)\)$")
+SEEDED_NETS = re.compile(r"v\((p\d|code\d|en\d+|ref_in|ref_drv|clear|rstb|on|off|bias_en|vctrl|div|ib_vco|ib_buf|clk_ref|lock_up|lock_dn|lock_win)\)$")
 
 # Settling run
 SETTLE_ALIGN_AFTER = 140e-9

@@ -9,7 +9,7 @@
 .model logic d_cosim simulation="ivlng" sim_args=["pll_logic.vvp"] delay=10p
 .model preset_or d_or(rise_delay=1p fall_delay=1p input_load=1e-15)
 .model roll_and d_and(rise_delay=1p fall_delay=1p input_load=1e-15)
-Ain [div ref_in rst_a cancel_a din_a4 din_a5 din_a6 din_a7 din_a8 din_a9 din_a10 din_a11 din_a12
+Ain [div clk_ref rst_a cancel_a din_a4 din_a5 din_a6 din_a7 din_a8 din_a9 din_a10 din_a11 din_a12
 + din_a13 din_a14 din_a15 din_a16 din_a17 din_a18 din_a19 din_a20 din_a21 din_a22 din_a23 din_a24
 + din_a25 din_a26 din_a27 din_a28 din_a29 din_a30 din_a31 din_a32 din_a33 din_a34 din_a35 din_a36
 + din_a37 din_a38 din_a39 din_a40 din_a41 din_a42 din_a43 din_a44 din_a45 din_a46 din_a47]

@@ -70,7 +70,7 @@ Xwen_inv clear_src 0 0 vdd vdd wen sky130_fd_sc_hd__inv_1
 Xpump vdd 0 ref_in div vctrl ib_vco ib_buf code0 code1 code2 code3
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ bias_en on clear wen off on off sample pll_pump
++ bias_en on clear wen off on off sample clk_ref lock_up lock_dn lock_win pll_pump
 
 * bias outputs whose users are behavioural here
 XPvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16

@@ -68,7 +68,7 @@ Xband_buf3 band3_src 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
 Xpll vdd 0 ref_in clk_out div band0 band1 band2 band3 code0 code1 code2 code3 p0 p1 p2 p3 p4
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ bias_en on ring_on on rstb clear wen off on off sample pll_analog
++ bias_en on ring_on on rstb clear wen off on off sample clk_ref lock_up lock_dn lock_win pll_analog
 Ctree clk_out 0 0.5p
 
 * preset control voltage

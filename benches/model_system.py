@@ -111,11 +111,25 @@ def model_values(fit, flt):
     return {key: values[key] for key in system.PUMP_KEYS + system.FILTER_KEYS}
 
 
+def port_delay(runner):
+    # Delays from the analog top to the logic: clk_ref's route, which the model leaves out, and the kit
+    # buffers on up, dn and win
+    folder = runner.run("ports", runner.fill(ROOT / "benches" / "logic_ports.sp"))
+    delay, route, edges = system.port_delay(system.read_figures(folder / "ports.log"))
+    log("ports to the logic: " + ", ".join(f"{name[5:-3]} {value * 1e12:.1f}" for name, value in edges.items())
+        + f" ps; kit buffers {delay * 1e12:.1f} ps, clk_ref's route {route * 1e12:.1f} ps")
+    if route > system.MAX_STEP:
+        raise RuntimeError(f"clk_ref comes {route * 1e12:.1f} ps after ref_pfd, more than the model's step of "
+                           f"{system.MAX_STEP * 1e12:.0f} ps at which it takes the two as one")
+    return delay
+
+
 def fitted_blocks(runner, word, with_droop):
-    # Tuning, filter and droop side by side, then the pump at the word's control voltage
+    # Tuning, filter, droop and the ports to the logic side by side, then the pump at the word's control voltage
     future_table = runner.pool.submit(oscillator_table, runner)
     future_filter = runner.pool.submit(bench.fitted_filter, runner, log)
     future_droop = runner.pool.submit(droop, runner) if with_droop else None
+    future_ports = runner.pool.submit(port_delay, runner)
     table, law = future_table.result()
     band, _ = tuning.choose_band(table, word * F_REF)
     vctrl = system.law_vctrl(law, band, word * F_REF)
@@ -124,7 +138,7 @@ def fitted_blocks(runner, word, with_droop):
     fit = pump_fit(runner, vctrl, code)
     flt = future_filter.result()
     droops = future_droop.result() if with_droop else None
-    return table, law, band, vctrl, fit, flt, droops
+    return table, law, band, vctrl, fit, flt, droops, future_ports.result()
 
 
 # Relock
@@ -152,13 +166,13 @@ def run_relock(env, runner):
     word = RELOCK_WORD
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C; relock on the system model (behavioural "
         f"blocks fitted from the schematic here, the logic's RTL), droop from the isolation bench's schematic")
-    _, law, band, vctrl, fit, flt, droops = fitted_blocks(runner, word, True)
+    _, law, band, vctrl, fit, flt, droops, ports = fitted_blocks(runner, word, True)
     relock(env, runner, word, law, band, vctrl, model_values(fit, flt), fit.trim_code(),
-           droop_at(droops, vctrl, flt))
+           droop_at(droops, vctrl, flt), ports)
     runner.report(started)
 
 
-def relock(env, runner, word, law, band, vctrl, values, gain, applied):
+def relock(env, runner, word, law, band, vctrl, values, gain, applied, ports):
     # Standby of the model is shorter than 100 us: the droop goes in at the rate that reaches it
     t_isolated = system.isolated_time(STANDBY_CYCLES)
     log(f"droop applied at {vctrl:.4f} V: C1 {applied['c1'] * 1e3:+.3f} mV, out {applied['out'] * 1e3:+.3f} mV, "
@@ -173,7 +187,7 @@ def relock(env, runner, word, law, band, vctrl, values, gain, applied):
     t_stop = FIRST_LOCK + (SETTLE_CYCLES + len(CASES) * (AIM_CYCLES + STANDBY_CYCLES + RELOCK_CYCLES + 8)) * T_REF
     folder = env["dir"] / "relock"
     system.compile_folder(folder, parameters)
-    deck = system.fill_deck(law, values, t_stop, vctrl, applied["c1"], applied["out"], t_isolated)
+    deck = system.fill_deck(law, values, t_stop, vctrl, applied["c1"], applied["out"], t_isolated, port_delay=ports)
     log(f"relock: N.f = {word}, band {band}, g = {gain}/256 held, {t_stop * 1e6:.1f} us")
     runner.run("relock", deck)
     run = system.read_run(folder, log_name="relock.log")
@@ -213,13 +227,13 @@ def run_coldstart(env, runner, whole):
     t_stop = COLD_STOP_WHOLE if whole else COLD_STOP
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C; cold start on the system model (behavioural "
         f"blocks fitted from the schematic here, the logic's RTL)")
-    _, law, band, vctrl, fit, flt, _ = fitted_blocks(runner, word, False)
+    _, law, band, vctrl, fit, flt, _, ports = fitted_blocks(runner, word, False)
     values = model_values(fit, flt)
     parameters = {"SCRIPT": 0, "WORD": system.word_register(word), "MODE": system.mode_register(True),
                   "BIAS_CYCLES": BIAS_CYCLES}
     folder = env["dir"] / "coldstart"
     system.compile_folder(folder, parameters)
-    deck = system.fill_deck(law, values, t_stop, 0.9)
+    deck = system.fill_deck(law, values, t_stop, 0.9, port_delay=ports)
     log(f"cold start: N.f = {word} (band {band} at {vctrl:.3f} V on the model's law), trim from 177/256, "
         f"{t_stop * 1e6:.0f} us")
     runner.run("coldstart", deck)
@@ -255,7 +269,7 @@ def run_word_change(env, runner):
     first, second = CHANGE_WORDS
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C; frequency change while running on the system "
         f"model (behavioural blocks fitted from the schematic here, the logic's RTL)")
-    table, law, band, vctrl, fit, flt, _ = fitted_blocks(runner, first, False)
+    table, law, band, vctrl, fit, flt, _, ports = fitted_blocks(runner, first, False)
     second_band, second_vctrl = tuning.choose_band(table, second * F_REF)
     log(f"N.f = {second}: band {second_band} at {second_vctrl:.3f} V")
     values = model_values(fit, flt)
@@ -264,7 +278,7 @@ def run_word_change(env, runner):
                   "BIAS_CYCLES": RELOCK_BIAS_CYCLES}
     folder = env["dir"] / "word_change"
     system.compile_folder(folder, parameters)
-    runner.run("word_change", system.fill_deck(law, values, CHANGE_STOP, 0.9))
+    runner.run("word_change", system.fill_deck(law, values, CHANGE_STOP, 0.9, port_delay=ports))
     run = system.read_run(folder, log_name="word_change.log")
     writes = [time for time, text in run.events if text.startswith("next word")]
     if len(writes) != 1:

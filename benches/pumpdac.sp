@@ -97,6 +97,16 @@ Cw_div div 0 10f
 Cw_win win 0 20f
 Cw_ref ref_pfd 0 10f
 
+* route and kit buffers to the logic and their loads, as in the analog top
+Rw_clk_ref ref_pfd clk_ref 100
+Xlb_up up 0 0 vdd vdd lock_up sky130_fd_sc_hd__buf_2
+Xlb_dn dn 0 0 vdd vdd lock_dn sky130_fd_sc_hd__buf_2
+Xlb_win win 0 0 vdd vdd lock_win sky130_fd_sc_hd__buf_2
+Cl_ref clk_ref 0 37.4f
+Cl_up lock_up 0 34f
+Cl_dn lock_dn 0 34f
+Cl_win lock_win 0 37.2f
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -59,6 +59,16 @@ Vctrl vctrl 0 0.9
 Cw_win win vss 20f
 Cw_ref ref_pfd vss 10f
 
+* route and kit buffers to the logic and their loads, as in the analog top
+Rw_clk_ref ref_pfd clk_ref 100
+Xlb_up up vss vss vdd vdd lock_up sky130_fd_sc_hd__buf_2
+Xlb_dn dn vss vss vdd vdd lock_dn sky130_fd_sc_hd__buf_2
+Xlb_win win vss vss vdd vdd lock_win sky130_fd_sc_hd__buf_2
+Cl_ref clk_ref vss 37.4f
+Cl_up lock_up vss 34f
+Cl_dn lock_dn vss 34f
+Cl_win lock_win vss 37.2f
+
 .control
 set num_threads=1
 tran 10p 100n 0 20p

@@ -54,9 +54,11 @@ CHARGE_LIMIT = 5e-15
 
 # Nets on the pump side's ports in each deck
 # The lock deck drives a net of each port's own name. The load deck holds the detector clear,
-# the reference low, the pump code at 15 and the units at DAC code 0.
+# the reference low, the pump code at 15 and the units at DAC code 0. The outputs to the logic end
+# on nets of their own names, loaded inside the pump side.
 PUMP_TIES = {"vss": "0", "bias_en": "bias_en", "pump_en": "on", "iso": "off", "isob": "on", "preset": "off",
-             "wen": "wen", "sample": "sample"}
+             "wen": "wen", "sample": "sample", "clk_ref": "clk_ref", "lock_up": "lock_up", "lock_dn": "lock_dn",
+             "lock_win": "lock_win"}
 
 # Tie cells placed with the pump side in both decks
 # The bias enable and wen each get their own, as in the analog top. On the tie cell of the unit

@@ -62,7 +62,7 @@ Xclear_buf clear_src 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
 Xpump vdd 0 ref_in clk_div vctrl ib_vco ib_buf code0 code1 code2 code3
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ bias_en on clear wen off on off sample pll_pump
++ bias_en on clear wen off on off sample clk_ref lock_up lock_dn lock_win pll_pump
 
 * Load vctrl with the ring's control input, measured at the lock voltage, and end the ring's
 * bias current in a copy of its mirror input

@@ -22,7 +22,7 @@ Xtie_lo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 Xpump vdd 0 off off vctrl ib_vco ib_buf on on on on
 + on on on on on on on on on on on on on on on on
 + off off off off off off off off off off off off off off off off
-+ on on on on off on off sample pll_pump
++ on on on on off on off sample clk_ref lock_up lock_dn lock_win pll_pump
 XPbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Place the ring on vctrl, held stopped by en, behind a sense source. Only its control stage's

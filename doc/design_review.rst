@@ -207,3 +207,8 @@ Each row gives the failing case, its severity, the fix that the design carries, 
      - minor
      - The bias enable and wen each have their own tie cell in the delay line's bench, the loop noise deck and the loop's decks, and the tie outputs start at their logic levels.
      - refdelay bench by signoff sim on the schematic: window 5.01 ns at tt, and 4.41, 5.59, 4.83 and 5.58 ns at the four crossings (ff at 1.71 V and 125 °C, ss at 1.71 V and −40 °C, ss_hot with res and cap low, ff_cold with res and cap high); the crossings row of signoff/pending is corrected (note Bench enable ties). The pulsed pump and DAC deck, the spe deck and the DAC unit deck still share the bias enable with the pump enable, with no unit-enable load on that net, listed in signoff/pending (bench-enable-ties).
+   * - R46
+     - The logic's clk_ref, up, dn and win were no ports of the analog top, so STATUS[0] reported lock 0.5 % off frequency.
+     - serious
+     - Ports clk_ref (ref_pfd), lock_up, lock_dn and lock_win.
+     - lock_detect: lock in 0 of 2000 cycles (1179 before).

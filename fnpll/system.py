@@ -40,6 +40,7 @@ BANDS = 16
 POINTS = (0.5, 0.9, 1.3)
 PRINT_STEP = 0.25e-9
 MAX_STEP = 25e-12
+PORT_DELAY_LIMIT = 1e-9
 FRACTION_BITS = 20
 
 PUMP_KEYS = modelcheck.PUMP_KEYS
@@ -138,14 +139,17 @@ def law_vctrl(law, band, f_hz):
 # Deck
 
 def fill_deck(law, values, t_stop, vstart, droop_c1=0.0, droop_out=0.0, t_isolated=1e-6, output="system.txt",
-              max_step=MAX_STEP):
-    """The system deck: oscillator law, pump, DAC and filter values, start of C1, droop and span."""
+              max_step=MAX_STEP, *, port_delay):
+    """The system deck: oscillator law, pump, DAC and filter values, start of C1, droop, span and the delay
+    of the analog top's kit buffers to the logic."""
     values = {key: float(values[key]) for key in PUMP_KEYS + FILTER_KEYS}
     for key, value in values.items():
         if not math.isfinite(value) or value <= 0:
             raise SystemModelError(f"{key} = {value!r} must be a positive number")
     if not 0 < vstart < VLEVEL or t_stop <= 0 or t_isolated <= 0:
         raise SystemModelError(f"bad start {vstart} V, stop {t_stop} s or isolated time {t_isolated} s")
+    if not 0 < port_delay < PORT_DELAY_LIMIT:
+        raise SystemModelError(f"port delay {port_delay!r} s is not between 0 and {PORT_DELAY_LIMIT * 1e9:g} ns")
     circuit, found, _ = DECK.read_text().partition(".control")
     if not found:
         raise SystemModelError(f"{DECK.name} has no control block")
@@ -162,11 +166,13 @@ def fill_deck(law, values, t_stop, vstart, droop_c1=0.0, droop_out=0.0, t_isolat
             line = f".param droop_c1={droop_c1:.6g} droop_out={droop_out:.6g}"
         elif line.startswith(".param tiso"):
             line = f".param tiso={t_isolated:.9g} c1_droop={values['c1']:.6g} out_droop={values['c2'] + values['c3']:.6g}"
+        elif line.startswith(".param port_delay"):
+            line = f".param port_delay={port_delay:.6g}"
         elif line.startswith("Bband "):
             line = law_source(law)
         lines.append(line)
     text = "\n".join(lines)
-    for name in ("Bband", "tiso", "droop_c1", "vstart"):
+    for name in ("Bband", "tiso", "droop_c1", "vstart", "port_delay"):
         if name not in text:
             raise SystemModelError(f"{DECK.name} has no {name} line")
 
@@ -350,6 +356,27 @@ def read_figures(path):
             except ValueError:
                 raise SystemModelError(f"{path}: unparsed figure line {line!r}") from None
     return figures
+
+
+# Delay of the analog top's outputs to the logic
+
+PORT_FIGURES = tuple(f"port_{port}_{edge}_ps" for port in ("clk_ref", "lock_up", "lock_dn", "lock_win")
+                     for edge in ("rise", "fall"))
+
+
+def port_delay(figures):
+    """Delays from the analog top to the logic in s: the mean of the kit buffers on up, dn and win, the mean of
+    clk_ref's route from ref_pfd, and each edge's."""
+    missing = [name for name in PORT_FIGURES if name not in figures]
+    if missing:
+        raise SystemModelError(f"the port deck printed no {', '.join(missing)}")
+    delays = {name: figures[name] * 1e-12 for name in PORT_FIGURES}
+    bad = [name for name, value in delays.items() if not 0 < value < PORT_DELAY_LIMIT]
+    if bad:
+        raise SystemModelError(f"port delays out of range: {', '.join(f'{name} {delays[name] * 1e12:.1f} ps' for name in bad)}")
+    route = [value for name, value in delays.items() if "clk_ref" in name]
+    buffered = [value for name, value in delays.items() if "clk_ref" not in name]
+    return sum(buffered) / len(buffered), sum(route) / len(route), delays
 
 
 # Standby entries of the relock script

@@ -129,7 +129,7 @@ Vbandin3 bandin3 vss {vlevel*bitof(band, 3)}
 Alogic_in [
 + gain2 gain1 gain0 frac19 frac18 frac17 frac16 frac15 frac14 frac13 frac12
 + frac11 frac10 frac9 frac8 frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0
-+ nint4 nint3 nint2 nint1 nint0 cancel_en rst_n ref_in div vss vss vss vss
++ nint4 nint3 nint2 nint1 nint0 cancel_en rst_n ref_pfd div vss vss vss vss
 + vss vss vss bandin3 bandin2 bandin1 bandin0 gain7 gain6 gain5 gain4 gain3
 + ] [
 + din31 din30 din29 din28 din27 din26 din25 din24 din23 din22 din21 din20

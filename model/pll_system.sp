@@ -58,13 +58,15 @@ Bdroop_c1 vss xfilter.top I={model_on(V(iso), vlevel)*c1_droop*droop_c1/tiso}
 Bdroop_out vss out I={model_on(V(iso), vlevel)*out_droop*droop_out/tiso}
 
 * logic through d_cosim
-* Each port's bits go most significant first.
+* Each port's bits go most significant first. The analog top gives the logic ref_pfd over its route, a
+* few ps late, and up, dn and win through kit buffers, port_delay late.
+.param port_delay=100p
 .model logic_in adc_bridge(in_low={0.5*vlevel} in_high={0.5*vlevel} rise_delay=1p fall_delay=1p)
+.model port_in adc_bridge(in_low={0.5*vlevel} in_high={0.5*vlevel} rise_delay={port_delay} fall_delay={port_delay})
 .model logic_out dac_bridge(out_low=0 out_high={vlevel} out_undef={0.5*vlevel} input_load=1e-15 t_rise=50p t_fall=50p)
 .model logic_top d_cosim simulation="ivlng" sim_args=["pll_system.vvp"] delay=5p
-Alogic_in [vss win dn up sample rst_n ref_pfd div] [
-+ din7 din6 din5 din4 din3 din2 din1 din0
-+ ] logic_in
+Aport_in [win dn up] [din6 din5 din4] port_in
+Alogic_in [vss sample rst_n ref_pfd div] [din7 din3 din2 din1 din0] logic_in
 Alogic [din7 din6 din5 din4 din3 din2 din1 din0] [
 + low31 low30 low29 low28 low27 low26 low25 low24 low23 low22 low21 low20 low19 low18 low17 low16
 + low15 low14 low13 low12 low11 low10 low9 low8 low7 low6 low5 low4 low3 low2 low1 low0

@@ -10,8 +10,9 @@ module lock_detect_tb;
   localparam int  LATENCY = 2;
   localparam int  LOCK_AFTER = 65;
 
-  logic clk_ref = 1'b0;
+  logic ref_in = 1'b0;
   logic ref_pfd = 1'b0;
+  wire  clk_ref = ref_pfd;
   logic win = 1'b0;
   logic clk_div = 1'b0;
   logic rst_n = 1'b0;
@@ -31,16 +32,17 @@ module lock_detect_tb;
   `include "check.svh"
 
   // Reference, comparison edge and window
-  // ref_pfd comes 2.5 ns after clk_ref and the window spans 0 to 5 ns, as the delay line gives them.
+  // ref_pfd comes 2.5 ns after the reference and the window spans 0 to 5 ns, as the delay line gives them.
+  // The detector runs on ref_pfd, as the analog top gives it to the logic.
   int cycle = 0;
 
   always begin
-    clk_ref = 1'b1;
+    ref_in = 1'b1;
     win = 1'b1;
     cycle++;
     #(T_PFD) ref_pfd = 1'b1;
     #(2.0 * HALF_WINDOW - T_PFD) win = 1'b0;
-    #(T_REF / 2 - 2.0 * HALF_WINDOW) clk_ref = 1'b0;
+    #(T_REF / 2 - 2.0 * HALF_WINDOW) ref_in = 1'b0;
     #(T_PFD) ref_pfd = 1'b0;
     #(T_REF / 2 - T_PFD);
   end
@@ -87,12 +89,12 @@ module lock_detect_tb;
         judge <= !unjudged_flagged;
       end
       if (cycle + 1 != drop_at) begin
-        clk_div <= #(T_REF / 2 + T_PFD + edge_phase) 1'b1;
-        clk_div <= #(T_REF / 2 + T_PFD + edge_phase + 4.0) 1'b0;
+        clk_div <= #(T_REF / 2 + edge_phase) 1'b1;
+        clk_div <= #(T_REF / 2 + edge_phase + 4.0) 1'b0;
       end
       if (cycle + 1 == extra_at) begin
-        clk_div <= #(T_REF + T_PFD + edge_phase) 1'b1;
-        clk_div <= #(T_REF + T_PFD + edge_phase + 4.0) 1'b0;
+        clk_div <= #(T_REF + edge_phase) 1'b1;
+        clk_div <= #(T_REF + edge_phase + 4.0) 1'b0;
       end
       if (cross_cycle < 0 && (edge_phase <= -HALF_WINDOW || edge_phase >= HALF_WINDOW))
         cross_cycle = cycle + 1;

@@ -192,3 +192,40 @@ def test_read_record_fails_on_time_going_back_or_a_missing_wave(tmp_path):
     path.write_text("time v(fctl)\n0 1\n1e-9 1\n")
     with pytest.raises(measure.MeasureError):
         system.read_record(path)
+
+
+def port_figures(**changes):
+    figures = {name: 100.0 + 10 * index for index, name in enumerate(system.PORT_FIGURES)}
+    figures.update(changes)
+    return figures
+
+
+def test_port_delay_takes_the_buffers_apart_from_the_route():
+    print("clk_ref's edges of 100 and 110 ps apart from six buffered edges of 120 to 170 ps")
+    delay, route, edges = system.port_delay(port_figures())
+    assert route == pytest.approx(105e-12)
+    assert delay == pytest.approx(145e-12)
+    assert edges["port_lock_win_fall_ps"] == pytest.approx(170e-12)
+
+
+@pytest.mark.parametrize("name", ["port_clk_ref_rise_ps", "port_lock_dn_fall_ps"])
+def test_port_delay_fails_on_a_missing_or_bad_edge(name):
+    print(f"{name} missing, negative or past 1 ns must raise")
+    figures = port_figures()
+    del figures[name]
+    with pytest.raises(system.SystemModelError):
+        system.port_delay(figures)
+    for value in (-20.0, 1500.0):
+        with pytest.raises(system.SystemModelError):
+            system.port_delay(port_figures(**{name: value}))
+
+
+def test_system_deck_takes_the_port_delay():
+    print("the deck carries the port delay, and a delay of zero is refused")
+    law = system.band_law(table_of())
+    values = {key: 1e-12 for key in system.PUMP_KEYS + system.FILTER_KEYS}
+    text = system.fill_deck(law, values, 1e-6, 0.9, port_delay=123e-12)
+    assert ".param port_delay=1.23e-10" in text
+    assert "Aport_in [win dn up] [din6 din5 din4] port_in" in text
+    with pytest.raises(system.SystemModelError):
+        system.fill_deck(law, values, 1e-6, 0.9, port_delay=0.0)

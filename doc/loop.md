@@ -65,7 +65,7 @@ d_cosim's outputs are 0 at the operating point and take the logic's values at it
 
 The pump's legs keep their gates on the shared bias and are steered at their drains, so a code change does not disturb the servoed gate (see the note on the pump code step). The transistor run logs the servoed gate and the sink reference at the release, with their drift over the 10 ns before it.
 
-In both runs the logic runs through d_cosim in Icarus (`rtl/pll_logic_ivl.sv`), and its outputs reach the analog inputs through kit buffers. The reference comes from a pulse source with 100 ps edges through 50 Ω and a kit buffer, the output buffer drives a 0.5 pF tree load, and the control voltage starts from the preset value.
+In both runs the logic runs through d_cosim in Icarus (`rtl/pll_logic_ivl.sv`) on the analog top's clk_ref (ref_pfd), and its outputs reach the analog inputs through kit buffers. The reference comes from a pulse source with 100 ps edges through 50 Ω and a kit buffer, the output buffer drives a 0.5 pF tree load, and the control voltage starts from the preset value.
 
 In the settling run the oscillator is an XSPICE controlled oscillator whose frequency follows the band's curve from step 1, and the divider is a five-bit counter that latches its ratio on its own output edge, as the transistor divider does. Its output edges are exact oscillator edges. A divide-by-16 of the oscillator gives the frequency measurement.
 

@@ -6,19 +6,21 @@ The logic top `pll_logic` (`rtl/pll_logic.sv`) joins the register block, the ban
 
 For co-simulation the top has one input vector and one output vector. Compile it under `pll_logic_shell` (`rtl/pll_logic_shell.sv`), whose ports are at most 32 bits wide: `din_low` is din[31:0], `din_high` is din[47:32], and `dout_low`, `dout_middle` and `dout_high` are dout[31:0], dout[63:32] and dout[95:64]. Connect each port most significant bit first (see the note Logic co-simulation with Icarus: port width).
 
-| Bits | Signal | Meaning |
-|---|---|---|
-| din[0] | clk_div | divider output |
-| din[1] | clk_ref | ref_pfd from the delay line |
-| din[2] | rst_n | asynchronous reset, active low |
-| din[3] | select | register access in this cycle |
-| din[4] | write | write when high, read when low |
-| din[7:5] | address | register address |
-| din[39:8] | write_data | value written |
-| din[40] | sample | bang-bang sampler, high when the divider edge came before the sampling edge of ref_pfd |
-| din[41], din[42] | up, dn | detector outputs, for lock detection |
-| din[43] | win | DAC window from the delay line |
-| din[47:44] | | tie to 0 |
+| Bits | Signal | Meaning | Source |
+|---|---|---|---|
+| din[0] | clk_div | divider output | clk_div of `pll_analog` |
+| din[1] | clk_ref | ref_pfd from the delay line | clk_ref of `pll_analog` |
+| din[2] | rst_n | asynchronous reset, active low | host |
+| din[3] | select | register access in this cycle | host |
+| din[4] | write | write when high, read when low | host |
+| din[7:5] | address | register address | host |
+| din[39:8] | write_data | value written | host |
+| din[40] | sample | bang-bang sampler, high when the divider edge came before the sampling edge of ref_pfd | sample of `pll_analog` |
+| din[41], din[42] | up, dn | detector outputs, for lock detection | lock_up and lock_dn of `pll_analog` |
+| din[43] | win | DAC window from the delay line | lock_win of `pll_analog` |
+| din[47:44] | | tie to 0 | |
+
+The analog top gives the logic ref_pfd itself on clk_ref, so that the logic's clock and the ring's release at wake fall on the comparison edge, and drives lock_up, lock_dn and lock_win from kit buffers beside the detector and the delay line. Its netlist carries 30 fF of wire on each of these ports (and 100 Ω on clk_ref) and the logic's input pins (7.4 fF on clk_ref, 4 fF on each of lock_up and lock_dn, 7.2 fF on lock_win), so connect them to the logic with no further load. Never clock the logic from ref_in, because the lock detector samples up and dn at the window's edges and counts divider edges between falling clk_ref edges, and the ring's release at wake must come at the comparison.
 
 | Bits | Signal | Meaning | After reset |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # System model
 
-The relock and cold-start rows run on the system model (`model/pll_system.sp`): the behavioural loop blocks of `model/behavioural.sp` around the whole logic, the register block, sequencer, band search, standby sequencer, trim and datapath of `rtl/`, co-simulated in Icarus through `d_cosim`. The loop benches co-simulate the datapath alone, so this is the only run in which the logic's own sequencing closes the loop. `benches/model_system.py` runs it as two command benches, model_relock and model_coldstart, and `fnpll/system.py` fills the deck and reads the run.
+The relock and cold-start rows run on the system model (`model/pll_system.sp`): the behavioural loop blocks of `model/behavioural.sp` around the whole logic, the register block, sequencer, band search, standby sequencer, trim and datapath of `rtl/`, co-simulated in Icarus through `d_cosim`. The loop benches co-simulate the datapath alone, so this is the only run in which the logic's own sequencing closes the loop. `benches/model_system.py` runs it as two command benches, model_relock and model_coldstart, and `fnpll/system.py` fills the deck and reads the run. The logic takes its inputs as the analog top gives them: ref_pfd as clk_ref, and up, dn and win late by the delay of the top's kit buffers, which each bench measures on the pump side at its corner (`benches/logic_ports.sp`; 168 to 265 ps at 125 °C in `signoff sim` of model_relock, schematic).
 
 ## Blocks and their fits
 

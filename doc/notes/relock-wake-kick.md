@@ -1,16 +1,20 @@
 # Relock after standby
 
-## Symptom
+## Result
 
-model_relock misses the relock row at ss_hot and 125 °C: the entry with the kept remainder near +0.5 reaches 100 ppm 1.648 µs after the wake's register write, against 1.5 µs (`signoff sim signoff/pll.toml model_relock --corner ss_hot --at temp=125`, model with the blocks fitted from the schematic, the dump node held through standby). tt gives 1.368 µs and ff_cold 1.448 µs, each the worst of the four entries. The table gives each entry's time in µs, from `signoff sim` runs of model_relock at 125 °C (tt and ff_cold before the record was put on a 0.25 ns grid, ss_hot after).
+model_relock meets the relock row at every corner at 125 °C. The worst of the four entries reaches 100 ppm 1.408 µs after the wake's register write at tt, 1.407 µs at ss_hot and 1.448 µs at ff_cold, against 1.5 µs (`signoff sim signoff/pll.toml model_relock --corner CORNER --at temp=125` of the tree that brought the detector's outputs out of the analog top, model with the blocks fitted from the schematic, the dump node held through standby). The table gives each entry's time in µs from those runs.
 
 | Corner at 125 °C | largest \|Δφ\| | Δφ near 0 | remainder near +0.5 | remainder near −0.5 |
 |---|---|---|---|---|
-| tt | 1.368 | 1.368 | 1.328 | 1.288 |
-| ss_hot | 1.368 | 1.248 | 1.648 | 1.308 |
-| ff_cold | 1.448 | 1.428 | 1.308 | 1.388 |
+| tt | 1.388 | 1.408 | 1.328 | 1.288 |
+| ss_hot | 1.408 | 1.288 | 1.268 | 1.268 |
+| ff_cold | 1.448 | 1.428 | 1.368 | 1.388 |
 
-The ss_hot entries were also run on the pump before the dump node was held in standby, with its larger droop and with the same model's instant restart: 1.388, 1.328, 1.248 and 1.228 µs. The figure is the time of the last fitted frequency more than 100 ppm off, and in both runs the fitted error of the +0.5 entry passes within 40 ppm of the limit between 1.4 and 1.7 µs, so a few tens of ppm decide it.
+Before, with up, dn and win reaching the model's logic with no delay, the same bench gave 1.368, 1.648 and 1.448 µs, and the entry near +0.5 missed the row at ss_hot.
+
+## Margin
+
+The figure is the time of the last fitted frequency more than 100 ppm off. After the kick below, the tail carries a wobble of a few tens of ppm with a period near 1 µs and stays within a few tens of ppm of the limit for up to 1.5 µs after the wake, so differences of 20 ppm in the tail decide the figure. Delaying up, dn and win by the kit buffers moved no entry and changed the kick by under 3 % (+1893 against +1938 ppm 0.55 µs after the ss_hot entry near +0.5), and still took that entry from 1.648 to 1.268 µs. The same buffers modelled as ideal lines, which change the run's time steps, gave 1.588, 1.368 and 1.788 µs, and a version with a kit buffer on clk_ref as well gave 1.49 and 2.93 µs for one entry in two runs of one deck whose delay differed by 0.05 ps. The row holds with under 0.1 µs to spare, and any change to the model can move the figure by a few tenths of a µs either way.
 
 ## Cause
 

@@ -4,7 +4,7 @@
 
 Not every comparison is held to the window. In fractional mode the modulator moves the locked divider edge by up to two VCO periods, which can be more than half the window, so the datapath flags each comparison whose edge it expects within 3/4 of a VCO period of ref_pfd, and the flag reaches the detector as `judge` (see the note Lock detection in fractional mode). A cycle is clean when exactly one divider edge was counted and, if the cycle is judged, its edge lies within the window. Lock is asserted with the 64th clean cycle in a row. In lock, a cycle with no divider edge or with two of them is a cycle slip and drops lock at once, with `slip` and `loss` high for one cycle, whether the cycle is judged or not. Four judged cycles in a row with the edge outside the window drop lock with `loss` alone, which is how a frequency error shows, because the edge drifts out of the window and stays out. An unjudged cycle ends such a run. Jitter that leaves the window in single cycles does not drop lock, but it does restart the count of clean cycles before lock.
 
-The window samples, the judge flag and the edge count are retimed on the falling edge of clk_ref. The flag changes on that same edge, as the unit enables do, and the value taken there belongs to the window that has just closed. The window opens with clk_ref and closes 5 ns later (4.41 to 5.59 ns over the corners and crossings in the refdelay bench, 5.79 ns with the oxide corner applied by hand), and in lock the divider edge lies within the window, so at 10 ns every sample has settled and no divider edge is near the counter's reading. The window of cycle k is judged at the rising clk_ref edge k + 2.
+The window samples, the judge flag and the edge count are retimed on the falling edge of clk_ref. The flag changes on that same edge, as the unit enables do, and the value taken there belongs to the window that has just closed. clk_ref is ref_pfd, so the window opens about 2.5 ns before the rising clk_ref edge and closes about 2.5 ns after it (a width of 4.41 to 5.59 ns over the corners and crossings in the refdelay bench, 5.79 ns with the oxide corner applied by hand), and in lock the divider edge lies within the window, so at the falling edge 10 ns later every sample has settled and no divider edge is near the counter's reading. The window of cycle k is judged at the rising clk_ref edge k + 2.
 
 The width of the window is that of the delay line, so the lock criterion moves with it: ±1.9 to ±3.1 ns over the delay line's ±25 %.
 
@@ -32,7 +32,7 @@ After `enable` rises, the first two cycles are not judged, so that the first win
 
 ## Testbench
 
-`tb/lock_detect_tb.sv` runs the module with a behavioural tri-state detector (reset delay 250 ps), a window from 0 to 5 ns after clk_ref and ref_pfd at 2.5 ns. The divider edge of each cycle is placed at ref_pfd plus a phase that can drift and jitter, or the divider runs free at its own period.
+`tb/lock_detect_tb.sv` runs the module with a behavioural tri-state detector (reset delay 250 ps), a window from 0 to 5 ns after the reference and ref_pfd at 2.5 ns, and clocks the module from ref_pfd as the analog top does. The divider edge of each cycle is placed at ref_pfd plus a phase that can drift and jitter, or the divider runs free at its own period.
 
 | Run | Divider | Expected | Result |
 |---|---|---|---|

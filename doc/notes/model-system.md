@@ -52,7 +52,7 @@ Every figure is from the system model (model) with the blocks fitted from the sc
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Relock, worst of the four entries at 125 °C (µs, `signoff sim` of model_relock) | 1.368 | 1.648 | 1.448 |
+| Relock, worst of the four entries at 125 °C (µs, `signoff sim` of model_relock, the logic on the analog top's ports) | 1.408 | 1.407 | 1.448 |
 | Cold start at N.f = 10.98: band search done, lock flag, 100 ppm (µs after the bias wait, `signoff sim` of model_coldstart) | 4.02, 6.26, 6.28 | 4.02, 5.86, 5.26 | 4.00, 6.16, 5.82 |
 | Whole cold start at N.f = 10.98: ready after the trim, 100 ppm at N.f after it (µs after the bias wait, `make coldstart`) | 117.56, 117.58 | | |
 | 12.5 to 15.99 written while locked, write to 100 ppm (µs, `make word-change`) | 8.89 | | |

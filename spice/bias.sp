@@ -46,7 +46,7 @@ XB0 ncas0 nref vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=1
 * Resistor ratio stage
 XM1 nd nd sx vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=4 m=2 mult=2 $ degenerated diode
 XRX sx vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5.5 $ about 40 kOhm, 0.4 V at 10 uA
-XDX sx vdd sky130_fd_pr__diode_pd2nw_05v5 area=0.5 perim=3 $ holds sx below vdd, where the xhigh poly model is sound (see Bias operating point with the ratio diode off)
+XDX sx vdd sky130_fd_pr__diode_pd2nw_05v5 area=0.5 perim=3 $ holds sx within a diode drop of vdd, far below where the xhigh poly model turns negative (see Bias operating point with the ratio diode off)
 XM2 pm nd sd vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=17.16 ps=17.16 l=4 m=2 mult=2 $ matches XM1
 XRD sd vss vss sky130_fd_pr__res_generic_nd w=2 l=667 $ n+ diffusion, equal to XRX at tt, scales the current by XRX over XRD
 XPM pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 ad=4.64 as=4.64 pd=33.16 ps=33.16 l=4 m=8 mult=8

@@ -44,6 +44,8 @@ Every output has the value in the last column from the assertion of rst_n. The s
 
 After reset the logic waits in standby with the pump, the ring and the divider stopped. Wait two clk_ref cycles after the release of rst_n, because the register block leaves reset through a synchroniser and ignores earlier accesses. Then write WORD, PUMP and MODE, and clear MODE[1] to start the cold start described in the Operating modes guide. STATUS[0] is set at the first lock at N.f, about 6 µs after the bias wait, and STATUS[3] when the cold start has finished, which is once the loop has locked at N.f after the trim or 2048 cycles have passed without lock.
 
+The logic drives neither bias_en nor buf_en of the analog top. Hold bias_en high from before the release of rst_n and through standby, because the pump holds dump at vctrl from the bias in standby and the bias wait runs only after reset. Hold buf_en high to pass the clock to clk_out.
+
 MODE[2] (band override) skips the band searches and uses MODE[7:4]. MODE[8] (trim override) skips the trim and everything that it needs, and uses MODE[23:16] as g. A standby request (MODE[1]) is taken in the locked state once STATUS[3] is set.
 
 ## Register port

@@ -9,7 +9,7 @@ The PNPs are the kit's vertical devices (`pnp_05v5_W3p40L3p40`, XQ1 two of them,
 
 No separate amplifier is used. The equal NMOS pair XN1 and XN2 holds ea and eb together, and the PMOS mirror XP1 and XP2 forces equal leg currents. XRB is 0.85 of XRA, which keeps the loop gain above one while the PNPs are still off (see *Bias reference resting with the PNPs off*). XPB is a cascode under XP2 whose gate sits on ea, so the drain of XP2 sits near vbn, which is where the drain of XP1 is. Both mirror halves then see the same drain voltage (see *Bias current moving with the supply*).
 
-XP3 copies twice the leg current (10 µA) through the cascode XPC into XM1, a diode with the xhigh poly resistor XRX (about 40 kΩ) in its source. XM2 repeats the gate voltage over XRD, an n+ diffusion resistor of the same value at tt, so its current is the input scaled by XRX over XRD. Both drops are about 0.4 V at tt, well above the difference of the two gate voltages, so the current ratio follows the resistor ratio to within 0.2 % there. The diode XDX from sx to vdd is reverse biased in operation and carries a few picoamperes. It keeps the operating point from parking sx far above the supply, where the kit's xhigh poly model turns into a negative resistance (see *Bias operating point with the ratio diode off*). The core current falls as one over a mix of the two resistors, and the ratio stage multiplies it by the poly and divides it by the diffusion, so most of the resistor spread cancels (see *Bias current over temperature and process*). Because the stage divides by the diffusion, whose resistance rises by 0.14 %/K while the xhigh poly is flat in the kit's models, the core carries a larger rising share than a plain reference would.
+XP3 copies twice the leg current (10 µA) through the cascode XPC into XM1, a diode with the xhigh poly resistor XRX (about 40 kΩ) in its source. XM2 repeats the gate voltage over XRD, an n+ diffusion resistor of the same value at tt, so its current is the input scaled by XRX over XRD. Both drops are about 0.4 V at tt, well above the difference of the two gate voltages, so the current ratio follows the resistor ratio to within 0.2 % there. The diode XDX from sx to vdd is reverse biased in operation and carries a few picoamperes. It holds sx within about a diode drop of vdd, far below where the kit's xhigh poly model turns negative (see *Bias operating point with the ratio diode off*). The core current falls as one over a mix of the two resistors, and the ratio stage multiplies it by the poly and divides it by the diffusion, so most of the resistor spread cancels (see *Bias current over temperature and process*). Because the stage divides by the diffusion, whose resistance rises by 0.14 %/K while the xhigh poly is flat in the kit's models, the core carries a larger rising share than a plain reference would.
 
 XPM and XPN pass the scaled current to the diode XB0 under the cascode XC0, whose drain voltages match those of the five output mirrors (l = 2 µm) and their cascodes (l = 1 µm). The gate of XPC comes from the narrow diode XPG fed by XNG, a copy of the cascode-gate diode XV1 (see *Bias output off at the cold corners*). The output cascode gate vcn comes from XV1 fed with 5 µA, which keeps the mirror drains near 0.2 V and leaves room for the pin to go down to 0.4 V.
 
@@ -32,7 +32,7 @@ Instance line:
 Xbias vdd vss bias_en ib_cp ib_dac ib_dly ib_vco ib_buf vmid bias
 ```
 
-Terminate each ib pin in a diode-connected PMOS to vdd. The pin must stay at 0.4 V or above. Note that a standard-Vt PMOS diode with w = 2 µm and l = 1 µm sits at 0.33 V at the slow corner with 1.71 V and -40 °C, so use a low-Vt or a wider diode there.
+Terminate each ib pin in a diode-connected PMOS to vdd. The pin must stay at 0.4 V or above. Note that a standard-Vt PMOS diode with w = 2 µm and l = 1 µm sits at 0.33 V at the slow corner with 1.71 V and -40 °C, so use a low-Vt or a wider diode there. A deck solved at full supply can still settle with sx above vdd and nd at vdd, which puts every output current and the ring's frequency far off. Start such a deck from a supply ramp, or set nodesets on sx and nd near their working levels.
 
 ## Testbench
 

@@ -18,12 +18,12 @@ LOGIC_RTL = ["regs.sv", "word_sync.sv", "band_search.sv", "lock_detect.sv", "sta
 # The deck starts from the bias's operating point, so the logic's bias wait is cut to 16 cycles.
 BIAS_CYCLES = 16
 
-# Divider 0.5 % fast for 2000 judged cycles, in four runs side by side that start a quarter of the reference
-# period apart, each judging 500 cycles, over two and a half slips; and in lock 0.4 ns after ref_pfd's
-# nominal 2.5 ns, where lock must be reported over the last 100 cycles
+# Divider 0.5 % fast for 2000 judged cycles, in eight runs side by side that start an eighth of the reference
+# period apart, each judging 250 cycles, a slip and a quarter; and in lock 0.4 ns after ref_pfd's nominal
+# 2.5 ns, where lock must be reported over the last 100 cycles
 SETUP_CYCLES = 40
-OFF_RUNS = 4
-OFF_CYCLES = 500
+OFF_RUNS = 8
+OFF_CYCLES = 250
 HELD_CYCLES = 100
 DIV_DELAY = 2.9e-9
 RUNS = {f"off_frequency_{index}": {"div_period": T_REF / 1.005, "div_delay": DIV_DELAY + index * T_REF / OFF_RUNS,

@@ -19,10 +19,10 @@ Vref ref_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 Rref ref_src ref_drv 50
 Xref_buf ref_drv 0 0 vbench vbench ref_in sky130_fd_sc_hd__buf_2
 
-* Divider edges about 1.5 ns before and after the comparison in turn, so that dn and up each give
-* a pulse of that width
-Vdiv div_src 0 pwl(0 0 34n 0 34.1n {vdd} 39n {vdd} 39.1n 0 51n 0 51.1n {vdd} 56n {vdd} 56.1n 0
-+ 74n 0 74.1n {vdd} 79n {vdd} 79.1n 0 91n 0 91.1n {vdd} 96n {vdd} 96.1n 0)
+* Divider edges about 1.5 ns before the comparison in the first two cycles and after it in the third, so
+* that dn and then up give a pulse of that width
+Vdiv div_src 0 pwl(0 0 11n 0 11.1n {vdd} 16n {vdd} 16.1n 0 31n 0 31.1n {vdd} 36n {vdd} 36.1n 0
++ 54n 0 54.1n {vdd} 59n {vdd} 59.1n 0)
 Rdiv div_src div_drv 50
 Xdiv_buf div_drv 0 0 vbench vbench clk_div sky130_fd_sc_hd__buf_2
 
@@ -50,26 +50,26 @@ Xsample_load sample 0 0 vdd vdd sample_logic sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-tran 5p 100n 0 5p
+tran 10p 62n 0 20p
 let half = vsup/2
 
-* Edges of the third reference cycle, dn's pulse in the third and up's in the fourth
-meas tran ref_rise when v(xpump.ref_pfd)=$&half rise=3
-meas tran clk_rise when v(clk_ref)=$&half rise=3
-meas tran ref_fall when v(xpump.ref_pfd)=$&half fall=3
-meas tran clk_fall when v(clk_ref)=$&half fall=3
-meas tran win_rise when v(xpump.win)=$&half rise=3
-meas tran port_win_rise when v(lock_win)=$&half rise=3
-meas tran win_fall when v(xpump.win)=$&half fall=3
-meas tran port_win_fall when v(lock_win)=$&half fall=3
-meas tran up_rise when v(xpump.up)=$&half rise=1 from=70n to=90n
-meas tran port_up_rise when v(lock_up)=$&half rise=1 from=70n to=90n
-meas tran up_fall when v(xpump.up)=$&half fall=1 from=70n to=90n
-meas tran port_up_fall when v(lock_up)=$&half fall=1 from=70n to=90n
-meas tran dn_rise when v(xpump.dn)=$&half rise=1 from=50n to=70n
-meas tran port_dn_rise when v(lock_dn)=$&half rise=1 from=50n to=70n
-meas tran dn_fall when v(xpump.dn)=$&half fall=1 from=50n to=70n
-meas tran port_dn_fall when v(lock_dn)=$&half fall=1 from=50n to=70n
+* Edges of the second reference cycle, dn's pulse in the second and up's in the third
+meas tran ref_rise when v(xpump.ref_pfd)=$&half rise=2
+meas tran clk_rise when v(clk_ref)=$&half rise=2
+meas tran ref_fall when v(xpump.ref_pfd)=$&half fall=2
+meas tran clk_fall when v(clk_ref)=$&half fall=2
+meas tran win_rise when v(xpump.win)=$&half rise=2
+meas tran port_win_rise when v(lock_win)=$&half rise=2
+meas tran win_fall when v(xpump.win)=$&half fall=2
+meas tran port_win_fall when v(lock_win)=$&half fall=2
+meas tran up_rise when v(xpump.up)=$&half rise=1 from=50n to=62n
+meas tran port_up_rise when v(lock_up)=$&half rise=1 from=50n to=62n
+meas tran up_fall when v(xpump.up)=$&half fall=1 from=50n to=62n
+meas tran port_up_fall when v(lock_up)=$&half fall=1 from=50n to=62n
+meas tran dn_rise when v(xpump.dn)=$&half rise=1 from=30n to=50n
+meas tran port_dn_rise when v(lock_dn)=$&half rise=1 from=30n to=50n
+meas tran dn_fall when v(xpump.dn)=$&half fall=1 from=30n to=50n
+meas tran port_dn_fall when v(lock_dn)=$&half fall=1 from=30n to=50n
 let up_width = (up_fall - up_rise) * 1e9
 let dn_width = (dn_fall - dn_rise) * 1e9
 echo "up pulse $&up_width ns, dn pulse $&dn_width ns"

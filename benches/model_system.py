@@ -118,7 +118,7 @@ def port_delay(runner):
     delay, route, edges = system.port_delay(system.read_figures(folder / "ports.log"))
     log("ports to the logic: " + ", ".join(f"{name[5:-3]} {value * 1e12:.1f}" for name, value in edges.items())
         + f" ps; kit buffers {delay * 1e12:.1f} ps, clk_ref's route {route * 1e12:.1f} ps")
-    if route > system.MAX_STEP:
+    if abs(route) > system.MAX_STEP:
         raise RuntimeError(f"clk_ref comes {route * 1e12:.1f} ps after ref_pfd, more than the model's step of "
                            f"{system.MAX_STEP * 1e12:.0f} ps at which it takes the two as one")
     return delay

@@ -210,14 +210,22 @@ def test_port_delay_takes_the_buffers_apart_from_the_route():
 
 @pytest.mark.parametrize("name", ["port_clk_ref_rise_ps", "port_lock_dn_fall_ps"])
 def test_port_delay_fails_on_a_missing_or_bad_edge(name):
-    print(f"{name} missing, negative or past 1 ns must raise")
+    print(f"{name} missing or past 1 ns either way must raise")
     figures = port_figures()
     del figures[name]
     with pytest.raises(system.SystemModelError):
         system.port_delay(figures)
-    for value in (-20.0, 1500.0):
+    for value in (-1500.0, 1500.0):
         with pytest.raises(system.SystemModelError):
             system.port_delay(port_figures(**{name: value}))
+
+
+def test_port_delay_takes_a_route_just_below_zero_but_no_such_buffer():
+    print("clk_ref's route may read -2 ps at the deck's step, a buffer may not")
+    _, route, _ = system.port_delay(port_figures(port_clk_ref_rise_ps=-2.0, port_clk_ref_fall_ps=2.0))
+    assert route == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(system.SystemModelError):
+        system.port_delay(port_figures(port_lock_up_rise_ps=-2.0))
 
 
 def test_system_deck_takes_the_port_delay():

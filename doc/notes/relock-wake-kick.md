@@ -7,14 +7,14 @@ model_relock meets the relock row at every corner at 125 °C. The worst of the f
 | Corner at 125 °C | largest \|Δφ\| | Δφ near 0 | remainder near +0.5 | remainder near −0.5 |
 |---|---|---|---|---|
 | tt | 1.388 | 1.408 | 1.328 | 1.288 |
-| ss_hot | 1.408 | 1.288 | 1.268 | 1.268 |
+| ss_hot | 1.408 | 1.308 | 1.308 | 1.288 |
 | ff_cold | 1.448 | 1.428 | 1.368 | 1.388 |
 
 Before, with up, dn and win reaching the model's logic with no delay, the same bench gave 1.368, 1.648 and 1.448 µs, and the entry near +0.5 missed the row at ss_hot.
 
 ## Margin
 
-The figure is the time of the last fitted frequency more than 100 ppm off. After the kick below, the tail carries a wobble of a few tens of ppm with a period near 1 µs and stays within a few tens of ppm of the limit for up to 1.5 µs after the wake, so differences of 20 ppm in the tail decide the figure. Delaying up, dn and win by the kit buffers moved no entry and changed the kick by under 3 % (+1893 against +1938 ppm 0.55 µs after the ss_hot entry near +0.5), and still took that entry from 1.648 to 1.268 µs. The same buffers modelled as ideal lines, which change the run's time steps, gave 1.588, 1.368 and 1.788 µs, and a version with a kit buffer on clk_ref as well gave 1.49 and 2.93 µs for one entry in two runs of one deck whose delay differed by 0.05 ps. The row holds with under 0.1 µs to spare, and any change to the model can move the figure by a few tenths of a µs either way.
+The figure is the time of the last fitted frequency more than 100 ppm off. After the kick below, the tail carries a wobble of a few tens of ppm with a period near 1 µs and stays within a few tens of ppm of the limit for up to 1.5 µs after the wake, so differences of 20 ppm in the tail decide the figure. Delaying up, dn and win by the kit buffers moved no entry and changed the kick by under 3 % (+1919 against +1938 ppm 0.55 µs after the ss_hot entry near +0.5), and still took that entry from 1.648 to 1.308 µs. The same buffers modelled as ideal lines, which change the run's time steps, gave 1.588, 1.368 and 1.788 µs, and a version with a kit buffer on clk_ref as well gave 1.49 and 2.93 µs for one entry in two runs of one deck whose delay differed by 0.05 ps. The row holds with under 0.1 µs to spare, and any change to the model can move the figure by a few tenths of a µs either way.
 
 ## Cause
 
